@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had no part in it and were given only the customer's brief and the plan. They worked concrete cases through it and reported only faults they could show. Each row below gives the failing case, its severity, the fix now in the plan (or the reason there is none), and the test or run that covers it. Where that test or run does not exist yet, the row says "not built yet" and names the planned one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The generators wrote their LEF, Verilog and Liberty straight into views/, and CI's ``make`` ran before ``signoff run``. A landing that widens nm1 in the CDL but keeps an old Liberty would have its views overwritten, and ``rebuilt`` would then compare each file with itself and pass.
+     - high
+     - Generators write only under build/. ``make views`` is the one step that copies build/ into views/ for a commit, and ``[[rebuilt]]`` pairs views/lef, views/lib and views/verilog with their build/ twins.
+     - ``make views`` and the ``[[rebuilt]]`` pair views/lef against build/lef. The stale_liberty planted fault is not built yet.
+   * - R2
+     - In an m/(m+1) stage CLK acts as one more input of weight 1, so hr_chk1of4_x1 is symmetric in CLK and X1. With the two exchanged in both CDL and layout the cell still computes the same function, so ``logic`` and ``lvs`` both pass.
+     - high
+     - The swap is planted twice. Exchanging the labels and gate wiring of CLK and X1 in the layout recipe alone must fail ``lvs``. Exchanging them in the CDL, rebuilding the GDS and keeping the old Liberty must fail ``arcs``, because CLK's pin capacitance moves from pm1's gate to nm1's and drops by about a factor of 1.8. The symmetry is recorded in the design report, since a swapped cell still checks with other timing.
+     - Not built yet. Planned: the faults chk1of4_clk_x1_swap_layout (``lvs``) and chk1of4_clk_x1_swap (``arcs``).
+   * - R3
+     - The locked rows read figures such as faults_chk1of4.pmm_on_code_disjoint and tmrdff.upset_scrubbed, which no planned bench printed under those names. A correct cell would then fail its rows for want of a value.
+     - medium
+     - Bench names and printed figures are fixed in the plan's bench table and match the lock exactly.
+     - Not built yet. Planned: ``signoff run --only spec`` on each bench as it lands.
+   * - R4
+     - With CLK low an m = 2 cell must tell two conducting inputs from three, a 3:2 current ratio (4:3 for m = 3), while the early probe showed only a 2:1 case. Interpolated to ss, the m = 2 window is about 0.36 V to 0.72 V, a few tens of millivolts outside the sg13g2_dfrbp_1 D-input band near 0.5 V to 0.6 V, which device mismatch can close.
+     - high
+     - ``hrcells size`` sizes pmm for CLK high (m - 1 against m) and pmm with pm1 for CLK low (m against m + 1), with VOHMIN and VOLMAX taken from the flop's measured VIH and VIL at the same corner. Levels and slew thresholds are the worst over both corners. A window bench per ratioed cell holds the least distance from any read to the band at 0 or more over 30 mismatch samples, and a cell that cannot clear it stays a listed miss with its levels.
+     - Not built yet. Planned: the window rows of the locked specification, and a size test at tt and ss with k = m - 1, m and m + 1 in both CLK phases.
+   * - R5
+     - A read between VIL and VIH counted as neither 0 nor 1, so the word counted as non-code. For example, reads of 0.55 V and 0.28 V against a 0.45 V to 0.60 V band passed as non-code, while a real flop switching near 0.50 V samples the code pair (1,0).
+     - high
+     - A non-code word counts as read-as-code when each of its reads is either the code value or unsafe. A second fault-free figure, code_not_safe, counts code words that do not read a safe (1,0) and must be 0. The wide-pmm patch states its width, chosen by simulation at ss.
+     - Not built yet. Planned: classifier unit tests (the 0.55 V and 0.28 V case counts 1, unequal reads in both orders) and the chk1of4_pmm_wide fault.
+   * - R6
+     - The harness injected classes a to e, but Section III.1 of "TSC checkers for m-out-of-n codes under a realistic fault model" lists a to h (pmm stuck-open, Q stuck-at 0 and Q stuck-at 1 as well). Against the full fixture agreement could not pass 21 of 24 records (87.5%), under the locked 90%. In hr_chk2of4d_x1 the role finder could not tell L0 from L1, and L0's pm1 and the inverter got no role.
+     - high
+     - The harness injects a to h, pmm stuck-open by moving its drain and Q stuck-at through 10 Ohm to a rail. Roles are found from gate and drain net together, per module, and the inverter's devices by their gate I. Agreement is taken over every injected record.
+     - Not built yet. Planned: faults_chk1of4 scored against the full fixture, and a role-finding unit test on hr_chk2of4d_x1's netlist.
+   * - R7
+     - Input words are launched by rising-edge sg13g2_dfrbp_1 flops on the same edge that switches the checker, but the margin used only the checker's CLK to Q arc. Leaving out the flop's CLK to Q (about 0.29 ns at ss) passes periods about 0.5 ns too short. Hold at the rising-edge sampler was not checked at all.
+     - medium
+     - block.margin_ns is twice the least setup slack into either sampler, from OpenSTA on the routed block with parasitics, over paths through X and through CLK. A locked row holds block.hold_slack_ns at 0 or more. The worst path is also simulated in ngspice at ss at the signed-off period.
+     - Not built yet. Planned: the block bench with its two locked rows, and a route at a period 0.1 ns above the old bound that must give a negative margin.
+   * - R8
+     - With a running clock the master reloads a struck slave latch at the next capture edge, so hr_tmrdff_x1 with its voter feedback cut also looks corrected within one period.
+     - high
+     - The tmrdff bench strikes one slave latch, holds CLK for ten periods and then reads the struck node and Q.
+     - Not built yet. Planned: the tmrdff_upset_scrubbed row and the tmrdff_feedback_cut fault.
+   * - R9
+     - A threshold cell moves its output only when the other inputs sum to one less than the threshold, which gives 68 arcs for the first four cells. At 7 by 7 points, two edges and two corners that is 13,328 transients, about 22 minutes on 2 cores at 0.2 s per ngspice process, against a 12-minute stage. The release cells raise it to about 56,000.
+     - high
+     - One ngspice session per cell, arc and corner sweeps all 49 points with ``alter``. Every side state is screened at two table points and the full table is run for the slowest. Leakage keeps its ``when`` states. The stage budget is set from a timed count of decks and sessions that CI prints.
+     - Not built yet. Planned: a unit test counting the sessions and decks written for hr_chk2of4_x1, and the stage timer.
+   * - R10
+     - Critical charge over every node, state, polarity, ten bisection steps and two corners needs 5,120 runs for the first four cells and about 26,000 with the release cells. Bridging adds 2,860 and the kit compositions at least 12,000, which takes hours at one process per run. Bisection alone also hides an outcome that is not monotonic in R.
+     - high
+     - Each search runs in one ngspice session per cell and corner. A node is struck only in the polarity that moves it off its level, and threshold-cell states are enumerated by weight and CLK. Bridging runs one point per decade, bisects inside the bracket and flags a second change of outcome as not monotonic. Compositions are benches of their own with counted runs, and the report only reads records.
+     - Not built yet. Planned: stage timers, a synthetic detected, undetected, detected curve that must be reported as not monotonic, and a report test that fails on a missing composition record.
+   * - R11
+     - One Liberty pass took about 44 minutes on 2 cores before batching, the study issue held four tools, and the release issue held about five hours of flow time, none of which fits a three-hour issue.
+     - high
+     - The order of work is split into finer steps, each naming one capability and its flow runs.
+     - .ci/run prints each stage's time at every landing. The stages of the later steps are not built yet.
+   * - S1
+     - Block: STA ranks paths by their 50% crossing, but a ratioed output must reach VIH or VIL. At ss, Q rises from 0.20 V toward 0.72 V with a time constant of 0.08 ns. It crosses 0.54 V after 1.06 time constants and VIH = 0.65 V after 2.0. With T/2 = 1.00 ns and ts = 0.10 ns, a path that STA puts at 0.87 ns reaches VIH at about 0.945 ns, past the 0.90 ns limit, while the STA worst path (0.89 ns, on a cell with wide levels) simulates clean.
+     - medium
+     - For every ratioed cell and both output edges, the simulated time from 50% to VIH or VIL is added to td before the worst path is chosen and block.margin_ns is computed.
+     - Not built yet (the block, plan step 7). Listed in signoff/pending.
+   * - S2
+     - hr_filt_x1: no pulse width to be removed is stated and no bench applies a pulse, so a delay line with almost no delay meets every row. For example, 40 ps between taps lets a 100 ps glitch through to Y.
+     - high
+     - The cell's description states the pulse width it must remove. A bench and a project row apply that pulse in both polarities at both corners and require Y to stay on its side of 50% of VDD.
+     - Not built yet (a release cell). Listed in signoff/pending.

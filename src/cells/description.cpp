@@ -1,0 +1,59 @@
+#include "cells/description.hpp"
+
+#include <set>
+#include <toml++/toml.hpp>
+
+#include "geom/geom.hpp"
+
+namespace hr {
+
+Description Description::from_toml(const std::string &path) {
+  toml::table doc;
+  try {
+    doc = toml::parse_file(path);
+  } catch (const toml::parse_error &e) {
+    throw Error("cannot read cell description " + path + ": " + std::string(e.description()));
+  }
+  Description d;
+  auto text = [&](const char *key, bool required) {
+    auto value = doc[key].value<std::string>();
+    if (!value && required) throw Error("cell description " + path + " has no " + key);
+    return value.value_or("");
+  };
+  d.name = text("name", true);
+  d.recipe = text("recipe", true);
+  d.function = text("function", true);
+  d.sizing = text("sizing", false);
+  d.sites = static_cast<int>(doc["sites"].value<std::int64_t>().value_or(0));
+  if (d.sites <= 0) throw Error("cell description " + path + " needs a positive whole number of sites");
+
+  auto *ports = doc["ports"].as_array();
+  if (!ports || ports->empty()) throw Error("cell description " + path + " has no [[ports]] entries");
+  static const std::set<std::string> directions = {"input", "output", "power", "ground"};
+  std::set<std::string> seen;
+  for (auto &node : *ports) {
+    auto *entry = node.as_table();
+    if (!entry) throw Error("cell description " + path + ": each ports entry must be a table");
+    PortInfo p{(*entry)["name"].value_or(std::string()), (*entry)["direction"].value_or(std::string())};
+    if (p.name.empty()) throw Error("cell description " + path + ": a port has no name");
+    if (!directions.count(p.direction))
+      throw Error("cell description " + path + ": port " + p.name + " has direction '" + p.direction + "'");
+    if (!seen.insert(p.name).second) throw Error("cell description " + path + ": port " + p.name + " twice");
+    d.ports.push_back(p);
+  }
+  return d;
+}
+
+const PortInfo &Description::port(const std::string &wanted) const {
+  for (const auto &p : ports)
+    if (p.name == wanted) return p;
+  throw Error("cell " + name + " has no port " + wanted);
+}
+
+std::vector<std::string> Description::port_names() const {
+  std::vector<std::string> names;
+  for (const auto &p : ports) names.push_back(p.name);
+  return names;
+}
+
+}  // namespace hr

@@ -1,0 +1,14 @@
+// LEF abstract of a row cell, from the same cell object as the GDS
+#pragma once
+#include <string>
+
+#include "cells/description.hpp"
+#include "geom/geom.hpp"
+#include "netlist/cdl.hpp"
+
+namespace hr {
+
+std::string lef_macro(const Cell &cell, const Description &desc, const Subckt &schematic, const std::string &site);
+std::string lef_library(const std::string &macros);
+
+}  // namespace hr

@@ -1,0 +1,80 @@
+#include <CLI/CLI.hpp>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+
+#include "cells/library.hpp"
+#include "cells/rulecases.hpp"
+#include "geom/gds.hpp"
+#include "geom/lef.hpp"
+
+using namespace hr;
+namespace fs = std::filesystem;
+
+int main(int argc, char **argv) {
+  CLI::App app{"hr_cells generator for IHP SG13G2"};
+  app.require_subcommand(1);
+  Paths paths;
+  if (const char *env = std::getenv("PDK_ROOT")) paths.pdk_root = env;
+  app.add_option("--pdk-root", paths.pdk_root, "process kits folder (default $PDK_ROOT)");
+  app.add_option("--kit", paths.kit, "kit under the PDK root");
+  app.add_option("--rules", paths.rules, "rule table (default: the kit's sg13g2_tech_default.json)");
+  app.add_option("--tech", paths.tech, "row template");
+  app.add_option("--cells-dir", paths.cells, "folder of cell sources");
+
+  std::string cell_name, out, dump;
+  auto *gds = app.add_subcommand("gds", "draw a cell into a GDS file");
+  gds->add_option("--cell", cell_name)->required();
+  gds->add_option("--out", out)->required();
+  gds->add_option("--dump", dump, "JSON of every shape and label");
+  auto *lef = app.add_subcommand("lef", "write a cell's LEF abstract");
+  lef->add_option("--cell", cell_name)->required();
+  lef->add_option("--out", out)->required();
+  auto *cases = app.add_subcommand("rulecases", "write the rule cases as GDS with their records");
+  cases->add_option("--out", out)->required();
+
+  try {
+    app.parse(argc, argv);
+  } catch (const CLI::ParseError &e) {
+    return app.exit(e);
+  }
+
+  try {
+    Kit kit = load_kit(paths);
+    if (gds->parsed()) {
+      auto built = build_cell(paths, kit, cell_name);
+      write_gds(out, {&built.cell}, kit.layers, "hr_cells");
+      if (!dump.empty()) write_file_atomic(dump, dump_cell(built.cell, kit.layers).dump(1) + "\n");
+    } else if (lef->parsed()) {
+      auto built = build_cell(paths, kit, cell_name);
+      write_file_atomic(out, lef_library(lef_macro(built.cell, built.description, built.schematic, kit.row.site)));
+    } else if (cases->parsed()) {
+      auto list = rule_cases(kit.rules);
+      nlohmann::json index = nlohmann::json::array();
+      fs::create_directories(out);
+      for (const auto &c : list) {
+        Coord figure = measure(c);
+        if ((figure == c.value) != c.legal)
+          throw Error("rule case " + c.name + " measures " + std::to_string(figure) + " against " +
+                      std::to_string(c.value));
+        nlohmann::json entry = {{"name", c.name}, {"rule", c.rule},       {"kind", c.kind},
+                                {"layers", c.layers}, {"legal", c.legal}, {"gds", c.name + ".gds"},
+                                {"dump", c.name + ".json"}};
+        entry[c.kind == "area" ? "value_nm2" : "value_nm"] = c.value;
+        index.push_back(entry);
+        write_file_atomic((fs::path(out) / (c.name + ".json")).string(), dump_cell(c.cell, kit.layers).dump(1) + "\n");
+        write_gds((fs::path(out) / (c.name + ".gds")).string(), {&c.cell}, kit.layers, "hr_rulecases");
+      }
+      write_file_atomic((fs::path(out) / "cases.json").string(), index.dump(1) + "\n");
+    }
+  } catch (const std::exception &e) {
+    std::cerr << "hrcells: error: " << e.what() << "\n";
+    if (!out.empty() && (gds->parsed() || lef->parsed())) {
+      std::error_code ignored;
+      fs::remove(out + ".partial", ignored);
+    }
+    return 1;
+  }
+  return 0;
+}

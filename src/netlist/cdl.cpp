@@ -1,0 +1,136 @@
+#include "netlist/cdl.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <fstream>
+#include <sstream>
+
+namespace hr {
+
+const std::vector<std::string> &known_models() {
+  static const std::vector<std::string> models = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos",
+                                                  "sg13_hv_pmos"};
+  return models;
+}
+
+bool Device::is_pmos() const { return model.find("pmos") != std::string::npos; }
+
+const Device &Subckt::device(const std::string &wanted) const {
+  for (const auto &d : devices)
+    if (d.name == wanted) return d;
+  throw Error("subcircuit " + name + " has no device " + wanted);
+}
+
+static std::string lower(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
+  return s;
+}
+
+Coord parse_length(const std::string &text, const std::string &where) {
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception &) {
+    throw Error(where + ": cannot read length '" + text + "'");
+  }
+  std::string suffix = lower(text.substr(used));
+  double scale = 1.0;  // metres
+  if (suffix.empty()) scale = 1.0;
+  else if (suffix == "u" || suffix == "um") scale = 1e-6;
+  else if (suffix == "n" || suffix == "nm") scale = 1e-9;
+  else if (suffix == "p") scale = 1e-12;
+  else throw Error(where + ": unknown unit in length '" + text + "'");
+  double nm = value * scale * 1e9;
+  if (nm <= 0) throw Error(where + ": length '" + text + "' is not positive");
+  return static_cast<Coord>(std::llround(nm));
+}
+
+// joins '+' continuation lines and drops comments
+static std::vector<std::pair<int, std::string>> logical_lines(std::istream &in) {
+  std::vector<std::pair<int, std::string>> out;
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    auto first = line.find_first_not_of(" \t");
+    if (first == std::string::npos) continue;
+    if (line[first] == '*') continue;
+    if (line[first] == '+') {
+      if (out.empty()) throw Error("line " + std::to_string(number) + ": continuation with nothing before it");
+      out.back().second += " " + line.substr(first + 1);
+      continue;
+    }
+    auto semicolon = line.find(';');
+    if (semicolon != std::string::npos) line = line.substr(0, semicolon);
+    out.emplace_back(number, line);
+  }
+  return out;
+}
+
+std::vector<Subckt> read_cdl(const std::string &path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read netlist " + path);
+  std::vector<Subckt> result;
+  Subckt *open = nullptr;
+
+  for (auto &[number, text] : logical_lines(in)) {
+    std::istringstream words(text);
+    std::vector<std::string> tokens;
+    for (std::string t; words >> t;) tokens.push_back(t);
+    if (tokens.empty()) continue;
+    const std::string where = path + ":" + std::to_string(number);
+    const std::string head = lower(tokens[0]);
+
+    if (head == ".subckt") {
+      if (open) throw Error(where + ": .SUBCKT inside " + open->name);
+      if (tokens.size() < 2) throw Error(where + ": .SUBCKT without a name");
+      result.push_back({tokens[1], {tokens.begin() + 2, tokens.end()}, {}});
+      open = &result.back();
+    } else if (head == ".ends") {
+      if (!open) throw Error(where + ": .ENDS without .SUBCKT");
+      open = nullptr;
+    } else if (head[0] == 'm') {
+      if (!open) throw Error(where + ": device outside a subcircuit");
+      if (tokens.size() < 6) throw Error(where + ": device " + tokens[0] + " needs four nets and a model");
+      Device d{tokens[0], tokens[1], tokens[2], tokens[3], tokens[4], tokens[5], 0, 0};
+      if (std::find(known_models().begin(), known_models().end(), d.model) == known_models().end())
+        throw Error(where + ": device " + d.name + " has unknown model " + d.model);
+      for (std::size_t i = 6; i < tokens.size(); ++i) {
+        auto eq = tokens[i].find('=');
+        if (eq == std::string::npos) throw Error(where + ": cannot read '" + tokens[i] + "'");
+        std::string key = lower(tokens[i].substr(0, eq));
+        std::string value = tokens[i].substr(eq + 1);
+        if (key == "w") d.w = parse_length(value, where);
+        else if (key == "l") d.l = parse_length(value, where);
+        else if (key == "m" || key == "ng") {
+          if (value != "1") throw Error(where + ": device " + d.name + " has " + key + "=" + value +
+                                        "; draw each device as its own instance");
+        } else if (key == "as" || key == "ad" || key == "ps" || key == "pd") {
+          // diffusion figures come from the layout
+        } else
+          throw Error(where + ": device " + d.name + " has unknown parameter " + key);
+      }
+      if (d.w == 0) throw Error(where + ": device " + d.name + " has no w=");
+      if (d.l == 0) throw Error(where + ": device " + d.name + " has no l=");
+      open->devices.push_back(d);
+    } else if (head[0] == '.') {
+      if (head != ".global" && head != ".param" && head != ".end")
+        throw Error(where + ": unsupported card " + tokens[0]);
+    } else {
+      throw Error(where + ": cannot read '" + tokens[0] + "'");
+    }
+  }
+  if (open) throw Error(path + ": subcircuit " + open->name + " has no .ENDS");
+  return result;
+}
+
+Subckt read_subckt(const std::string &path, const std::string &name) {
+  for (auto &s : read_cdl(path))
+    if (s.name == name) return s;
+  throw Error("netlist " + path + " has no subcircuit " + name);
+}
+
+}  // namespace hr

@@ -1,0 +1,26 @@
+import json
+
+import pytest
+
+
+def built(result, *paths):
+    assert result.returncode == 0, f"hrcells exited {result.returncode}: {result.stderr}"
+    for path in paths:
+        assert path.exists(), f"hrcells wrote no {path.name}"
+
+
+@pytest.fixture(scope="session")
+def maj3(hrcells, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("maj3")
+    gds, dump = folder / "hr_maj3_x1.gds", folder / "hr_maj3_x1.json"
+    built(hrcells("gds", "--cell", "hr_maj3_x1", "--out", gds, "--dump", dump), gds, dump)
+    return gds, json.loads(dump.read_text())
+
+
+@pytest.fixture(scope="session")
+def rule_cases(hrcells, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rulecases")
+    built(hrcells("rulecases", "--out", folder), folder / "cases.json")
+    cases = json.loads((folder / "cases.json").read_text())
+    assert cases, "cases.json lists no case"
+    return folder, cases

@@ -1,0 +1,72 @@
+# hr_cells
+
+hr_cells is a cell library and a C++ tool, `hrcells`, for the IHP SG13G2 process. We use it to compare ratioed threshold gates with static CMOS as on-line checkers and voters, on real layout and after extraction. Each cell is drawn by our own geometry core from its hand-written CDL netlist, its description and the row template, and signed off with `signoff`.
+
+So far the library contains one cell:
+
+| cell | function | output |
+|---|---|---|
+| hr_maj3_x1 | static mirror majority of A, B and C | Y, full swing |
+
+The threshold voter, the checkers and the release cells are listed in signoff/pending until they are drawn.
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is installed on the machine, and `signoff help` describes it. We configure it in signoff/hrcells.toml, which includes the locked specification signoff/hrcells.limits.toml. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Building and testing
+
+On a fresh machine two commands set everything up:
+
+| command | what it does |
+|---|---|
+| `make` | builds `hrcells`, draws every cell into build/gds/, writes build/lef/, extracts with `signoff extract` and runs `signoff run signoff/hrcells.toml`, with its output kept in build/signoff.log |
+| `make test` | builds `hrcells` and runs the unit tests with ctest, then the read-back and command-line tests with pytest |
+
+`make` fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. Both commands start with scripts/install-deps.sh, which installs whatever is missing through apt and pip when run as root. Run as another user, it stops and names the missing packages. PDK_ROOT defaults to /opt/pdk and PYTHON_EXE to /opt/eda/bin/python3.
+
+| source | package | used for |
+|---|---|---|
+| Debian | libboost-dev | Boost.Polygon booleans |
+| Debian | nlohmann-json3-dev | the kit's rule table |
+| Debian | libtomlplusplus-dev | cell descriptions and the row template |
+| Debian | libcli11-dev | the command line |
+| Debian | catch2 | unit tests |
+| Debian | cmake, g++, make | build |
+| Debian | rsync | copying the locked files (`signoff help project`) |
+| PyPI | gdstk, pytest | read-back and command-line tests |
+
+klayout.db comes with $PYTHON_EXE. gdstk and klayout.db are used in tests only.
+
+Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF files into views/lef/ for a commit. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a LEF.
+
+CI runs .ci/run, which installs the packages, runs `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
+
+## Repository
+
+| path | contents |
+|---|---|
+| src/geom/ | rectangles, layers, rule table, Boost.Polygon helpers, GDS and LEF writers |
+| src/netlist/ | CDL reader |
+| src/cells/ | row template and one layout recipe per topology |
+| src/hrcells.cpp | command line |
+| cells/NAME/ | NAME.cdl (the schematic) and NAME.toml (ports and Liberty function) |
+| tech/ | sg13g2_row.toml, the row template |
+| views/ | committed views, written by `make views` |
+| signoff/ | hrcells.toml, hrcells.limits.toml (locked), pending |
+| tests/unit/ | Catch2 unit tests |
+| tests/readback/ | pytest tests that read our GDS back with klayout.db and gdstk |
+| tests/cli/ | pytest tests of the `hrcells` command line |
+| tests/cases/ | test inputs that we write |
+| tests/fixtures/ | files taken from elsewhere |
+| doc/ | design_review.rst |
+| scripts/ | install-deps.sh |
+| .ci/run | the CI script |
+
+## Benchmark
+
+`make bench` times 20 whole runs each of `hrcells gds` and `hrcells lef` on hr_maj3_x1 and writes the mean and least wall time per run to build/bench.txt. It is a benchmark, not a test. Figures are added after the first `make bench` run.
+
+## Pending
+
+signoff/pending holds one row for every item that is unmet or not built yet, a key followed by two or more spaces and a plain reason. Keys of the form hrcells:CHECK or hrcells:CHECK:ITEM name signoff's own checks, and the others (cell:, release:, view:, study:, fault:, corner:, review:) are our own. CI prints the file on every run. No release is made while it holds a row.
