@@ -19,7 +19,7 @@ TEST_CASE("the majority schematic reads with every size") {
   auto s = read_subckt(std::string(HRCELLS_SOURCE_DIR) + "/cells/hr_maj3_x1/hr_maj3_x1.cdl", "hr_maj3_x1");
   CHECK(s.ports == std::vector<std::string>{"A", "B", "C", "Y", "VDD", "VSS"});
   CHECK(s.devices.size() == 12);
-  CHECK(s.device("MP6").w == 1120);
+  CHECK(s.device("MP6").w == 1000);
   CHECK(s.device("MN6").l == 130);
   CHECK(s.device("MP6").is_pmos());
   CHECK_FALSE(s.device("MN6").is_pmos());

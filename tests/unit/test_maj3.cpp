@@ -69,7 +69,7 @@ TEST_CASE("each signal pin offers a Via1 landing on a pin-grid crossing") {
 }
 
 TEST_CASE("every schematic device is drawn and its width moves the layout") {
-  auto paths = edited_copy("hr_maj3_x1.cdl", "sg13_lv_pmos w=1.12u", "sg13_lv_pmos w=1.00u");
+  auto paths = edited_copy("hr_maj3_x1.cdl", "sg13_lv_pmos w=1.00u", "sg13_lv_pmos w=0.90u");
   auto narrow = build_cell(paths, test_kit(), "hr_maj3_x1");
   auto activ_heights = [](const Cell &c) {
     std::vector<Coord> h;
@@ -77,12 +77,15 @@ TEST_CASE("every schematic device is drawn and its width moves the layout") {
       if (s.layer == "Activ") h.push_back(s.bbox().height());
     return h;
   };
-  CHECK(activ_heights(majority().cell) == std::vector<Coord>{720, 1120});
-  CHECK(activ_heights(narrow.cell) == std::vector<Coord>{720, 1000});
+  CHECK(activ_heights(majority().cell) == std::vector<Coord>{600, 1000});
+  CHECK(activ_heights(narrow.cell) == std::vector<Coord>{600, 900});
 }
 
 TEST_CASE("a PMOS too wide for the channel levels is refused") {
-  auto paths = edited_copy("hr_maj3_x1.cdl", "sg13_lv_pmos w=1.12u", "sg13_lv_pmos w=1.30u");
+  // 1.035 um leaves exactly Cnt_e between the U-level contact and the PMOS diffusion
+  auto widest = edited_copy("hr_maj3_x1.cdl", "sg13_lv_pmos w=1.00u", "sg13_lv_pmos w=1.035u");
+  CHECK_NOTHROW(build_cell(widest, test_kit(), "hr_maj3_x1"));
+  auto paths = edited_copy("hr_maj3_x1.cdl", "sg13_lv_pmos w=1.00u", "sg13_lv_pmos w=1.04u");
   CHECK_THROWS_WITH(build_cell(paths, test_kit(), "hr_maj3_x1"), ContainsSubstring("no room"));
 }
 
