@@ -8,6 +8,7 @@
 #include "cells/rulecases.hpp"
 #include "geom/gds.hpp"
 #include "geom/lef.hpp"
+#include "sizing/size_command.hpp"
 
 using namespace hr;
 namespace fs = std::filesystem;
@@ -34,6 +35,24 @@ int main(int argc, char **argv) {
   auto *cases = app.add_subcommand("rulecases", "write the rule cases as GDS with their records");
   cases->add_option("--out", out)->required();
 
+  SizeOptions sizing;
+  auto *size = app.add_subcommand("size", "KP and Vt, the threshold windows and the simulated levels of a stage");
+  size->add_option("--m", sizing.m, "inputs that pull the output low with CLK high")->required();
+  size->add_option("--n", sizing.n, "inputs of the stage")->required();
+  size->add_option("--corner", sizing.corners, "corner of the specification (default: every one)");
+  size->add_option("--spec", sizing.spec, "specification with the corners");
+  size->add_option("--wn", sizing.wn, "input NMOS width, um");
+  size->add_option("--ln", sizing.ln, "input NMOS length, um");
+  size->add_option("--lp", sizing.lp, "PMOS length, um");
+  size->add_option("--wpmm", sizing.wpmm, "pmm width, um (default: from the windows)");
+  size->add_option("--lpmm", sizing.lpmm, "pmm length, um");
+  size->add_option("--wpm1", sizing.wpm1, "pm1 width, um (default: from the windows)");
+  size->add_option("--lpm1", sizing.lpm1, "pm1 length, um");
+  size->add_option("--margin-mv", sizing.margin_mv, "VOHMIN above VIH and VOLMAX below VIL, mV");
+  size->add_option("--label", sizing.label, "name of the records (default mMnN)");
+  size->add_option("--out-dir", sizing.out_dir, "folder of the records and runs");
+  size->add_option("--jobs", sizing.jobs, "ngspice sessions at once (default: the core count)");
+
   try {
     app.parse(argc, argv);
   } catch (const CLI::ParseError &e) {
@@ -41,6 +60,11 @@ int main(int argc, char **argv) {
   }
 
   try {
+    if (size->parsed()) {
+      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
+      sizing.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
+      return run_size(sizing, std::cout, std::cerr);
+    }
     Kit kit = load_kit(paths);
     if (gds->parsed()) {
       auto built = build_cell(paths, kit, cell_name);

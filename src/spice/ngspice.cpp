@@ -1,0 +1,173 @@
+#include "spice/ngspice.hpp"
+
+#include <algorithm>
+#include <atomic>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <regex>
+#include <sstream>
+#include <thread>
+#include <toml++/toml.hpp>
+
+#include "geom/geom.hpp"
+
+namespace fs = std::filesystem;
+
+namespace hr {
+
+std::vector<Corner> read_corners(const std::string &limits_toml) {
+  toml::table doc;
+  try {
+    doc = toml::parse_file(limits_toml);
+  } catch (const toml::parse_error &e) {
+    throw Error("cannot read corners from " + limits_toml + ": " + std::string(e.description()));
+  }
+  std::vector<Corner> corners;
+  auto *list = doc["corner"].as_array();
+  if (!list || list->empty()) throw Error(limits_toml + " has no [[corner]] entries");
+  for (auto &node : *list) {
+    auto *t = node.as_table();
+    if (!t) throw Error(limits_toml + ": a [[corner]] entry is not a table");
+    Corner c{(*t)["name"].value_or(std::string()), (*t)["process"].value_or(std::string()),
+             (*t)["vdd"].value_or(0.0), (*t)["temp"].value_or(-1000.0)};
+    if (c.name.empty() || c.process.empty() || c.vdd <= 0 || c.temp < -273)
+      throw Error(limits_toml + ": corner '" + c.name + "' lacks a name, process, vdd or temp");
+    corners.push_back(c);
+  }
+  return corners;
+}
+
+const Corner &find_corner(const std::vector<Corner> &corners, const std::string &name) {
+  std::string known;
+  for (const auto &c : corners) {
+    if (c.name == name) return c;
+    known += (known.empty() ? "" : ", ") + c.name;
+  }
+  throw Error("unknown corner " + name + " (the specification has " + known + ")");
+}
+
+std::string SpiceKit::mos_lv_lib() const { return root + "/libs.tech/ngspice/models/cornerMOSlv.lib"; }
+std::string SpiceKit::stdcell_spice() const { return root + "/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"; }
+std::vector<std::string> SpiceKit::osdi() const { return {root + "/libs.tech/ngspice/osdi/psp103.osdi"}; }
+
+void SpiceKit::require_files() const {
+  if (!fs::is_directory(root)) throw Error("kit root " + root + " does not exist");
+  for (const auto &f : {mos_lv_lib(), stdcell_spice()})
+    if (!fs::is_regular_file(f)) throw Error("model file " + f + " does not exist");
+  for (const auto &f : osdi())
+    if (!fs::is_regular_file(f)) throw Error("model file " + f + " does not exist");
+}
+
+std::string SpiceKit::header(const Corner &corner) const {
+  static const std::map<std::string, std::string> sections = {
+      {"tt", "mos_tt"}, {"ss", "mos_ss"}, {"ff", "mos_ff"}, {"sf", "mos_sf"}, {"fs", "mos_fs"}};
+  auto it = sections.find(corner.process);
+  if (it == sections.end()) throw Error("corner " + corner.name + " has unknown process " + corner.process);
+  std::ostringstream out;
+  out << ".lib \"" << mos_lv_lib() << "\" " << it->second << "\n"
+      << ".temp " << corner.temp << "\n"
+      << ".options tnom=" << corner.temp << "\n";
+  return out.str();
+}
+
+static std::string slurp(const std::string &path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+static void run_one(const SpiceKit &kit, const Job &job, const std::string &folder) {
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  {
+    std::ofstream init(fs::path(folder) / ".spiceinit");
+    for (const auto &f : kit.osdi()) init << "osdi '" << f << "'\n";
+    init << "set num_threads=1\n";
+  }
+  std::ofstream(fs::path(folder) / "deck.sp") << job.deck;
+  // ngspice reads .spiceinit from the working folder; HOME is pointed there so none other is read
+  std::string command = "cd '" + folder + "' && HOME='" + fs::absolute(folder).string() +
+                        "' ngspice -b deck.sp > ngspice.log 2>&1";
+  int status = std::system(command.c_str());
+  std::string log = slurp((fs::path(folder) / "ngspice.log").string());
+  static const std::regex bad(R"((^|\n)\s*(Error|error:|ERROR)|could not find|failed!|Simulation interrupted|no simulations run)");
+  if (status != 0) throw Error("ngspice run " + job.name + " exited with status " + std::to_string(status) + ", see " + folder);
+  if (std::regex_search(log, bad)) throw Error("ngspice run " + job.name + " reported an error, see " + folder + "/ngspice.log");
+  for (const auto &out : job.outputs)
+    if (!fs::is_regular_file(fs::path(folder) / out))
+      throw Error("ngspice run " + job.name + " did not write " + out + ", see " + folder);
+}
+
+std::vector<JobResult> run_jobs(const SpiceKit &kit, const std::vector<Job> &jobs, const std::string &base,
+                                int workers) {
+  kit.require_files();
+  if (workers < 1) workers = 1;
+  std::vector<JobResult> results(jobs.size());
+  std::vector<std::string> errors(jobs.size());
+  std::atomic<std::size_t> next{0};
+  auto worker = [&]() {
+    for (std::size_t i = next++; i < jobs.size(); i = next++) {
+      std::string folder = (fs::absolute(base) / jobs[i].name).string();
+      try {
+        run_one(kit, jobs[i], folder);
+        results[i] = {jobs[i].name, folder, (fs::path(folder) / "ngspice.log").string()};
+      } catch (const std::exception &e) {
+        errors[i] = e.what();
+      }
+    }
+  };
+  std::vector<std::thread> pool;
+  for (int i = 0; i < std::min<int>(workers, static_cast<int>(jobs.size())); ++i) pool.emplace_back(worker);
+  for (auto &t : pool) t.join();
+  for (const auto &e : errors)
+    if (!e.empty()) throw Error(e);
+  return results;
+}
+
+std::vector<std::vector<double>> read_wrdata(const std::string &path, std::size_t columns) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read simulation output " + path);
+  std::vector<std::vector<double>> out(columns);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::istringstream words(line);
+    std::vector<double> values;
+    std::string word;
+    while (words >> word) {
+      try {
+        std::size_t used = 0;
+        values.push_back(std::stod(word, &used));
+        if (used != word.size()) throw std::invalid_argument(word);
+      } catch (const std::exception &) {
+        throw Error(path + ":" + std::to_string(number) + ": cannot read '" + word + "'");
+      }
+    }
+    if (values.empty()) continue;
+    if (values.size() != columns)
+      throw Error(path + ":" + std::to_string(number) + ": " + std::to_string(values.size()) + " columns, expected " +
+                  std::to_string(columns));
+    for (std::size_t i = 0; i < columns; ++i) out[i].push_back(values[i]);
+  }
+  if (out[0].empty()) throw Error("simulation output " + path + " is empty");
+  return out;
+}
+
+std::map<std::string, double> read_values(const std::string &path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read " + path);
+  std::map<std::string, double> values;
+  static const std::regex line_re(R"(^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$)");
+  std::string line;
+  while (std::getline(in, line)) {
+    std::smatch m;
+    if (std::regex_match(line, m, line_re)) values[m[1].str()] = std::stod(m[2].str());
+  }
+  return values;
+}
+
+}  // namespace hr

@@ -1,0 +1,48 @@
+// ngspice sessions: corners, decks, run folders and a pool of workers
+#pragma once
+#include <map>
+#include <string>
+#include <vector>
+
+namespace hr {
+
+struct Corner {
+  std::string name, process;
+  double vdd = 0, temp = 0;
+};
+
+// corners of the locked specification
+std::vector<Corner> read_corners(const std::string &limits_toml);
+const Corner &find_corner(const std::vector<Corner> &corners, const std::string &name);
+
+struct SpiceKit {
+  std::string root;  // the kit folder under PDK_ROOT
+  std::string mos_lv_lib() const;
+  std::string stdcell_spice() const;
+  std::vector<std::string> osdi() const;
+  void require_files() const;
+  // model include and temperature for a corner
+  std::string header(const Corner &corner) const;
+};
+
+struct Job {
+  std::string name;    // also the run folder's name
+  std::string deck;    // full deck text, title line first
+  std::vector<std::string> outputs;  // files the deck must write
+};
+
+struct JobResult {
+  std::string name, folder, log;
+};
+
+// runs every job in its own folder under base, at most workers at a time, one thread each;
+// any failed run throws naming the job
+std::vector<JobResult> run_jobs(const SpiceKit &kit, const std::vector<Job> &jobs, const std::string &base,
+                                int workers);
+
+// a wrdata file: columns x0 y0 x1 y1 ...; returns the columns
+std::vector<std::vector<double>> read_wrdata(const std::string &path, std::size_t columns);
+// "name = value" lines
+std::map<std::string, double> read_values(const std::string &path);
+
+}  // namespace hr
