@@ -31,7 +31,7 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - With CLK low an m = 2 cell must tell two conducting inputs from three, a 3:2 current ratio (4:3 for m = 3), while the early probe showed only a 2:1 case. Interpolated to ss, the m = 2 window is about 0.36 V to 0.72 V, a few tens of millivolts outside the sg13g2_dfrbp_1 D-input band near 0.5 V to 0.6 V, which device mismatch can close.
      - high
      - ``hrcells size`` sizes pmm for CLK high (m - 1 against m) and pmm with pm1 for CLK low (m against m + 1), with VOHMIN and VOLMAX taken from the flop's measured VIH and VIL at the same corner. Levels and slew thresholds are the worst over both corners. A window bench per ratioed cell holds the least distance from any read to the band at 0 or more over 30 mismatch samples, and a cell that cannot clear it stays a listed miss with its levels.
-     - Not built yet. Planned: the window rows of the locked specification, and a size test at tt and ss with k = m - 1, m and m + 1 in both CLK phases.
+     - tests/cli/test_size.py runs ``hrcells size --m 2 --n 3`` at both corners and holds the six reads beside the flop's band. The run at commit a42cc61 confirmed the case: -2 mV at slow_1p08V_125C with CLK low and three inputs on (doc/sizing.md). The window rows of the locked specification are not built yet.
    * - R5
      - A read between VIL and VIH counted as neither 0 nor 1, so the word counted as non-code. For example, reads of 0.55 V and 0.28 V against a 0.45 V to 0.60 V band passed as non-code, while a real flop switching near 0.50 V samples the code pair (1,0).
      - high
