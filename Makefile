@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-CELLS := hr_maj3_x1
+CELLS := hr_maj3_x1 hr_thr2of3_x1
 HRCELLS := build/bin/hrcells
 SIGNOFF_CONFIG := signoff/hrcells.toml
 BENCH_CELL := hr_maj3_x1

@@ -41,6 +41,23 @@ Description Description::from_toml(const std::string &path) {
     if (!seen.insert(p.name).second) throw Error("cell description " + path + ": port " + p.name + " twice");
     d.ports.push_back(p);
   }
+  if (auto *t = doc["threshold"].as_table()) {
+    d.ratioed = true;
+    auto &th = d.threshold;
+    th.m = static_cast<int>((*t)["m"].value_or(std::int64_t(0)));
+    th.n = static_cast<int>((*t)["n"].value_or(std::int64_t(0)));
+    th.clock = (*t)["clock"].value_or(std::string());
+    th.output = (*t)["output"].value_or(std::string());
+    th.margin_mv = (*t)["margin_mv"].value_or(0.0);
+    if (auto *inputs = (*t)["inputs"].as_array())
+      for (auto &i : *inputs) th.inputs.push_back(i.value_or(std::string()));
+    if (th.m < 1 || th.n < th.m || static_cast<int>(th.inputs.size()) != th.n || th.clock.empty() ||
+        th.output.empty())
+      throw Error("cell description " + path + ": [threshold] needs 1 <= m <= n, n inputs, a clock and an output");
+    for (const auto &name : th.inputs) d.port(name);
+    d.port(th.clock);
+    d.port(th.output);
+  }
   return d;
 }
 

@@ -10,6 +10,14 @@ struct PortInfo {
   std::string direction;  // input, output, power, ground
 };
 
+// the m/(m+1) stage of a ratioed cell
+struct Threshold {
+  int m = 0, n = 0;
+  std::vector<std::string> inputs;
+  std::string clock, output;
+  double margin_mv = 0;  // VOHMIN above VIH and VOLMAX below VIL
+};
+
 struct Description {
   std::string name;
   std::string recipe;
@@ -17,6 +25,8 @@ struct Description {
   std::vector<PortInfo> ports;
   std::string function;
   std::string sizing;
+  bool ratioed = false;
+  Threshold threshold;
 
   static Description from_toml(const std::string &path);
   const PortInfo &port(const std::string &name) const;

@@ -41,6 +41,8 @@ BuiltCell build_cell(const Paths &paths, const Kit &kit, const std::string &name
   Cell cell;
   if (desc.recipe == "maj3")
     cell = draw_maj3(desc, schematic, kit.rules, kit.row);
+  else if (desc.recipe == "threshold")
+    cell = draw_threshold(desc, schematic, kit.rules, kit.row);
   else
     throw Error("cell " + name + " asks for unknown recipe " + desc.recipe);
 

@@ -8,6 +8,7 @@
 
 namespace hr {
 
+Cell draw_threshold(const Description &desc, const Subckt &subckt, const Rules &rules, const RowTemplate &row);
 Cell draw_maj3(const Description &desc, const Subckt &subckt, const Rules &rules, const RowTemplate &row);
 
 }  // namespace hr

@@ -18,6 +18,14 @@ def maj3(hrcells, tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def thr2of3(hrcells, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("thr2of3")
+    gds, dump = folder / "hr_thr2of3_x1.gds", folder / "hr_thr2of3_x1.json"
+    built(hrcells("gds", "--cell", "hr_thr2of3_x1", "--out", gds, "--dump", dump), gds, dump)
+    return gds, json.loads(dump.read_text())
+
+
+@pytest.fixture(scope="session")
 def rule_cases(hrcells, tmp_path_factory):
     folder = tmp_path_factory.mktemp("rulecases")
     built(hrcells("rulecases", "--out", folder), folder / "cases.json")

@@ -71,6 +71,20 @@ def test_maj3_layers_follow_kit(maj3):
     assert layer_problems(maj3[1], gdsread.kit_layers()) == []
 
 
+# hr_thr2of3_x1
+
+@pytest.mark.parametrize("reader", READERS)
+def test_thr2of3_reads_back(thr2of3, reader):
+    gds, dump = thr2of3
+    assert dump["cell"] == "hr_thr2of3_x1"
+    assert dump["shapes"] and dump["labels"]
+    assert readback_problems(reader, gds, dump) == []
+
+
+def test_thr2of3_layers_follow_kit(thr2of3):
+    assert layer_problems(thr2of3[1], gdsread.kit_layers()) == []
+
+
 @pytest.mark.parametrize("reader", READERS)
 def test_moved_shape_is_caught(maj3, reader):
     gds, dump = maj3
