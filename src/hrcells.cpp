@@ -9,6 +9,7 @@
 #include "geom/gds.hpp"
 #include "geom/lef.hpp"
 #include "sizing/size_command.hpp"
+#include "window/window.hpp"
 
 using namespace hr;
 namespace fs = std::filesystem;
@@ -48,10 +49,20 @@ int main(int argc, char **argv) {
   size->add_option("--lpmm", sizing.lpmm, "pmm length, um");
   size->add_option("--wpm1", sizing.wpm1, "pm1 width, um (default: from the windows)");
   size->add_option("--lpm1", sizing.lpm1, "pm1 length, um");
+  size->add_option("--pmm-fingers", sizing.pmm_fingers, "pmm drawn as this many equal fingers");
+  size->add_option("--pm1-fingers", sizing.pm1_fingers, "pm1 drawn as this many equal fingers");
   size->add_option("--margin-mv", sizing.margin_mv, "VOHMIN above VIH and VOLMAX below VIL, mV");
   size->add_option("--label", sizing.label, "name of the records (default mMnN)");
   size->add_option("--out-dir", sizing.out_dir, "folder of the records and runs");
   size->add_option("--jobs", sizing.jobs, "ngspice sessions at once (default: the core count)");
+
+  WindowOptions window;
+  auto *bench = app.add_subcommand("window", "read levels of a ratioed cell against the flop's D-input band");
+  bench->add_option("--cell", window.cell)->required();
+  bench->add_option("--header", window.header, "models, seed and temperature (default $SIGNOFF_HEADER)");
+  bench->add_option("--netlist", window.netlist, "netlist that defines the cell (default $SIGNOFF_NETLIST)");
+  bench->add_option("--dir", window.dir, "run folder (default $SIGNOFF_DIR)");
+  bench->add_option("--vdd", window.vdd, "supply voltage, V (default $SIGNOFF_VDD)");
 
   try {
     app.parse(argc, argv);
@@ -64,6 +75,12 @@ int main(int argc, char **argv) {
       if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
       sizing.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
       return run_size(sizing, std::cout, std::cerr);
+    }
+    if (bench->parsed()) {
+      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
+      window.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
+      window.cells_dir = paths.cells;
+      return run_window(window, std::cout, std::cerr);
     }
     Kit kit = load_kit(paths);
     if (gds->parsed()) {

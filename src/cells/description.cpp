@@ -48,7 +48,18 @@ Description Description::from_toml(const std::string &path) {
     th.n = static_cast<int>((*t)["n"].value_or(std::int64_t(0)));
     th.clock = (*t)["clock"].value_or(std::string());
     th.output = (*t)["output"].value_or(std::string());
-    th.margin_mv = (*t)["margin_mv"].value_or(0.0);
+    for (const auto &[key, value] : *t)
+      if (!std::set<std::string>{"m", "n", "inputs", "clock", "output", "margin_mv", "swing_v"}.count(std::string(key.str())))
+        throw Error("cell description " + path + ": [threshold] has an unknown key " + std::string(key.str()));
+    th.margin_mv = (*t)["margin_mv"].value_or(-1.0);
+    if (th.margin_mv < 0) throw Error("cell description " + path + ": [threshold] needs margin_mv of 0 or more");
+    auto *swing = (*t)["swing_v"].as_array();
+    if (!swing || swing->size() != 2 || !(*swing)[0].is_number() || !(*swing)[1].is_number())
+      throw Error("cell description " + path + ": [threshold] needs swing_v = [highest 0, lowest 1] in volts");
+    th.swing_low = (*swing)[0].value_or(0.0);
+    th.swing_high = (*swing)[1].value_or(0.0);
+    if (!(0 < th.swing_low && th.swing_low < th.swing_high))
+      throw Error("cell description " + path + ": [threshold] swing_v must rise from above 0");
     if (auto *inputs = (*t)["inputs"].as_array())
       for (auto &i : *inputs) th.inputs.push_back(i.value_or(std::string()));
     if (th.m < 1 || th.n < th.m || static_cast<int>(th.inputs.size()) != th.n || th.clock.empty() ||

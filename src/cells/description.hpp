@@ -16,6 +16,7 @@ struct Threshold {
   std::vector<std::string> inputs;
   std::string clock, output;
   double margin_mv = 0;  // VOHMIN above VIH and VOLMAX below VIL
+  double swing_low = 0, swing_high = 0;  // highest 0 and lowest 1 over the corners, V
 };
 
 struct Description {

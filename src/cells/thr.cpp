@@ -34,11 +34,33 @@ Cell draw_threshold(const Description &desc, const Subckt &subckt, const Rules &
     wn = d.w;
     ln = d.l;
   }
-  const Device &pmm = find_device(subckt, vss, out, vdd, true);
-  const Device &pm1 = find_device(subckt, th.clock, out, vdd, true);
-  if (subckt.devices.size() != static_cast<std::size_t>(n + 2))
+  // pmm and pm1 come as fingers, one schematic device each, so the schematic simulates the
+  // narrow-width behaviour of the drawn layout
+  auto fingers_of = [&](const std::string &gate, const std::string &role) {
+    std::vector<const Device *> set;
+    for (const auto &d : subckt.devices) {
+      bool channel = (d.drain == out && d.source == vdd) || (d.drain == vdd && d.source == out);
+      if (d.is_pmos() && d.gate == gate && channel) set.push_back(&d);
+    }
+    if (set.empty())
+      throw Error("subcircuit " + subckt.name + " has no PMOS device with gate " + gate + " between " + out + " and " +
+                  vdd + ", which the recipe needs for " + role);
+    for (const Device *d : set)
+      if (d->w != set[0]->w || d->l != set[0]->l)
+        throw Error("recipe threshold draws the fingers of " + role + " alike, " + d->name + " differs from " +
+                    set[0]->name);
+    return set;
+  };
+  const auto pmm_set = fingers_of(vss, "pmm"), pm1_set = fingers_of(th.clock, "pm1");
+  const Device &pmm = *pmm_set[0], &pm1 = *pm1_set[0];
+  const int pmm_fingers = static_cast<int>(pmm_set.size()), pm1_fingers = static_cast<int>(pm1_set.size());
+  const std::size_t drawn = n + pmm_set.size() + pm1_set.size();
+  if (subckt.devices.size() != drawn)
     throw Error("subcircuit " + subckt.name + " has " + std::to_string(subckt.devices.size()) +
-                " devices, recipe threshold draws n + 2 = " + std::to_string(n + 2));
+                " devices, recipe threshold draws " + std::to_string(drawn) + " of them");
+  if (pm1.w != pmm.w)
+    throw Error("recipe threshold draws one PMOS finger height; pmm fingers are " + fmt_um(pmm.w) + " um and pm1 " +
+                fmt_um(pm1.w) + " um");
   for (const Device *d : {&pmm, &pm1}) rules.require_min("Gat_a", d->l, d->name + " length");
   rules.require_min("Gat_a", ln, "input length");
 
@@ -67,19 +89,10 @@ Cell draw_threshold(const Description &desc, const Subckt &subckt, const Rules &
   const Coord pad_span = 2 * poly_half;
   const Coord bar_top_least = level_in + poly_half + rules.nm("Gat_b") + pad_span;
   const Coord finger_max = p_top - (bar_top_least + rules.nm("Gat_d"));
-  auto fingers = [&](const Device &d) {
-    int count = static_cast<int>((d.w + finger_max - 1) / finger_max);
-    if (d.w % (count * rules.grid()))
-      throw Error(d.name + " of " + fmt_um(d.w) + " um does not split into " + std::to_string(count) +
-                  " equal fingers on the " + fmt_um(rules.grid()) + " um grid, each at most " + fmt_um(finger_max) +
-                  " um");
-    return count;
-  };
-  const int pmm_fingers = fingers(pmm), pm1_fingers = fingers(pm1);
-  const Coord wp = pmm.w / pmm_fingers;
-  if (pm1.w / pm1_fingers != wp)
-    throw Error("recipe threshold draws one PMOS finger height; pmm gives " + fmt_um(wp) + " um and pm1 " +
-                fmt_um(pm1.w / pm1_fingers) + " um");
+  const Coord wp = pmm.w;
+  if (wp > finger_max)
+    throw Error("PMOS fingers of " + fmt_um(wp) + " um are taller than the " + fmt_um(finger_max) +
+                " um at most above the bars");
   const Coord p_bottom = p_top - wp;
   rules.require_min("NW_c", p_bottom - row.nwell_bottom, "NWell enclosure of PMOS");
   rules.require_min("pSD_i", p_bottom - row.psd_pmos_bottom, "pSD enclosure of PMOS gates");

@@ -88,7 +88,8 @@ int run_size(const SizeOptions &o, std::ostream &out, std::ostream &err) {
     pmm = {std::max(pmm.low, r.pmm.low), std::min(pmm.high, r.pmm.high)};
     total = {std::max(total.low, r.total.low), std::min(total.high, r.total.high)};
   }
-  StageSizes sizes{o.m, o.n, o.wn, o.ln, o.wpmm, o.lpmm > 0 ? o.lpmm : o.lp, o.wpm1, o.lpm1 > 0 ? o.lpm1 : o.lp};
+  StageSizes sizes{o.m, o.n, o.wn, o.ln, o.wpmm, o.lpmm > 0 ? o.lpmm : o.lp, o.wpm1, o.lpm1 > 0 ? o.lpm1 : o.lp,
+                   o.pmm_fingers, o.pm1_fingers};
   const double least = 0.15;
   if (o.wpmm <= 0 || o.wpm1 <= 0) {
     double ratio_pmm = (pmm.low + pmm.high) / 2;
@@ -107,8 +108,8 @@ int run_size(const SizeOptions &o, std::ostream &out, std::ostream &err) {
   int status = 0;
   out << std::fixed << std::setprecision(3);
   out << "m/(m+1) stage " << label << ": m = " << o.m << ", n = " << o.n << ", nm " << sizes.wn << "/" << sizes.ln
-      << " um, pmm " << sizes.wpmm << "/" << sizes.lpmm << " um, pm1 " << sizes.wpm1 << "/" << sizes.lpm1
-      << " um, margin " << std::setprecision(0) << o.margin_mv << " mV\n";
+      << " um, pmm " << sizes.wpmm << "/" << sizes.lpmm << " um in " << sizes.pmm_fingers << ", pm1 " << sizes.wpm1
+      << "/" << sizes.lpm1 << " um in " << sizes.pm1_fingers << ", margin " << std::setprecision(0) << o.margin_mv << " mV\n";
   for (auto &r : results) {
     r.reads = stage_reads(sizes);
     read_stage(runs + "/" + r.corner.name + "_stage", r.band, r.reads);
@@ -150,7 +151,8 @@ int run_size(const SizeOptions &o, std::ostream &out, std::ostream &err) {
         {"flop", {{"vil", r.band.vil}, {"vih", r.band.vih}}}, {"vol_max", r.vol}, {"voh_min", r.voh},
         {"relation6_pmm", window_json(r.pmm)}, {"relation7_pmm_pm1", window_json(r.total)},
         {"sizes", {{"wn", sizes.wn}, {"ln", sizes.ln}, {"wpmm", sizes.wpmm}, {"lpmm", sizes.lpmm},
-                   {"wpm1", sizes.wpm1}, {"lpm1", sizes.lpm1}}},
+                   {"wpm1", sizes.wpm1}, {"lpm1", sizes.lpm1},
+                   {"pmm_fingers", sizes.pmm_fingers}, {"pm1_fingers", sizes.pm1_fingers}}},
         {"reads", nlohmann::json::array()}, {"least_margin_mv", worst.margin * 1e3}};
     for (const auto &read : r.reads)
       record["reads"].push_back(

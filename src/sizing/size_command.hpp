@@ -13,6 +13,7 @@ struct SizeOptions {
   int m = 0, n = 0;
   double wn = 0.74, ln = 0.13, lp = 0.13;
   double wpmm = 0, wpm1 = 0, lpmm = 0, lpm1 = 0;  // 0: chosen from the windows
+  int pmm_fingers = 1, pm1_fingers = 1;  // parallel devices of w / fingers each, as drawn
   double margin_mv = 0;
   std::string label;
   std::string out_dir = "build/sizing";

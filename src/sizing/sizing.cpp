@@ -155,9 +155,13 @@ Job stage_job(const SpiceKit &kit, const Corner &corner, const StageSizes &s, co
   d << " vdd vss\n";
   for (int i = 1; i <= s.n; ++i)
     d << "Xnm" << i << " out x" << i << " vss vss sg13_lv_nmos w=" << s.wn << "u l=" << s.ln << "u\n";
-  d << "Xpmm out vss vdd vdd sg13_lv_pmos w=" << s.wpmm << "u l=" << s.lpmm << "u\n"
-    << "Xpm1 out clk vdd vdd sg13_lv_pmos w=" << s.wpm1 << "u l=" << s.lpm1 << "u\n.ends\n"
-    << "Vdd vdd 0 " << corner.vdd << "\n";
+  // narrow fingers read differently from one wide device, so the loads are split as drawn
+  if (s.pmm_fingers < 1 || s.pm1_fingers < 1) throw Error("a load needs at least one finger");
+  for (int f = 1; f <= s.pmm_fingers; ++f)
+    d << "Xpmm" << f << " out vss vdd vdd sg13_lv_pmos w=" << s.wpmm / s.pmm_fingers << "u l=" << s.lpmm << "u\n";
+  for (int f = 1; f <= s.pm1_fingers; ++f)
+    d << "Xpm1" << f << " out clk vdd vdd sg13_lv_pmos w=" << s.wpm1 / s.pm1_fingers << "u l=" << s.lpm1 << "u\n";
+  d << ".ends\nVdd vdd 0 " << corner.vdd << "\n";
   for (std::size_t r = 0; r < reads.size(); ++r) {
     d << "Xs" << r << " o" << r << " " << (reads[r].clk_high ? "vdd" : "0");
     for (int i = 1; i <= s.n; ++i) d << " " << (i <= reads[r].k ? "vdd" : "0");

@@ -60,7 +60,8 @@ Band read_flop_band(const std::string &folder);
 // m/(m+1) stage: n parallel inputs, pmm with its gate on VSS, pm1 with its gate on CLK
 struct StageSizes {
   int m = 0, n = 0;
-  double wn = 0, ln = 0, wpmm = 0, lpmm = 0, wpm1 = 0, lpm1 = 0;  // um
+  double wn = 0, ln = 0, wpmm = 0, lpmm = 0, wpm1 = 0, lpm1 = 0;  // um, whole widths
+  int pmm_fingers = 1, pm1_fingers = 1;
 };
 
 struct Read {

@@ -249,3 +249,25 @@ TEST_CASE("simulation outputs that cannot be read are refused") {
   auto reads = stage_reads(sizes);
   CHECK_THROWS_WITH(read_stage(cases + "levels_short", {0.5, 0.6}, reads), ContainsSubstring("no level o5"));
 }
+
+TEST_CASE("the stage deck splits each load into its drawn fingers") {
+  StageSizes sizes;
+  sizes.m = 2;
+  sizes.n = 3;
+  sizes.wn = 0.82;
+  sizes.ln = 0.13;
+  sizes.wpmm = 2.52;
+  sizes.lpmm = 0.14;
+  sizes.wpm1 = 1.68;
+  sizes.lpm1 = 0.14;
+  sizes.pmm_fingers = 3;
+  sizes.pm1_fingers = 2;
+  Corner typ{"typ_1p20V_25C", "tt", 1.2, 25};
+  auto deck = stage_job(test_spice_kit(), typ, sizes, "fingers").deck;
+  CHECK_THAT(deck, ContainsSubstring("Xpmm3 out vss vdd vdd sg13_lv_pmos w=0.84u l=0.14u"));
+  CHECK_THAT(deck, !ContainsSubstring("Xpmm4"));
+  CHECK_THAT(deck, ContainsSubstring("Xpm12 out clk vdd vdd sg13_lv_pmos w=0.84u l=0.14u"));
+  CHECK_THAT(deck, !ContainsSubstring("Xpm13"));
+  sizes.pm1_fingers = 0;
+  CHECK_THROWS_WITH(stage_job(test_spice_kit(), typ, sizes, "none"), ContainsSubstring("at least one finger"));
+}

@@ -16,17 +16,17 @@ MACRO hr_thr2of3_x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1066 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.625 1.575 1.105 1.785 ;
+        RECT 0.64 1.575 1.105 1.785 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1066 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.295 1.575 1.725 1.785 ;
@@ -36,20 +36,20 @@ MACRO hr_thr2of3_x1
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.0962 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.1066 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.065 1.575 2.545 1.785 ;
+        RECT 2.08 1.575 2.545 1.785 ;
     END
   END C
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.2652 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.2352 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 2.255 1.995 2.575 2.38 ;
+        RECT 2.255 1.995 2.59 2.32 ;
     END
   END CLK
   PIN Y
@@ -57,16 +57,16 @@ MACRO hr_thr2of3_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.945 0.5 1.105 0.94 ;
-        RECT 2.385 0.5 2.545 0.94 ;
-        RECT 0.945 0.94 3.075 1.1 ;
-        RECT 2.915 1.1 3.075 1.575 ;
-        RECT 2.735 1.575 3.075 1.785 ;
-        RECT 2.915 1.785 3.075 2.68 ;
-        RECT 0.795 2.68 3.075 2.84 ;
-        RECT 0.795 2.84 0.955 3.28 ;
-        RECT 1.815 2.84 1.975 3.28 ;
-        RECT 2.915 2.84 3.075 3.28 ;
+        RECT 0.96 0.5 1.12 0.94 ;
+        RECT 2.4 0.5 2.56 0.94 ;
+        RECT 0.96 0.94 3.06 1.1 ;
+        RECT 2.9 1.1 3.06 1.575 ;
+        RECT 2.735 1.575 3.06 1.785 ;
+        RECT 2.9 1.785 3.06 2.68 ;
+        RECT 0.82 2.68 3.06 2.84 ;
+        RECT 0.82 2.84 0.98 3.28 ;
+        RECT 1.86 2.84 2.02 3.28 ;
+        RECT 2.9 2.84 3.06 3.28 ;
     END
   END Y
   PIN VDD
@@ -75,9 +75,9 @@ MACRO hr_thr2of3_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.285 2.68 0.445 3.56 ;
-        RECT 1.305 3.02 1.465 3.56 ;
-        RECT 2.365 3.02 2.525 3.56 ;
+        RECT 0.3 2.68 0.46 3.56 ;
+        RECT 1.34 3.02 1.5 3.56 ;
+        RECT 2.38 3.02 2.54 3.56 ;
         RECT 0 3.56 3.36 4 ;
     END
   END VDD
@@ -88,9 +88,9 @@ MACRO hr_thr2of3_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 3.36 0.22 ;
-        RECT 0.285 0.22 0.445 2.22 ;
-        RECT 1.665 0.22 1.825 0.76 ;
-        RECT 0.235 2.22 0.495 2.38 ;
+        RECT 0.3 0.22 0.46 2.16 ;
+        RECT 1.68 0.22 1.84 0.76 ;
+        RECT 0.25 2.16 0.51 2.32 ;
     END
   END VSS
 END hr_thr2of3_x1

@@ -1,0 +1,342 @@
+#include "window/window.hpp"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iomanip>
+#include <ostream>
+#include <regex>
+#include <sstream>
+
+#include "geom/geom.hpp"
+#include "netlist/cdl.hpp"
+#include "spice/ngspice.hpp"
+
+namespace fs = std::filesystem;
+
+namespace hr {
+
+namespace {
+
+std::string lower(std::string s) {
+  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
+  return s;
+}
+
+std::string slurp(const std::string &path) {
+  std::ifstream in(path);
+  std::stringstream s;
+  s << in.rdbuf();
+  return s.str();
+}
+
+// logical lines of a SPICE file: continuations joined, comment lines and inline comments dropped
+std::vector<std::pair<int, std::vector<std::string>>> spice_lines(const std::string &path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read netlist " + path);
+  std::vector<std::pair<int, std::vector<std::string>>> lines;
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (line.find('\0') != std::string::npos) throw Error(path + ":" + std::to_string(number) + ": not a text line");
+    for (const char *mark : {";", " $"}) {
+      auto at = line.find(mark);
+      if (at != std::string::npos) line.erase(at);
+    }
+    std::istringstream words(line);
+    std::vector<std::string> tokens;
+    for (std::string t; words >> t;) tokens.push_back(t);
+    if (tokens.empty() || tokens[0][0] == '*') continue;
+    if (tokens[0][0] == '+') {
+      if (lines.empty()) throw Error(path + ":" + std::to_string(number) + ": continuation with nothing before it");
+      tokens[0].erase(0, 1);
+      for (auto &t : tokens)
+        if (!t.empty()) lines.back().second.push_back(t);
+      continue;
+    }
+    lines.emplace_back(number, tokens);
+  }
+  return lines;
+}
+
+std::string resolve(const std::string &given, const char *variable, const char *option) {
+  if (!given.empty()) return given;
+  const char *value = std::getenv(variable);
+  if (!value || !*value) throw Error(std::string("no ") + variable + " in the environment and no " + option + " given");
+  return value;
+}
+
+double parse_vdd(const std::string &text) {
+  double value = 0;
+  std::size_t used = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception &) {
+    used = 0;
+  }
+  if (used == 0 || used != text.size() || !(value > 0 && value < 5))
+    throw Error("cannot read supply voltage '" + text + "'");
+  return value;
+}
+
+std::string word_text(const Threshold &threshold, const WindowRead &r) {
+  std::ostringstream s;
+  s << threshold.clock << " " << r.read.clk_high;
+  for (std::size_t i = 0; i < r.on.size(); ++i) s << ", " << threshold.inputs[i] << " " << r.on[i];
+  return s.str();
+}
+
+// Lines that ngspice prints for a bad card or a failed analysis without the word Error at the start.
+const std::regex &ngspice_trouble() {
+  static const std::regex trouble(
+      R"(no such command|is not a valid|Undefined parameter|Unable to open|Too (few|many) (parameters|nodes)|)"
+      R"(unknown subckt|Timestep too small|singular matrix|[Ff]atal|aborted)");
+  return trouble;
+}
+
+}  // namespace
+
+std::vector<WindowRead> window_reads(const Threshold &threshold) {
+  const int n = threshold.n;
+  if (n < 1 || n > 16 || static_cast<int>(threshold.inputs.size()) != n)
+    throw Error("a window bench needs 1 to 16 inputs, each named");
+  StageSizes weights;
+  weights.m = threshold.m;
+  weights.n = n;
+  std::vector<WindowRead> reads;
+  for (const auto &read : stage_reads(weights))
+    for (int mask = (1 << n) - 1; mask >= 0; --mask) {
+      std::vector<bool> on(n);
+      int count = 0;
+      for (int i = 0; i < n; ++i) {
+        on[i] = (mask >> (n - 1 - i)) & 1;
+        count += on[i];
+      }
+      if (count == read.k) reads.push_back({read, on});
+    }
+  return reads;
+}
+
+WindowFigures window_figures(std::vector<WindowRead> &reads, const Band &band) {
+  if (reads.empty()) throw Error("no reads to judge");
+  if (!(band.vil < band.vih)) throw Error("flop band has VIL at or above VIH");
+  WindowFigures f;
+  f.vil_v = band.vil;
+  f.vih_v = band.vih;
+  bool any_zero = false, any_one = false;
+  for (std::size_t i = 0; i < reads.size(); ++i) {
+    Read &r = reads[i].read;
+    r.margin = r.expect_one ? r.vout - band.vih : band.vil - r.vout;
+    if (r.margin < reads[f.worst].read.margin) f.worst = i;
+    if (r.expect_one) {
+      f.voh_v = any_one ? std::min(f.voh_v, r.vout) : r.vout;
+      any_one = true;
+    } else {
+      f.vol_v = any_zero ? std::max(f.vol_v, r.vout) : r.vout;
+      any_zero = true;
+    }
+  }
+  if (!any_zero || !any_one) throw Error("a window needs reads that must be 0 and reads that must be 1");
+  f.margin_mv = reads[f.worst].read.margin * 1000;
+  return f;
+}
+
+std::vector<std::string> subckt_ports(const std::string &netlist, const std::string &name) {
+  const std::string wanted = lower(name);
+  std::vector<std::string> ports;
+  bool found = false;
+  int depth = 0, elements = 0, opened_at = 0;
+  for (const auto &[number, tokens] : spice_lines(netlist)) {
+    const std::string head = lower(tokens[0]);
+    const std::string where = netlist + ":" + std::to_string(number);
+    if (head == ".subckt") {
+      if (tokens.size() < 2) throw Error(where + ": .subckt without a name");
+      if (depth > 0) {
+        ++depth;
+        continue;
+      }
+      if (lower(tokens[1]) != wanted) continue;
+      if (found) throw Error(where + ": subcircuit " + name + " is defined twice");
+      found = true;
+      depth = 1;
+      opened_at = number;
+      for (std::size_t i = 2; i < tokens.size(); ++i) {
+        if (tokens[i].find('=') != std::string::npos || lower(tokens[i]) == "params:") break;
+        ports.push_back(tokens[i]);
+      }
+    } else if (head == ".ends") {
+      if (depth > 0) --depth;
+    } else if (depth == 1 && std::isalpha(static_cast<unsigned char>(head[0]))) {
+      ++elements;
+    } else if (depth == 1 && head[0] != '.') {
+      throw Error(where + ": cannot read '" + tokens[0] + "' in subcircuit " + name);
+    }
+  }
+  if (!found) throw Error("netlist " + netlist + " has no subcircuit " + name);
+  if (depth > 0)
+    throw Error("netlist " + netlist + ": subcircuit " + name + " opened on line " + std::to_string(opened_at) +
+                " has no .ends");
+  if (elements == 0) throw Error("netlist " + netlist + ": subcircuit " + name + " holds no devices");
+  return ports;
+}
+
+void check_ports(const std::string &netlist, const std::string &name, const std::vector<std::string> &ports) {
+  auto found = subckt_ports(netlist, name);
+  auto join = [](const std::vector<std::string> &list) {
+    std::string s;
+    for (const auto &p : list) s += (s.empty() ? "" : " ") + p;
+    return s;
+  };
+  bool same = found.size() == ports.size();
+  for (std::size_t i = 0; same && i < ports.size(); ++i) same = lower(found[i]) == lower(ports[i]);
+  if (!same)
+    throw Error("netlist " + netlist + ": subcircuit " + name + " has ports (" + join(found) +
+                "), the schematic has (" + join(ports) + ")");
+}
+
+bool defines_subckt(const std::string &path, const std::string &name) {
+  static const std::regex card(R"(^\s*\.subckt\s+(\S+))", std::regex::icase);
+  std::ifstream in(path);
+  std::string line;
+  std::smatch m;
+  while (std::getline(in, line))
+    if (std::regex_search(line, m, card) && lower(m[1].str()) == lower(name)) return true;
+  return false;
+}
+
+std::vector<double> read_levels(const std::string &path, std::size_t count) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read simulation output " + path);
+  static const std::regex line_re(R"(^read(\d+) = ([-+0-9.eE]+)$)");
+  std::vector<double> levels(count, std::nan(""));
+  std::vector<bool> seen(count, false);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+    std::smatch m;
+    std::size_t index = count, used = 0;
+    double value = 0;
+    if (std::regex_match(line, m, line_re)) {
+      index = std::stoul(m[1].str());
+      try {
+        value = std::stod(m[2].str(), &used);
+      } catch (const std::exception &) {
+        used = 0;
+      }
+    }
+    if (index >= count || used != m[2].str().size() || !std::isfinite(value))
+      throw Error(path + ":" + std::to_string(number) + ": cannot read '" + line + "'");
+    if (seen[index]) throw Error(path + ":" + std::to_string(number) + ": read " + m[1].str() + " twice");
+    seen[index] = true;
+    levels[index] = value;
+  }
+  for (std::size_t i = 0; i < count; ++i)
+    if (!seen[i]) throw Error(path + " has no level for read " + std::to_string(i));
+  return levels;
+}
+
+int run_window(const WindowOptions &o, std::ostream &out, std::ostream &err) {
+  const std::string header = fs::absolute(resolve(o.header, "SIGNOFF_HEADER", "--header")).string();
+  const std::string netlist = fs::absolute(resolve(o.netlist, "SIGNOFF_NETLIST", "--netlist")).string();
+  const std::string dir = resolve(o.dir, "SIGNOFF_DIR", "--dir");
+  const double vdd = parse_vdd(resolve(o.vdd, "SIGNOFF_VDD", "--vdd"));
+  const char *corner_env = std::getenv("SIGNOFF_CORNER");
+  const std::string corner = corner_env && *corner_env ? corner_env : "no corner named";
+  for (const auto &f : {header, netlist})
+    if (!fs::is_regular_file(f)) throw Error("file " + f + " does not exist");
+
+  // cell, its CDL ports and the netlist under test
+  const fs::path source = fs::path(o.cells_dir) / o.cell;
+  auto description = Description::from_toml((source / (o.cell + ".toml")).string());
+  if (!description.ratioed) throw Error("cell " + o.cell + " has no [threshold] table, so it has no window");
+  const Threshold &th = description.threshold;
+  auto schematic = read_subckt((source / (o.cell + ".cdl")).string(), o.cell);
+  check_ports(netlist, o.cell, schematic.ports);
+
+  std::vector<std::string> nets;
+  for (const auto &port : schematic.ports) {
+    const auto &info = description.port(port);
+    if (std::find(th.inputs.begin(), th.inputs.end(), port) != th.inputs.end() || port == th.clock)
+      nets.push_back("in_" + lower(port));
+    else if (port == th.output)
+      nets.push_back("out");
+    else if (info.direction == "power")
+      nets.push_back("vdd");
+    else if (info.direction == "ground")
+      nets.push_back("0");
+    else
+      throw Error("cell " + o.cell + " has port " + port + " that the window bench cannot drive");
+  }
+
+  SpiceKit kit{o.kit_root};
+  auto reads = window_reads(th);
+
+  // One session holds the cell and the flop, so the band and the reads come from the same mismatch
+  // sample. The kit's stdcell netlist is included only when neither input file already defines the flop.
+  std::ostringstream d;
+  d << "* window bench, " << o.cell << ", " << corner << "\n"
+    << ".include \"" << header << "\"\n"
+    << ".include \"" << netlist << "\"\n";
+  if (!defines_subckt(header, "sg13g2_dfrbp_1") && !defines_subckt(netlist, "sg13g2_dfrbp_1"))
+    d << ".include \"" << kit.stdcell_spice() << "\"\n";
+  d << "Vdd vdd 0 " << vdd << "\n";
+  for (const auto &name : th.inputs) d << "Vin_" << lower(name) << " in_" << lower(name) << " 0 0\n";
+  d << "Vin_" << lower(th.clock) << " in_" << lower(th.clock) << " 0 0\nXcell";
+  for (const auto &net : nets) d << " " << net;
+  d << " " << o.cell << "\n";
+
+  // flop with CLK low, so the master is transparent and D sees its loaded first stage
+  d << "Vflop_clk flop_clk 0 0\nVflop_rb flop_rb 0 " << vdd << "\nVflop_d flop_d 0 0\n"
+    << "Xflop flop_q flop_qn flop_clk flop_d flop_rb vdd 0 sg13g2_dfrbp_1\n";
+
+  d << ".control\nset num_threads=1\n";
+  for (std::size_t r = 0; r < reads.size(); ++r) {
+    d << "alter Vin_" << lower(th.clock) << " dc = " << (reads[r].read.clk_high ? vdd : 0) << "\n";
+    for (int i = 0; i < th.n; ++i) d << "alter Vin_" << lower(th.inputs[i]) << " dc = " << (reads[r].on[i] ? vdd : 0) << "\n";
+    d << "op\nlet level = v(out)\necho \"read" << r << " = $&level\" >> levels.txt\n";
+  }
+  d << "dc Vflop_d 0 " << vdd << " 0.001\nwrdata transfer.txt v(flop_d) v(xflop.db)\n.endc\n.end\n";
+
+  Job job{"window", d.str(), {"levels.txt", "transfer.txt"}};
+  auto results = run_jobs(kit, {job}, dir, 1);
+  const fs::path folder = results.at(0).folder;
+  std::smatch trouble;
+  const std::string log = slurp(results[0].log);
+  if (std::regex_search(log, trouble, ngspice_trouble()))
+    throw Error("ngspice run in " + folder.string() + " printed '" + trouble.str() + "', see ngspice.log");
+
+  auto levels = read_levels((folder / "levels.txt").string(), reads.size());
+  for (std::size_t r = 0; r < reads.size(); ++r) reads[r].read.vout = levels[r];
+  auto transfer = read_wrdata((folder / "transfer.txt").string(), 4);
+  Band band = unity_gain_band(transfer[1], transfer[3]);
+  auto figures = window_figures(reads, band);
+
+  // human table
+  err << "window " << o.cell << " " << corner << "\n"
+      << std::fixed << std::setprecision(4) << "sg13g2_dfrbp_1 D band: VIL " << band.vil << " V, VIH " << band.vih
+      << " V\n"
+      << std::setw(static_cast<int>(th.clock.size())) << th.clock;
+  for (const auto &name : th.inputs) err << " " << name;
+  err << "  reads  Y (V)   margin (mV)\n";
+  for (const auto &r : reads) {
+    err << std::setw(static_cast<int>(th.clock.size())) << r.read.clk_high;
+    for (int i = 0; i < th.n; ++i) err << " " << std::setw(static_cast<int>(th.inputs[i].size())) << r.on[i];
+    err << "  " << std::setw(5) << r.read.expect_one << "  " << std::setprecision(4) << r.read.vout << "  "
+        << std::setw(10) << std::setprecision(1) << r.read.margin * 1000 << "\n";
+  }
+  err << std::setprecision(1) << "least margin " << figures.margin_mv << " mV at "
+      << word_text(th, reads[figures.worst]) << "\n";
+
+  out << std::fixed << std::setprecision(3) << "margin_mv = " << figures.margin_mv << "\n"
+      << std::setprecision(5) << "vol_v = " << figures.vol_v << "\nvoh_v = " << figures.voh_v << "\nvil_v = "
+      << figures.vil_v << "\nvih_v = " << figures.vih_v << "\n";
+  return 0;
+}
+
+}  // namespace hr

@@ -1,0 +1,234 @@
+# hrcells window on the schematic of hr_thr2of3_x1, checked against a second simulation
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+REPO = Path(__file__).resolve().parents[2]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+CELL = "hr_thr2of3_x1"
+CASES = REPO / "tests" / "cases" / "window"
+VDD = 1.2
+FIGURES = ["margin_mv", "vol_v", "voh_v", "vil_v", "vih_v"]
+SIGNOFF_INPUTS = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
+FIGURE_LINE = re.compile(r"^([a-z_]+) = (-?\d+\.\d+)$")
+TABLE_ROW = re.compile(r"^\s*([01])((?:\s+[01])+)\s+([01])\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)$")
+
+
+def figures(stdout):
+    lines = stdout.splitlines()
+    matches = [FIGURE_LINE.match(line) for line in lines]
+    assert all(matches), f"unparsed figure lines: {stdout!r}"
+    found = {m[1]: float(m[2]) for m in matches}
+    assert sorted(found) == sorted(FIGURES), stdout
+    return found
+
+
+def table(stderr):
+    """(clk, inputs) -> (reads, level in V, margin in mV) from the bench's table."""
+    rows = {}
+    for m in filter(None, map(TABLE_ROW.match, stderr.splitlines())):
+        inputs = tuple(int(bit) for bit in m[2].split())
+        rows[(int(m[1]), inputs)] = (int(m[3]), float(m[4]), float(m[5]))
+    return rows
+
+
+def expected_value(clk, inputs):
+    """Y from the function line of the cell's description."""
+    description = tomllib.loads((REPO / "cells" / CELL / f"{CELL}.toml").read_text())
+    expression = description["function"].split("=", 1)[1]
+    names = dict(zip(description["threshold"]["inputs"], inputs), CLK=clk)
+    python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return int(bool(eval(python, {}, {name: bool(value) for name, value in names.items()})))
+
+
+def run_ngspice(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"osdi '{KIT}/libs.tech/ngspice/osdi/psp103.osdi'\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                          env={**os.environ, "HOME": str(folder)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert not re.search(r"(?m)^\s*(Error|error:)", done.stdout + done.stderr), done.stdout
+    return done.stdout
+
+
+@pytest.fixture(scope="module")
+def inputs(tmp_path_factory):
+    """A header like SIGNOFF_HEADER at typ_1p20V_25C, and the schematic netlist as signoff writes it."""
+    folder = tmp_path_factory.mktemp("window_inputs")
+    header = folder / "header.spice"
+    header.write_text(f'.lib "{KIT}/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt\n.temp 25\n.param vdd={VDD}\n')
+    netlist = folder / "cells.spice"
+    cdl = (REPO / "cells" / CELL / f"{CELL}.cdl").read_text().splitlines()
+    # the kit's MOS models are subcircuits, so each M card becomes an X card
+    netlist.write_text("\n".join("X" + line if line.startswith("M") else line for line in cdl) + "\n")
+    return header, netlist
+
+
+def signoff_env(monkeypatch, header, netlist, folder):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setenv("SIGNOFF_CORNER", "typ_1p20V_25C")
+
+
+@pytest.fixture(scope="module")
+def bench(hrcells, inputs, tmp_path_factory):
+    header, netlist = inputs
+    folder = tmp_path_factory.mktemp("window_bench")
+    with pytest.MonkeyPatch.context() as monkeypatch:
+        signoff_env(monkeypatch, header, netlist, folder)
+        result = hrcells("--pdk-root", PDK_ROOT, "window", "--cell", CELL)
+    assert result.returncode == 0, result.stderr
+    return result
+
+
+@pytest.fixture(scope="module")
+def hand_band(inputs, tmp_path_factory):
+    """VIL and VIH of sg13g2_dfrbp_1 D from a DC sweep of its own, at the unity-gain points."""
+    header, _ = inputs
+    folder = tmp_path_factory.mktemp("hand_flop")
+    run_ngspice(folder, f"""* sg13g2_dfrbp_1 D transfer with CLK low and RESET_B high
+.include "{header}"
+.include "{KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+Vdd vdd 0 {VDD}
+Vd d 0 0
+Xff q qn 0 d vdd vdd 0 sg13g2_dfrbp_1
+.control
+dc Vd 0 {VDD} 0.002
+wrdata curve.txt v(xff.db)
+.endc
+.end
+""")
+    data = np.loadtxt(folder / "curve.txt")
+    vin, vout = data[:, 0], data[:, 1]
+    gain = np.gradient(vout, vin) + 1
+    edges = np.nonzero(np.diff(np.sign(gain)))[0]
+    assert len(edges) == 2, f"unity gain crossed {len(edges)} times"
+    vil, vih = (vin[i] + (vin[i + 1] - vin[i]) * gain[i] / (gain[i] - gain[i + 1]) for i in edges)
+    return vil, vih
+
+
+def hand_level(header, netlist, folder, clk, inputs):
+    a, b, c = (VDD * bit for bit in inputs)
+    out = run_ngspice(folder, f"""* {CELL} at one read
+.include "{header}"
+.include "{netlist}"
+Vdd vdd 0 {VDD}
+Va a 0 {a}
+Vb b 0 {b}
+Vc c 0 {c}
+Vclk clk 0 {VDD * clk}
+Xdut a b c clk y vdd 0 {CELL}
+.control
+op
+print v(y)
+.endc
+.end
+""")
+    return float(re.search(r"(?m)^v\(y\) = (\S+)", out)[1])
+
+
+def test_bench_prints_figures_only_on_stdout(bench):
+    found = figures(bench.stdout)
+    assert 0 < found["vol_v"] < found["vil_v"] < found["vih_v"] < found["voh_v"] < VDD
+
+
+def test_table_agrees_with_the_figures(bench):
+    rows = table(bench.stderr)
+    assert len(rows) == 14, bench.stderr
+    for (clk, inputs), (reads, _, _) in rows.items():
+        assert reads == expected_value(clk, inputs), (clk, inputs)
+    found = figures(bench.stdout)
+    assert found["vol_v"] == pytest.approx(max(level for reads, level, _ in rows.values() if reads == 0), abs=1e-4)
+    assert found["voh_v"] == pytest.approx(min(level for reads, level, _ in rows.values() if reads == 1), abs=1e-4)
+    assert found["margin_mv"] == pytest.approx(min(margin for _, _, margin in rows.values()), abs=0.1)
+
+
+def test_band_matches_a_second_sweep(bench, hand_band):
+    found = figures(bench.stdout)
+    vil, vih = hand_band
+    assert found["vil_v"] == pytest.approx(vil, abs=0.003)
+    assert found["vih_v"] == pytest.approx(vih, abs=0.003)
+
+
+def test_margin_matches_a_hand_operating_point(bench, inputs, hand_band, tmp_path):
+    # the least row of the bench's table, simulated again by itself
+    header, netlist = inputs
+    rows = table(bench.stderr)
+    (clk, word), (reads, level, _) = min(rows.items(), key=lambda row: row[1][2])
+    hand = hand_level(header, netlist, tmp_path / "least", clk, word)
+    assert level == pytest.approx(hand, abs=0.001)
+
+    vil, vih = hand_band
+    one = expected_value(clk, word) == 1
+    hand_margin_mv = 1000 * ((hand - vih) if one else (vil - hand))
+    assert figures(bench.stdout)["margin_mv"] == pytest.approx(hand_margin_mv, abs=3)
+
+
+def test_clk_low_all_inputs_read_is_the_level_the_bench_reads(bench, inputs, tmp_path):
+    header, netlist = inputs
+    hand = hand_level(header, netlist, tmp_path / "all_on", 0, (1, 1, 1))
+    reads, level, margin = table(bench.stderr)[(0, (1, 1, 1))]
+    assert reads == 0
+    assert level == pytest.approx(hand, abs=0.001)
+    assert figures(bench.stdout)["vol_v"] >= hand - 0.001
+
+
+def test_options_stand_in_for_the_environment(hrcells, inputs, bench, tmp_path, monkeypatch):
+    header, netlist = inputs
+    for name in SIGNOFF_INPUTS:
+        monkeypatch.delenv(name, raising=False)
+    result = hrcells("--pdk-root", PDK_ROOT, "window", "--cell", CELL, "--header", header, "--netlist", netlist,
+                     "--dir", tmp_path, "--vdd", VDD)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == figures(bench.stdout)
+
+
+@pytest.mark.parametrize("case, cause", [
+    ("missing_port", r"has ports \(A B C CLK Y VDD\), the schematic has \(A B C CLK Y VDD VSS\)"),
+    ("swapped_ports", r"has ports \(A B C Y CLK VDD VSS\)"),
+    ("truncated", r"has no \.ends"),
+    ("garbled_device", r"ngspice run window"),
+])
+def test_bad_netlist_fails_without_figures(hrcells, inputs, tmp_path, monkeypatch, case, cause):
+    header, _ = inputs
+    signoff_env(monkeypatch, header, CASES / f"{case}.spice", tmp_path)
+    result = hrcells("--pdk-root", PDK_ROOT, "window", "--cell", CELL)
+    assert result.returncode != 0
+    assert "margin_mv" not in result.stdout and result.stdout == ""
+    assert result.stderr.startswith("hrcells: error: "), result.stderr
+    assert re.search(cause, result.stderr), result.stderr
+
+
+@pytest.mark.parametrize("missing", SIGNOFF_INPUTS)
+def test_missing_signoff_input_fails(hrcells, inputs, tmp_path, monkeypatch, missing):
+    header, netlist = inputs
+    signoff_env(monkeypatch, header, netlist, tmp_path)
+    monkeypatch.delenv(missing)
+    result = hrcells("--pdk-root", PDK_ROOT, "window", "--cell", CELL)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"no {missing} in the environment" in result.stderr, result.stderr
+
+
+@pytest.mark.parametrize("name, value, cause", [
+    ("SIGNOFF_HEADER", "no_such_header.spice", r"no_such_header\.spice does not exist"),
+    ("SIGNOFF_VDD", "1.2V", r"cannot read supply voltage '1\.2V'"),
+])
+def test_bad_signoff_input_fails(hrcells, inputs, tmp_path, monkeypatch, name, value, cause):
+    header, netlist = inputs
+    signoff_env(monkeypatch, header, netlist, tmp_path)
+    monkeypatch.setenv(name, value)
+    result = hrcells("--pdk-root", PDK_ROOT, "window", "--cell", CELL)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert re.search(cause, result.stderr), result.stderr
