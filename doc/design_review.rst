@@ -31,7 +31,7 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - With CLK low an m = 2 cell must tell two conducting inputs from three, a 3:2 current ratio (4:3 for m = 3), while the early probe showed only a 2:1 case. Interpolated to ss, the m = 2 window is about 0.36 V to 0.72 V, a few tens of millivolts outside the sg13g2_dfrbp_1 D-input band near 0.5 V to 0.6 V, which device mismatch can close.
      - high
      - ``hrcells size`` sizes pmm for CLK high (m - 1 against m) and pmm with pm1 for CLK low (m against m + 1), with VOHMIN and VOLMAX taken from the flop's measured VIH and VIL at the same corner. Levels and slew thresholds are the worst over both corners. A window bench per ratioed cell holds the least distance from any read to the band at 0 or more over 30 mismatch samples, and a cell that cannot clear it stays a listed miss with its levels.
-     - tests/cli/test_size.py runs ``hrcells size --m 2 --n 3`` at both corners and holds the six reads beside the flop's band. The run at commit a42cc61 confirmed the case: -2 mV at slow_1p08V_125C with CLK low and three inputs on (doc/sizing.md). The window rows of the locked specification are not built yet.
+     - tests/cli/test_size.py runs ``hrcells size --m 2 --n 3`` at both corners and holds the six reads beside the flop's band. The run at commit a42cc61 confirmed the case: -2 mV at slow_1p08V_125C with CLK low and three inputs on (doc/sizing.md). For hr_thr2of3_x1 the window bench window_thr2of3 judges the locked row thr2of3_window, 46.7 mV over 30 samples at typ_1p20V_25C, and the project's row thr2of3_window_slow, 28.1 mV over 30 samples at slow_1p08V_125C (``signoff run`` at commit ebe8d8b with that row added). The window rows of the checkers are not built yet.
    * - R5
      - A read between VIL and VIH counted as neither 0 nor 1, so the word counted as non-code. For example, reads of 0.55 V and 0.28 V against a 0.45 V to 0.60 V band passed as non-code, while a real flop switching near 0.50 V samples the code pair (1,0).
      - high
@@ -77,3 +77,33 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - high
      - The cell's description states the pulse width it must remove. A bench and a project row apply that pulse in both polarities at both corners and require Y to stay on its side of 50% of VDD.
      - Not built yet (a release cell). Listed in signoff/pending.
+
+Cases found in the work
+-----------------------
+
+These cases were found while building the cells, by simulation or by reading our own code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The schematic gave pmm and pm1 of hr_thr2of3_x1 as one device each, while the layout draws them as 0.84 um fingers. With 0.82/0.13 um inputs, pmm 2.52/0.13 um and pm1 1.68/0.15 um, the window bench read 88 mV least margin at slow_1p08V_125C on the schematic and 62 mV on the extracted cell. A schematic listing the same fingers read 62 mV, so the model's narrow-width behaviour alone made the difference.
+     - high
+     - The CDL lists every finger, the recipe draws each listed finger, and ``hrcells size`` takes ``--pmm-fingers`` and ``--pm1-fingers`` to simulate the loads as drawn.
+     - The unit tests "the stage deck splits each load into its drawn fingers" and "pmm and pm1 with unequal fingers are refused"; ``lvs`` and window_thr2of3 on the extracted cell.
+   * - W2
+     - A window bench that reads only the first k inputs (A, then A and B, then all three) misses an unequal pair under mismatch. On the first sizes of hr_thr2of3_x1 at slow_1p08V_125C, one sample read +21.9 mV that way and -2.3 mV with A and C on and B off.
+     - high
+     - ``hrcells window`` reads every input word of each weight, 14 reads for m = 2 and n = 3.
+     - The unit test "window reads of a 2-of-3 stage cover every word of weight 1 to 3 in both phases" and tests/cli/test_window.py.
+   * - W3
+     - The locked row thr2of3_window takes its 30 mismatch samples at typ_1p20V_25C only. On the first sizes of hr_thr2of3_x1 the slow corner went to -2 mV over 30 samples while the locked row passed.
+     - medium
+     - The cell was resized to balance both corners (doc/sizing.md), and the project's row thr2of3_window_slow in signoff/hrcells.toml takes 30 samples at slow_1p08V_125C.
+     - ``signoff run``: thr2of3_window_slow, 28.1 mV at commit ebe8d8b with the row added.

@@ -2,17 +2,20 @@
 
 hr_cells is a cell library and a C++ tool, `hrcells`, for the IHP SG13G2 process. We use it to compare ratioed threshold gates with static CMOS as on-line checkers and voters, on real layout and after extraction. Each cell is drawn by our own geometry core from its hand-written CDL netlist, its description and the row template, and signed off with `signoff`.
 
-So far the library contains one cell:
+So far the library contains two cells, both in the kit's CoreSite rows (3.78 um high):
 
-| cell | function | output |
-|---|---|---|
-| hr_maj3_x1 | static mirror majority of A, B and C | Y, full swing |
+| cell | function | sites | area um2 | output |
+|---|---|---|---|---|
+| hr_maj3_x1 | static mirror majority of A, B and C | 8 | 14.515 | Y, full swing |
+| hr_thr2of3_x1 | 2-of-3 threshold voter, Y = !(CLK + A + B + C >= 3), valid while CLK is high | 7 | 12.701 | Y, ratioed, 0.39 to 0.72 V at worst |
 
-The threshold voter, the checkers and the release cells are listed in signoff/pending until they are drawn.
+hr_thr2of3_x1 is the ratioed rival of hr_maj3_x1. Its output is meant for the D input of a kit flop such as sg13g2_dfrbp_1, not for a static gate. The checkers and the release cells are listed in signoff/pending until they are drawn. Areas are those of `signoff run` at commit ebe8d8b.
 
 ## Sizing threshold stages
 
 `hrcells size --m M --n N` measures KP and Vt of sg13_lv_nmos and sg13_lv_pmos and the D-input band of sg13g2_dfrbp_1 at every corner of the specification, solves relations (6) and (7) of the threshold-checker paper for pmm and pm1, and simulates the stage with m - 1, m and m + 1 inputs on in both CLK phases. doc/sizing.md explains the method and the results. The command exits with status 1 and a "window empty" line when a window is empty or a level does not clear the band.
+
+`hrcells window --cell CELL` is the window bench of a ratioed cell. signoff runs it once for each corner and mismatch sample, as the bench window_CELL, on the netlist it extracted. It reads every input word of each weight in both CLK phases on one instance of the cell, sweeps the D input of sg13g2_dfrbp_1 in the same sample, and prints margin_mv (the least distance from any read to the flop's VIL to VIH band), vol_v, voh_v, vil_v and vih_v. Outside signoff, `--header`, `--netlist`, `--dir` and `--vdd` stand in for its environment.
 
 ## Sign-off
 
@@ -55,6 +58,7 @@ CI runs .ci/run, which installs the packages, runs `make test` and `make`, print
 | src/cells/ | row template and one layout recipe per topology |
 | src/spice/ | ngspice sessions: corners, decks, run folders, the worker pool |
 | src/sizing/ | KP and Vt, relations (5) to (7), the flop's input band, simulated stage levels |
+| src/window/ | the window bench of the ratioed cells |
 | src/hrcells.cpp | command line |
 | cells/NAME/ | NAME.cdl (the schematic) and NAME.toml (ports and Liberty function) |
 | tech/ | sg13g2_row.toml, the row template |

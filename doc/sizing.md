@@ -106,6 +106,80 @@ region. A smaller pm1 balances the two CLK-low reads. For m = 2, `hrcells size -
 | 1.35 | 97 mV (k = 3) | 49 mV (k = 3) |
 
 So hr_thr2of3_x1 and hr_chk2of4_x1 can clear the band by about 80 mV at both corners with
-pm1 near 1.2 um, before mismatch. The window bench holds that margin over 30 mismatch samples.
+pm1 near 1.2 um, before mismatch. Mismatch takes a good part of it, as the hr_thr2of3_x1
+section below shows.
 The m = 3 stage of hr_chk3of6_x1 is a 4:3 decision and has 10 mV at typ even before the
 balance, which is why the plan allows it to wait for the sg13_hv move.
+
+## hr_thr2of3_x1
+
+The voter is the m = 2, n = 3 stage. Its final sizes are 0.82/0.13 um inputs and five alike
+0.84/0.14 um PMOS fingers, three for pmm and two for pm1. They were found in two steps, first
+at the nominal point with `hrcells size` and then under mismatch with the window bench.
+
+### Fingers
+
+The layout draws pmm and pm1 as fingers of one height, and at first the schematic gave each
+load as one device of the total width. With 0.82 um inputs, pmm 2.52/0.13 um and pm1
+1.68/0.15 um, the window bench read 88 mV least margin at slow_1p08V_125C on that schematic,
+but 62 mV on the extracted cell. A schematic that lists the same five 0.84 um fingers read
+62 mV too, to the microvolt, so the whole difference is the narrow-width behaviour of the
+model and none of it is wiring. The CDL therefore lists every finger, and `hrcells size` takes
+`--pmm-fingers` and `--pm1-fingers` to simulate the loads as drawn.
+
+### Mismatch
+
+The window bench (`hrcells window`, run by signoff as window_thr2of3) reads every input word
+of each weight, 14 reads in all, so that one weak input among equals is not missed. With
+mismatch the worst read is an unequal pair, such as A and C on with B off. We chose the sizes
+on the schematic with its fingers, which reads the same as the extracted cell at the nominal
+point. Each row below is the least margin over the same 30 samples at each corner, from
+`signoff sim signoff/hrcells.toml window_thr2of3 --schematic --samples 30` with the window
+bench of commit ebe8d8b and the CDL edited for each row:
+
+| inputs um | pmm fingers um | pm1 fingers um | typ nominal | typ least of 30 | slow nominal | slow least of 30 |
+|---|---|---|---|---|---|---|
+| 0.82/0.13 | 3 x 0.84/0.13 | 2 x 0.84/0.15 | 103 mV | 64 mV | 62 mV | 19 mV |
+| 0.82/0.13 | 3 x 0.80/0.13 | 2 x 0.80/0.14 | 89 mV | 47 mV | 80 mV | 38 mV |
+| 0.82/0.13 | 3 x 0.82/0.135 | 2 x 0.82/0.14 | 85 mV | 43 mV | 84 mV | 43 mV |
+| 0.82/0.13 | 3 x 0.84/0.14 | 2 x 0.84/0.13 | 110 mV | 70 mV | 53 mV | 13 mV |
+| 0.82/0.13 | 3 x 0.84/0.14 | 2 x 0.84/0.14 | 83 mV | 40 mV | 85 mV | 46 mV |
+
+The last row balances the corners with one finger for all five PMOS devices, and over 100
+samples it kept 33 mV at typ and 37 mV at slow. The first sizes of the cell (0.74/0.13 um
+inputs, one 2.34/0.13 um pmm and one 1.56/0.17 um pm1) went to -3 mV at slow over 100 samples,
+and to -2 mV over the first 30.
+
+### Signed-off figures
+
+Run: `hrcells size --m 2 --n 3 --wn 0.82 --wpmm 2.52 --lpmm 0.14 --pmm-fingers 3 --wpm1 1.68
+--lpm1 0.14 --pm1-fingers 2 --margin-mv 50` at commit ebe8d8b:
+
+| corner | CLK | k | must read | Vout V | margin mV |
+|---|---|---|---|---|---|
+| typ | 1 | 1 | 1 | 0.855 | 196 |
+| typ | 1 | 2 | 0 | 0.305 | 210 |
+| typ | 1 | 3 | 0 | 0.166 | 349 |
+| typ | 0 | 1 | 1 | 1.022 | 363 |
+| typ | 0 | 2 | 1 | 0.741 | 83 |
+| typ | 0 | 3 | 0 | 0.371 | 143 |
+| slow | 1 | 1 | 1 | 0.812 | 218 |
+| slow | 1 | 2 | 0 | 0.303 | 163 |
+| slow | 1 | 3 | 0 | 0.154 | 312 |
+| slow | 0 | 1 | 1 | 0.940 | 346 |
+| slow | 0 | 2 | 1 | 0.726 | 131 |
+| slow | 0 | 3 | 0 | 0.380 | 85 |
+
+The window bench on the extracted cell, from `signoff sim signoff/hrcells.toml
+window_thr2of3 --corner CORNER --samples 0` and `--samples 30` at commit ebe8d8b:
+
+| corner | nominal margin | VOL | VOH | least margin of 30 | VOL of 30 | VOH of 30 |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 82.5 mV | 0.371 V | 0.741 V | 46.7 mV (sample 14) | 0.349 to 0.417 V | 0.701 to 0.778 V |
+| slow_1p08V_125C | 85.2 mV | 0.380 V | 0.726 V | 28.1 mV (sample 8) | 0.351 to 0.443 V | 0.691 to 0.757 V |
+
+The locked row thr2of3_window takes its 30 samples at the typical corner only, where
+`signoff run` reports 46.7 mV. The cell must hold its window at the slow corner too, so the
+project's own row thr2of3_window_slow in signoff/hrcells.toml takes 30 samples there, and
+`signoff run` reports 28.1 mV for it. The stated swing of the cell, [0.39, 0.72] V, is the nominal
+extracted VOL and VOH worst over both corners, rounded outwards.
