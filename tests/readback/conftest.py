@@ -9,20 +9,21 @@ def built(result, *paths):
         assert path.exists(), f"hrcells wrote no {path.name}"
 
 
+def drawn(hrcells, tmp_path_factory, cell):
+    folder = tmp_path_factory.mktemp(cell)
+    gds, dump = folder / f"{cell}.gds", folder / f"{cell}.json"
+    built(hrcells("gds", "--cell", cell, "--out", gds, "--dump", dump), gds, dump)
+    return gds, json.loads(dump.read_text())
+
+
 @pytest.fixture(scope="session")
 def maj3(hrcells, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("maj3")
-    gds, dump = folder / "hr_maj3_x1.gds", folder / "hr_maj3_x1.json"
-    built(hrcells("gds", "--cell", "hr_maj3_x1", "--out", gds, "--dump", dump), gds, dump)
-    return gds, json.loads(dump.read_text())
+    return drawn(hrcells, tmp_path_factory, "hr_maj3_x1")
 
 
 @pytest.fixture(scope="session")
 def thr2of3(hrcells, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("thr2of3")
-    gds, dump = folder / "hr_thr2of3_x1.gds", folder / "hr_thr2of3_x1.json"
-    built(hrcells("gds", "--cell", "hr_thr2of3_x1", "--out", gds, "--dump", dump), gds, dump)
-    return gds, json.loads(dump.read_text())
+    return drawn(hrcells, tmp_path_factory, "hr_thr2of3_x1")
 
 
 @pytest.fixture(scope="session")

@@ -57,32 +57,23 @@ def layer_problems(dump, layers):
     return sorted(set(problems))
 
 
-# hr_maj3_x1
+# the cells
+
+CELLS = {"hr_maj3_x1": "maj3", "hr_thr2of3_x1": "thr2of3"}
+
 
 @pytest.mark.parametrize("reader", READERS)
-def test_maj3_reads_back(maj3, reader):
-    gds, dump = maj3
-    assert dump["cell"] == "hr_maj3_x1"
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_reads_back(request, cell, reader):
+    gds, dump = request.getfixturevalue(CELLS[cell])
+    assert dump["cell"] == cell
     assert dump["shapes"] and dump["labels"]
     assert readback_problems(reader, gds, dump) == []
 
 
-def test_maj3_layers_follow_kit(maj3):
-    assert layer_problems(maj3[1], gdsread.kit_layers()) == []
-
-
-# hr_thr2of3_x1
-
-@pytest.mark.parametrize("reader", READERS)
-def test_thr2of3_reads_back(thr2of3, reader):
-    gds, dump = thr2of3
-    assert dump["cell"] == "hr_thr2of3_x1"
-    assert dump["shapes"] and dump["labels"]
-    assert readback_problems(reader, gds, dump) == []
-
-
-def test_thr2of3_layers_follow_kit(thr2of3):
-    assert layer_problems(thr2of3[1], gdsread.kit_layers()) == []
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_layers_follow_kit(request, cell):
+    assert layer_problems(request.getfixturevalue(CELLS[cell])[1], gdsread.kit_layers()) == []
 
 
 @pytest.mark.parametrize("reader", READERS)
