@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <boost/polygon/polygon.hpp>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <set>
@@ -114,6 +115,11 @@ double area_um2(const std::vector<Rect> &merged) {
   double sum = 0;
   for (const auto &r : merged) sum += double(r.width()) * double(r.height());
   return sum * 1e-6;
+}
+
+std::string lowercase(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
 }
 
 std::string fmt_um(Coord nm) {

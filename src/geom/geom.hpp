@@ -80,5 +80,6 @@ std::vector<Rect> merge_shapes(const std::vector<const Shape *> &shapes);
 double area_um2(const std::vector<Rect> &merged);
 
 std::string fmt_um(Coord nm);
+std::string lowercase(std::string text);
 
 }  // namespace hr

@@ -22,11 +22,6 @@ const Device &Subckt::device(const std::string &wanted) const {
   throw Error("subcircuit " + name + " has no device " + wanted);
 }
 
-static std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
-
 Coord parse_length(const std::string &text, const std::string &where) {
   std::size_t used = 0;
   double value = 0;
@@ -35,7 +30,7 @@ Coord parse_length(const std::string &text, const std::string &where) {
   } catch (const std::exception &) {
     throw Error(where + ": cannot read length '" + text + "'");
   }
-  std::string suffix = lower(text.substr(used));
+  std::string suffix = lowercase(text.substr(used));
   double scale = 1.0;  // metres
   if (suffix.empty()) scale = 1.0;
   else if (suffix == "u" || suffix == "um") scale = 1e-6;
@@ -82,7 +77,7 @@ std::vector<Subckt> read_cdl(const std::string &path) {
     for (std::string t; words >> t;) tokens.push_back(t);
     if (tokens.empty()) continue;
     const std::string where = path + ":" + std::to_string(number);
-    const std::string head = lower(tokens[0]);
+    const std::string head = lowercase(tokens[0]);
 
     if (head == ".subckt") {
       if (open) throw Error(where + ": .SUBCKT inside " + open->name);
@@ -101,7 +96,7 @@ std::vector<Subckt> read_cdl(const std::string &path) {
       for (std::size_t i = 6; i < tokens.size(); ++i) {
         auto eq = tokens[i].find('=');
         if (eq == std::string::npos) throw Error(where + ": cannot read '" + tokens[i] + "'");
-        std::string key = lower(tokens[i].substr(0, eq));
+        std::string key = lowercase(tokens[i].substr(0, eq));
         std::string value = tokens[i].substr(eq + 1);
         if (key == "w") d.w = parse_length(value, where);
         else if (key == "l") d.l = parse_length(value, where);

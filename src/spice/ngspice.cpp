@@ -93,7 +93,11 @@ static void run_one(const SpiceKit &kit, const Job &job, const std::string &fold
                         "' ngspice -b deck.sp > ngspice.log 2>&1";
   int status = std::system(command.c_str());
   std::string log = slurp((fs::path(folder) / "ngspice.log").string());
-  static const std::regex bad(R"((^|\n)\s*(Error|error:|ERROR)|could not find|failed!|Simulation interrupted|no simulations run)");
+  // ngspice reports some bad cards and failed analyses without the word Error at a line start
+  static const std::regex bad(
+      R"((^|\n)\s*(Error|error:|ERROR)|could not find|failed!|Simulation interrupted|no simulations run|)"
+      R"(no such command|is not a valid|Undefined parameter|Unable to open|Too (few|many) (parameters|nodes)|)"
+      R"(unknown subckt|Timestep too small|singular matrix|[Ff]atal|aborted)");
   if (status != 0) throw Error("ngspice run " + job.name + " exited with status " + std::to_string(status) + ", see " + folder);
   if (std::regex_search(log, bad)) throw Error("ngspice run " + job.name + " reported an error, see " + folder + "/ngspice.log");
   for (const auto &out : job.outputs)

@@ -21,18 +21,6 @@ namespace hr {
 
 namespace {
 
-std::string lower(std::string s) {
-  std::transform(s.begin(), s.end(), s.begin(), [](unsigned char c) { return std::tolower(c); });
-  return s;
-}
-
-std::string slurp(const std::string &path) {
-  std::ifstream in(path);
-  std::stringstream s;
-  s << in.rdbuf();
-  return s.str();
-}
-
 // logical lines of a SPICE file: continuations joined, comment lines and inline comments dropped
 std::vector<std::pair<int, std::vector<std::string>>> spice_lines(const std::string &path) {
   std::ifstream in(path);
@@ -90,14 +78,6 @@ std::string word_text(const Threshold &threshold, const WindowRead &r) {
   return s.str();
 }
 
-// Lines that ngspice prints for a bad card or a failed analysis without the word Error at the start.
-const std::regex &ngspice_trouble() {
-  static const std::regex trouble(
-      R"(no such command|is not a valid|Undefined parameter|Unable to open|Too (few|many) (parameters|nodes)|)"
-      R"(unknown subckt|Timestep too small|singular matrix|[Ff]atal|aborted)");
-  return trouble;
-}
-
 }  // namespace
 
 std::vector<WindowRead> window_reads(const Threshold &threshold) {
@@ -146,12 +126,12 @@ WindowFigures window_figures(std::vector<WindowRead> &reads, const Band &band) {
 }
 
 std::vector<std::string> subckt_ports(const std::string &netlist, const std::string &name) {
-  const std::string wanted = lower(name);
+  const std::string wanted = lowercase(name);
   std::vector<std::string> ports;
   bool found = false;
   int depth = 0, elements = 0, opened_at = 0;
   for (const auto &[number, tokens] : spice_lines(netlist)) {
-    const std::string head = lower(tokens[0]);
+    const std::string head = lowercase(tokens[0]);
     const std::string where = netlist + ":" + std::to_string(number);
     if (head == ".subckt") {
       if (tokens.size() < 2) throw Error(where + ": .subckt without a name");
@@ -159,13 +139,13 @@ std::vector<std::string> subckt_ports(const std::string &netlist, const std::str
         ++depth;
         continue;
       }
-      if (lower(tokens[1]) != wanted) continue;
+      if (lowercase(tokens[1]) != wanted) continue;
       if (found) throw Error(where + ": subcircuit " + name + " is defined twice");
       found = true;
       depth = 1;
       opened_at = number;
       for (std::size_t i = 2; i < tokens.size(); ++i) {
-        if (tokens[i].find('=') != std::string::npos || lower(tokens[i]) == "params:") break;
+        if (tokens[i].find('=') != std::string::npos || lowercase(tokens[i]) == "params:") break;
         ports.push_back(tokens[i]);
       }
     } else if (head == ".ends") {
@@ -192,7 +172,7 @@ void check_ports(const std::string &netlist, const std::string &name, const std:
     return s;
   };
   bool same = found.size() == ports.size();
-  for (std::size_t i = 0; same && i < ports.size(); ++i) same = lower(found[i]) == lower(ports[i]);
+  for (std::size_t i = 0; same && i < ports.size(); ++i) same = lowercase(found[i]) == lowercase(ports[i]);
   if (!same)
     throw Error("netlist " + netlist + ": subcircuit " + name + " has ports (" + join(found) +
                 "), the schematic has (" + join(ports) + ")");
@@ -204,7 +184,7 @@ bool defines_subckt(const std::string &path, const std::string &name) {
   std::string line;
   std::smatch m;
   while (std::getline(in, line))
-    if (std::regex_search(line, m, card) && lower(m[1].str()) == lower(name)) return true;
+    if (std::regex_search(line, m, card) && lowercase(m[1].str()) == lowercase(name)) return true;
   return false;
 }
 
@@ -263,7 +243,7 @@ int run_window(const WindowOptions &o, std::ostream &out, std::ostream &err) {
   for (const auto &port : schematic.ports) {
     const auto &info = description.port(port);
     if (std::find(th.inputs.begin(), th.inputs.end(), port) != th.inputs.end() || port == th.clock)
-      nets.push_back("in_" + lower(port));
+      nets.push_back("in_" + lowercase(port));
     else if (port == th.output)
       nets.push_back("out");
     else if (info.direction == "power")
@@ -286,8 +266,8 @@ int run_window(const WindowOptions &o, std::ostream &out, std::ostream &err) {
   if (!defines_subckt(header, "sg13g2_dfrbp_1") && !defines_subckt(netlist, "sg13g2_dfrbp_1"))
     d << ".include \"" << kit.stdcell_spice() << "\"\n";
   d << "Vdd vdd 0 " << vdd << "\n";
-  for (const auto &name : th.inputs) d << "Vin_" << lower(name) << " in_" << lower(name) << " 0 0\n";
-  d << "Vin_" << lower(th.clock) << " in_" << lower(th.clock) << " 0 0\nXcell";
+  for (const auto &name : th.inputs) d << "Vin_" << lowercase(name) << " in_" << lowercase(name) << " 0 0\n";
+  d << "Vin_" << lowercase(th.clock) << " in_" << lowercase(th.clock) << " 0 0\nXcell";
   for (const auto &net : nets) d << " " << net;
   d << " " << o.cell << "\n";
 
@@ -297,8 +277,8 @@ int run_window(const WindowOptions &o, std::ostream &out, std::ostream &err) {
 
   d << ".control\nset num_threads=1\n";
   for (std::size_t r = 0; r < reads.size(); ++r) {
-    d << "alter Vin_" << lower(th.clock) << " dc = " << (reads[r].read.clk_high ? vdd : 0) << "\n";
-    for (int i = 0; i < th.n; ++i) d << "alter Vin_" << lower(th.inputs[i]) << " dc = " << (reads[r].on[i] ? vdd : 0) << "\n";
+    d << "alter Vin_" << lowercase(th.clock) << " dc = " << (reads[r].read.clk_high ? vdd : 0) << "\n";
+    for (int i = 0; i < th.n; ++i) d << "alter Vin_" << lowercase(th.inputs[i]) << " dc = " << (reads[r].on[i] ? vdd : 0) << "\n";
     d << "op\nlet level = v(out)\necho \"read" << r << " = $&level\" >> levels.txt\n";
   }
   d << "dc Vflop_d 0 " << vdd << " 0.001\nwrdata transfer.txt v(flop_d) v(xflop.db)\n.endc\n.end\n";
@@ -306,10 +286,6 @@ int run_window(const WindowOptions &o, std::ostream &out, std::ostream &err) {
   Job job{"window", d.str(), {"levels.txt", "transfer.txt"}};
   auto results = run_jobs(kit, {job}, dir, 1);
   const fs::path folder = results.at(0).folder;
-  std::smatch trouble;
-  const std::string log = slurp(results[0].log);
-  if (std::regex_search(log, trouble, ngspice_trouble()))
-    throw Error("ngspice run in " + folder.string() + " printed '" + trouble.str() + "', see ngspice.log");
 
   auto levels = read_levels((folder / "levels.txt").string(), reads.size());
   for (std::size_t r = 0; r < reads.size(); ++r) reads[r].read.vout = levels[r];
