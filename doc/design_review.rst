@@ -46,7 +46,7 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - Input words are launched by rising-edge sg13g2_dfrbp_1 flops on the same edge that switches the checker, but the margin used only the checker's CLK to Q arc. Leaving out the flop's CLK to Q (about 0.29 ns at ss) passes periods about 0.5 ns too short. Hold at the rising-edge sampler was not checked at all.
      - medium
      - block.margin_ns is twice the least setup slack into either sampler, from OpenSTA on the routed block with parasitics, over paths through X and through CLK. A locked row holds block.hold_slack_ns at 0 or more. The worst path is also simulated in ngspice at ss at the signed-off period.
-     - block/sta.tcl on the routed block at both corners, judged by scripts/block_rows.py in ``make block`` while signoff refuses the bench's figures (W9). tests/cli/test_block_sta.py runs it at 2 x (the checker's X4 to Q arc + ts) + 0.1 ns = 0.70 ns and requires a negative margin (-0.63 ns when the test was written, on the block of commit 86cb315). ``hrcells pathsim`` simulates the worst path at slow_1p08V_125C and 1.6 ns, and the project row block_path_sampled requires every read of both samplers to be right.
+     - block/sta.tcl on the routed block at both corners, judged by scripts/block_rows.py in ``make block`` while signoff refuses the bench's figures (W9). tests/cli/test_block_sta.py runs it at 2 x (the checker's X4 to Q arc + ts) + 0.1 ns = 0.70 ns and requires a negative margin (-0.63 ns when the test was written, on the block of commit 86cb315). ``hrcells pathsim`` simulates the worst path at slow_1p08V_125C and 1.6 ns, and the project row block_path_sampled requires every read of both samplers to be right. The same test sums the worst hold check into each sampler at both corners from the cells' Liberty arcs and the sampler's hold table, with wires and clock edges as OpenSTA times them, and holds hold_slack_ns to the least sum within 3 ps.
    * - R8
      - With a running clock the master reloads a struck slave latch at the next capture edge, so hr_tmrdff_x1 with its voter feedback cut also looks corrected within one period.
      - high

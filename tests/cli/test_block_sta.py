@@ -8,8 +8,10 @@ import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
 import pytest
+
+import liberty_tree
+from liberty_tree import bilinear, lower
 
 REPO = Path(__file__).resolve().parents[2]
 CASES = REPO / "tests" / "cases" / "block"
@@ -61,54 +63,6 @@ def cell_of(row):
     return cell_types()[row["cell"].split(".")[-1]]
 
 
-def lower(index, x):
-    """First index of the segment a lookup at x interpolates on."""
-    return int(np.clip(np.searchsorted(index, x, side="right") - 1, 0, len(index) - 2))
-
-
-def bilinear(index_1, index_2, values, x, y):
-    """Liberty lookup: bilinear inside the table and linear past its edges."""
-    index_1, index_2, values = (np.asarray(item, dtype=float) for item in (index_1, index_2, values))
-    i = lower(index_1, x)
-    j = lower(index_2, y)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    v = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float(np.array([1 - u, u]) @ values[i:i + 2, j:j + 2] @ np.array([1 - v, v]))
-
-
-# Liberty reader
-
-def braced(text, start):
-    """The text inside the first brace pair at or after start."""
-    opening = text.index("{", start)
-    depth = 0
-    for position in range(opening, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        if depth == 0:
-            return text[opening + 1:position]
-    raise ValueError(f"unbalanced braces after {text[start:start + 40]!r}")
-
-
-def numbers(text):
-    return [float(word) for word in text.split(",")]
-
-
-def liberty_table(path, cell, pin, table):
-    """(index_1, index_2, values) of one table on the arc from pin in cell."""
-    text = path.read_text()
-    body = braced(text, text.index(f"cell ({cell})"))
-    arcs = [braced(body, m.start()) for m in re.finditer(r"\btiming \(\)", body)]
-    arcs = [arc for arc in arcs if re.search(rf'related_pin : "{pin}";', arc)]
-    assert len(arcs) == 1, f"{cell} has {len(arcs)} arcs from {pin} in {path.name}"
-    group = braced(arcs[0], re.search(rf"\b{table} \(", arcs[0]).start())
-    index_1 = numbers(re.search(r'index_1 \("([^"]*)"\)', group)[1])
-    index_2 = numbers(re.search(r'index_2 \("([^"]*)"\)', group)[1])
-    rows = re.search(r"values \((.*?)\);", group, re.S)[1]
-    values = [numbers(row) for row in re.findall(r'"([^"]*)"', rows)]
-    assert np.shape(values) == (len(index_1), len(index_2)), group
-    return index_1, index_2, values
-
-
 # shared runs
 
 @pytest.fixture(scope="module")
@@ -119,8 +73,11 @@ def slow(tmp_path_factory):
 
 
 def arc_lookup(row, edge):
-    table = liberty_table(LIB / f"hr_cells_ratioed_{SLOW}.lib", cell_of(row), row["pin"], f"cell_{edge}")
-    return bilinear(*table, row["slew_ns"], row["load_pf"])
+    library = liberty_tree.library(LIB / f"hr_cells_ratioed_{SLOW}.lib")
+    cell = cell_of(row)
+    arc = liberty_tree.timing(library, cell, liberty_tree.output_pin(library, cell), row["pin"])
+    return liberty_tree.lookup(library, arc, f"cell_{edge}", input_net_transition=row["slew_ns"],
+                               total_output_net_capacitance=row["load_pf"])
 
 
 def close_to_table(measured, expected):
@@ -209,6 +166,154 @@ def test_period_override_leaves_only_paths(short_period):
     assert result.returncode == 0
 
     assert sorted(path.name for path in folder.iterdir()) == [f"paths_{SLOW}.csv"]
+
+
+# hold slack against a hand sum of Liberty arcs (R7)
+
+HOLD_TOLERANCE_NS = 0.003
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+
+def libraries(corner):
+    kit = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib"
+           / f"sg13g2_stdcell_{corner}.lib")
+    return [liberty_tree.library(path)
+            for path in (kit, LIB / f"hr_cells_{corner}.lib", LIB / f"hr_cells_ratioed_{corner}.lib")]
+
+
+def library_of(libs, cell):
+    found = [library for library in libs if library.children("cell", cell)]
+    assert len(found) == 1, f"{cell} is in {len(found)} of the libraries"
+    return found[0]
+
+
+def pin_name(point):
+    return point["pin"].split("/")[-1]
+
+
+def hand_arrivals(libs, points, last_edge, swap=()):
+    """Arrival in ns at each point of a report_checks path. Each cell arc is looked up in its Liberty
+    at the input pin's slew and the output's load, and each wire is taken as OpenSTA timed it. Edges
+    run back from last_edge by each arc's sense; the arcs of the cells in swap take the other edge."""
+    edges = [last_edge] * len(points)
+    arcs = {}
+    for k in range(len(points) - 1, 0, -1):
+        before, after = points[k - 1], points[k]
+        edges[k - 1] = edges[k]
+        if not before.get("instance") or before["instance"] != after["instance"]:
+            continue
+        library = library_of(libs, after["cell"])
+        arc = liberty_tree.timing(library, after["cell"], pin_name(after), pin_name(before),
+                                  ("combinational", "rising_edge"))
+        sense = arc.attrs.get("timing_sense")
+        if arc.attrs.get("timing_type") == "rising_edge":
+            edges[k - 1] = "rise"
+        elif sense == "negative_unate":
+            edges[k - 1] = OPPOSITE[edges[k]]
+        elif sense != "positive_unate":
+            raise ValueError(f"{after['cell']} {pin_name(before)} to {pin_name(after)} is {sense}")
+        arcs[k] = library, arc
+
+    times = [points[0]["arrival"] * 1e9]
+    for k in range(1, len(points)):
+        if k in arcs:
+            library, arc = arcs[k]
+            edge = OPPOSITE[edges[k]] if points[k]["cell"] in swap else edges[k]
+            step = liberty_tree.lookup(library, arc, f"cell_{edge}",
+                                       input_net_transition=points[k - 1]["slew"] * 1e9,
+                                       total_output_net_capacitance=points[k]["capacitance"] * 1e12)
+        else:
+            step = (points[k]["arrival"] - points[k - 1]["arrival"]) * 1e9
+        times.append(times[-1] + step)
+    return times, edges
+
+
+def hand_hold_slack(libs, check, d_edge, period, swap=()):
+    """(slack in ns, whether the reconvergence credit was summed) of one report_checks hold check.
+    Where launch and capture pass their last common pin on different edges, no credit is summed, which
+    can only lower the slack."""
+    clock_path = check["source_clock_path"]
+    source = clock_path + check["source_path"]
+    if source[len(clock_path)]["pin"] == clock_path[-1]["pin"]:
+        del source[len(clock_path)]  # a path from the clock port lists it in both
+    target = check["target_clock_path"]
+    arrival, source_edges = hand_arrivals(libs, source, d_edge, swap)
+    capture, target_edges = hand_arrivals(libs, target, "rise")
+
+    # hold compares with the first launch at or after the capture edge
+    shift = 0.0
+    while arrival[0] + shift < capture[0] - 1e-6:
+        shift += period
+    common = 0
+    while common < min(len(source), len(target)) and source[common]["pin"] == target[common]["pin"]:
+        common += 1
+    credited = common > 0 and source_edges[common - 1] == target_edges[common - 1]
+    crpr = 0.0
+    if credited:
+        crpr = (arrival[common - 1] - arrival[0]) - (capture[common - 1] - capture[0])
+
+    end = target[-1]
+    library = library_of(libs, end["cell"])
+    arc = liberty_tree.timing(library, end["cell"], pin_name(source[-1]), pin_name(end), ("hold_rising",))
+    hold = liberty_tree.lookup(library, arc, f"{d_edge}_constraint",
+                               constrained_pin_transition=source[-1]["slew"] * 1e9,
+                               related_pin_transition=end["slew"] * 1e9)
+    return arrival[-1] + shift - (capture[-1] + crpr + hold), credited
+
+
+@pytest.fixture(scope="module", params=[TYP, SLOW])
+def hold(request, tmp_path_factory):
+    """sta.tcl's figures at one corner, and the worst hold check into each sampler on each D edge."""
+    corner = request.param
+    folder = tmp_path_factory.mktemp(f"hold_{corner}")
+    found = figures(run_sta(folder / f"paths_{corner}.csv", SIGNOFF_CORNER=corner))
+    samplers = sorted({row["sampler"] for row in read_paths(folder / f"paths_{corner}.csv")})
+    assert len(samplers) == found["samplers"]
+
+    env = dict(os.environ, SIGNOFF_CORNER=corner, HOLD_OUT=str(folder),
+               HOLD_PINS=" ".join(f"{{{pin}}}" for pin in samplers))
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    result = subprocess.run(["openroad", "-no_init", "-exit", str(CASES / "hold_checks.tcl")], cwd=REPO,
+                            env=env, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    checks = []
+    for n, sampler in enumerate(samplers, 1):
+        for edge in ("rise", "fall"):
+            reported = json.loads((folder / f"{n}_{edge}.json").read_text())["checks"]
+            assert len(reported) == 1, f"{sampler} {edge}: {len(reported)} hold checks"
+            assert reported[0]["endpoint"] == sampler
+            checks.append((edge, reported[0]))
+    return found, checks, libraries(corner)
+
+
+def test_hold_slack_is_a_hand_sum(hold):
+    found, checks, libs = hold
+    hand = min(hand_hold_slack(libs, check, edge, found["period_ns"])[0] for edge, check in checks)
+
+    assert found["hold_slack_ns"] == pytest.approx(hand, abs=HOLD_TOLERANCE_NS)
+
+
+def test_each_credited_hold_check_is_its_hand_sum(hold):
+    found, checks, libs = hold
+    compared = 0
+    for edge, check in checks:
+        slack, credited = hand_hold_slack(libs, check, edge, found["period_ns"])
+        if credited:
+            compared += 1
+            assert check["slack"] * 1e9 == pytest.approx(slack, abs=HOLD_TOLERANCE_NS), \
+                f"{check['endpoint']} {edge}"
+    assert compared >= len(checks) // 2
+
+
+def test_hand_sum_tells_the_ratioed_edge(hold):
+    """On the worst hold check, the ratioed cell's arc on its other output edge misses the figure."""
+    found, checks, libs = hold
+    edge, check = min(checks, key=lambda item: hand_hold_slack(libs, item[1], item[0], found["period_ns"])[0])
+    cells = {point["cell"] for point in check["source_path"] if point["cell"].startswith("hr_")}
+    assert cells, f"the worst hold check into {check['endpoint']} passes no cell of ours"
+
+    swapped, _ = hand_hold_slack(libs, check, edge, found["period_ns"], swap=cells)
+    assert abs(swapped - found["hold_slack_ns"]) > HOLD_TOLERANCE_NS
 
 
 # refused inputs

@@ -106,7 +106,7 @@ The period is 1.6 ns (block/hr_block.sdc). The least period is T - margin_ns at 
 | typ_1p20V_25C | 0.273 ns | 0.133 ns | 0.789 | 0.026 |
 | slow_1p08V_125C | 0.422 ns | 0.243 ns | 0.271 | 0.067 |
 
-The figures are from `make block` at commit 86cb315. The SPEF is ORFS's extraction with the platform's single RC rule set, used at both corners. Hold is judged at 50% of VDD, as OpenSTA times it: the ratioed output leaves its old level before it crosses 50%, and that part of its edge is not subtracted (design review W8).
+The figures are from `make block` at commit 86cb315. The SPEF is ORFS's extraction with the platform's single RC rule set, used at both corners. Hold is judged at 50% of VDD, as OpenSTA times it: the ratioed output leaves its old level before it crosses 50%, and that part of its edge is not subtracted (design review W8). tests/cli/test_block_sta.py checks hold_slack_ns at both corners against a second sum: for the worst hold check into each sampler on each D edge, every cell arc is looked up in its Liberty at the slew and load that OpenSTA reports, the sampler's hold time in the kit's hold table, and the wires and clock edges are taken as OpenSTA times them. The least sum must lie within 3 ps of hold_slack_ns.
 
 The locked rows block_period_margin and block_hold read these figures from the bench `block`. signoff refuses them because the command reads no cell netlist, so they stand in signoff/pending with a 'tool:' reason, and scripts/block_rows.py, run by `make block`, judges both rows on the STA outputs against the locked limits and fails the build when one is not met.
 
