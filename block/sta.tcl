@@ -111,78 +111,85 @@ if {[llength $samplers] == 0} {
 # at 50%, so the time from 50% to that level (char's record) is added before the worst path is
 # chosen. td is the arrival from the launching edge less the sampler's clock latency, which makes
 # the margin T - 2(td + ts) equal to twice the least setup slack.
-set channel [open $paths_file.part w]
-puts $channel "sampler,cell,pin,edge,slew_ns,load_pf,arc_ns,slack_50_ns,band_ns,slack_ns,td_ns,ts_ns"
-set setups {}
-foreach sampler $samplers {
-  lassign $sampler d cell ref output
-  foreach input [get_pins -of_objects [get_cells $cell] -filter "direction == input"] {
-    set input_name [get_full_name $input]
-    set pin [get_property $input lib_pin_name]
-    foreach edge {rise fall} {
-      set path [worst_path -path_delay max -through $input -${edge}_through [get_pins $output] \
-                  -to [get_pins $d]]
-      if {$path eq ""} {
-        error "block sta: no constrained setup path from $input_name ($edge) to $d"
-      }
-
-      set points [dict get $path source_path]
-      set at_input [point_on $points $input_name]
-      set at_output [point_on $points $output]
-      set slew_ns [expr {[dict get $at_input slew] * 1e9}]
-      set load_pf [expr {[dict get $at_output capacitance] * 1e12}]
-      set arc_ns [expr {([dict get $at_output arrival] - [dict get $at_input arrival]) * 1e9}]
-      set band_ns 0.0
-      set library [get_name [get_property [lindex [get_lib_cells */$ref] 0] library]]
-      if {[string match hr_cells_ratioed_* $library] && ![dict exists $bands $ref]} {
-        error "block sta: $ref is in $library but not in the record $record_file"
-      }
-      if {[dict exists $bands $ref]} {
-        if {![dict exists $bands $ref $pin $edge]} {
-          error "block sta: the record has no $edge arc of $ref from $pin"
+# A run that stops on an error leaves no part-written paths file behind.
+if {[catch {
+  set channel [open $paths_file.part w]
+  puts $channel "sampler,cell,pin,edge,slew_ns,load_pf,arc_ns,slack_50_ns,band_ns,slack_ns,td_ns,ts_ns"
+  set setups {}
+  foreach sampler $samplers {
+    lassign $sampler d cell ref output
+    foreach input [get_pins -of_objects [get_cells $cell] -filter "direction == input"] {
+      set input_name [get_full_name $input]
+      set pin [get_property $input lib_pin_name]
+      foreach edge {rise fall} {
+        set path [worst_path -path_delay max -through $input -${edge}_through [get_pins $output] \
+                    -to [get_pins $d]]
+        if {$path eq ""} {
+          error "block sta: no constrained setup path from $input_name ($edge) to $d"
         }
-        set band_ns [table_lookup $index_1 $index_2 [dict get $bands $ref $pin $edge] $slew_ns $load_pf]
-      }
 
-      # launch and capture edges, and the capture interval
-      set launch [expr {[dict get [lindex [dict get $path source_clock_path] 0] arrival] * 1e9}]
-      set target_path [dict get $path target_clock_path]
-      set capture_edge [expr {[dict get [lindex $target_path 0] arrival] * 1e9}]
-      set capture_latency [expr {[dict get [lindex $target_path end] arrival] * 1e9 - $capture_edge}]
-      set capture $capture_edge
-      while {$capture <= $launch + 1e-6} {
-        set capture [expr {$capture + $period}]
-      }
-      set ts_ns [expr {[dict get $path margin] * 1e9}]
-      set required [expr {[dict get $path required_time] * 1e9}]
-      set crpr [expr {[dict get $path crpr] * 1e9}]
-      set expected [expr {$capture + $capture_latency + $crpr - $ts_ns}]
-      if {abs($required - $expected) > 0.002} {
-        error "block sta: required time $required ns of $d is not the capture edge $capture ns\
-               plus latency less setup ($expected ns); the SDC has a term this script leaves out"
-      }
+        set points [dict get $path source_path]
+        set at_input [point_on $points $input_name]
+        set at_output [point_on $points $output]
+        set slew_ns [expr {[dict get $at_input slew] * 1e9}]
+        set load_pf [expr {[dict get $at_output capacitance] * 1e12}]
+        set arc_ns [expr {([dict get $at_output arrival] - [dict get $at_input arrival]) * 1e9}]
+        set band_ns 0.0
+        set library [get_name [get_property [lindex [get_lib_cells */$ref] 0] library]]
+        if {[string match hr_cells_ratioed_* $library] && ![dict exists $bands $ref]} {
+          error "block sta: $ref is in $library but not in the record $record_file"
+        }
+        if {[dict exists $bands $ref]} {
+          if {![dict exists $bands $ref $pin $edge]} {
+            error "block sta: the record has no $edge arc of $ref from $pin"
+          }
+          set band_ns [table_lookup $index_1 $index_2 [dict get $bands $ref $pin $edge] $slew_ns $load_pf]
+        }
 
-      set slack_50 [expr {[dict get $path slack] * 1e9}]
-      set slack [expr {$slack_50 - $band_ns}]
-      set td_ns [expr {$capture - $launch - $ts_ns - $slack}]
-      puts $channel [format "%s,%s,%s,%s,%.5f,%.6f,%.5f,%.5f,%.5f,%.5f,%.5f,%.5f" $d $cell $pin \
-                       $edge $slew_ns $load_pf $arc_ns $slack_50 $band_ns $slack $td_ns $ts_ns]
-      lappend setups [dict create slack $slack td $td_ns ts $ts_ns interval [expr {$capture - $launch}]]
+        # launch and capture edges, and the capture interval
+        set launch [expr {[dict get [lindex [dict get $path source_clock_path] 0] arrival] * 1e9}]
+        set target_path [dict get $path target_clock_path]
+        set capture_edge [expr {[dict get [lindex $target_path 0] arrival] * 1e9}]
+        set capture_latency [expr {[dict get [lindex $target_path end] arrival] * 1e9 - $capture_edge}]
+        set capture $capture_edge
+        while {$capture <= $launch + 1e-6} {
+          set capture [expr {$capture + $period}]
+        }
+        set ts_ns [expr {[dict get $path margin] * 1e9}]
+        set required [expr {[dict get $path required_time] * 1e9}]
+        set crpr [expr {[dict get $path crpr] * 1e9}]
+        set expected [expr {$capture + $capture_latency + $crpr - $ts_ns}]
+        if {abs($required - $expected) > 0.002} {
+          error "block sta: required time $required ns of $d is not the capture edge $capture ns\
+                 plus latency less setup ($expected ns); the SDC has a term this script leaves out"
+        }
+
+        set slack_50 [expr {[dict get $path slack] * 1e9}]
+        set slack [expr {$slack_50 - $band_ns}]
+        set td_ns [expr {$capture - $launch - $ts_ns - $slack}]
+        puts $channel [format "%s,%s,%s,%s,%.5f,%.6f,%.5f,%.5f,%.5f,%.5f,%.5f,%.5f" $d $cell $pin \
+                         $edge $slew_ns $load_pf $arc_ns $slack_50 $band_ns $slack $td_ns $ts_ns]
+        lappend setups [dict create slack $slack td $td_ns ts $ts_ns interval [expr {$capture - $launch}]]
+      }
     }
   }
-}
-close $channel
+  close $channel
 
-# hold, at 50% of VDD
-set holds {}
-foreach sampler $samplers {
-  set d [lindex $sampler 0]
-  set path [worst_path -path_delay min -to [get_pins $d]]
-  if {$path eq ""} {
-    error "block sta: no constrained hold path to $d"
+  # hold, at 50% of VDD
+  set holds {}
+  foreach sampler $samplers {
+    set d [lindex $sampler 0]
+    set path [worst_path -path_delay min -to [get_pins $d]]
+    if {$path eq ""} {
+      error "block sta: no constrained hold path to $d"
+    }
+    set slack [expr {[dict get $path slack] * 1e9}]
+    lappend holds [dict create slack $slack]
   }
-  set slack [expr {[dict get $path slack] * 1e9}]
-  lappend holds [dict create slack $slack]
+} message options]} {
+  catch {close $channel}
+  file delete $paths_file.part
+  error $message [dict get $options -errorinfo]
 }
 
 file rename -force $paths_file.part $paths_file

@@ -359,6 +359,7 @@ def test_missing_liberty_corner(tmp_path):
 def test_unconstrained_sampler(tmp_path):
     result = run_sta(tmp_path / "paths.csv", SIGNOFF_CORNER=SLOW, BLOCK_SDC=CASES / "unconstrained_sampler.sdc")
     assert_refused(result, r"no constrained setup path .*sample\[0\]\.u_chk1_fall/D")
+    assert list(tmp_path.iterdir()) == []  # the paths file it had begun is gone
 
 
 def test_no_clock(tmp_path):
