@@ -112,7 +112,7 @@ The locked rows block_period_margin and block_hold read these figures from the b
 
 ### The worst path in ngspice
 
-`hrcells pathsim --cell CELL` simulates the worst setup path of the slow corner at the signed-off period (design review R7). It takes the least-slack row of build/block/paths_CORNER.csv, finds the instance in the routed netlist and refuses to run when its master is not CELL. It builds a deck of kit sg13g2_dfrbp_1 launch flops, the extracted cell and both samplers, with each net's routed wire capacitance from the SPEF, and an ideal clock with 0.1 ns edges at every clock pin. The input words run through every word in binary order and then the first two again, one word per period, so the output changes on both edges. Each sampler is read just before its next capture, and a level between 20% and 80% of VDD counts as wrong. The bench block_path runs it with a project row, block_path_sampled, at slow_1p08V_125C. Run by hand at commit a8c30f1 on build/extracted/hr_thr2of3_x1.spice, it read all 20 samples of dut[1].u_thr right at 1.6 ns and 5 of 20 wrong at 0.6 ns. tests/cli/test_pathsim.py makes both runs and requires the second to fail.
+`hrcells pathsim --cell CELL` simulates the worst setup path of the slow corner at the signed-off period (design review R7). It takes the least-slack row of build/block/paths_CORNER.csv, finds the instance in the routed netlist and refuses to run when its master is not CELL. It builds a deck of kit sg13g2_dfrbp_1 launch flops, the extracted cell and both samplers, with each net's routed wire capacitance from the SPEF, and an ideal clock with 0.1 ns edges at every clock pin. The input words run through every word in binary order and then the first two again, one word per period, so the output changes on both edges. Each sampler is read just before its next capture, and a level between 20% and 80% of VDD counts as wrong. The bench block_path runs it with a project row, block_path_sampled, at slow_1p08V_125C. Run on its own, outside signoff, at commit a8c30f1 on build/extracted/hr_thr2of3_x1.spice, it read all 20 samples of dut[1].u_thr right at 1.6 ns and 5 of 20 wrong at 0.6 ns. tests/cli/test_pathsim.py makes both runs and requires the second to fail.
 
 ## Sign-off
 
