@@ -29,18 +29,6 @@ std::string read_text(const std::string &path, const std::string &what) {
   return text.str();
 }
 
-double parse_number(const std::string &text, const std::string &what) {
-  std::size_t used = 0;
-  double value = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception &) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || !std::isfinite(value)) throw Error(what + ": '" + text + "' is not a number");
-  return value;
-}
-
 std::vector<std::string> split_csv(const std::string &line) {
   std::vector<std::string> fields;
   std::stringstream s(line);

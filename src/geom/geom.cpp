@@ -122,6 +122,24 @@ std::string lowercase(std::string text) {
   return text;
 }
 
+std::optional<double> strict_number(const std::string &text) {
+  std::size_t used = 0;
+  double value = 0;
+  try {
+    value = std::stod(text, &used);
+  } catch (const std::exception &) {
+    return std::nullopt;
+  }
+  if (used != text.size() || !std::isfinite(value)) return std::nullopt;
+  return value;
+}
+
+double parse_number(const std::string &text, const std::string &what) {
+  const auto value = strict_number(text);
+  if (!value) throw Error(what + ": '" + text + "' is not a number");
+  return *value;
+}
+
 std::string fmt_um(Coord nm) {
   char buf[64];
   std::snprintf(buf, sizeof buf, "%.3f", double(nm) / 1000.0);

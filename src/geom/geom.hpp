@@ -1,6 +1,7 @@
 // Geometry core: integer nanometres, shapes that carry their net
 #pragma once
 #include <cstdint>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -81,5 +82,10 @@ double area_um2(const std::vector<Rect> &merged);
 
 std::string fmt_um(Coord nm);
 std::string lowercase(std::string text);
+
+// The finite number that all of text spells, or none
+std::optional<double> strict_number(const std::string &text);
+// The same, or an Error "WHAT: 'TEXT' is not a number"
+double parse_number(const std::string &text, const std::string &what);
 
 }  // namespace hr

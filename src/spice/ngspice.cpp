@@ -26,16 +26,9 @@ std::string bench_input(const std::string &given, const char *variable, const ch
 }
 
 double parse_vdd(const std::string &text) {
-  double value = 0;
-  std::size_t used = 0;
-  try {
-    value = std::stod(text, &used);
-  } catch (const std::exception &) {
-    used = 0;
-  }
-  if (used == 0 || used != text.size() || !(value > 0 && value < 5))
-    throw Error("cannot read supply voltage '" + text + "'");
-  return value;
+  const auto value = strict_number(text);
+  if (!value || !(*value > 0 && *value < 5)) throw Error("cannot read supply voltage '" + text + "'");
+  return *value;
 }
 
 std::vector<Corner> read_corners(const std::string &limits_toml) {
@@ -165,13 +158,9 @@ std::vector<std::vector<double>> read_wrdata(const std::string &path, std::size_
     std::vector<double> values;
     std::string word;
     while (words >> word) {
-      try {
-        std::size_t used = 0;
-        values.push_back(std::stod(word, &used));
-        if (used != word.size()) throw std::invalid_argument(word);
-      } catch (const std::exception &) {
-        throw Error(path + ":" + std::to_string(number) + ": cannot read '" + word + "'");
-      }
+      const auto value = strict_number(word);
+      if (!value) throw Error(path + ":" + std::to_string(number) + ": cannot read '" + word + "'");
+      values.push_back(*value);
     }
     if (values.empty()) continue;
     if (values.size() != columns)
@@ -213,15 +202,9 @@ std::vector<std::vector<double>> read_rows(const std::string &path, std::size_t 
     for (std::string w; words >> w;) fields.push_back(w);
     std::vector<double> values;
     for (const auto &f : fields) {
-      std::size_t used = 0;
-      double v = std::nan("");
-      try {
-        v = std::stod(f, &used);
-      } catch (const std::exception &) {
-        used = 0;
-      }
-      if (used != f.size() || !std::isfinite(v)) break;
-      values.push_back(v);
+      const auto v = strict_number(f);
+      if (!v) break;
+      values.push_back(*v);
     }
     std::size_t k = values.empty() || values[0] < 0 ? count : static_cast<std::size_t>(values[0]);
     const std::string where = owner + ": " + path + ":" + std::to_string(number);

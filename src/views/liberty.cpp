@@ -237,16 +237,9 @@ std::vector<double> liberty_numbers(const std::string &list, const std::string &
   while (std::getline(in, item, ',')) {
     item.erase(0, item.find_first_not_of(" \t\r\n"));
     item.erase(item.find_last_not_of(" \t\r\n") + 1);
-    std::size_t used = 0;
-    double value = 0;
-    try {
-      value = std::stod(item, &used);
-    } catch (const std::exception &) {
-      used = 0;
-    }
-    if (item.empty() || used != item.size() || !std::isfinite(value))
-      throw Error(what + ": cannot read '" + item + "' as a number");
-    numbers.push_back(value);
+    const auto value = strict_number(item);
+    if (!value) throw Error(what + ": cannot read '" + item + "' as a number");
+    numbers.push_back(*value);
   }
   if (numbers.empty()) throw Error(what + " holds no numbers");
   return numbers;

@@ -21,6 +21,14 @@ def run_ngspice(folder, deck, timeout=300):
     return done.stdout
 
 
+def signoff_header(folder, model, temperature, vdd):
+    """A header like the SIGNOFF_HEADER of a corner: the kit's models, the temperature and vdd."""
+    path = folder / "header.spice"
+    path.write_text(f'.lib "{KIT}/libs.tech/ngspice/models/cornerMOSlv.lib" {model}\n.temp {temperature}\n'
+                    f'.param vdd={vdd}\n')
+    return path
+
+
 def flop_band(folder, header, vdd):
     """VIL and VIH of sg13g2_dfrbp_1 D from a DC sweep of its own, at the unity-gain points."""
     run_ngspice(folder, f"""* sg13g2_dfrbp_1 D transfer with CLK low and RESET_B high

@@ -9,10 +9,10 @@ import pytest
 
 import bench_output
 from bench_output import function_value
+from ngspice_run import signoff_header
 
 REPO = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
 BLOCK = REPO / "build" / "block"
 CASES = REPO / "tests" / "cases" / "pathsim"
 SDC = REPO / "block" / "hr_block.sdc"
@@ -85,10 +85,7 @@ def assert_refused(result, cause, folder):
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
     """A header like SIGNOFF_HEADER at slow_1p08V_125C."""
-    folder = tmp_path_factory.mktemp("pathsim_header")
-    path = folder / "header.spice"
-    path.write_text(f'.lib "{KIT}/libs.tech/ngspice/models/cornerMOSlv.lib" mos_ss\n.temp 125\n.param vdd={VDD}\n')
-    return path
+    return signoff_header(tmp_path_factory.mktemp("pathsim_header"), "mos_ss", 125, VDD)
 
 
 @pytest.fixture(scope="module")

@@ -9,11 +9,10 @@ import pytest
 
 import bench_output
 from bench_output import description, function_value
-from ngspice_run import flop_band, run_ngspice
+from ngspice_run import flop_band, run_ngspice, signoff_header
 
 REPO = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2"
 CELL = "hr_thr2of3_x1"
 RATIOED = ["hr_thr2of3_x1", "hr_chk1of4_x1", "hr_chk2of4_x1"]
 CASES = REPO / "tests" / "cases" / "window"
@@ -58,10 +57,7 @@ def schematic_netlist(cell, folder):
 @pytest.fixture(scope="module")
 def header(tmp_path_factory):
     """A header like SIGNOFF_HEADER at typ_1p20V_25C."""
-    folder = tmp_path_factory.mktemp("window_header")
-    path = folder / "header.spice"
-    path.write_text(f'.lib "{KIT}/libs.tech/ngspice/models/cornerMOSlv.lib" mos_tt\n.temp 25\n.param vdd={VDD}\n')
-    return path
+    return signoff_header(tmp_path_factory.mktemp("window_header"), "mos_tt", 25, VDD)
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,6 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include "geom/geom.hpp"
 
@@ -41,4 +42,14 @@ TEST_CASE("micron text drops trailing zeros") {
   CHECK(fmt_um(-220) == "-0.22");
   CHECK(fmt_um(0) == "0");
   CHECK(fmt_um(1005) == "1.005");
+}
+
+TEST_CASE("a strict number is finite and spells the whole text") {
+  CHECK(strict_number("-1.5e-3").value() == Catch::Approx(-1.5e-3));
+  CHECK(parse_number("0.25", "x") == Catch::Approx(0.25));
+  for (const std::string bad : {"", "1.5x", "x1.5", "nan", "inf", "1e400", "1,5"}) {
+    INFO(bad);
+    CHECK_FALSE(strict_number(bad).has_value());
+  }
+  CHECK_THROWS_WITH(parse_number("0.2.5", "SDC line 3"), Catch::Matchers::Equals("SDC line 3: '0.2.5' is not a number"));
 }
