@@ -66,10 +66,21 @@ def cell_of(row):
 # shared runs
 
 @pytest.fixture(scope="module")
-def slow(tmp_path_factory):
-    paths = tmp_path_factory.mktemp("block_sta") / f"paths_{SLOW}.csv"
-    result = run_sta(paths, SIGNOFF_CORNER=SLOW)
-    return figures(result), read_paths(paths)
+def sta_at(tmp_path_factory):
+    """sta.tcl's figures and path rows at a corner, run once per corner for the module."""
+    runs = {}
+
+    def run(corner):
+        if corner not in runs:
+            paths = tmp_path_factory.mktemp("block_sta") / f"paths_{corner}.csv"
+            runs[corner] = figures(run_sta(paths, SIGNOFF_CORNER=corner)), read_paths(paths)
+        return runs[corner]
+    return run
+
+
+@pytest.fixture(scope="module")
+def slow(sta_at):
+    return sta_at(SLOW)
 
 
 def arc_lookup(row, edge):
@@ -262,12 +273,12 @@ def hand_hold_slack(libs, check, d_edge, period, swap=()):
 
 
 @pytest.fixture(scope="module", params=[TYP, SLOW])
-def hold(request, tmp_path_factory):
+def hold(request, tmp_path_factory, sta_at):
     """sta.tcl's figures at one corner, and the worst hold check into each sampler on each D edge."""
     corner = request.param
     folder = tmp_path_factory.mktemp(f"hold_{corner}")
-    found = figures(run_sta(folder / f"paths_{corner}.csv", SIGNOFF_CORNER=corner))
-    samplers = sorted({row["sampler"] for row in read_paths(folder / f"paths_{corner}.csv")})
+    found, rows = sta_at(corner)
+    samplers = sorted({row["sampler"] for row in rows})
     assert len(samplers) == found["samplers"]
 
     env = dict(os.environ, SIGNOFF_CORNER=corner, HOLD_OUT=str(folder),
