@@ -29,6 +29,8 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/hr_cells_%.lib) $(CORNERS:%=build/lib/hr_cells_ratioed_%.lib)
+# char writes its record (the flop's band and the 50%-to-band times) beside each Liberty
+RECORDS := $(LIBS:.lib=.json)
 VERILOG := $(FULL_SWING:%=build/verilog/%.v) $(RATIOED:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/doc/datasheets/%.md)
 PICTURES := $(CELLS:%=build/doc/%.png)
@@ -115,7 +117,7 @@ datasheets: $(DATASHEETS) $(PICTURES)
 BLOCK_RESULTS := build/block/orfs/results/ihp-sg13g2/hr_block/base
 BLOCK := $(foreach ext,odb gds spef v sdc,build/block/6_final.$(ext))
 
-$(BLOCK) &: block/hr_block.v block/hr_block.sdc block/config.mk $(wildcard block/*_ratioed.tcl block/cts_*.tcl) \
+$(BLOCK) &: block/hr_block.v block/hr_block.sdc block/config.mk $(wildcard block/*ratioed*.tcl block/cts_*.tcl) \
         $(GDS) $(LEF) $(LIBS)
 	rm -rf build/block
 	mkdir -p build/block/orfs
@@ -141,7 +143,7 @@ block: $(BLOCK) $(BLOCK_STA)
 views: lef lib verilog datasheets
 	mkdir -p views/lef views/lib views/verilog doc/datasheets
 	cp $(LEF) views/lef/
-	cp $(LIBS) views/lib/
+	cp $(LIBS) $(RECORDS) views/lib/
 	cp $(VERILOG) views/verilog/
 	cp $(DATASHEETS) doc/datasheets/
 	$(PYTHON_EXE) scripts/stale_liberty_patch.py

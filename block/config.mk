@@ -18,7 +18,8 @@ export ADDITIONAL_SLOW_LIBS = $(HR_ROOT)/build/lib/hr_cells_slow_1p08V_125C.lib 
                               $(HR_ROOT)/build/lib/hr_cells_ratioed_slow_1p08V_125C.lib
 
 # Synthesis must never map logic onto the ratioed cells; hr_maj3_x1 is instantiated only.
-export DONT_USE_CELLS += hr_thr2of3_x1 hr_chk1of4_x1 hr_chk2of4_x1 hr_maj3_x1
+export HR_RATIOED_CELLS = hr_thr2of3_x1 hr_chk1of4_x1 hr_chk2of4_x1
+export DONT_USE_CELLS += $(HR_RATIOED_CELLS) hr_maj3_x1
 
 # Fill cells alone, because the kit's decap cells break rule M1.b beside ours
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -24,11 +24,11 @@ int main(int argc, char **argv) {
   Paths paths;
   if (const char *env = std::getenv("PDK_ROOT")) paths.pdk_root = env;
   app.add_option("--pdk-root", paths.pdk_root, "process kits folder (default $PDK_ROOT)");
-  app.add_option("--kit", paths.kit, "kit under the PDK root");
+  app.add_option("--kit", paths.kit, "kit under the PDK root")->capture_default_str();
   app.add_option("--rules", paths.rules, "rule table (default: the kit's sg13g2_tech_default.json)");
   app.add_option("--devices", paths.devices, "device limits (default: the kit's sg13g2_tech.json)");
-  app.add_option("--tech", paths.tech, "row template");
-  app.add_option("--cells-dir", paths.cells, "folder of cell sources");
+  app.add_option("--tech", paths.tech, "row template")->capture_default_str();
+  app.add_option("--cells-dir", paths.cells, "folder of cell sources")->capture_default_str();
 
   std::string cell_name, out, dump;
   auto *gds = app.add_subcommand("gds", "draw a cell into a GDS file");
@@ -46,19 +46,19 @@ int main(int argc, char **argv) {
   size->add_option("--m", sizing.m, "inputs that pull the output low with CLK high")->required();
   size->add_option("--n", sizing.n, "inputs of the stage")->required();
   size->add_option("--corner", sizing.corners, "corner of the specification (default: every one)");
-  size->add_option("--spec", sizing.spec, "specification with the corners");
-  size->add_option("--wn", sizing.wn, "input NMOS width, um");
-  size->add_option("--ln", sizing.ln, "input NMOS length, um");
-  size->add_option("--lp", sizing.lp, "PMOS length, um");
+  size->add_option("--spec", sizing.spec, "specification with the corners")->capture_default_str();
+  size->add_option("--wn", sizing.wn, "input NMOS width, um")->capture_default_str();
+  size->add_option("--ln", sizing.ln, "input NMOS length, um")->capture_default_str();
+  size->add_option("--lp", sizing.lp, "PMOS length, um")->capture_default_str();
   size->add_option("--wpmm", sizing.wpmm, "pmm width, um (default: from the windows)");
   size->add_option("--lpmm", sizing.lpmm, "pmm length, um");
   size->add_option("--wpm1", sizing.wpm1, "pm1 width, um (default: from the windows)");
   size->add_option("--lpm1", sizing.lpm1, "pm1 length, um");
-  size->add_option("--pmm-fingers", sizing.pmm_fingers, "pmm drawn as this many equal fingers");
-  size->add_option("--pm1-fingers", sizing.pm1_fingers, "pm1 drawn as this many equal fingers");
-  size->add_option("--margin-mv", sizing.margin_mv, "VOHMIN above VIH and VOLMAX below VIL, mV");
+  size->add_option("--pmm-fingers", sizing.pmm_fingers, "pmm drawn as this many equal fingers")->capture_default_str();
+  size->add_option("--pm1-fingers", sizing.pm1_fingers, "pm1 drawn as this many equal fingers")->capture_default_str();
+  size->add_option("--margin-mv", sizing.margin_mv, "VOHMIN above VIH and VOLMAX below VIL, mV")->capture_default_str();
   size->add_option("--label", sizing.label, "name of the records (default mMnN)");
-  size->add_option("--out-dir", sizing.out_dir, "folder of the records and runs");
+  size->add_option("--out-dir", sizing.out_dir, "folder of the records and runs")->capture_default_str();
   size->add_option("--jobs", sizing.jobs, "ngspice sessions at once (default: the core count)");
 
   WindowOptions window;
@@ -72,9 +72,9 @@ int main(int argc, char **argv) {
   PathSimOptions pathsim;
   auto *path = app.add_subcommand("pathsim", "the routed block's worst setup path in ngspice at the signed-off period");
   path->add_option("--cell", pathsim.cell, "cell of the worst path")->required();
-  path->add_option("--block-dir", pathsim.block_dir, "folder of 6_final.v, 6_final.spef and paths_CORNER.csv");
+  path->add_option("--block-dir", pathsim.block_dir, "folder of 6_final.v, 6_final.spef and paths_CORNER.csv")->capture_default_str();
   path->add_option("--paths", pathsim.paths, "path table of block/sta.tcl (default BLOCK_DIR/paths_CORNER.csv)");
-  path->add_option("--sdc", pathsim.sdc, "SDC whose clk_period is the signed-off period");
+  path->add_option("--sdc", pathsim.sdc, "SDC whose clk_period is the signed-off period")->capture_default_str();
   path->add_option("--period", pathsim.period_ns, "period, ns (default: the SDC's)");
   path->add_option("--header", pathsim.header, "models, seed and temperature (default $SIGNOFF_HEADER)");
   path->add_option("--netlist", pathsim.netlist, "netlist that defines the cell (default $SIGNOFF_NETLIST)");
@@ -87,10 +87,10 @@ int main(int argc, char **argv) {
   chr->add_option("--cell", characterise.cells, "cell to characterise (repeat for more)")->required();
   chr->add_option("--corner", characterise.corner, "corner of the specification")->required();
   chr->add_option("--out", characterise.out, "Liberty file to write")->required();
-  chr->add_option("--spec", characterise.spec, "specification with the corners");
-  chr->add_option("--netlist", characterise.netlist, "extracted netlist, {cell} for the cell's name");
-  chr->add_option("--lef", characterise.lef, "LEF that gives the area, {cell} for the cell's name");
-  chr->add_option("--run-dir", characterise.run_dir, "folder of the ngspice sessions");
+  chr->add_option("--spec", characterise.spec, "specification with the corners")->capture_default_str();
+  chr->add_option("--netlist", characterise.netlist, "extracted netlist, {cell} for the cell's name")->capture_default_str();
+  chr->add_option("--lef", characterise.lef, "LEF that gives the area, {cell} for the cell's name")->capture_default_str();
+  chr->add_option("--run-dir", characterise.run_dir, "folder of the ngspice sessions")->capture_default_str();
   chr->add_option("--jobs", characterise.jobs, "ngspice sessions at once (default: the core count)");
   chr->add_option("--pin", characterise.only_pin, "benchmark: one related pin, and no Liberty written");
   chr->add_flag("--per-point", characterise.per_point, "benchmark: one ngspice process per table point");
@@ -122,6 +122,13 @@ int main(int argc, char **argv) {
   }
 
   try {
+    for (auto *command : app.get_subcommands())
+      for (const char *flag : {"--out", "--dump", "--out-dir"}) {
+        const auto *option = command->get_option_no_throw(flag);
+        if (option && option->count() && option->as<std::string>().empty())
+          throw Error(command->get_name() + " " + flag + " is empty");
+      }
+
     if (size->parsed()) {
       if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
       sizing.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
@@ -188,15 +195,18 @@ int main(int argc, char **argv) {
     Kit kit = load_kit(paths);
     if (gds->parsed()) {
       auto built = build_cell(paths, kit, cell_name);
-      write_gds(out, {&built.cell}, kit.layers, "hr_cells");
-      if (!dump.empty()) write_file_atomic(dump, dump_cell(built.cell, kit.layers).dump(1) + "\n");
+      const auto bytes = gds_stream({&built.cell}, kit.layers, "hr_cells");
+      StagedFiles files;
+      files.stage(out, std::string(bytes.begin(), bytes.end()));
+      if (gds->get_option("--dump")->count()) files.stage(dump, dump_cell(built.cell, kit.layers).dump(1) + "\n");
+      files.commit();
     } else if (lef->parsed()) {
       auto built = build_cell(paths, kit, cell_name);
       write_file_atomic(out, lef_library(lef_macro(built.cell, built.description, built.schematic, kit.row.site)));
     } else if (cases->parsed()) {
       auto list = rule_cases(kit.rules);
       nlohmann::json index = nlohmann::json::array();
-      fs::create_directories(out);
+      StagedFiles files;
       for (const auto &c : list) {
         Coord figure = measure(c);
         if ((figure == c.value) != c.legal)
@@ -207,17 +217,15 @@ int main(int argc, char **argv) {
                                 {"dump", c.name + ".json"}};
         entry[c.kind == "area" ? "value_nm2" : "value_nm"] = c.value;
         index.push_back(entry);
-        write_file_atomic((fs::path(out) / (c.name + ".json")).string(), dump_cell(c.cell, kit.layers).dump(1) + "\n");
-        write_gds((fs::path(out) / (c.name + ".gds")).string(), {&c.cell}, kit.layers, "hr_rulecases");
+        files.stage((fs::path(out) / (c.name + ".json")).string(), dump_cell(c.cell, kit.layers).dump(1) + "\n");
+        const auto bytes = gds_stream({&c.cell}, kit.layers, "hr_rulecases");
+        files.stage((fs::path(out) / (c.name + ".gds")).string(), std::string(bytes.begin(), bytes.end()));
       }
-      write_file_atomic((fs::path(out) / "cases.json").string(), index.dump(1) + "\n");
+      files.stage((fs::path(out) / "cases.json").string(), index.dump(1) + "\n");
+      files.commit();
     }
   } catch (const std::exception &e) {
     std::cerr << "hrcells: error: " << e.what() << "\n";
-    if (!out.empty() && (gds->parsed() || lef->parsed() || verilog->parsed() || sheet->parsed())) {
-      std::error_code ignored;
-      fs::remove(out + ".partial", ignored);
-    }
     return 1;
   }
   return 0;

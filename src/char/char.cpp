@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdio>
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <functional>
@@ -249,10 +251,26 @@ std::string failed_point(const JobError &e, const std::vector<TablePoint> &point
 
 }  // namespace
 
+// Every real number of a record to the digits that the Liberty prints, because the record is a
+// committed view and a digit below ngspice's own precision would make it differ between hosts.
+static nlohmann::json significant(const nlohmann::json &value, int digits) {
+  if (value.is_number_float()) {
+    char text[40];
+    std::snprintf(text, sizeof text, "%.*g", digits, value.get<double>());
+    return std::strtod(text, nullptr);
+  }
+  if (!value.is_structured()) return value;
+  nlohmann::json copy = value;
+  for (auto &item : copy) item = significant(item, digits);
+  return copy;
+}
+
 int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
   const auto started = std::chrono::steady_clock::now();
   if (o.cells.empty()) throw Error("char needs at least one --cell");
   if (o.out.empty()) throw Error("char needs --out");
+  check_output_path(o.out);
+  check_output_path(fs::path(o.out).replace_extension(".json").string());
   SpiceKit kit{o.kit_root};
   kit.require_files();
   const Corner corner = find_corner(read_corners(o.spec), o.corner);
@@ -595,11 +613,15 @@ int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
   // The record beside the Liberty gives, for each arc and point, the time from the output's 50%
   // crossing to the flop's VIH or VIL, which the block adds to a ratioed output's arrival.
   if (o.only_pin.empty() && !o.per_point) {
-    write_file_atomic(o.out, write_liberty(header, cells, "hrcells char at " + corner.name));
     nlohmann::json beside = {{"generator", "hrcells char"}, {"library", header.name}, {"corner", corner.name},
-                             {"vdd", corner.vdd}, {"flop", "sg13g2_dfrbp_1"}, {"vil", band.vil}, {"vih", band.vih},
-                             {"index_1_ns", header.index_1}, {"index_2_pf", header.index_2}, {"cells", record}};
-    write_file_atomic(fs::path(o.out).replace_extension(".json").string(), beside.dump(1) + "\n");
+                             {"process", corner.process}, {"vdd", corner.vdd}, {"temperature", corner.temp},
+                             {"flop", "sg13g2_dfrbp_1"},
+                             {"vil", band.vil}, {"vih", band.vih}, {"index_1_ns", header.index_1},
+                             {"index_2_pf", header.index_2}, {"cells", record}};
+    StagedFiles files;
+    files.stage(o.out, write_liberty(header, cells, "hrcells char at " + corner.name));
+    files.stage(fs::path(o.out).replace_extension(".json").string(), significant(beside, 6).dump(1) + "\n");
+    files.commit();
   }
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   out << "hrcells char " << corner.name << ": " << cells.size() << " cells, " << sessions << " ngspice sessions, "

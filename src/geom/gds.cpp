@@ -150,22 +150,58 @@ std::vector<std::uint8_t> gds_stream(const std::vector<const Cell *> &cells, con
 }
 
 void write_file_atomic(const std::string &path, const std::string &content) {
+  StagedFiles files;
+  files.stage(path, content);
+  files.commit();
+}
+
+void check_output_path(const std::string &path) {
   namespace fs = std::filesystem;
+  if (path.empty()) throw Error("an output path is empty");
   fs::path target(path);
-  if (target.has_parent_path()) fs::create_directories(target.parent_path());
+  if (!target.has_filename() || target.filename() == "." || target.filename() == "..")
+    throw Error("output " + path + " names a folder, not a file");
+  std::error_code status;
+  if (fs::exists(target, status) && !fs::is_regular_file(target))
+    throw Error("output " + path + " exists and is not a file");
+}
+
+StagedFiles::~StagedFiles() {
+  std::error_code ignored;
+  for (const auto &[partial, target] : staged_) std::filesystem::remove(partial, ignored);
+}
+
+void StagedFiles::stage(const std::string &path, const std::string &content) {
+  namespace fs = std::filesystem;
+  check_output_path(path);
+  fs::path target(path);
+  for (const auto &[partial, earlier] : staged_)
+    if (fs::weakly_canonical(earlier) == fs::weakly_canonical(target)) throw Error("output " + path + " is given twice");
+  std::error_code status;
+  if (target.has_parent_path()) {
+    fs::create_directories(target.parent_path(), status);
+    if (status) throw Error("cannot make the folder of " + path + ": " + status.message());
+  }
   fs::path temp = target;
   temp += ".partial";
-  {
-    std::ofstream out(temp, std::ios::binary);
-    if (!out) throw Error("cannot write " + temp.string());
-    out.write(content.data(), static_cast<std::streamsize>(content.size()));
-    if (!out) {
-      out.close();
-      fs::remove(temp);
-      throw Error("short write to " + temp.string());
-    }
+  staged_.emplace_back(temp.string(), target.string());
+  std::ofstream out(temp, std::ios::binary);
+  if (!out) throw Error("cannot write " + temp.string());
+  out.write(content.data(), static_cast<std::streamsize>(content.size()));
+  out.close();
+  if (!out) throw Error("short write to " + temp.string());
+}
+
+void StagedFiles::commit() {
+  namespace fs = std::filesystem;
+  for (const auto &[partial, target] : staged_)
+    if (fs::exists(target) && !fs::is_regular_file(target)) throw Error("output " + target + " exists and is not a file");
+  for (const auto &[partial, target] : staged_) {
+    std::error_code status;
+    fs::rename(partial, target, status);
+    if (status) throw Error("cannot rename " + partial + " to " + target + ": " + status.message());
   }
-  fs::rename(temp, target);
+  staged_.clear();
 }
 
 void write_gds(const std::string &path, const std::vector<const Cell *> &cells, const LayerMap &layers,

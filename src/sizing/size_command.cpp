@@ -106,6 +106,7 @@ int run_size(const SizeOptions &o, std::ostream &out, std::ostream &err) {
   run_jobs(kit, jobs, runs, workers);
 
   int status = 0;
+  StagedFiles files;
   out << std::fixed << std::setprecision(3);
   out << "m/(m+1) stage " << label << ": m = " << o.m << ", n = " << o.n << ", nm " << sizes.wn << "/" << sizes.ln
       << " um, pmm " << sizes.wpmm << "/" << sizes.lpmm << " um in " << sizes.pmm_fingers << ", pm1 " << sizes.wpm1
@@ -158,8 +159,9 @@ int run_size(const SizeOptions &o, std::ostream &out, std::ostream &err) {
       record["reads"].push_back(
           {{"clk", read.clk_high ? 1 : 0}, {"k", read.k}, {"reads_one", read.expect_one}, {"vout", read.vout},
            {"margin_mv", read.margin * 1e3}});
-    write_file_atomic((fs::path(o.out_dir) / (label + "_" + r.corner.name + ".json")).string(), record.dump(1) + "\n");
+    files.stage((fs::path(o.out_dir) / (label + "_" + r.corner.name + ".json")).string(), record.dump(1) + "\n");
   }
+  files.commit();
   return status;
 }
 

@@ -3,12 +3,14 @@
 import json
 import os
 import re
+import subprocess
 from pathlib import Path
 
 import pytest
 
 REPO = Path(__file__).resolve().parents[2]
 BAD_CELLS = REPO / "tests" / "cases" / "bad_input"
+HRCELLS = REPO / "build" / "bin" / "hrcells"
 KIT_RULES = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech"
              / "drc" / "rule_decks" / "sg13g2_tech_default.json")
 
@@ -27,6 +29,12 @@ def assert_refused(result, cause, folder):
     assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
     left = [path.name for path in folder.rglob("*") if path.is_file()]
     assert left == [], f"left behind: {left}"
+
+
+def run_in(folder, *args):
+    """hrcells with the working folder moved, so that a stray output would land where the test looks."""
+    return subprocess.run([str(HRCELLS), *map(str, args)], cwd=folder, capture_output=True, text=True, timeout=300,
+                          env={**os.environ, "PDK_ROOT": os.environ.get("PDK_ROOT", "/opt/pdk")})
 
 
 @pytest.fixture
@@ -107,3 +115,47 @@ def test_real_cell_builds(hrcells, out, subcommand):
     assert all((out / name).stat().st_size > 0 for name in written)
     if subcommand == "lef":
         assert "MACRO hr_maj3_x1" in (out / "hr_maj3_x1.lef").read_text()
+
+
+# outputs written whole or not at all
+
+def test_empty_gds_output(tmp_path):
+    result = run_in(tmp_path, "gds", "--cell", "hr_maj3_x1", "--out", "")
+    assert_refused(result, r"gds --out is empty", tmp_path)
+
+
+def test_failing_dump_leaves_old_gds(hrcells, out):
+    (out / "hr_maj3_x1.gds").write_text("old")
+    (out / "hr_maj3_x1.json").mkdir()
+    result = hrcells(*outputs("gds", out))
+    assert result.returncode == 1
+    assert re.search(r"hr_maj3_x1\.json exists and is not a file", result.stderr), result.stderr
+    assert (out / "hr_maj3_x1.gds").read_text() == "old"
+    assert sorted(path.name for path in out.rglob("*")) == ["hr_maj3_x1.gds", "hr_maj3_x1.json"]
+
+
+def test_lef_onto_a_folder(hrcells, out):
+    (out / "hr_maj3_x1.lef").mkdir()
+    result = hrcells(*outputs("lef", out))
+    assert_refused(result, r"hr_maj3_x1\.lef exists and is not a file", out)
+
+
+def test_rulecases_under_a_file(hrcells, out):
+    (out / "cases").write_text("old")
+    result = hrcells(*outputs("rulecases", out))
+    assert result.returncode == 1
+    assert re.search(r"cannot make the folder of .*cases/", result.stderr), result.stderr
+    assert [path.name for path in out.iterdir()] == ["cases"]
+    assert (out / "cases").read_text() == "old"
+
+
+def test_char_record_onto_a_folder(hrcells, out):
+    """char checks both outputs before it simulates, and leaves the old Liberty as it was."""
+    (out / "lib.lib").write_text("old")
+    (out / "lib.json").mkdir()
+    result = hrcells("char", "--cell", "hr_maj3_x1", "--corner", "typ_1p20V_25C", "--out", out / "lib.lib",
+                     "--run-dir", out / "runs")
+    assert result.returncode == 1
+    assert re.search(r"lib\.json exists and is not a file", result.stderr), result.stderr
+    assert (out / "lib.lib").read_text() == "old"
+    assert sorted(path.name for path in out.iterdir()) == ["lib.json", "lib.lib"]

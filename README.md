@@ -75,15 +75,7 @@ block/hr_block.v shows that the cells place and route in a real block. It holds 
 | thr_rise, chk1_rise, chk2_rise | 2 each | ratioed outputs sampled on the rising edge (the CLK-low value) |
 | thr_fall, chk1_fall, chk2_fall | 2 each | ratioed outputs sampled on the falling edge (the CLK-high value) |
 
-`make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with block/config.mk into build/block/orfs/, copies 6_final.odb, .gds, .spef, .v and .sdc to build/block/, and times the block at both corners. `[routed]` in signoff/hrcells.toml names the final database and GDS, and signoff's routed check runs the kit's DRC and LVS on them. These lines add our views to an ORFS design on this platform:
-
-```make
-export ADDITIONAL_LEFS = $(wildcard $(HR_ROOT)/views/lef/hr_*.lef)
-export ADDITIONAL_LIBS = $(HR_ROOT)/views/lib/hr_cells_typ_1p20V_25C.lib $(HR_ROOT)/views/lib/hr_cells_ratioed_typ_1p20V_25C.lib
-export ADDITIONAL_GDS  = $(wildcard $(HR_ROOT)/build/gds/hr_*.gds)
-```
-
-The GDS is not committed, so `make gds` writes it first. The ihp-sg13g2 platform builds its corner lists from ADDITIONAL_TYP_LIBS and ADDITIONAL_SLOW_LIBS and not from ADDITIONAL_LIBS, which only blackboxes the cells in synthesis, so block/config.mk sets those two as well. The ratioed cells must also be in DONT_USE_CELLS, so that synthesis never maps logic onto them. The block itself reads build/ rather than views/, so that it always routes the cells as now drawn.
+`make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with block/config.mk into build/block/orfs/, copies 6_final.odb, .gds, .spef, .v and .sdc to build/block/, and times the block at both corners. `[routed]` in signoff/hrcells.toml names the final database and GDS, and signoff's routed check runs the kit's DRC and LVS on them. The block reads build/ rather than views/, so that it always routes the cells as now drawn. The settings it needs are the ones that any design needs, and are given below under "Using the cells in an ORFS design".
 
 We use the platform as installed. Its tapcell.tcl only cuts the rows and places no tap cell, so the wells are tied by the kit cells and by the sg13g2_fill_1 and sg13g2_fill_2 cells that fill every gap (FILL_CELLS holds fill cells only, because the kit's decap cells break rule M1.b). Its make_tracks.tcl has the Metal1 and Metal2 pitches of the tech LEF exchanged: it lays Metal1 tracks 0.48 um apart and Metal2 tracks 0.42 um apart, where sg13g2_tech.lef gives 0.42 um for Metal1 (horizontal) and 0.48 um for Metal2 (vertical). The router reaches our Metal1 pins from the tracks as installed, and the routed block passes the kit's DRC and LVS in signoff's routed check.
 
@@ -91,7 +83,9 @@ Three settings keep the flow off the ratioed outputs:
 
 - The ratioed output nets are dont_touch (block/keep_ratioed.tcl), because a buffer on them would read a level that only the flop's D input was sized for.
 - The CLK to output arcs of the ratioed cells are disabled while the clock tree is built (block/cts_stop.tcl and block/cts_restore.tcl). Otherwise CTS takes the outputs for clock nets and buffers them.
-- CTS runs with -no_insertion_delay. In a trial route before commit 86cb315, not committed, with the default CTS took the cells' CLK pins for macro sinks and left them 0.2 ns ahead of the flops, which failed hold at the rising-edge samplers by 0.13 ns at slow_1p08V_125C (design review W7).
+- CTS runs with -no_insertion_delay.
+
+The two hooks find the ratioed instances by their masters, listed in HR_RATIOED_CELLS, and stop the flow with a message when the variable is unset or names a cell that no loaded Liberty holds (block/ratioed_cells.tcl). In a trial route before commit 86cb315, not committed, with the default CTS took the cells' CLK pins for macro sinks and left them 0.2 ns ahead of the flops, which failed hold at the rising-edge samplers by 0.13 ns at slow_1p08V_125C (design review W7).
 
 At commit 86cb315 the block has a die of 12,411 um2 and a core of 5,447 um2. Its 156 cells (the 8 cells under test, 42 sg13g2_dfrbp_1, 42 sg13g2_tiehi on the reset pins, 58 buffers on the ports and in the clock tree, and 6 clock inverters) cover 3,146 um2, a utilisation of 57.8%, and 660 fill cells fill the rest of the rows. On two cores `make block` took 76 s in the CI run below.
 
@@ -114,9 +108,78 @@ The locked rows block_period_margin and block_hold read these figures from the b
 
 `hrcells pathsim --cell CELL` simulates the worst setup path of the slow corner at the signed-off period (design review R7). It takes the least-slack row of build/block/paths_CORNER.csv, finds the instance in the routed netlist and refuses to run when its master is not CELL. It builds a deck of kit sg13g2_dfrbp_1 launch flops, the extracted cell and both samplers, with each net's routed wire capacitance from the SPEF, and an ideal clock with 0.1 ns edges at every clock pin. The input words run through every word in binary order and then the first two again, one word per period, so the output changes on both edges. Each sampler is read just before its next capture, and a level between 20% and 80% of VDD counts as wrong. The bench block_path runs it with a project row, block_path_sampled, at slow_1p08V_125C. Run on its own, outside signoff, at commit a8c30f1 on build/extracted/hr_thr2of3_x1.spice, it read all 20 samples of dut[1].u_thr right at 1.6 ns and 5 of 20 wrong at 0.6 ns. tests/cli/test_pathsim.py makes both runs and requires the second to fail.
 
+## Using the cells in an ORFS design
+
+A design on the ihp-sg13g2 platform of OpenROAD-flow-scripts takes the cells with the lines below in its config.mk. HR_ROOT is the folder of this project. The LEF and Liberty are the committed views, and the GDS must first be drawn with `make gds` because it is not committed.
+
+```make
+export HR_ROOT ?= /path/to/hr_cells
+
+# LEF, GDS and Liberty of both corners; the platform builds its corner lists from the
+# TYP and SLOW variables, so ADDITIONAL_LIBS alone would only blackbox the cells in synthesis
+export ADDITIONAL_LEFS      += $(wildcard $(HR_ROOT)/views/lef/hr_*.lef)
+export ADDITIONAL_GDS       += $(wildcard $(HR_ROOT)/build/gds/hr_*.gds)
+export ADDITIONAL_LIBS      += $(HR_ROOT)/views/lib/hr_cells_typ_1p20V_25C.lib \
+                               $(HR_ROOT)/views/lib/hr_cells_ratioed_typ_1p20V_25C.lib
+export ADDITIONAL_TYP_LIBS  += $(HR_ROOT)/views/lib/hr_cells_typ_1p20V_25C.lib \
+                               $(HR_ROOT)/views/lib/hr_cells_ratioed_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS += $(HR_ROOT)/views/lib/hr_cells_slow_1p08V_125C.lib \
+                               $(HR_ROOT)/views/lib/hr_cells_ratioed_slow_1p08V_125C.lib
+
+# The cells are instantiated, never mapped; the ratioed ones keep their outputs unbuffered
+# and their CLK arcs out of the clock tree
+export HR_RATIOED_CELLS  = hr_thr2of3_x1 hr_chk1of4_x1 hr_chk2of4_x1
+export DONT_USE_CELLS   += $(HR_RATIOED_CELLS) hr_maj3_x1
+export PRE_FLOORPLAN_TCL = $(HR_ROOT)/block/keep_ratioed.tcl
+export PRE_CTS_TCL       = $(HR_ROOT)/block/cts_stop.tcl
+export POST_CTS_TCL      = $(HR_ROOT)/block/cts_restore.tcl
+export CTS_ARGS          = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
+# fill cells only, because the kit's decap cells break rule M1.b beside ours
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+```
+
+HR_RATIOED_CELLS lists the ratioed masters that the design uses, and the hooks act on every instance of them, whatever its name. A design that already has its own PRE_FLOORPLAN_TCL, PRE_CTS_TCL or POST_CTS_TCL must source ours from it. The cells have no Liberty at the fast corner yet (signoff/pending), so a design that times fast_1p32V_m40C leaves them out of that corner.
+
+Every ratioed output must go straight to the D input of a kit flop such as sg13g2_dfrbp_1, with nothing else on the net. A single-output checker is read by two flops, one on each clock edge, and the period must exceed 2(td + ts), as in hr_block. The time from a ratioed output's 50% crossing to the flop's VIH or VIL is in the record beside each ratioed Liberty (views/lib/hr_cells_ratioed_CORNER.json), and block/sta.tcl shows how we add it to the arrival.
+
+## Changing a cell
+
+`hrcells` runs from the project's root, and its default paths (cells/, tech/sg13g2_row.toml, build/extracted/{cell}.spice and so on) are relative to it. `hrcells --help` and `hrcells SUBCOMMAND --help` show every default. A change to a cell goes through these steps:
+
+1. Edit the schematic (cells/NAME/NAME.cdl) or the description (cells/NAME/NAME.toml). The layout follows the schematic's widths and lengths, so a size is changed there and nowhere else. A threshold cell is resized with `hrcells size` first (doc/sizing.md).
+2. `make gds lef` draws the cell again into build/gds/ and build/lef/.
+3. `make extract` runs `signoff extract` on every cell into build/extracted/.
+4. `make lib verilog datasheets` characterises both corners into build/lib/ and writes the Verilog models and datasheets.
+5. `make views` copies the LEF, Liberty, char's records, Verilog and datasheets into views/ and doc/datasheets/, and writes tests/faults/stale_liberty.patch again against the new Liberty.
+6. `make` routes the block and runs `signoff run`, and `make test` runs the tests. Commit the sources and views/ together, because the rebuilt check compares every committed view with the rebuilt one.
+
+A new cell needs its two source files in cells/NAME/, a recipe in src/cells/ if no existing topology fits (library.cpp names the recipes), and these entries:
+
+| file | entry |
+|---|---|
+| Makefile | the cell in CELLS, and in FULL_SWING or RATIOED |
+| signoff/hrcells.toml | the cell in `[library] cells`; for a ratioed cell a `[[cell]]` entry with its `levels`, equal to swing_v of its description, and a window bench |
+| block/hr_block.v | an instance between kit flops, so that the routed block uses every row cell |
+| block/config.mk and the README recipe above | a ratioed cell in HR_RATIOED_CELLS |
+| signoff/pending | the rows that the cell closes come out, and any that it cannot meet yet go in with their reason |
+
 ## Sign-off
 
 `signoff` is a tool the project needs. It is installed on the machine, and `signoff help` describes it. We configure it in signoff/hrcells.toml, which includes the locked specification signoff/hrcells.limits.toml. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Each planted fault in tests/faults/ is a `[[fault]]` entry that `signoff run` applies to a copy of the project, which must then fail the named check. chk1of4_clk_x1_swap_layout exchanges the CLK and X1 labels of hr_chk1of4_x1 in the layout recipe and must fail lvs, because CLK acts as one more input of weight 1 and the swapped cell still computes the same function. stale_liberty raises one delay of the committed typical Liberty by 10% and must fail rebuilt. It is a patch against views/lib, so it must be made again whenever the committed Liberty changes.
+
+The library is not signed off yet. The last line of `signoff run` in CI at commit 3a8f378 was SIGNOFF OPEN, with 13 checks passing and spec open: its unmet rows are the fault-harness figures, the windows of the release cells, the block rows that signoff refuses to take from a bench (judged by scripts/block_rows.py instead) and the tmrdff row, each in signoff/pending.
+
+Each figure of a datasheet is checked by one of these:
+
+| datasheet figure | check |
+|---|---|
+| function and code table | signoff's logic, which simulates the extracted cell against the Verilog model and the Liberty function, at the stated swing of a ratioed output |
+| pins, area | signoff's lef (LEF true to the layout) and liberty (pins and area agree with the other views) |
+| transistor count | signoff's lvs against the schematic that the count is read from |
+| stated swing | the window benches of signoff's spec rows, and tests/cli/test_datasheet.py, which holds swing_v equal to the configured levels |
+| delays, transitions, energies, capacitances and leakage | signoff's arcs, which runs fresh ngspice simulations and compares them with the Liberty |
+| 50% to VIH and 50% to VIL | not re-simulated by signoff; tests/cli/test_datasheet.py compares them with a second simulation |
 
 ## Building and testing
 
@@ -143,7 +206,7 @@ On a fresh machine two commands set everything up:
 
 klayout.db and NumPy come with $PYTHON_EXE. gdstk, klayout.db and NumPy are used in tests only.
 
-Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, and the datasheets into doc/datasheets/, for a commit. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
+Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, and the datasheets into doc/datasheets/, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
 
 CI runs .ci/run, which installs the packages, runs `make lib verilog`, `make block`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
 
