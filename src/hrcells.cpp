@@ -103,17 +103,19 @@ int main(int argc, char **argv) {
   verilog->add_option("--cell", cell_name)->required();
   verilog->add_option("--lib", liberty_file, "Liberty that holds the cell")->required();
   verilog->add_option("--out", out)->required();
-  verilog->add_option("--transition", specify_transition, "input transition of the delays, ns (default: the second index point)");
-  verilog->add_option("--load", specify_load, "output load of the delays, pF (default: the second index point)");
+  auto *transition_option = verilog->add_option("--transition", specify_transition,
+                                                "input transition of the delays, ns (default: the second index point)");
+  auto *load_option =
+      verilog->add_option("--load", specify_load, "output load of the delays, pF (default: the second index point)");
 
-  std::vector<std::string> datasheet_libs;
-  std::string datasheet_lef, picture;
+  DatasheetOptions datasheet;
   auto *sheet = app.add_subcommand("datasheet", "datasheet of a cell from its description, LEF, Liberty and char records");
-  sheet->add_option("--cell", cell_name)->required();
-  sheet->add_option("--lib", datasheet_libs, "Liberty of each corner, with char's record beside it")->required();
-  sheet->add_option("--lef", datasheet_lef, "LEF of the cell")->required();
-  sheet->add_option("--picture", picture, "layout picture, relative to the datasheet")->required();
+  sheet->add_option("--cell", datasheet.cell)->required();
+  sheet->add_option("--lib", datasheet.libs, "Liberty of each corner, with char's record beside it")->required();
+  sheet->add_option("--lef", datasheet.lef, "LEF of the cell")->required();
+  sheet->add_option("--picture", datasheet.picture, "layout picture, relative to the datasheet")->required();
   sheet->add_option("--out", out)->required();
+  sheet->add_option("--spec", datasheet.spec, "specification with the corners");
 
   try {
     app.parse(argc, argv);
@@ -148,42 +150,17 @@ int main(int argc, char **argv) {
     if (verilog->parsed()) {
       auto description = Description::from_toml((fs::path(paths.cells) / cell_name / (cell_name + ".toml")).string());
       if (description.name != cell_name) throw Error("description of " + cell_name + " names cell " + description.name);
-      write_file_atomic(out, write_verilog(description, read_liberty(liberty_file), specify_transition, specify_load,
+      std::optional<double> transition, load;
+      if (transition_option->count()) transition = specify_transition;
+      if (load_option->count()) load = specify_load;
+      write_file_atomic(out, write_verilog(description, read_liberty(liberty_file), transition, load,
                                            "hrcells verilog from " + liberty_file));
       return 0;
     }
     if (sheet->parsed()) {
-      const fs::path source = fs::path(paths.cells) / cell_name;
-      auto description = Description::from_toml((source / (cell_name + ".toml")).string());
-      const std::string cdl = (source / (cell_name + ".cdl")).string();
-      auto schematic = read_subckt(cdl, cell_name);
-      // the purpose is the schematic's title line, "* NAME: purpose"
-      std::ifstream title(cdl);
-      std::string summary;
-      std::getline(title, summary);
-      const std::string head = "* " + cell_name + ": ";
-      if (summary.rfind(head, 0) != 0) throw Error(cdl + " does not begin with '" + head + "' and the cell's purpose");
-      summary = summary.substr(head.size());
-      summary[0] = static_cast<char>(std::toupper(static_cast<unsigned char>(summary[0])));
-      std::vector<DatasheetCorner> corners;
-      for (const auto &lib : datasheet_libs) {
-        const std::string record_path = fs::path(lib).replace_extension(".json").string();
-        std::ifstream in(record_path);
-        if (!in) throw Error("no char record " + record_path + " beside " + lib);
-        nlohmann::json record;
-        try {
-          in >> record;
-        } catch (const nlohmann::json::exception &e) {
-          throw Error("char record " + record_path + " is not valid JSON: " + e.what());
-        }
-        if (!record.contains("corner") || !record["corner"].is_string())
-          throw Error("char record " + record_path + " names no corner");
-        corners.push_back({record["corner"].get<std::string>(), lib, read_liberty(lib), record});
-      }
-      const double area = lef_area(datasheet_lef, cell_name);
-      write_file_atomic(out, write_datasheet(description, schematic, summary + ".", area, corners, picture,
-                                             "hrcells datasheet"));
-      return 0;
+      datasheet.cells_dir = paths.cells;
+      datasheet.out = out;
+      return run_datasheet(datasheet);
     }
     Kit kit = load_kit(paths);
     if (gds->parsed()) {

@@ -1,12 +1,17 @@
 #include "views/datasheet.hpp"
 
+#include <cctype>
 #include <cmath>
+#include <filesystem>
+#include <fstream>
 #include <iomanip>
 #include <map>
 #include <sstream>
 
 #include "cells/function.hpp"
+#include "geom/gds.hpp"
 #include "geom/geom.hpp"
+#include "views/lef.hpp"
 
 namespace hr {
 
@@ -50,6 +55,18 @@ double record_value(const nlohmann::json &arc, const char *key, std::size_t i, s
     throw Error("the char record has no " + std::string(key) + " at the datasheet's point for " + what);
   }
 }
+
+const std::string &record_text(const nlohmann::json &record, const char *key, const std::string &path) {
+  if (!record.contains(key) || !record[key].is_string()) throw Error("char record " + path + " has no text " + key);
+  return record[key].get_ref<const std::string &>();
+}
+
+double record_number(const nlohmann::json &record, const char *key, const std::string &path) {
+  if (!record.contains(key) || !record[key].is_number()) throw Error("char record " + path + " has no number " + key);
+  return record[key].get<double>();
+}
+
+bool same(double a, double b) { return std::fabs(a - b) <= 1e-6 * std::max(1.0, std::fabs(b)); }
 
 }  // namespace
 
@@ -112,7 +129,7 @@ std::string write_datasheet(const Description &d, const Subckt &schematic, const
 
   // per corner: libraries and their cells
   std::vector<const LibertyGroup *> cells;
-  for (const auto &c : corners) cells.push_back(&c.library.child("cell", d.name));
+  for (const auto &c : corners) cells.push_back(&described_cell(c.library, d));
   const double area_lib = number_of(*cells[0], "area", d.name);
   if (std::fabs(area_lib - area_um2) > 1e-3 * area_um2)
     throw Error("the Liberty gives " + d.name + " an area of " + figure(area_lib) + " um2, the LEF " +
@@ -211,6 +228,93 @@ std::string write_datasheet(const Description &d, const Subckt &schematic, const
     md << "\n";
   }
   return md.str();
+}
+
+DatasheetCorner datasheet_corner(const std::string &liberty_path, LibertyGroup library, const nlohmann::json &record,
+                                 const std::string &record_path, const std::vector<Corner> &specification) {
+  if (!record.is_object()) throw Error("char record " + record_path + " is not a JSON object");
+  const auto &name = record_text(record, "library", record_path);
+  const auto &corner_name = record_text(record, "corner", record_path);
+  const double vdd = record_number(record, "vdd", record_path);
+  const double temperature = record_number(record, "temperature", record_path);
+  record_number(record, "vil", record_path);
+  record_number(record, "vih", record_path);
+
+  if (library.type != "library" || library.names.empty())
+    throw Error(library.where + ": " + liberty_path + " holds no named library");
+  if (name != library.names[0])
+    throw Error("char record " + record_path + " names library " + name + ", the Liberty beside it is " +
+                library.names[0]);
+  const Corner *corner = nullptr;
+  try {
+    corner = &find_corner(specification, corner_name);
+  } catch (const Error &e) {
+    throw Error("char record " + record_path + ": " + e.what());
+  }
+
+  // the record, the Liberty and the specification at one supply and temperature
+  if (!same(vdd, corner->vdd) || !same(temperature, corner->temp))
+    throw Error("char record " + record_path + " gives vdd " + figure(vdd) + " V and temperature " +
+                figure(temperature) + " C, corner " + corner->name + " is at " + figure(corner->vdd) + " V and " +
+                figure(corner->temp) + " C");
+  const double nom_voltage = number_of(library, "nom_voltage", library.names[0]);
+  const double nom_temperature = number_of(library, "nom_temperature", library.names[0]);
+  if (!same(nom_voltage, corner->vdd) || !same(nom_temperature, corner->temp))
+    throw Error(library.where + ": library " + library.names[0] + " is at " + figure(nom_voltage) + " V and " +
+                figure(nom_temperature) + " C, the corner " + corner->name + " of its record " + record_path +
+                " is at " + figure(corner->vdd) + " V and " + figure(corner->temp) + " C");
+  return {corner->name, liberty_path, std::move(library), record};
+}
+
+void require_every_corner(const std::vector<DatasheetCorner> &corners, const std::vector<Corner> &specification,
+                          const std::string &spec_path) {
+  std::map<std::string, std::string> given;
+  for (const auto &c : corners) {
+    auto [at, fresh] = given.emplace(c.corner, c.liberty_path);
+    if (!fresh) throw Error("corner " + c.corner + " is given twice, by " + at->second + " and " + c.liberty_path);
+  }
+  for (const auto &c : specification)
+    if (!given.count(c.name)) throw Error("no --lib gives corner " + c.name + " of " + spec_path);
+}
+
+int run_datasheet(const DatasheetOptions &o) {
+  namespace fs = std::filesystem;
+  const fs::path source = fs::path(o.cells_dir) / o.cell;
+  auto description = Description::from_toml((source / (o.cell + ".toml")).string());
+  if (description.name != o.cell) throw Error("description of " + o.cell + " names cell " + description.name);
+  const std::string cdl = (source / (o.cell + ".cdl")).string();
+  auto schematic = read_subckt(cdl, o.cell);
+
+  // the purpose is the schematic's title line, "* NAME: purpose"
+  std::ifstream title(cdl);
+  std::string summary;
+  std::getline(title, summary);
+  const std::string head = "* " + o.cell + ": ";
+  if (summary.rfind(head, 0) != 0 || summary.size() == head.size())
+    throw Error(cdl + " does not begin with '" + head + "' and the cell's purpose");
+  summary = summary.substr(head.size());
+  summary[0] = static_cast<char>(std::toupper(static_cast<unsigned char>(summary[0])));
+
+  const auto specification = read_corners(o.spec);
+  std::vector<DatasheetCorner> corners;
+  for (const auto &lib : o.libs) {
+    const std::string record_path = fs::path(lib).replace_extension(".json").string();
+    std::ifstream in(record_path);
+    if (!in) throw Error("no char record " + record_path + " beside " + lib);
+    nlohmann::json record;
+    try {
+      in >> record;
+    } catch (const nlohmann::json::exception &e) {
+      throw Error("char record " + record_path + " is not valid JSON: " + e.what());
+    }
+    corners.push_back(datasheet_corner(lib, read_liberty(lib), record, record_path, specification));
+  }
+  require_every_corner(corners, specification, o.spec);
+
+  const double area = lef_area(o.lef, o.cell);
+  write_file_atomic(o.out, write_datasheet(description, schematic, summary + ".", area, corners, o.picture,
+                                           "hrcells datasheet"));
+  return 0;
 }
 
 }  // namespace hr

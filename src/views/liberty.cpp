@@ -5,8 +5,11 @@
 #include <cmath>
 #include <fstream>
 #include <iomanip>
+#include <map>
+#include <set>
 #include <sstream>
 
+#include "cells/function.hpp"
 #include "geom/geom.hpp"
 
 namespace hr {
@@ -288,6 +291,104 @@ double table_lookup(const Table &t, double transition, double load) {
   auto [j, v] = bracket(t.index_2, load, "load");
   return (1 - u) * (1 - v) * t.values[i][j] + u * (1 - v) * t.values[i + 1][j] + (1 - u) * v * t.values[i][j + 1] +
          u * v * t.values[i + 1][j + 1];
+}
+
+// checking a cell against its description
+
+namespace {
+
+std::string listed(const std::set<std::string> &names) {
+  std::string text;
+  for (const auto &name : names) text += (text.empty() ? "" : ", ") + name;
+  return text.empty() ? "none" : text;
+}
+
+std::map<std::string, bool> assignment(const std::vector<std::string> &inputs, unsigned mask) {
+  std::map<std::string, bool> values;
+  for (std::size_t i = 0; i < inputs.size(); ++i) values[inputs[i]] = (mask >> (inputs.size() - 1 - i)) & 1;
+  return values;
+}
+
+std::string shown(const std::map<std::string, bool> &values) {
+  std::string text;
+  for (const auto &[name, value] : values) text += (text.empty() ? "" : " ") + name + "=" + (value ? "1" : "0");
+  return text;
+}
+
+}  // namespace
+
+const LibertyGroup &described_cell(const LibertyGroup &library, const Description &d) {
+  const auto &cell = library.child("cell", d.name);
+  const auto function = Function::parse(d.function);
+  const auto &inputs = function.inputs();
+  if (inputs.size() > 16) throw Error("function of " + d.name + " has more than 16 inputs");
+
+  // pins against the signal ports
+  std::set<std::string> pins;
+  for (const auto *pin : cell.children("pin")) {
+    const std::string name = pin->names.empty() ? "" : pin->names[0];
+    auto *direction = pin->value("direction");
+    const PortInfo *port = nullptr;
+    for (const auto &p : d.ports)
+      if (p.name == name && (p.direction == "input" || p.direction == "output")) port = &p;
+    if (!port) throw Error(pin->where + ": pin " + name + " of " + d.name + " is no input or output of the cell");
+    if (!direction || *direction != port->direction)
+      throw Error(pin->where + ": pin " + name + " of " + d.name + " has direction " +
+                  (direction ? *direction : std::string("none")) + ", the cell's port is an " + port->direction);
+    if (!pins.insert(name).second) throw Error(pin->where + ": pin " + name + " of " + d.name + " is given twice");
+  }
+  for (const auto &p : d.ports)
+    if ((p.direction == "input" || p.direction == "output") && !pins.count(p.name))
+      throw Error(cell.where + ": " + d.name + " has no pin " + p.name);
+
+  // the output's function, compared by truth table
+  const auto &out = cell.child("pin", function.output());
+  auto *text = out.value("function");
+  if (!text) throw Error(out.where + ": pin " + function.output() + " of " + d.name + " states no function");
+  Function stated;
+  try {
+    stated = Function::parse(function.output() + " = " + *text);
+  } catch (const Error &e) {
+    throw Error(out.where + ": cannot read the function of " + d.name + " pin " + function.output() + ": " + e.what());
+  }
+  const std::set<std::string> wanted(inputs.begin(), inputs.end());
+  const std::set<std::string> given(stated.inputs().begin(), stated.inputs().end());
+  if (given != wanted)
+    throw Error(out.where + ": the function of " + d.name + " pin " + function.output() + " reads " + listed(given) +
+                ", the cell's reads " + listed(wanted));
+  for (unsigned mask = 0; mask < (1u << inputs.size()); ++mask) {
+    const auto values = assignment(inputs, mask);
+    if (stated.eval(values) != function.eval(values))
+      throw Error(out.where + ": the function of " + d.name + " pin " + function.output() + " \"" + *text +
+                  "\" differs from the cell's \"" + d.function + "\" at " + shown(values));
+  }
+
+  // timing arcs
+  std::set<std::string> related;
+  for (const auto *t : out.children("timing")) {
+    auto *pin = t->value("related_pin");
+    if (!pin) throw Error(t->where + ": a timing group of " + d.name + " has no related_pin");
+    const PortInfo *port = nullptr;
+    for (const auto &p : d.ports)
+      if (p.name == *pin) port = &p;
+    if (!port || port->direction != "input")
+      throw Error(t->where + ": related_pin " + *pin + " of " + d.name + " is no input of the cell");
+    if (!related.insert(*pin).second)
+      throw Error(t->where + ": a second timing group of " + d.name + " from " + *pin);
+  }
+  for (const auto &name : inputs) {
+    bool moves = false;
+    for (unsigned mask = 0; mask < (1u << inputs.size()) && !moves; ++mask) {
+      auto values = assignment(inputs, mask);
+      const bool before = function.eval(values);
+      values[name] = !values[name];
+      moves = function.eval(values) != before;
+    }
+    if (moves && !related.count(name))
+      throw Error(out.where + ": " + d.name + " pin " + function.output() + " depends on " + name +
+                  " but has no timing group from it");
+  }
+  return cell;
 }
 
 // writing

@@ -4,6 +4,8 @@
 #include <utility>
 #include <vector>
 
+#include "cells/description.hpp"
+
 namespace hr {
 
 // one group of a Liberty file, with its attributes and subgroups
@@ -24,6 +26,12 @@ struct LibertyGroup {
 
 LibertyGroup parse_liberty(const std::string &text, const std::string &source);
 LibertyGroup read_liberty(const std::string &path);
+
+// The cell of the description in a Liberty, once the Liberty agrees with the description. Every
+// pin is a signal port with the same direction, the output's function equals the description's
+// over the same inputs, every related_pin is an input port, named once, and every input that the
+// function depends on has a timing group. Anything else throws naming the Liberty's line and pin.
+const LibertyGroup &described_cell(const LibertyGroup &library, const Description &description);
 
 // numbers of a quoted list "0.1, 0.2"; throws naming what on anything else
 std::vector<double> liberty_numbers(const std::string &list, const std::string &what);

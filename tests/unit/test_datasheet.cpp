@@ -8,6 +8,7 @@
 
 using namespace hr;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Matchers::StartsWith;
 
 // a one-cell library as char writes it, and its record
 static std::string library_text() {
@@ -27,7 +28,8 @@ static std::string library_text() {
 
 static nlohmann::json record() {
   std::vector<std::vector<double>> band(7, std::vector<double>(7, 0.01));
-  return {{"corner", "typ_1p20V_25C"}, {"vil", 0.515}, {"vih", 0.659},
+  return {{"library", "hr_cells_typ_1p20V_25C"}, {"corner", "typ_1p20V_25C"}, {"vdd", 1.2}, {"temperature", 25},
+          {"vil", 0.515}, {"vih", 0.659},
           {"cells", {{{"cell", "hr_buf_x1"},
                       {"arcs", {{{"related_pin", "A"}, {"rise_50_to_vih_ns", band}, {"fall_50_to_vil_ns", band}}}}}}}};
 }
@@ -74,4 +76,60 @@ TEST_CASE("a datasheet stops on a missing table, a garbled value or a missing re
   auto short_band = record();
   short_band["cells"][0]["arcs"][0]["rise_50_to_vih_ns"] = {{0.01}};
   CHECK_THROWS_WITH(sheet(text, short_band), ContainsSubstring("no rise_50_to_vih_ns"));
+}
+
+static const std::vector<Corner> specification = {{"typ_1p20V_25C", "tt", 1.2, 25}, {"slow_1p08V_125C", "ss", 1.08, 125}};
+
+static DatasheetCorner corner_of(const std::string &text, const nlohmann::json &rec) {
+  return datasheet_corner("test.lib", parse_liberty(text, "test.lib"), rec, "test.json", specification);
+}
+
+TEST_CASE("a char record must belong to the Liberty beside it and to a corner of the specification") {
+  const auto text = library_text();
+  CHECK(corner_of(text, record()).corner == "typ_1p20V_25C");
+
+  auto other_library = record();
+  other_library["library"] = "hr_cells_slow_1p08V_125C";
+  CHECK_THROWS_WITH(corner_of(text, other_library),
+                    "char record test.json names library hr_cells_slow_1p08V_125C, the Liberty beside it is "
+                    "hr_cells_typ_1p20V_25C");
+  auto unknown = record();
+  unknown["corner"] = "typ_1p32V_25C";
+  CHECK_THROWS_WITH(corner_of(text, unknown), StartsWith("char record test.json: unknown corner typ_1p32V_25C"));
+  auto slow = record();
+  slow["corner"] = "slow_1p08V_125C";
+  CHECK_THROWS_WITH(corner_of(text, slow), ContainsSubstring("gives vdd 1.2 V and temperature 25 C, corner "
+                                                             "slow_1p08V_125C is at 1.08 V and 125 C"));
+  slow["vdd"] = 1.08;
+  slow["temperature"] = 125;
+  CHECK_THROWS_WITH(corner_of(text, slow), StartsWith("test.lib:2: library hr_cells_typ_1p20V_25C is at 1.2 V and 25 C"));
+  auto warm = record();
+  warm["temperature"] = 27;
+  CHECK_THROWS_WITH(corner_of(text, warm), ContainsSubstring("temperature 27 C"));
+  auto hot_library = std::regex_replace(text, std::regex("nom_temperature : 25"), "nom_temperature : 125");
+  CHECK_THROWS_WITH(corner_of(hot_library, record()), ContainsSubstring("is at 1.2 V and 125 C"));
+
+  for (const char *key : {"library", "corner", "vdd", "temperature", "vil", "vih"}) {
+    auto missing = record();
+    missing.erase(key);
+    CHECK_THROWS_WITH(corner_of(text, missing), ContainsSubstring("char record test.json has no") &&
+                                                    ContainsSubstring(std::string(" ") + key));
+  }
+  auto text_vdd = record();
+  text_vdd["vdd"] = "1.2";
+  CHECK_THROWS_WITH(corner_of(text, text_vdd), "char record test.json has no number vdd");
+}
+
+TEST_CASE("a datasheet takes every corner of the specification once") {
+  const auto text = library_text();
+  auto typ = corner_of(text, record());
+  auto slow = typ;
+  slow.corner = "slow_1p08V_125C";
+  slow.liberty_path = "slow.lib";
+  CHECK_NOTHROW(require_every_corner({typ, slow}, specification, "limits.toml"));
+  CHECK_NOTHROW(require_every_corner({slow, typ}, specification, "limits.toml"));
+  CHECK_THROWS_WITH(require_every_corner({typ}, specification, "limits.toml"),
+                    "no --lib gives corner slow_1p08V_125C of limits.toml");
+  CHECK_THROWS_WITH(require_every_corner({typ, slow, typ}, specification, "limits.toml"),
+                    "corner typ_1p20V_25C is given twice, by test.lib and test.lib");
 }
