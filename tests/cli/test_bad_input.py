@@ -107,3 +107,246 @@ def test_real_cell_builds(hrcells, out, subcommand):
     assert all((out / name).stat().st_size > 0 for name in written)
     if subcommand == "lef":
         assert "MACRO hr_maj3_x1" in (out / "hr_maj3_x1.lef").read_text()
+
+
+# Verilog and datasheets against the cell
+
+import shutil
+import tomllib
+
+VIEW_CELL = "hr_maj3_x1"
+BUILT_LIB = REPO / "build" / "lib"
+TYP_LIB = "hr_cells_typ_1p20V_25C"
+SLOW_LIB = "hr_cells_slow_1p08V_125C"
+SPEC_CORNERS = {corner["name"]: corner for corner in
+                tomllib.loads((REPO / "signoff" / "hrcells.limits.toml").read_text())["corner"]}
+OLD_VIEW = "an earlier view, which a refused run must keep\n"
+
+
+@pytest.fixture
+def libs(tmp_path):
+    """Copies of the full-swing Liberty and char record of each corner, for one test to edit."""
+    folder = tmp_path / "lib"
+    folder.mkdir()
+    for library in (TYP_LIB, SLOW_LIB):
+        for suffix in (".lib", ".json"):
+            source = BUILT_LIB / f"{library}{suffix}"
+            assert source.is_file(), f"{source} is missing; run make lib"
+            shutil.copy(source, folder)
+        # char wrote no temperature into its records before, so older copies get the corner's
+        record_path = folder / f"{library}.json"
+        record = json.loads(record_path.read_text())
+        record.setdefault("temperature", SPEC_CORNERS[record["corner"]]["temp"])
+        record_path.write_text(json.dumps(record))
+    return folder
+
+
+@pytest.fixture(params=[False, True], ids=["no_old_output", "old_output"])
+def view_out(request, tmp_path):
+    folder = tmp_path / "views"
+    folder.mkdir()
+    target = folder / f"{VIEW_CELL}.view"
+    if request.param:
+        target.write_text(OLD_VIEW)
+    return target
+
+
+def edit_text(path, pattern, replacement):
+    text = path.read_text()
+    edited, count = re.subn(pattern, replacement, text, count=1)
+    assert count == 1, f"{pattern!r} is not in {path}"
+    path.write_text(edited)
+
+
+def drop_timing(path, pin):
+    """Deletes the timing group of one related pin, braces counted."""
+    text = path.read_text()
+    head = re.search(rf'\n *timing \(\) {{\n *related_pin : "{pin}";', text)
+    assert head, f"no timing group of {pin} in {path}"
+    depth = 0
+    for at in range(text.index("{", head.start()), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[at], 0)
+        if depth == 0:
+            break
+    path.write_text(text[:head.start()] + text[at + 1:])
+
+
+def edit_record(path, **changes):
+    """Sets keys of a char record; a value of None removes the key."""
+    record = json.loads(path.read_text())
+    for key, value in changes.items():
+        if value is None:
+            del record[key]
+        else:
+            record[key] = value
+    path.write_text(json.dumps(record))
+
+
+def make_view(hrcells, subcommand, target, libraries, *extra):
+    if subcommand == "verilog":
+        return hrcells("verilog", "--cell", VIEW_CELL, "--lib", libraries[0], "--out", target, *extra)
+    lib_options = [item for library in libraries for item in ("--lib", library)]
+    return hrcells("datasheet", "--cell", VIEW_CELL, "--lef", REPO / "build" / "lef" / f"{VIEW_CELL}.lef",
+                   "--picture", f"{VIEW_CELL}.png", "--out", target, *lib_options, *extra)
+
+
+def both_corners(folder):
+    return [folder / f"{TYP_LIB}.lib", folder / f"{SLOW_LIB}.lib"]
+
+
+def assert_view_refused(result, cause, target):
+    assert result.returncode == 1, f"exit {result.returncode}, stderr: {result.stderr!r}"
+    assert result.stderr.startswith("hrcells: error: "), result.stderr
+    assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
+    left = sorted(path.name for path in target.parent.iterdir())
+    if left == [target.name]:
+        assert target.read_text() == OLD_VIEW, "the old output was changed"
+    else:
+        assert left == [], f"left behind: {left}"
+
+
+def test_the_copies_make_views(hrcells, libs, view_out):
+    for subcommand in ("verilog", "datasheet"):
+        result = make_view(hrcells, subcommand, view_out, both_corners(libs))
+        assert result.returncode == 0, result.stderr
+        assert view_out.read_text() != OLD_VIEW
+        assert sorted(path.name for path in view_out.parent.iterdir()) == [view_out.name]
+
+
+@pytest.mark.parametrize("subcommand", ["verilog", "datasheet"])
+def test_function_input_without_arc(hrcells, libs, view_out, subcommand):
+    drop_timing(libs / f"{TYP_LIB}.lib", "C")
+    result = make_view(hrcells, subcommand, view_out, both_corners(libs))
+    assert_view_refused(result, rf"{TYP_LIB}\.lib:\d+: {VIEW_CELL} pin Y depends on C but has no timing group from it",
+                        view_out)
+
+
+@pytest.mark.parametrize("subcommand", ["verilog", "datasheet"])
+@pytest.mark.parametrize("related, cause", [
+    ("nokit", r"related_pin nokit of hr_maj3_x1 is no input of the cell"),
+    ("Y", r"related_pin Y of hr_maj3_x1 is no input of the cell"),
+    ("A", r"a second timing group of hr_maj3_x1 from A"),
+])
+def test_arc_from_no_input(hrcells, libs, view_out, subcommand, related, cause):
+    edit_text(libs / f"{TYP_LIB}.lib", r'related_pin : "B";', f'related_pin : "{related}";')
+    result = make_view(hrcells, subcommand, view_out, both_corners(libs))
+    assert_view_refused(result, rf"{TYP_LIB}\.lib:\d+: {cause}", view_out)
+
+
+@pytest.mark.parametrize("subcommand", ["verilog", "datasheet"])
+@pytest.mark.parametrize("function, cause", [
+    ("((A&B)|(A&C))|(B^C)", r'pin Y "\(\(A&B\)\|\(A&C\)\)\|\(B\^C\)" differs from the cell\'s "Y = A&B \| A&C \| B&C" '
+                            r"at A=0 B=0 C=1"),
+    ("A&B", r"pin Y reads A, B, the cell's reads A, B, C"),
+    ("A&B | A&C | B&C | D&!D", r"pin Y reads A, B, C, D, the cell's reads A, B, C"),
+    ("A*B + A*C + B*C", r"cannot read the function of hr_maj3_x1 pin Y"),
+])
+def test_changed_function(hrcells, libs, view_out, subcommand, function, cause):
+    edit_text(libs / f"{TYP_LIB}.lib", r'function : "[^"]*";', f'function : "{function}";')
+    result = make_view(hrcells, subcommand, view_out, both_corners(libs))
+    assert_view_refused(result, rf"{TYP_LIB}\.lib:\d+: .*{cause}", view_out)
+
+
+def test_function_in_other_form_is_accepted(hrcells, libs, view_out):
+    edit_text(libs / f"{TYP_LIB}.lib", r'function : "[^"]*";', 'function : "B&C | C&A | !(!A | !B)";')
+    result = make_view(hrcells, "verilog", view_out, both_corners(libs))
+    assert result.returncode == 0, result.stderr
+    assert "assign Y = (((A & B) | (A & C)) | (B & C));" in view_out.read_text()
+
+
+@pytest.mark.parametrize("option, value, cause", [
+    ("--transition", "0", r"--transition 0 ns is not above 0"),
+    ("--transition", "-0.1", r"--transition -0\.1 ns is not above 0"),
+    ("--load", "0", r"--load 0 pF is not above 0"),
+    ("--load", "-0.1", r"--load -0\.1 pF is not above 0"),
+    # just above 0 is still below the first index point, so it is refused as outside the table
+    ("--transition", "1e-6", rf"{TYP_LIB}\.lib:\d+: input transition 1e-06 ns lies outside the table of "
+                             r"hr_maj3_x1 A \(0\.0186 to 2\.5074 ns\)"),
+    ("--load", "1e-6", rf"{TYP_LIB}\.lib:\d+: load 1e-06 pF lies outside the table of hr_maj3_x1 A "
+                       r"\(0\.001 to 0\.3 pF\)"),
+    ("--load", "0.31", r"load 0\.31 pF lies outside the table"),
+])
+def test_delay_point_not_above_zero_or_outside_the_table(hrcells, libs, view_out, option, value, cause):
+    result = make_view(hrcells, "verilog", view_out, both_corners(libs), option, value)
+    assert_view_refused(result, cause, view_out)
+
+
+def test_delay_point_at_the_first_index_points(hrcells, libs, view_out):
+    result = make_view(hrcells, "verilog", view_out, both_corners(libs), "--transition", "0.0186", "--load", "0.001")
+    assert result.returncode == 0, result.stderr
+    assert "Specify delays at 0.0186 ns input transition and 0.001 pF load." in view_out.read_text()
+
+
+def test_slow_record_beside_typical_liberty(hrcells, libs, view_out):
+    shutil.copy(libs / f"{SLOW_LIB}.json", libs / f"{TYP_LIB}.json")
+    result = make_view(hrcells, "datasheet", view_out, both_corners(libs))
+    record = re.escape(str(libs / f"{TYP_LIB}.json"))
+    assert_view_refused(result, rf"char record {record} names library {SLOW_LIB}, the Liberty beside it is {TYP_LIB}",
+                        view_out)
+
+
+def test_slow_record_renamed_for_the_typical_liberty(hrcells, libs, view_out):
+    shutil.copy(libs / f"{SLOW_LIB}.json", libs / f"{TYP_LIB}.json")
+    edit_record(libs / f"{TYP_LIB}.json", library=TYP_LIB)
+    result = make_view(hrcells, "datasheet", view_out, both_corners(libs))
+    assert_view_refused(result, rf"{TYP_LIB}\.lib:2: library {TYP_LIB} is at 1\.2 V and 25 C, the corner "
+                                rf"slow_1p08V_125C of its record .*{TYP_LIB}\.json is at 1\.08 V and 125 C", view_out)
+
+
+@pytest.mark.parametrize("changes, cause", [
+    ({"corner": "typ_1p32V_25C"}, r": unknown corner typ_1p32V_25C \(the specification has typ_1p20V_25C, "
+                                  r"slow_1p08V_125C\)"),
+    ({"temperature": None}, r" has no number temperature"),
+    ({"temperature": "25"}, r" has no number temperature"),
+    ({"temperature": 27}, r" gives vdd 1\.2 V and temperature 27 C, corner typ_1p20V_25C is at 1\.2 V and 25 C"),
+    ({"vdd": 1.08}, r" gives vdd 1\.08 V and temperature 25 C, corner typ_1p20V_25C is at 1\.2 V and 25 C"),
+    ({"vdd": None}, r" has no number vdd"),
+    ({"library": None}, r" has no text library"),
+    ({"corner": None}, r" has no text corner"),
+])
+def test_record_that_contradicts_its_liberty(hrcells, libs, view_out, changes, cause):
+    edit_record(libs / f"{TYP_LIB}.json", **changes)
+    result = make_view(hrcells, "datasheet", view_out, both_corners(libs))
+    record = re.escape(str(libs / f"{TYP_LIB}.json"))
+    assert_view_refused(result, rf"char record {record}{cause}", view_out)
+
+
+def test_liberty_at_another_voltage(hrcells, libs, view_out):
+    edit_text(libs / f"{TYP_LIB}.lib", r"nom_voltage : 1\.2;", "nom_voltage : 1.3;")
+    result = make_view(hrcells, "datasheet", view_out, both_corners(libs))
+    assert_view_refused(result, rf"{TYP_LIB}\.lib:2: library {TYP_LIB} is at 1\.3 V and 25 C", view_out)
+
+
+def test_corner_given_twice(hrcells, libs, view_out):
+    typical = libs / f"{TYP_LIB}.lib"
+    result = make_view(hrcells, "datasheet", view_out, [typical, libs / f"{SLOW_LIB}.lib", typical])
+    path = re.escape(str(typical))
+    assert_view_refused(result, rf"corner typ_1p20V_25C is given twice, by {path} and {path}", view_out)
+
+
+def test_missing_corner(hrcells, libs, view_out):
+    result = make_view(hrcells, "datasheet", view_out, [libs / f"{TYP_LIB}.lib"])
+    assert_view_refused(result, r"no --lib gives corner slow_1p08V_125C of signoff/hrcells\.limits\.toml", view_out)
+
+
+def test_missing_record(hrcells, libs, view_out):
+    (libs / f"{SLOW_LIB}.json").unlink()
+    result = make_view(hrcells, "datasheet", view_out, both_corners(libs))
+    assert_view_refused(result, rf"no char record .*{SLOW_LIB}\.json beside", view_out)
+
+
+def test_garbled_record(hrcells, libs, view_out):
+    record = libs / f"{SLOW_LIB}.json"
+    record.write_text(record.read_text()[:100])
+    result = make_view(hrcells, "datasheet", view_out, both_corners(libs))
+    assert_view_refused(result, rf"char record .*{SLOW_LIB}\.json is not valid JSON", view_out)
+
+
+def test_real_verilog_is_the_committed_one(hrcells, tmp_path):
+    cells = {"hr_maj3_x1": "hr_cells", "hr_thr2of3_x1": "hr_cells_ratioed", "hr_chk1of4_x1": "hr_cells_ratioed",
+             "hr_chk2of4_x1": "hr_cells_ratioed"}
+    for cell, library in cells.items():
+        target = tmp_path / f"{cell}.v"
+        result = hrcells("verilog", "--cell", cell, "--lib", f"build/lib/{library}_typ_1p20V_25C.lib", "--out", target)
+        assert result.returncode == 0, result.stderr
+        assert target.read_bytes() == (REPO / "views" / "verilog" / f"{cell}.v").read_bytes(), cell

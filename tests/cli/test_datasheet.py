@@ -22,6 +22,19 @@ def test_every_cell_has_a_datasheet():
     assert sorted(path.stem for path in (REPO / "doc" / "datasheets").glob("*.md")) == sorted(CELLS)
 
 
+def test_datasheets_from_the_build_are_the_committed_ones(hrcells, tmp_path):
+    # the command line of make datasheets, whose Liberty paths the datasheets name
+    for cell in CELLS:
+        library = "hr_cells" if cell == "hr_maj3_x1" else "hr_cells_ratioed"
+        target = tmp_path / f"{cell}.md"
+        result = hrcells("datasheet", "--cell", cell, "--lef", f"build/lef/{cell}.lef",
+                         "--picture", f"../../build/doc/{cell}.png", "--out", target,
+                         "--lib", f"build/lib/{library}_typ_1p20V_25C.lib",
+                         "--lib", f"build/lib/{library}_slow_1p08V_125C.lib")
+        assert result.returncode == 0, result.stderr
+        assert target.read_bytes() == (REPO / "doc" / "datasheets" / f"{cell}.md").read_bytes(), cell
+
+
 def test_levels_are_the_stated_swings():
     config = tomllib.loads((REPO / "signoff" / "hrcells.toml").read_text())
     levels = {entry["name"]: entry["levels"] for entry in config.get("cell", []) if "levels" in entry}
