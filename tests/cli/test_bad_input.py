@@ -112,14 +112,11 @@ def test_real_cell_builds(hrcells, out, subcommand):
 # Verilog and datasheets against the cell
 
 import shutil
-import tomllib
 
 VIEW_CELL = "hr_maj3_x1"
 BUILT_LIB = REPO / "build" / "lib"
 TYP_LIB = "hr_cells_typ_1p20V_25C"
 SLOW_LIB = "hr_cells_slow_1p08V_125C"
-SPEC_CORNERS = {corner["name"]: corner for corner in
-                tomllib.loads((REPO / "signoff" / "hrcells.limits.toml").read_text())["corner"]}
 OLD_VIEW = "an earlier view, which a refused run must keep\n"
 
 
@@ -133,11 +130,6 @@ def libs(tmp_path):
             source = BUILT_LIB / f"{library}{suffix}"
             assert source.is_file(), f"{source} is missing; run make lib"
             shutil.copy(source, folder)
-        # char wrote no temperature into its records before, so older copies get the corner's
-        record_path = folder / f"{library}.json"
-        record = json.loads(record_path.read_text())
-        record.setdefault("temperature", SPEC_CORNERS[record["corner"]]["temp"])
-        record_path.write_text(json.dumps(record))
     return folder
 
 
