@@ -14,6 +14,15 @@ Description Description::from_toml(const std::string &path) {
   } catch (const toml::parse_error &e) {
     throw Error("cannot read cell description " + path + ": " + std::string(e.description()));
   }
+  // A misspelt key would otherwise drop its value without a word, so every key must be known.
+  auto refuse_unknown = [&](const toml::table &table, const std::set<std::string> &known, const std::string &owner) {
+    for (const auto &[key, value] : table)
+      if (!known.count(std::string(key.str())))
+        throw Error("cell description " + path + ":" + std::to_string(key.source().begin.line) + ": " + owner +
+                    " has an unknown key " + std::string(key.str()));
+  };
+  refuse_unknown(doc, {"name", "recipe", "sites", "function", "sizing", "ports", "threshold"}, "the cell");
+
   Description d;
   auto text = [&](const char *key, bool required) {
     auto value = doc[key].value<std::string>();
@@ -36,6 +45,7 @@ Description Description::from_toml(const std::string &path) {
     if (!entry) throw Error("cell description " + path + ": each ports entry must be a table");
     PortInfo p{(*entry)["name"].value_or(std::string()), (*entry)["direction"].value_or(std::string())};
     if (p.name.empty()) throw Error("cell description " + path + ": a port has no name");
+    refuse_unknown(*entry, {"name", "direction"}, "port " + p.name);
     if (!directions.count(p.direction))
       throw Error("cell description " + path + ": port " + p.name + " has direction '" + p.direction + "'");
     if (!seen.insert(p.name).second) throw Error("cell description " + path + ": port " + p.name + " twice");
@@ -48,9 +58,7 @@ Description Description::from_toml(const std::string &path) {
     th.n = static_cast<int>((*t)["n"].value_or(std::int64_t(0)));
     th.clock = (*t)["clock"].value_or(std::string());
     th.output = (*t)["output"].value_or(std::string());
-    for (const auto &[key, value] : *t)
-      if (!std::set<std::string>{"m", "n", "inputs", "clock", "output", "margin_mv", "swing_v"}.count(std::string(key.str())))
-        throw Error("cell description " + path + ": [threshold] has an unknown key " + std::string(key.str()));
+    refuse_unknown(*t, {"m", "n", "inputs", "clock", "output", "margin_mv", "swing_v"}, "[threshold]");
     th.margin_mv = (*t)["margin_mv"].value_or(-1.0);
     if (th.margin_mv < 0) throw Error("cell description " + path + ": [threshold] needs margin_mv of 0 or more");
     auto *swing = (*t)["swing_v"].as_array();

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <filesystem>
 
+#include "cells/function.hpp"
 #include "cells/recipes.hpp"
 
 namespace fs = std::filesystem;
@@ -17,10 +18,7 @@ Kit load_kit(const Paths &paths) {
   std::string rule_table = paths.rules.empty()
                                ? (klayout / "drc" / "rule_decks" / "sg13g2_tech_default.json").string()
                                : paths.rules;
-  std::string device_table =
-      paths.devices.empty()
-          ? (root / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json").string()
-          : paths.devices;
+  std::string device_table = paths.devices.empty() ? kit_device_table(root.string()) : paths.devices;
   Kit kit{root.string(), LayerMap::from_lyp((klayout / "sg13g2.lyp").string()), Rules::from_json(rule_table),
           RowTemplate::from_toml(paths.tech), read_device_ranges(device_table)};
   kit.rules.grid();  // the grid is needed by every recipe
@@ -32,6 +30,11 @@ BuiltCell build_cell(const Paths &paths, const Kit &kit, const std::string &name
   if (!fs::is_directory(folder)) throw Error("no cell " + name + " under " + paths.cells);
   auto desc = Description::from_toml((folder / (name + ".toml")).string());
   if (desc.name != name) throw Error("description in " + folder.string() + " names cell " + desc.name);
+  try {
+    Function::parse(desc.function);
+  } catch (const Error &e) {
+    throw Error("cell description " + (folder / (name + ".toml")).string() + ": " + e.what());
+  }
   auto schematic = read_subckt((folder / (name + ".cdl")).string(), name);
   check_device_sizes(schematic, kit.devices);
 

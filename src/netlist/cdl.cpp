@@ -5,6 +5,7 @@
 #include <cmath>
 #include <fstream>
 #include <nlohmann/json.hpp>
+#include <regex>
 #include <sstream>
 
 #include "geom/rules.hpp"
@@ -25,24 +26,36 @@ const Device &Subckt::device(const std::string &wanted) const {
   throw Error("subcircuit " + name + " has no device " + wanted);
 }
 
-Coord parse_length(const std::string &text, const std::string &where) {
-  std::size_t used = 0;
+std::optional<double> spice_number(const std::string &text) {
+  static const std::regex number(R"(([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)([A-Za-z]*))");
+  static const std::map<std::string, double> scales = {
+      {"", 1},     {"t", 1e12}, {"g", 1e9},       {"meg", 1e6}, {"k", 1e3},     {"m", 1e-3},
+      {"u", 1e-6}, {"n", 1e-9}, {"mil", 25.4e-6}, {"p", 1e-12}, {"f", 1e-15},   {"a", 1e-18}};
+  std::smatch parts;
+  if (!std::regex_match(text, parts, number)) return std::nullopt;
+  auto scale = scales.find(lowercase(parts[2].str()));
+  if (scale == scales.end()) return std::nullopt;
   double value = 0;
   try {
-    value = std::stod(text, &used);
-  } catch (const std::exception &) {
-    throw Error(where + ": cannot read length '" + text + "'");
+    value = std::stod(parts[1].str()) * scale->second;
+  } catch (const std::out_of_range &) {
+    return std::nullopt;
   }
-  std::string suffix = lowercase(text.substr(used));
-  double scale = 1.0;  // metres
-  if (suffix.empty()) scale = 1.0;
-  else if (suffix == "u" || suffix == "um") scale = 1e-6;
-  else if (suffix == "n" || suffix == "nm") scale = 1e-9;
-  else if (suffix == "p") scale = 1e-12;
-  else throw Error(where + ": unknown unit in length '" + text + "'");
-  double nm = value * scale * 1e9;
+  if (!std::isfinite(value)) return std::nullopt;
+  return value;
+}
+
+Coord parse_length(const std::string &text, const std::string &where) {
+  const auto metres = spice_number(text);
+  if (!metres)
+    throw Error(where + ": cannot read length '" + text + "' as a number with at most one SPICE scale factor");
+  const double nm = *metres * 1e9;
   if (nm <= 0) throw Error(where + ": length '" + text + "' is not positive");
   return static_cast<Coord>(std::llround(nm));
+}
+
+std::string kit_device_table(const std::string &kit_root) {
+  return kit_root + "/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json";
 }
 
 DeviceRanges read_device_ranges(const std::string &tech_json) {
@@ -150,6 +163,9 @@ std::vector<Subckt> read_cdl(const std::string &path) {
       }
       if (d.w == 0) throw Error(where + ": device " + d.name + " has no w=");
       if (d.l == 0) throw Error(where + ": device " + d.name + " has no l=");
+      for (const auto &other : open->devices)
+        if (lowercase(other.name) == lowercase(d.name))
+          throw Error(where + ": device " + d.name + " is already defined at " + other.where);
       open->devices.push_back(d);
     } else if (head[0] == '.') {
       if (head != ".global" && head != ".param" && head != ".end")

@@ -1,6 +1,7 @@
 // CDL and SPICE subcircuit reader for the cells' hand-written schematics
 #pragma once
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -27,6 +28,9 @@ struct Subckt {
 // models the recipes can draw
 const std::vector<std::string> &known_models();
 
+// A number in SI units with at most one SPICE scale factor (0.82u, 1.5meg, 6.9e-17) and nothing
+// after it. ngspice itself stops at the first character it cannot use, so it reads 0.1#3u as 0.1.
+std::optional<double> spice_number(const std::string &text);
 Coord parse_length(const std::string &text, const std::string &where);
 
 // sizes the kit allows for one model, nm
@@ -35,6 +39,8 @@ struct SizeRange {
 };
 using DeviceRanges = std::map<std::string, SizeRange>;
 
+// the PCell library's sg13g2_tech.json under a kit folder
+std::string kit_device_table(const std::string &kit_root);
 // the kit's device limits (nmos_minW and so on in the PCell library's sg13g2_tech.json), by model
 DeviceRanges read_device_ranges(const std::string &tech_json);
 // throws for the first device whose W or L lies outside its model's range, naming it and its line

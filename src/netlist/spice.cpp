@@ -1,7 +1,9 @@
 #include "netlist/spice.hpp"
 
+#include <algorithm>
 #include <cctype>
 #include <fstream>
+#include <map>
 #include <regex>
 #include <sstream>
 #include <utility>
@@ -95,6 +97,91 @@ void check_ports(const std::string &netlist, const std::string &name, const std:
   if (!same)
     throw Error("netlist " + netlist + ": subcircuit " + name + " has ports (" + join(found) +
                 "), the schematic has (" + join(ports) + ")");
+}
+
+namespace {
+
+// "w = 1u" and "w= 1u" become "w=1u", so each parameter is one word
+std::vector<std::string> join_assignments(const std::vector<std::string> &tokens) {
+  std::string line;
+  for (const auto &t : tokens) line += (line.empty() ? "" : " ") + t;
+  static const std::regex spaced(R"(\s*=\s*)");
+  std::istringstream words(std::regex_replace(line, spaced, "="));
+  std::vector<std::string> joined;
+  for (std::string t; words >> t;) joined.push_back(t);
+  return joined;
+}
+
+void check_element(const std::vector<std::string> &tokens, const std::string &where, Subckt &mos) {
+  const std::string &name = tokens[0];
+  const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(name[0])));
+  if (std::string("mxrcl").find(kind) == std::string::npos)
+    throw Error(where + ": element " + name + " is of a kind that the value check does not read");
+
+  // nodes, model and value, then parameters
+  std::vector<std::string> positional;
+  std::map<std::string, std::string> parameters;
+  for (std::size_t i = 1; i < tokens.size(); ++i) {
+    const std::string &t = tokens[i];
+    const auto eq = t.find('=');
+    if (eq == std::string::npos) {
+      if (lowercase(t) != "params:") positional.push_back(t);
+      continue;
+    }
+    const std::string key = lowercase(t.substr(0, eq)), value = t.substr(eq + 1);
+    if (key.empty() || value.empty()) throw Error(where + ": element " + name + ": cannot read '" + t + "'");
+    if (!spice_number(value))
+      throw Error(where + ": element " + name + " has " + t +
+                  ", which is not a number with at most one SPICE scale factor");
+    if (!parameters.emplace(key, value).second)
+      throw Error(where + ": element " + name + " gives " + key + " twice");
+  }
+
+  if (kind == 'r' || kind == 'c' || kind == 'l') {
+    if (positional.size() < 3) throw Error(where + ": element " + name + " has no value");
+    if (!spice_number(positional[2]))
+      throw Error(where + ": element " + name + " has value " + positional[2] +
+                  ", which is not a number with at most one SPICE scale factor");
+    return;
+  }
+
+  // the kit's MOS models are subcircuits, so a MOS can be an M or an X card
+  if (positional.empty()) throw Error(where + ": element " + name + " names no model");
+  const std::string &model = positional.back();
+  if (std::find(known_models().begin(), known_models().end(), model) == known_models().end()) return;
+  auto length = [&](const std::string &key) {
+    auto found = parameters.find(key);
+    if (found == parameters.end()) throw Error(where + ": device " + name + " has no " + key + "=");
+    return parse_length(found->second, where);
+  };
+  mos.devices.push_back({name, "", "", "", "", model, length("w"), length("l"), where});
+}
+
+}  // namespace
+
+void check_values(const std::string &netlist, const std::string &name, const DeviceRanges &ranges) {
+  const std::string wanted = lowercase(name);
+  Subckt mos{name, {}, {}};
+  std::map<std::string, int> elements;
+  bool found = false;
+  int depth = 0;
+  for (const auto &[number, tokens] : spice_lines(netlist)) {
+    const std::string head = lowercase(tokens[0]);
+    const std::string where = netlist + ":" + std::to_string(number);
+    if (head == ".subckt") {
+      if (depth > 0 || (tokens.size() > 1 && lowercase(tokens[1]) == wanted)) ++depth;
+      found = found || depth == 1;
+    } else if (head == ".ends") {
+      if (depth > 0) --depth;
+    } else if (depth == 1 && head[0] != '.') {
+      auto [first, fresh] = elements.emplace(head, number);
+      if (!fresh)
+        throw Error(where + ": element " + tokens[0] + " is already defined on line " + std::to_string(first->second));
+      check_element(join_assignments(tokens), where, mos);
+    }
+  }
+  if (!found) throw Error("netlist " + netlist + " has no subcircuit " + name);
+  check_device_sizes(mos, ranges);
 }
 
 bool defines_subckt(const std::string &path, const std::string &name) {

@@ -3,12 +3,18 @@
 #include <string>
 #include <vector>
 
+#include "netlist/cdl.hpp"
+
 namespace hr {
 
 // ports of .subckt name in a SPICE netlist; throws when it is missing or not closed by .ends
 std::vector<std::string> subckt_ports(const std::string &netlist, const std::string &name);
 // throws unless the netlist's subcircuit has exactly these ports in this order
 void check_ports(const std::string &netlist, const std::string &name, const std::vector<std::string> &ports);
+// Throws for the first value in .subckt name that ngspice would read otherwise than written: any
+// element value or parameter that is not a SPICE number, and any MOS of a kit model whose w or l
+// is missing or outside the kit's range. Element kinds other than M, X, R, C and L are refused.
+void check_values(const std::string &netlist, const std::string &name, const DeviceRanges &ranges);
 bool defines_subckt(const std::string &path, const std::string &name);
 
 }  // namespace hr

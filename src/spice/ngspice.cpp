@@ -1,14 +1,17 @@
 #include "spice/ngspice.hpp"
 
 #include <algorithm>
-#include <cmath>
 #include <atomic>
+#include <cctype>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <mutex>
+#include <optional>
 #include <regex>
 #include <sstream>
+#include <sys/wait.h>
 #include <thread>
 #include <toml++/toml.hpp>
 
@@ -93,6 +96,24 @@ static std::string slurp(const std::string &path) {
   return s.str();
 }
 
+// first line of an ngspice log that reports an error, cut to a readable length
+static std::optional<std::string> first_error(const std::string &log) {
+  // ngspice reports some bad cards and failed analyses without the word Error at a line start
+  static const std::regex bad(
+      R"(^\s*(Error|error:|ERROR)|could not find|failed!|Simulation interrupted|no simulations run|)"
+      R"(no such command|is not a valid|Undefined parameter|Unable to open|Too (few|many) (parameters|nodes)|)"
+      R"(unknown subckt|Timestep too small|singular matrix|[Ff]atal|aborted)");
+  std::istringstream lines(log);
+  for (std::string line; std::getline(lines, line);) {
+    if (!std::regex_search(line, bad)) continue;
+    line = line.substr(line.find_first_not_of(" \t"));
+    while (!line.empty() && std::isspace(static_cast<unsigned char>(line.back()))) line.pop_back();
+    if (line.size() > 240) line = line.substr(0, 240) + " ...";
+    return line;
+  }
+  return std::nullopt;
+}
+
 static void run_one(const SpiceKit &kit, const Job &job, const std::string &folder) {
   fs::remove_all(folder);
   fs::create_directories(folder);
@@ -105,15 +126,16 @@ static void run_one(const SpiceKit &kit, const Job &job, const std::string &fold
   // ngspice reads .spiceinit from the working folder; HOME is pointed there so none other is read
   std::string command = "cd '" + folder + "' && HOME='" + fs::absolute(folder).string() +
                         "' ngspice -b deck.sp > ngspice.log 2>&1";
-  int status = std::system(command.c_str());
-  std::string log = slurp((fs::path(folder) / "ngspice.log").string());
-  // ngspice reports some bad cards and failed analyses without the word Error at a line start
-  static const std::regex bad(
-      R"((^|\n)\s*(Error|error:|ERROR)|could not find|failed!|Simulation interrupted|no simulations run|)"
-      R"(no such command|is not a valid|Undefined parameter|Unable to open|Too (few|many) (parameters|nodes)|)"
-      R"(unknown subckt|Timestep too small|singular matrix|[Ff]atal|aborted)");
-  if (status != 0) throw Error("ngspice run " + job.name + " exited with status " + std::to_string(status) + ", see " + folder);
-  if (std::regex_search(log, bad)) throw Error("ngspice run " + job.name + " reported an error, see " + folder + "/ngspice.log");
+  const int status = std::system(command.c_str());
+  const std::string log_path = (fs::path(folder) / "ngspice.log").string();
+  const auto error = first_error(slurp(log_path));
+  const std::string cause = " (" + error.value_or("its log names no error") + "), see " + log_path;
+  if (status == -1) throw Error("ngspice run " + job.name + " could not be started, see " + folder);
+  if (WIFSIGNALED(status))
+    throw Error("ngspice run " + job.name + " was ended by signal " + std::to_string(WTERMSIG(status)) + cause);
+  if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+    throw Error("ngspice run " + job.name + " exited with code " + std::to_string(WEXITSTATUS(status)) + cause);
+  if (error) throw Error("ngspice run " + job.name + " reported an error" + cause);
   for (const auto &out : job.outputs)
     if (!fs::is_regular_file(fs::path(folder) / out))
       throw Error("ngspice run " + job.name + " did not write " + out + ", see " + folder);

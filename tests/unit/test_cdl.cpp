@@ -1,3 +1,4 @@
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <filesystem>
@@ -7,6 +8,7 @@
 #include "unit/common.hpp"
 
 using namespace hr;
+using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 
 static std::string write_temp(const std::string &name, const std::string &text) {
@@ -29,8 +31,27 @@ TEST_CASE("lengths read with SPICE suffixes") {
   CHECK(parse_length("0.74u", "t") == 740);
   CHECK(parse_length("740n", "t") == 740);
   CHECK(parse_length("1.12e-6", "t") == 1120);
+  CHECK(parse_length("0.00074m", "t") == 740);
   CHECK_THROWS(parse_length("0.74x", "t"));
   CHECK_THROWS(parse_length("w", "t"));
+  CHECK_THROWS_WITH(parse_length("0.1#3u", "cell.cdl:4"), ContainsSubstring("cell.cdl:4: cannot read length '0.1#3u'"));
+  CHECK_THROWS_WITH(parse_length("-0.74u", "t"), ContainsSubstring("not positive"));
+}
+
+TEST_CASE("a SPICE number has at most one scale factor and nothing after it") {
+  CHECK(*spice_number("6.875e-17") == Approx(6.875e-17));
+  CHECK(*spice_number("0.1596p") == Approx(0.1596e-12));
+  CHECK(*spice_number("2MEG") == Approx(2e6));
+  CHECK(*spice_number("1.5k") == Approx(1500));
+  CHECK(*spice_number("4f") == Approx(4e-15));
+  CHECK(*spice_number("3a") == Approx(3e-18));
+  CHECK(*spice_number("1mil") == Approx(25.4e-6));
+  CHECK(*spice_number(".5") == Approx(0.5));
+  CHECK(*spice_number("-2") == Approx(-2));
+  CHECK(*spice_number("0") == 0);
+  for (const std::string bad : {"0.1#3u", "0.82um", "1k5", "6.9e-17x", "1uu", "1e", "u", "", " 1", "1 ", "1..2",
+                                "inf", "nan", "0x10", "1e999", "{w}", "1,5"})
+    CHECK_FALSE(spice_number(bad));
 }
 
 TEST_CASE("bad schematics are refused with the cause") {
@@ -43,6 +64,17 @@ TEST_CASE("bad schematics are refused with the cause") {
   auto open = write_temp("hr_open.cdl", ".SUBCKT c A VSS\nMN1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n");
   CHECK_THROWS_WITH(read_cdl(open), ContainsSubstring("no .ENDS"));
   CHECK_THROWS_WITH(read_cdl("/nonexistent/x.cdl"), ContainsSubstring("cannot read"));
+}
+
+TEST_CASE("two devices of one name are refused with both lines") {
+  auto twice = write_temp("hr_twice.cdl", ".SUBCKT c A VSS\nMN1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                                          "MN2 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n"
+                                          "mn1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n");
+  CHECK_THROWS_WITH(read_cdl(twice), ContainsSubstring("hr_twice.cdl:4: device mn1 is already defined at ") &&
+                                         ContainsSubstring("hr_twice.cdl:2"));
+  auto apart = write_temp("hr_apart.cdl", ".SUBCKT c A VSS\nMN1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n"
+                                          ".SUBCKT d A VSS\nMN1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n");
+  CHECK(read_cdl(apart).size() == 2);
 }
 
 TEST_CASE("continuation lines join the device card") {

@@ -69,8 +69,10 @@ TEST_CASE("unequal input devices are refused") {
 }
 
 TEST_CASE("a threshold description without its table or with a clock it lacks is refused") {
-  auto no_table = edited(".toml", {{"\\[threshold\\]", "[stage]"}});
+  auto no_table = edited(".toml", {{"\\[threshold\\]\n([a-z_]+ = .*\n)*", ""}});
   CHECK_THROWS_WITH(build_cell(no_table, test_kit(), name), ContainsSubstring("[threshold] table"));
+  auto renamed = edited(".toml", {{"\\[threshold\\]", "[stage]"}});
+  CHECK_THROWS_WITH(build_cell(renamed, test_kit(), name), ContainsSubstring("unknown key stage"));
   auto no_clock = edited(".toml", {{"clock = \"CLK\"", "clock = \"CK\""}});
   CHECK_THROWS_WITH(build_cell(no_clock, test_kit(), name), ContainsSubstring("port CK"));
 }
