@@ -9,6 +9,7 @@
 #include "cells/rulecases.hpp"
 #include "char/char.hpp"
 #include "geom/gds.hpp"
+#include "netlist/cdl.hpp"
 #include "sizing/size_command.hpp"
 #include "views/datasheet.hpp"
 #include "views/lef.hpp"
@@ -139,18 +140,21 @@ int main(int argc, char **argv) {
     if (chr->parsed()) {
       if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
       characterise.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
+      characterise.devices = paths.devices.empty() ? kit_device_table(characterise.kit_root) : paths.devices;
       characterise.cells_dir = paths.cells;
       return run_char(characterise, std::cout, std::cerr);
     }
     if (bench->parsed()) {
       if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
       window.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
+      window.devices = paths.devices.empty() ? kit_device_table(window.kit_root) : paths.devices;
       window.cells_dir = paths.cells;
       return run_window(window, std::cout, std::cerr);
     }
     if (path->parsed()) {
       if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
       pathsim.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
+      pathsim.devices = paths.devices.empty() ? kit_device_table(pathsim.kit_root) : paths.devices;
       pathsim.cells_dir = paths.cells;
       return run_pathsim(pathsim, std::cout, std::cerr);
     }

@@ -234,7 +234,7 @@ int run_pathsim(const PathSimOptions &o, std::ostream &out, std::ostream &err) {
   const fs::path source = fs::path(o.cells_dir) / o.cell;
   auto description = Description::from_toml((source / (o.cell + ".toml")).string());
   const auto ports = subckt_ports(netlist, o.cell);
-  check_values(netlist, o.cell, read_device_ranges(kit_device_table(o.kit_root)));
+  check_values(netlist, o.cell, read_device_ranges(o.devices));
   const std::string clock = description.ratioed ? description.threshold.clock : "";
   const bool sampled_on_fall = description.ratioed;
   auto cycles = path_cycles(description);

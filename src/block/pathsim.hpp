@@ -15,6 +15,7 @@ struct PathSimOptions {
   std::string cell;
   std::string cells_dir = "cells";
   std::string kit_root;
+  std::string devices;  // the kit's device limits, sg13g2_tech.json
   std::string block_dir = "build/block";
   std::string paths;  // default BLOCK_DIR/paths_CORNER.csv
   std::string sdc = "block/hr_block.sdc";

@@ -327,7 +327,7 @@ int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
     auto schematic = read_subckt((source / (name + ".cdl")).string(), name);
     w.netlist = fs::absolute(expand(o.netlist, name)).string();
     check_ports(w.netlist, name, schematic.ports);
-    check_values(w.netlist, name, read_device_ranges(kit_device_table(o.kit_root)));
+    check_values(w.netlist, name, read_device_ranges(o.devices));
     w.ports = schematic.ports;
     w.area = lef_area(expand(o.lef, name), name);
     work.push_back(w);

@@ -14,6 +14,7 @@ struct CharOptions {
   std::string corner;
   std::string spec = "signoff/hrcells.limits.toml";
   std::string kit_root;
+  std::string devices;  // the kit's device limits, sg13g2_tech.json
   std::string cells_dir = "cells";
   std::string netlist = "build/extracted/{cell}.spice";
   std::string lef = "build/lef/{cell}.lef";

@@ -102,7 +102,7 @@ int run_window(const WindowOptions &o, std::ostream &out, std::ostream &err) {
   const Threshold &th = description.threshold;
   auto schematic = read_subckt((source / (o.cell + ".cdl")).string(), o.cell);
   check_ports(netlist, o.cell, schematic.ports);
-  check_values(netlist, o.cell, read_device_ranges(kit_device_table(o.kit_root)));
+  check_values(netlist, o.cell, read_device_ranges(o.devices));
 
   std::vector<std::string> nets;
   for (const auto &port : schematic.ports) {

@@ -15,6 +15,7 @@ struct WindowOptions {
   std::string cell;
   std::string cells_dir = "cells";
   std::string kit_root;
+  std::string devices;  // the kit's device limits, sg13g2_tech.json
   std::string header, netlist, dir, vdd;
 };
 

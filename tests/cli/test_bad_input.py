@@ -535,3 +535,12 @@ def test_bad_source_keeps_old_output(hrcells, out, subcommand, cell, cause):
     assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
     assert target.read_text() == OLD_OUTPUT
     assert sorted(path.name for path in out.rglob("*")) == [target.name]
+
+
+def test_device_table_option_reaches_the_netlist_check(hrcells, typ_header, tmp_path):
+    result = hrcells("--devices", tmp_path / "no_tech.json", "window", "--cell", VOTER, "--header", typ_header,
+                     "--netlist", EXTRACTED / f"{VOTER}.spice", "--dir", tmp_path / "run", "--vdd", "1.2")
+    assert result.returncode == 1
+    assert result.stderr.startswith("hrcells: error: ") and "no_tech.json" in result.stderr, result.stderr
+    assert result.stdout == ""
+    assert not (tmp_path / "run").exists()

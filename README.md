@@ -62,6 +62,8 @@ signoff's logic check judges each ratioed output at its stated swing, the `level
 
 `hrcells datasheet` writes the datasheet of a cell from its description, schematic, LEF, the Liberty of both corners and char's records: function and code table, pins, area, transistor count, stated swing, and the delay, transition, energy and 50%-to-band time of every arc and the static power of every input state at both corners. `make datasheets` writes them to build/doc/datasheets/ and renders each layout with KLayout (scripts/render_layout.py) into build/doc/NAME.png, which the datasheet links but the repository does not hold. `make views` copies the datasheets to doc/datasheets/, and a [[rebuilt]] pair holds them equal to the rebuilt ones.
 
+Both subcommands hold the Liberty to the cell's description before they write anything. Every related_pin must be an input of the cell, every input that the function depends on must have its timing arc, and the Liberty function must equal the description's over every input word. `hrcells datasheet` also holds each record to its Liberty: the record's library, voltage and temperature must be those of the Liberty beside it, its corner must be a corner of the specification (`--spec`, signoff/hrcells.limits.toml by default), and every corner must be given exactly once. `--transition` and `--load` of `hrcells verilog` must lie inside the table's index.
+
 ## The block
 
 block/hr_block.v shows that the cells place and route in a real block. It holds two instances of every row cell, between sg13g2_dfrbp_1 flops of the kit. Input flops on the rising edge of clk drive all 28 data inputs from the block's ports. Each ratioed output is sampled twice, on the rising edge and on the falling edge through an sg13g2_inv_1, because a single-output checker gives its code word as (1, 0) over one period. hr_maj3_x1 is sampled on the rising edge only. The cells' CLK pins take clk.
