@@ -9,6 +9,8 @@ FLOW_HOME ?= /opt/orfs/flow
 export PDK_ROOT PYTHON_EXE FLOW_HOME
 
 CELLS := hr_maj3_x1 hr_thr2of3_x1 hr_chk1of4_x1 hr_chk2of4_x1
+# single-output checkers of the fault study
+CHECKERS := hr_chk1of4_x1 hr_chk2of4_x1
 # cells that reach the kit's slew thresholds, characterised into hr_cells_CORNER.lib
 FULL_SWING := hr_maj3_x1
 # Ratioed cells, characterised into hr_cells_ratioed_CORNER.lib with slew thresholds of their own,
@@ -35,9 +37,9 @@ VERILOG := $(FULL_SWING:%=build/verilog/%.v) $(RATIOED:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/doc/datasheets/%.md)
 PICTURES := $(CELLS:%=build/doc/%.png)
 
-.PHONY: all deps tool gds lef extract lib verilog datasheets views block test bench clean
+.PHONY: all deps tool gds lef extract lib verilog datasheets views block study test bench clean
 
-all: deps tool gds lef extract lib verilog datasheets block
+all: deps tool gds lef extract lib verilog datasheets block study
 	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log
 
@@ -139,13 +141,35 @@ $(BLOCK_STA): build/block/sta_%.txt: $(BLOCK) block/sta.tcl block/sta_procs.tcl 
 block: $(BLOCK) $(BLOCK_STA)
 	$(PYTHON_EXE) scripts/block_rows.py
 
+# The fault study: the paper's faults in every checker at both corners, one run folder each,
+# and the document made from their records
+FAULT_RUNS := $(foreach cell,$(CHECKERS),$(foreach corner,$(CORNERS),build/study/faults/$(cell)_$(corner)))
+STUDY_DOCS := build/doc/faults.md
+
+build/doc/faults.md: $(CHECKERS:%=build/extracted/%.spice) $(foreach cell,$(CHECKERS),cells/$(cell)/$(cell).toml) \
+        tests/fixtures/paper_fault_classes.toml signoff/hrcells.limits.toml $(HRCELLS)
+	rm -rf build/study/faults
+	mkdir -p build/study
+	for cell in $(CHECKERS); do \
+	    for corner in $(CORNERS); do \
+	        echo "hrcells faults $$cell $$corner"; \
+	        $(HRCELLS) faults --cell $$cell --corner $$corner --netlist build/extracted/$$cell.spice \
+	            --dir build/study/faults/$${cell}_$$corner 2> build/study/faults_$${cell}_$$corner.log || \
+	            { cat build/study/faults_$${cell}_$$corner.log; exit 1; }; \
+	    done; \
+	done
+	$(HRCELLS) faults-doc $(FAULT_RUNS:%=--run %) --out $@
+
+study: $(STUDY_DOCS)
+
 # Committed views are written here and nowhere else.
-views: lef lib verilog datasheets
+views: lef lib verilog datasheets study
 	mkdir -p views/lef views/lib views/verilog doc/datasheets
 	cp $(LEF) views/lef/
 	cp $(LIBS) $(RECORDS) views/lib/
 	cp $(VERILOG) views/verilog/
 	cp $(DATASHEETS) doc/datasheets/
+	cp $(STUDY_DOCS) doc/
 	$(PYTHON_EXE) scripts/stale_liberty_patch.py
 
 test: deps tool extract block

@@ -11,6 +11,8 @@
 #include "geom/gds.hpp"
 #include "netlist/cdl.hpp"
 #include "sizing/size_command.hpp"
+#include "study/faults.hpp"
+#include "study/faults_doc.hpp"
 #include "views/datasheet.hpp"
 #include "views/lef.hpp"
 #include "views/verilog.hpp"
@@ -83,6 +85,23 @@ int main(int argc, char **argv) {
   path->add_option("--vdd", pathsim.vdd, "supply voltage, V (default $SIGNOFF_VDD)");
   path->add_option("--corner", pathsim.corner, "corner (default $SIGNOFF_CORNER)");
 
+  FaultOptions faults;
+  auto *fault = app.add_subcommand("faults", "the paper's faults injected into an extracted checker, classified");
+  fault->add_option("--cell", faults.cell)->required();
+  fault->add_option("--header", faults.header, "models, seed and temperature (default $SIGNOFF_HEADER)");
+  fault->add_option("--netlist", faults.netlist, "netlist that defines the cell (default $SIGNOFF_NETLIST)");
+  fault->add_option("--dir", faults.dir, "run folder (default $SIGNOFF_DIR)");
+  fault->add_option("--vdd", faults.vdd, "supply voltage, V (default $SIGNOFF_VDD)");
+  fault->add_option("--corner", faults.corner, "corner of the specification, in place of --header and --vdd");
+  fault->add_option("--spec", faults.spec, "specification with the corners")->capture_default_str();
+  fault->add_option("--fixture", faults.fixture, "the paper's fault classes")->capture_default_str();
+  fault->add_option("--jobs", faults.jobs, "ngspice sessions at once (default: the core count)");
+
+  FaultsDocOptions faults_doc;
+  auto *fault_doc = app.add_subcommand("faults-doc", "the fault study's document from the records of hrcells faults");
+  fault_doc->add_option("--run", faults_doc.runs, "run folder of hrcells faults (repeat, in the document's order)")->required();
+  fault_doc->add_option("--out", faults_doc.out)->required();
+
   CharOptions characterise;
   auto *chr = app.add_subcommand("char", "NLDM Liberty of full-swing cells from ngspice runs on their extracted netlists");
   chr->add_option("--cell", characterise.cells, "cell to characterise (repeat for more)")->required();
@@ -143,6 +162,17 @@ int main(int argc, char **argv) {
       characterise.devices = paths.devices.empty() ? kit_device_table(characterise.kit_root) : paths.devices;
       characterise.cells_dir = paths.cells;
       return run_char(characterise, std::cout, std::cerr);
+    }
+    if (fault->parsed()) {
+      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
+      faults.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
+      faults.devices = paths.devices.empty() ? kit_device_table(faults.kit_root) : paths.devices;
+      faults.cells_dir = paths.cells;
+      return run_faults(faults, std::cout, std::cerr);
+    }
+    if (fault_doc->parsed()) {
+      write_faults_doc(faults_doc);
+      return 0;
     }
     if (bench->parsed()) {
       if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");

@@ -1,0 +1,380 @@
+#include "study/faults.hpp"
+
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
+#include <iomanip>
+#include <nlohmann/json.hpp>
+#include <ostream>
+#include <set>
+#include <sstream>
+#include <thread>
+
+#include "geom/gds.hpp"
+#include "geom/geom.hpp"
+#include "netlist/cdl.hpp"
+#include "netlist/spice.hpp"
+#include "spice/ngspice.hpp"
+
+namespace fs = std::filesystem;
+
+namespace hr {
+
+namespace {
+
+std::string word_text(const Word &word) {
+  std::string text;
+  for (bool bit : word) text += bit ? '1' : '0';
+  return text;
+}
+
+std::string finger_names(const ExtractedCell &cell, const std::vector<std::size_t> &fingers) {
+  std::string names;
+  for (auto f : fingers) names += (names.empty() ? "" : ", ") + cell.transistors.at(f).name;
+  return names;
+}
+
+// a piecewise-linear source through a list of levels, one per period, changing at offset
+std::string pwl(const std::vector<bool> &levels, double vdd, const BenchTiming &timing, double offset_ns) {
+  std::ostringstream s;
+  s << "PWL(0 " << (levels.at(0) ? vdd : 0);
+  for (std::size_t k = 1; k < levels.size(); ++k) {
+    if (levels[k] == levels[k - 1]) continue;
+    const double at = timing.period_ns * k + offset_ns;
+    s << " " << at << "n " << (levels[k - 1] ? vdd : 0) << " " << at + timing.edge_ns << "n " << (levels[k] ? vdd : 0);
+  }
+  s << ")";
+  return s.str();
+}
+
+std::string clock_pwl(std::size_t periods, double vdd, const BenchTiming &timing) {
+  std::ostringstream s;
+  s << "PWL(0 0";
+  for (std::size_t k = 0; k < periods; ++k) {
+    const double rise = timing.period_ns * (k + 0.5), fall = timing.period_ns * (k + 1);
+    s << " " << rise << "n 0 " << rise + timing.edge_ns << "n " << vdd;
+    if (k + 1 < periods) s << " " << fall << "n " << vdd << " " << fall + timing.edge_ns << "n 0";
+  }
+  s << ")";
+  return s.str();
+}
+
+struct Bench {
+  std::string cell_name, corner, header, netlist, stdcell;
+  double vdd = 0;
+  const Threshold *threshold = nullptr;
+  std::vector<std::string> ports;  // the cell's ports in order
+  std::vector<Word> words;
+  BenchTiming timing;
+};
+
+std::string net_of(const Bench &bench, const std::string &port, const Description &description) {
+  const Threshold &th = *bench.threshold;
+  if (std::find(th.inputs.begin(), th.inputs.end(), port) != th.inputs.end() || port == th.clock)
+    return "in_" + lowercase(port);
+  if (port == th.output) return "out";
+  const auto &info = description.port(port);
+  if (info.direction == "power") return "vdd";
+  if (info.direction == "ground") return "0";
+  throw Error("cell " + bench.cell_name + " has port " + port + " that the fault bench cannot drive");
+}
+
+std::string fault_deck(const Bench &bench, const Description &description, const ExtractedCell &cell,
+                       const FaultCase &fault, bool with_band) {
+  const Threshold &th = *bench.threshold;
+  const std::string faulty = cell.name + "_fault";
+  std::ostringstream d;
+  d << "* fault bench, " << bench.cell_name << ", " << fault.name << ", " << bench.corner << "\n"
+    << ".include \"" << bench.header << "\"\n"
+    << ".include \"" << bench.netlist << "\"\n";
+  if (!bench.stdcell.empty()) d << ".include \"" << bench.stdcell << "\"\n";
+  d << "* " << fault.model << "\n" << edited_subckt(cell, faulty, fault.edits) << "\n";
+
+  d << "Vdd vdd 0 " << bench.vdd << "\n";
+  for (std::size_t i = 0; i < th.inputs.size(); ++i) {
+    const std::string &port = th.inputs[i];
+    d << "Vin_" << lowercase(port) << " in_" << lowercase(port) << " 0 ";
+    if (auto held = fault.held.find(port); held != fault.held.end()) {
+      d << (held->second ? bench.vdd : 0) << "\n";
+      continue;
+    }
+    std::vector<bool> levels;
+    for (const auto &word : bench.words) levels.push_back(word[i]);
+    d << pwl(levels, bench.vdd, bench.timing, 0) << "\n";
+  }
+  d << "Vin_" << lowercase(th.clock) << " in_" << lowercase(th.clock) << " 0 ";
+  if (auto held = fault.held.find(th.clock); held != fault.held.end())
+    d << (held->second ? bench.vdd : 0) << "\n";
+  else
+    d << clock_pwl(bench.words.size(), bench.vdd, bench.timing) << "\n";
+  d << "Xcell";
+  for (const auto &port : bench.ports) d << " " << net_of(bench, port, description);
+  d << " " << faulty << "\n";
+  if (fault.tied >= 0) d << "Rtied out " << (fault.tied ? "vdd" : "0") << " 10\n";
+
+  // The output drives the D input of a flop whose master is transparent, as the sampler sees it.
+  d << "Vflop_clk flop_clk 0 0\nVflop_rb flop_rb 0 " << bench.vdd << "\n"
+    << "Xload load_q load_qn flop_clk out flop_rb vdd 0 sg13g2_dfrbp_1\n";
+  if (with_band)
+    d << "Vband_d band_d 0 0\nXband band_q band_qn flop_clk band_d flop_rb vdd 0 sg13g2_dfrbp_1\n";
+
+  const double stop = bench.timing.period_ns * bench.words.size();
+  d << ".control\nset num_threads=1\n"
+    << "tran 5p " << stop << "n\n";
+  for (std::size_t k = 0; k < bench.words.size(); ++k)
+    d << "meas tran low_" << k << " find v(out) at=" << bench.timing.read_low_ns(k) << "n\n"
+      << "meas tran high_" << k << " find v(out) at=" << bench.timing.read_high_ns(k) << "n\n"
+      << "echo \"" << k << " $&low_" << k << " $&high_" << k << "\" >> reads.txt\n";
+  if (with_band)
+    d << "dc Vband_d 0 " << bench.vdd << " 0.001\nwrdata transfer.txt v(band_d) v(xband.db)\n";
+  d << ".endc\n.end\n";
+  return d.str();
+}
+
+std::string job_name(std::size_t index, const std::string &fault) {
+  std::ostringstream s;
+  s << std::setw(2) << std::setfill('0') << index << "_";
+  for (char c : fault) s << (std::isalnum(static_cast<unsigned char>(c)) ? c : '_');
+  return s.str();
+}
+
+nlohmann::json reads_json(const std::vector<WordReads> &reads, int m, const std::vector<Word> &tests,
+                          const Band &band) {
+  nlohmann::json list = nlohmann::json::array();
+  for (const auto &r : reads) {
+    const bool test = std::find(tests.begin(), tests.end(), r.word) != tests.end();
+    list.push_back({{"word", word_text(r.word)},
+                    {"weight", weight(r.word)},
+                    {"code", weight(r.word) == m},
+                    {"test", test},
+                    {"clk_low_v", r.clk_low_v},
+                    {"clk_high_v", r.clk_high_v},
+                    {"levels", std::string(1, level_char(read_level(r.clk_low_v, band))) + "," +
+                                   level_char(read_level(r.clk_high_v, band))}});
+  }
+  return list;
+}
+
+}  // namespace
+
+std::vector<Word> applied_words(int n, int m) {
+  auto words = test_set(n, m);
+  for (const auto &word : every_word(n))
+    if (std::find(words.begin(), words.end(), word) == words.end()) words.push_back(word);
+  return words;
+}
+
+std::vector<FaultCase> fault_cases(const Threshold &th, const ExtractedCell &cell, const Roles &roles) {
+  if (roles.modules.size() != 1) throw Error("cell " + cell.name + " is not a single-output checker");
+  const Module &module = roles.modules[0];
+  const std::string output = th.output;
+  auto open = [&](const std::vector<std::size_t> &fingers) { return Edit{Edit::Kind::open, fingers, output}; };
+  auto gate = [](const std::vector<std::size_t> &fingers, const std::string &net) {
+    return Edit{Edit::Kind::gate_to, fingers, net};
+  };
+
+  std::vector<FaultCase> cases;
+  cases.push_back({"fault-free", "no fault", false, {}, -1, {}});
+  for (std::size_t i = 0; i < th.inputs.size(); ++i) {
+    const std::string &input = th.inputs[i], nm = "nm" + std::to_string(i + 1);
+    const auto &fingers = module.inputs.at(i);
+    const std::string devices = finger_names(cell, fingers);
+    cases.push_back({input + " stuck-at 0", input + " held at VSS", true, {{input, 0}}, -1, {}});
+    cases.push_back({nm + " stuck-open", nm + " (" + devices + ") drain on " + output + " moved to a node of its own",
+                     true, {}, -1, {open(fingers)}});
+    cases.push_back({input + " stuck-at 1", input + " held at VDD", true, {{input, 1}}, -1, {}});
+    cases.push_back({nm + " stuck-on", nm + " (" + devices + ") gate moved to VDD", true, {}, -1, {gate(fingers, "VDD")}});
+  }
+  const std::string pm1 = finger_names(cell, module.pm1), pmm = finger_names(cell, module.pmm);
+  cases.push_back({th.clock + " stuck-at 0", th.clock + " held at VSS", true, {{th.clock, 0}}, -1, {}});
+  cases.push_back({"pm1 stuck-on", "pm1 (" + pm1 + ") gate moved to VSS", true, {}, -1, {gate(module.pm1, "VSS")}});
+  cases.push_back({th.clock + " stuck-at 1", th.clock + " held at VDD", true, {{th.clock, 1}}, -1, {}});
+  cases.push_back({"pm1 stuck-open", "pm1 (" + pm1 + ") drain on " + output + " moved to a node of its own", true, {}, -1,
+                   {open(module.pm1)}});
+  cases.push_back({"pmm stuck-on", "pmm (" + pmm + ") gate moved to VSS, where it already is", true, {}, -1,
+                   {gate(module.pmm, "VSS")}});
+  cases.push_back({"pmm stuck-open", "pmm (" + pmm + ") drain on " + output + " moved to a node of its own", true, {},
+                   -1, {open(module.pmm)}});
+  cases.push_back({output + " stuck-at 0", output + " tied to VSS through 10 Ohm", true, {}, 0, {}});
+  cases.push_back({output + " stuck-at 1", output + " tied to VDD through 10 Ohm", true, {}, 1, {}});
+
+  // a role of several fingers also fails one finger at a time, as our own records
+  for (const auto &[role, fingers, off] : {std::tuple{std::string("pm1"), module.pm1, std::string("VDD")},
+                                           std::tuple{std::string("pmm"), module.pmm, std::string("VDD")}}) {
+    if (fingers.size() < 2) continue;
+    for (auto f : fingers) {
+      const std::string name = cell.transistors.at(f).name;
+      cases.push_back({role + " finger " + name + " stuck-open", role + " finger " + name + " drain on " + output +
+                       " moved to a node of its own", false, {}, -1, {open({f})}});
+      cases.push_back({role + " finger " + name + " stuck-on", role + " finger " + name + " gate moved to VSS", false,
+                       {}, -1, {gate({f}, "VSS")}});
+    }
+  }
+  return cases;
+}
+
+int run_faults(const FaultOptions &o, std::ostream &out, std::ostream &err) {
+  const fs::path source = fs::path(o.cells_dir) / o.cell;
+  auto description = Description::from_toml((source / (o.cell + ".toml")).string());
+  if (!description.ratioed) throw Error("cell " + o.cell + " has no [threshold] table, so it is no checker");
+  const Threshold &th = description.threshold;
+  if (!(th.m < th.n)) throw Error("cell " + o.cell + " has m = n, so it has no non-code word above the code");
+  const std::string dir = bench_input(o.dir, "SIGNOFF_DIR", "--dir");
+  fs::create_directories(dir);
+
+  // header and supply: signoff's, or those of a corner of the specification
+  Bench bench;
+  bench.cell_name = o.cell;
+  bench.threshold = &th;
+  SpiceKit kit{o.kit_root};
+  if (!o.corner.empty()) {
+    if (!o.header.empty() || !o.vdd.empty()) throw Error("give --corner or --header and --vdd, not both");
+    const Corner &corner = find_corner(read_corners(o.spec), o.corner);
+    bench.corner = corner.name;
+    bench.header = (fs::absolute(dir) / "header.spice").string();
+    write_file_atomic(bench.header, kit.header(corner));
+    bench.vdd = corner.vdd;
+  } else {
+    bench.header = fs::absolute(bench_input(o.header, "SIGNOFF_HEADER", "--header")).string();
+    bench.vdd = parse_vdd(bench_input(o.vdd, "SIGNOFF_VDD", "--vdd"));
+    const char *corner = std::getenv("SIGNOFF_CORNER");
+    bench.corner = corner && *corner ? corner : "no corner named";
+  }
+  const std::string netlist_given = bench_input(o.netlist, "SIGNOFF_NETLIST", "--netlist");
+  bench.netlist = fs::absolute(netlist_given).string();
+  const std::string command = "hrcells faults --cell " + o.cell +
+                              (o.corner.empty() ? " in signoff's bench at " + bench.corner : " --corner " + o.corner) +
+                              " --netlist " + netlist_given;
+  for (const auto &f : {bench.header, bench.netlist})
+    if (!fs::is_regular_file(f)) throw Error("file " + f + " does not exist");
+  if (!fs::is_regular_file(o.fixture)) throw Error("fixture " + o.fixture + " does not exist");
+
+  // the cell as extracted, its roles and the paper's records
+  auto schematic = read_subckt((source / (o.cell + ".cdl")).string(), o.cell);
+  check_ports(bench.netlist, o.cell, schematic.ports);
+  check_values(bench.netlist, o.cell, read_device_ranges(o.devices));
+  auto cell = read_extracted(bench.netlist, o.cell);
+  auto roles = find_single_roles(cell, th.inputs, th.clock, th.output);
+  auto records = paper_records(o.fixture, "single", th.inputs, th.output, th.clock);
+  auto cases = fault_cases(th, cell, roles);
+  for (const auto &record : records)
+    if (std::none_of(cases.begin(), cases.end(), [&](const FaultCase &c) { return c.name == record.fault; }))
+      err << "fault " << record.fault << " of the paper has no model here, so it is a miss\n";
+
+  bench.ports = cell.ports;
+  bench.words = applied_words(th.n, th.m);
+  if (!defines_subckt(bench.header, "sg13g2_dfrbp_1") && !defines_subckt(bench.netlist, "sg13g2_dfrbp_1"))
+    bench.stdcell = kit.stdcell_spice();
+
+  // one session per fault, the flop's band swept in the fault-free one
+  std::vector<Job> jobs;
+  for (std::size_t i = 0; i < cases.size(); ++i)
+    jobs.push_back({job_name(i, cases[i].name), fault_deck(bench, description, cell, cases[i], i == 0),
+                    i == 0 ? std::vector<std::string>{"reads.txt", "transfer.txt"} : std::vector<std::string>{"reads.txt"}});
+  int workers = o.jobs > 0 ? o.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+  const fs::path runs = fs::path(dir) / "runs";
+  std::vector<JobResult> results;
+  try {
+    results = run_jobs(kit, jobs, runs.string(), workers);
+  } catch (const JobError &e) {
+    throw Error("fault " + cases.at(std::stoul(e.job.substr(0, 2))).name + ": " + e.what());
+  }
+
+  auto transfer = read_wrdata((fs::path(results[0].folder) / "transfer.txt").string(), 4);
+  const Band band = unity_gain_band(transfer[1], transfer[3]);
+  const auto tests = test_set(th.n, th.m);
+
+  std::map<std::string, Verdict> paper_verdicts;
+  std::map<std::string, std::size_t> counts;
+  nlohmann::json summary_faults = nlohmann::json::array();
+  int noncode = 0, code_unsafe = 0, pmm_on = 0, escapes = 0, finger_escapes = 0;
+  const fs::path record_dir = fs::path(dir) / "records";
+  StagedFiles files;
+  for (std::size_t i = 0; i < cases.size(); ++i) {
+    const FaultCase &fault = cases[i];
+    std::vector<WordReads> reads;
+    try {
+      auto rows = read_rows((fs::path(results[i].folder) / "reads.txt").string(), bench.words.size(), 2,
+                            "fault " + fault.name, [&](std::size_t k) { return "word " + word_text(bench.words[k]); });
+      for (std::size_t k = 0; k < rows.size(); ++k) reads.push_back({bench.words[k], rows[k][0], rows[k][1]});
+    } catch (const Error &e) {
+      throw Error(e.what() + std::string(", see ") + results[i].folder);
+    }
+    Verdict verdict = classify_single(reads, th.m, tests, band);
+    nlohmann::json record = {{"cell", o.cell},
+                             {"corner", bench.corner},
+                             {"fault", fault.name},
+                             {"model", fault.model},
+                             {"paper", fault.paper},
+                             {"deck", (fs::path(results[i].folder) / "deck.sp").string()},
+                             {"band", {{"vil", band.vil}, {"vih", band.vih}}},
+                             {"reads", reads_json(reads, th.m, tests, band)},
+                             {"class", class_name(verdict.fault_class)},
+                             {"pattern", verdict.pattern},
+                             {"reasons", verdict.reasons}};
+    if (i == 0) {
+      noncode = noncode_as_code(reads, th.m, band);
+      code_unsafe = code_not_safe(reads, th.m, band);
+      record["noncode_as_code"] = noncode;
+      record["code_not_safe"] = code_unsafe;
+    } else if (fault.paper) {
+      paper_verdicts[fault.name] = verdict;
+      ++counts[class_name(verdict.fault_class)];
+      if (verdict.fault_class == FaultClass::escape) ++escapes;
+      if (fault.name == "pmm stuck-on") pmm_on = verdict.fault_class == FaultClass::code_disjoint;
+    } else if (verdict.fault_class == FaultClass::escape) {
+      ++finger_escapes;
+    }
+    files.stage((record_dir / (jobs[i].name + ".json")).string(), record.dump(1) + "\n");
+    summary_faults.push_back(record);
+  }
+  if (!paper_verdicts.count("pmm stuck-on")) throw Error("cell " + o.cell + ": pmm stuck-on was not injected");
+  const Agreement agreed = agreement(records, paper_verdicts);
+
+  nlohmann::json summary = {{"generator", "hrcells faults"},
+                            {"cell", o.cell},
+                            {"corner", bench.corner},
+                            {"command", command},
+                            {"vdd", bench.vdd},
+                            {"m", th.m},
+                            {"n", th.n},
+                            {"band", {{"vil", band.vil}, {"vih", band.vih}}},
+                            {"period_ns", bench.timing.period_ns},
+                            {"test_set", nlohmann::json::array()},
+                            {"agreement", {{"matched", agreed.matched}, {"total", agreed.total}, {"misses", agreed.misses}}},
+                            {"figures",
+                             {{"agreement_pct", agreed.percent()},
+                              {"escapes", escapes},
+                              {"pmm_on_code_disjoint", pmm_on},
+                              {"noncode_as_code", noncode},
+                              {"code_not_safe", code_unsafe}}},
+                            {"paper_records", nlohmann::json::array()},
+                            {"faults", summary_faults}};
+  for (const auto &word : tests) summary["test_set"].push_back(word_text(word));
+  for (const auto &record : records)
+    summary["paper_records"].push_back({{"item", record.item}, {"fault", record.fault},
+                                        {"class", class_name(record.expected)}, {"pattern", record.pattern}});
+  files.stage((fs::path(dir) / "faults.json").string(), summary.dump(1) + "\n");
+  files.commit();
+
+  // human table
+  err << "faults " << o.cell << " " << bench.corner << ": band VIL " << std::fixed << std::setprecision(4) << band.vil
+      << " V, VIH " << band.vih << " V, test set";
+  for (const auto &word : tests) err << " " << word_text(word);
+  err << "\n";
+  for (const auto &f : summary_faults)
+    err << "  " << std::left << std::setw(34) << f["fault"].get<std::string>() << std::setw(30)
+        << f["class"].get<std::string>() << f["pattern"].get<std::string>() << (f["paper"].get<bool>() ? "" : "  (finger)")
+        << "\n";
+  for (const auto &miss : agreed.misses) err << "  miss: " << miss << "\n";
+
+  out << std::fixed << std::setprecision(2) << "agreement_pct = " << agreed.percent() << "\n"
+      << "escapes = " << escapes << "\npmm_on_code_disjoint = " << pmm_on << "\nnoncode_as_code = " << noncode
+      << "\ncode_not_safe = " << code_unsafe << "\ndetected = " << counts["detected"]
+      << "\nundetected_code_disjoint = " << counts["undetected but code-disjoint"]
+      << "\nescaped = " << counts["escape"] << "\nfinger_escapes = " << finger_escapes
+      << "\nsessions = " << jobs.size() << "\ntransients = " << jobs.size() << "\n";
+  return 0;
+}
+
+}  // namespace hr
