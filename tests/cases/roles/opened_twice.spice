@@ -1,0 +1,7 @@
+* hr_twice: the same subcircuit defined twice
+.subckt hr_twice A Q VDD VSS
+X0 Q A VSS VSS sg13_lv_nmos w=0.82u l=0.13u
+.ends hr_twice
+.subckt hr_twice A Q VDD VSS
+X0 Q A VSS VSS sg13_lv_nmos w=0.82u l=0.13u
+.ends hr_twice
