@@ -229,7 +229,8 @@ int run_faults(const FaultOptions &o, std::ostream &out, std::ostream &err) {
   SpiceKit kit{o.kit_root};
   if (!o.corner.empty()) {
     if (!o.header.empty() || !o.vdd.empty()) throw Error("give --corner or --header and --vdd, not both");
-    const Corner &corner = find_corner(read_corners(o.spec), o.corner);
+    const auto corners = read_corners(o.spec);
+    const Corner &corner = find_corner(corners, o.corner);
     bench.corner = corner.name;
     bench.header = (fs::absolute(dir) / "header.spice").string();
     write_file_atomic(bench.header, kit.header(corner));
@@ -364,7 +365,8 @@ int run_faults(const FaultOptions &o, std::ostream &out, std::ostream &err) {
   err << "\n";
   for (const auto &f : summary_faults)
     err << "  " << std::left << std::setw(34) << f["fault"].get<std::string>() << std::setw(30)
-        << f["class"].get<std::string>() << f["pattern"].get<std::string>() << (f["paper"].get<bool>() ? "" : "  (finger)")
+        << f["class"].get<std::string>() << f["pattern"].get<std::string>()
+        << (f["paper"].get<bool>() || f["fault"] == "fault-free" ? "" : "  (single finger, not in the agreement)")
         << "\n";
   for (const auto &miss : agreed.misses) err << "  miss: " << miss << "\n";
 

@@ -1,4 +1,4 @@
-* hr_chk2of4d_x1: hand-written test case in the style of Magic's extraction, no such cell is built
+* hr_chk2of4d_x1: test case for the role finder, written in the style of Magic's extraction; no such cell is built yet
 .subckt hr_chk2of4d_x1 X1 X2 X3 X4 I Q0 Q1 VDD VSS
 X0 Q0 VSS VDD VDD sg13_lv_pmos ad=0.1596p pd=1.22u as=0.2856p ps=2.36u w=0.84u l=0.14u pre_layout=0
 X1 VSS X1 Q0 VSS sg13_lv_nmos ad=0.2419p pd=1.41u as=0.2419p ps=1.41u w=0.82u l=0.13u pre_layout=0
