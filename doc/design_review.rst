@@ -67,6 +67,31 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - high
      - The order of work is split into finer steps, each naming one capability and its flow runs.
      - .ci/run prints each stage's time at every landing. The stages of the later steps are not built yet.
+   * - R12
+     - pm1 of hr_chk1of4_x1 is two fingers and pmm of hr_chk2of4_x1 three. A harness that injects each finger as a fault of its own puts one pm1 finger stuck-open into a deck where pmm and the other finger face one input with CLK low. That read sits inside the flop's band (0.535 V at typ and 0.554 V at slow in doc/sizing.md), so the fault is not detected where the paper says (0,0), and per finger hr_chk1of4_x1 scores 21 of 26 (80.8%).
+     - high
+     - Each of the paper's transistor faults is applied to every finger of its role in one deck and counted once. Faults of one finger are injected too, as our own records, listed beside the paper's and left out of the agreement.
+     - The unit test "pm1 stuck-open of hr_chk1of4_x1 moves both fingers" in tests/unit/test_roles.cpp, the fault list test in tests/unit/test_faults.cpp, and the single-finger table of doc/faults.md.
+   * - R13
+     - A fixture record that no deck serves drops out of a share taken over injected faults. If the role finder missed pmm because Magic lists its drain and source the other way round, the pmm stuck-open miss would vanish and hr_chk1of4_x1 would read 22 of 22.
+     - high
+     - Agreement is matched records over every fixture record of the cell, and a record with no deck is a miss named "not injected". The role finder accepts the output on either diffusion terminal, and stops with the cell named unless it finds every input, pmm and pm1.
+     - tests/unit/test_roles.cpp on both extracted checkers, on hr_chk1of4_x1 with pmm's drain and source exchanged, and with pm1 removed, which must stop. tests/unit/test_classify.cpp on a fixture with one record that no verdict serves. Magic does list one pmm finger of hr_chk2of4_x1 and pm1 of hr_chk1of4_x1 with the rail first.
+   * - R14
+     - With X_i and CLK held by ideal sources, every bridge to an input (X_i to VSS, CLK to VDD and X_i to X_j) changes no node at any resistance, while the paper drove its checker from standard-cell inverters and gives thresholds for them.
+     - high
+     - The bridging decks drive X_i and CLK through kit sg13g2_inv_1 cells. Each distinct net pair is swept once and mapped to every Table II row it stands for, and pmm gate-to-source (VDD to VSS) is left out as a supply short.
+     - Not built yet (plan step 9, the bridging sweep).
+   * - R15
+     - Bridge pm1's gate to its drain (CLK to Q) at 1 Ohm and every word reads a safe (0,1). Compared with the code value (1,0) the test word counts as detected and every non-code word as non-code, but the sampling pair flags only (0,0) and (1,1), so the checker accepts every input.
+     - high
+     - In the single-output classifier a safe (0,1) is a code pair too. A non-code word counts as read-as-code unless both its reads are safe and equal, and a code word that reads (0,1) makes the fault an escape.
+     - tests/unit/test_classify.cpp with 0.2 V (CLK low) and 0.9 V (CLK high), which counts 1 on a non-code word and gives escape on a code word, in and out of the test set.
+   * - R16
+     - Yosys and ABC map hr_chk3of6_x1's function onto 27 kit cells with 77 struck nodes and 128 input states, 98,560 transients a corner at ten bisection steps, between 54 minutes and 6 hours for that bench alone.
+     - high
+     - A node of a composition is struck only in words where its flip can reach the output, and of those in one word per pin state of the struck cell. Every study bench prints its run count and CI times the study as a stage.
+     - Not built yet (plan step 11, the kit compositions). The study stage of .ci/run exists and times the fault harness.
    * - S1
      - Block: STA ranks paths by their 50% crossing, but a ratioed output must reach VIH or VIL. At ss, Q rises from 0.20 V toward 0.72 V with a time constant of 0.08 ns. It crosses 0.54 V after 1.06 time constants and VIH = 0.65 V after 2.0. With T/2 = 1.00 ns and ts = 0.10 ns, a path that STA puts at 0.87 ns reaches VIH at about 0.945 ns, past the 0.90 ns limit, while the STA worst path (0.89 ns, on a cell with wide levels) simulates clean.
      - medium

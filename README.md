@@ -110,6 +110,39 @@ The locked rows block_period_margin and block_hold read these figures from the b
 
 `hrcells pathsim --cell CELL` simulates the worst setup path of the slow corner at the signed-off period (design review R7). It takes the least-slack row of build/block/paths_CORNER.csv, finds the instance in the routed netlist and refuses to run when its master is not CELL. It builds a deck of kit sg13g2_dfrbp_1 launch flops, the extracted cell and both samplers, with each net's routed wire capacitance from the SPEF, and an ideal clock with 0.1 ns edges at every clock pin. The input words run through every word in binary order and then the first two again, one word per period, so the output changes on both edges. Each sampler is read just before its next capture, and a level between 20% and 80% of VDD counts as wrong. The bench block_path runs it with a project row, block_path_sampled, at slow_1p08V_125C. Run on its own, outside signoff, at commit a8c30f1 on build/extracted/hr_thr2of3_x1.spice, it read all 20 samples of dut[1].u_thr right at 1.6 ns and 5 of 20 wrong at 0.6 ns. tests/cli/test_pathsim.py makes both runs and requires the second to fail.
 
+## Fault injection
+
+`hrcells faults --cell CELL` injects the faults of Section III.1 of "TSC checkers for m-out-of-n codes under a realistic fault model" into a single-output checker's extracted netlist and classifies each one as the sampling flop would see it. signoff runs it at both corners as the benches faults_chk1of4 and faults_chk2of4, and `make study` runs it on build/extracted/ at both corners into build/study/faults/CELL_CORNER/ and writes doc/faults.md from the records (`hrcells faults-doc`). Outside signoff, `--corner` (or `--header` and `--vdd`), `--netlist` and `--dir` stand in for the environment.
+
+The transistors are found by their role from their gate and diffusion nets together: nm_i has gate X_i and Q on either diffusion, pmm has its gate on VSS and pm1 on CLK. The harness stops with the cell named unless every transistor has a role and every role is found. Each fault is one ngspice session:
+
+| class | faults | model |
+|---|---|---|
+| a | X_i stuck-at 0, nm_i stuck-open | input held at VSS; the drain on Q moved to a node of its own |
+| b | X_i stuck-at 1, nm_i stuck-on | input held at VDD; gate moved to VDD |
+| c | CLK stuck-at 0, pm1 stuck-on | CLK held at VSS; gate moved to VSS |
+| d | CLK stuck-at 1, pm1 stuck-open | CLK held at VDD; drain moved |
+| e | pmm stuck-on | gate moved to VSS, where it already is |
+| f | pmm stuck-open | drain moved |
+| g, h | Q stuck-at 0, Q stuck-at 1 | Q tied through 10 Ohm to VSS or VDD |
+
+A moved drain gets 1 TOhm to VSS, so ngspice has a DC path. A role drawn as fingers takes each fault on every finger at once (design review R12), and each finger of pm1 or pmm is also failed alone, as our own records outside the agreement.
+
+The bench applies the test set of Section III first, max{ceil(n/m), ceil(n/(n-m))} code words in which every input takes both values (1000, 0100, 0010 and 0001 for hr_chk1of4_x1, 1100 and 0011 for hr_chk2of4_x1), then every other word in binary order, one word per 2 ns clock period. Q drives the D input of an sg13g2_dfrbp_1 and is read 0.1 ns before each clock edge. A read is 0 below the flop's VIL, 1 above its VIH and unsafe in between, with the band swept in the fault-free session as `hrcells size` sweeps it. A fault is detected when a test word reads a safe (0,0) or (1,1). Otherwise it is undetected but code-disjoint when every non-code word still reads a safe (0,0) or (1,1) and no code word reads (0,1), and an escape when not. Both (1,0) and (0,1) are code pairs of an output that is two-rail in time, and a flop resolves an unsafe read either way, so a non-code word reads as code unless both its reads are safe and equal (R5, R15).
+
+The paper's records are in tests/fixtures/paper_fault_classes.toml, labelled by reading each record of Section III.1. agreement_pct is the share of those records, 4n + 8 per cell, whose simulated class and pattern equal the paper's, and a record that no deck serves counts as a miss. The bench also prints escapes, pmm_on_code_disjoint, noncode_as_code and code_not_safe (the locked rows), the count of each class, finger_escapes and its sessions.
+
+| cell | corner | agreement | miss |
+|---|---|---|---|
+| hr_chk1of4_x1 | typ_1p20V_25C | 23 of 24, 95.8% | pmm stuck-open reads a code pair, so it is undetected but code-disjoint, not detected (0,0) |
+| hr_chk1of4_x1 | slow_1p08V_125C | 23 of 24, 95.8% | the same |
+| hr_chk2of4_x1 | typ_1p20V_25C | 24 of 24, 100% | none |
+| hr_chk2of4_x1 | slow_1p08V_125C | 24 of 24, 100% | none |
+
+The figures are those of doc/faults.md, which `make study` writes from `hrcells faults --corner CORNER` on build/extracted/ and which the rebuilt check of `signoff run` holds equal to a fresh run on every landing. hr_chk1of4_x1 misses pmm stuck-open because its pm1 is two fingers, twice pmm. With pmm gone and CLK low, pm1 alone still out-drives one input, so a code word reads (1,0) as before. pmm stuck-on leaves the netlist as it was, so its reads are the fault-free ones. One finger of pmm of hr_chk2of4_x1 stuck-open is an escape at both corners. With two fingers left and CLK high, one input pulls Q into the band (0.535 V at typ_1p20V_25C on word 0001), so a word of weight 1 can be taken for code. It is our own record and outside the paper's list.
+
+The planted fault chk1of4_pmm_wide gives pmm of hr_chk1of4_x1 three fingers in place of one. Every word of weight 2 then reads (1,0) at slow_1p08V_125C, and spec:chk1of4_noncode_as_code must fail.
+
 ## Using the cells in an ORFS design
 
 A design on the ihp-sg13g2 platform of OpenROAD-flow-scripts takes the cells with the lines below in its config.mk. HR_ROOT is the folder of this project. The LEF and Liberty are the committed views, and the GDS must first be drawn with `make gds` because it is not committed.
@@ -225,6 +258,7 @@ CI runs .ci/run, which installs the packages, runs `make lib verilog`, `make blo
 | src/sizing/ | KP and Vt, relations (5) to (7), the flop's input band, simulated stage levels |
 | src/window/ | the window bench of the ratioed cells |
 | src/block/ | pathsim, the worst path of the block in ngspice |
+| src/study/ | the fault study: test set, role finder, fault models, classifier, the harness and its document |
 | src/hrcells.cpp | command line |
 | cells/NAME/ | NAME.cdl (the schematic) and NAME.toml (ports and Liberty function) |
 | tech/ | sg13g2_row.toml, the row template |
@@ -237,7 +271,7 @@ CI runs .ci/run, which installs the packages, runs `make lib verilog`, `make blo
 | tests/cases/ | test inputs that we write |
 | tests/fixtures/ | files taken from elsewhere |
 | tests/faults/ | planted faults, each a patch that `signoff run` applies to a copy and that a check must catch |
-| doc/ | design_review.rst, sizing.md, datasheets/ (generated, committed by make views) |
+| doc/ | design_review.rst, sizing.md, datasheets/ and faults.md (generated, committed by make views) |
 | scripts/ | install-deps.sh, render_layout.py, stale_liberty_patch.py, block_rows.py |
 | .ci/run | the CI script |
 
