@@ -65,7 +65,7 @@ Run: `hrcells char` at slow_1p08V_125C on the netlist of `signoff extract`, as w
 | from | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy fJ | fall energy fJ | 50% to VIH ns | 50% to VIL ns |
 |---|---|---|---|---|---|---|---|---|
 | A | 0.2971 | 0.312 | 0.1824 | 0.1695 | 2.477 | 11.06 | 0.01463 | 0.01882 |
-| B | 0.29 | 0.3033 | 0.1824 | 0.1699 | 3.247 | 10.07 | 0.01463 | 0.01889 |
+| B | 0.29 | 0.3033 | 0.1824 | 0.1699 | 3.247 | 10.07 | 0.01463 | 0.01888 |
 | C | 0.2747 | 0.2927 | 0.1814 | 0.1721 | 3.373 | 8.081 | 0.01455 | 0.01897 |
 
 Transitions are from 20% to 80% of VDD, the thresholds of build/lib/hr_cells_slow_1p08V_125C.lib. sg13g2_dfrbp_1 reads VIL 0.465 V and VIH 0.595 V here.
