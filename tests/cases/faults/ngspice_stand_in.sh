@@ -1,0 +1,20 @@
+# Test stand-in for ngspice: runs the real ngspice, then damages reads.txt of one session.
+# There is no shebang, so that the line above comes first. The shell that hrcells starts runs a
+# file without one as a script of its own.
+
+set -e
+: "${STAND_IN_NGSPICE:?names the real ngspice}" "${STAND_IN_SESSION:?names the session to damage}"
+"$STAND_IN_NGSPICE" "$@"
+
+case "$PWD" in
+  *"$STAND_IN_SESSION"*) ;;
+  *) exit 0 ;;
+esac
+
+# word 3 of the applied words
+grep -q '^3 ' reads.txt
+case "$STAND_IN_DAMAGE" in
+  garble) sed -i 's/^3 .*/3 0.8a12 0.1/' reads.txt ;;
+  drop) sed -i '/^3 /d' reads.txt ;;
+  *) echo "stand-in: unknown damage '$STAND_IN_DAMAGE'" >&2; exit 1 ;;
+esac
