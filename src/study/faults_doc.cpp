@@ -48,7 +48,10 @@ std::string test_reads(const nlohmann::json &fault) {
   return text;
 }
 
-std::string shown(const std::string &pattern) { return pattern.empty() ? "" : "(" + pattern + ")"; }
+// a class and its pattern, "detected (1,1)"
+std::string verdict(const std::string &fault_class, const std::string &pattern) {
+  return pattern.empty() ? fault_class : fault_class + " (" + pattern + ")";
+}
 
 }  // namespace
 
@@ -96,12 +99,12 @@ std::string faults_doc(const std::vector<std::string> &runs) {
     for (const auto &record : s.at("paper_records")) {
       const std::string name = record.at("fault").get<std::string>();
       d << "| " << record.at("item").get<std::string>() << " | " << name << " | "
-        << record.at("class").get<std::string>() << " " << shown(record.at("pattern").get<std::string>()) << " | ";
+        << verdict(record.at("class").get<std::string>(), record.at("pattern").get<std::string>()) << " | ";
       auto found = simulated.find(name);
       if (found == simulated.end())
         d << "not injected | |\n";
       else
-        d << found->second.at("class").get<std::string>() << " " << shown(found->second.at("pattern").get<std::string>())
+        d << verdict(found->second.at("class").get<std::string>(), found->second.at("pattern").get<std::string>())
           << " | " << test_reads(found->second) << " |\n";
     }
 
@@ -110,8 +113,9 @@ std::string faults_doc(const std::vector<std::string> &runs) {
       if (fault.at("paper").get<bool>() || fault.at("fault").get<std::string>() == "fault-free") continue;
       if (!fingers) d << "\n| single finger | simulated | reads of the test words (V) |\n|---|---|---|\n";
       fingers = true;
-      d << "| " << fault.at("fault").get<std::string>() << " | " << fault.at("class").get<std::string>() << " "
-        << shown(fault.at("pattern").get<std::string>()) << " | " << test_reads(fault) << " |\n";
+      d << "| " << fault.at("fault").get<std::string>() << " | "
+        << verdict(fault.at("class").get<std::string>(), fault.at("pattern").get<std::string>()) << " | "
+        << test_reads(fault) << " |\n";
     }
 
     const auto &misses = agreed.at("misses");
@@ -123,8 +127,11 @@ std::string faults_doc(const std::vector<std::string> &runs) {
         const std::string text = miss.get<std::string>();
         d << "- " << text;
         auto found = simulated.find(text.substr(0, text.find(':')));
-        if (found != simulated.end())
-          for (const auto &reason : found->second.at("reasons")) d << ". " << reason.get<std::string>();
+        if (found != simulated.end()) {
+          std::string why;
+          for (const auto &reason : found->second.at("reasons")) why += (why.empty() ? "" : "; ") + reason.get<std::string>();
+          if (!why.empty()) d << " (" << why << ")";
+        }
         d << ".\n";
       }
     }

@@ -544,3 +544,25 @@ def test_device_table_option_reaches_the_netlist_check(hrcells, typ_header, tmp_
     assert result.stderr.startswith("hrcells: error: ") and "no_tech.json" in result.stderr, result.stderr
     assert result.stdout == ""
     assert not (tmp_path / "run").exists()
+
+
+# the fault study's document
+
+@pytest.mark.parametrize("content, cause", [
+    (None, r"no faults\.json in .*run"),
+    ("{\"cell\": ", r"faults\.json is not valid JSON"),
+    ("{\"cell\": \"hr_chk1of4_x1\"}", r"faults\.json has no corner"),
+])
+def test_faults_doc_refuses_a_bad_record(hrcells, tmp_path, content, cause):
+    run = tmp_path / "run"
+    run.mkdir()
+    if content is not None:
+        (run / "faults.json").write_text(content)
+    out = tmp_path / "doc"
+    out.mkdir()
+    (out / "faults.md").write_text("old")
+    result = hrcells("faults-doc", "--run", run, "--out", out / "faults.md")
+    assert result.returncode == 1
+    assert result.stderr.startswith("hrcells: error: ") and re.search(cause, result.stderr), result.stderr
+    assert (out / "faults.md").read_text() == "old"
+    assert [path.name for path in out.iterdir()] == ["faults.md"]

@@ -139,7 +139,7 @@ The paper's records are in tests/fixtures/paper_fault_classes.toml, labelled by 
 | hr_chk2of4_x1 | typ_1p20V_25C | 24 of 24, 100% | none |
 | hr_chk2of4_x1 | slow_1p08V_125C | 24 of 24, 100% | none |
 
-The figures are those of doc/faults.md, which `make study` writes from `hrcells faults --corner CORNER` on build/extracted/ and which the rebuilt check of `signoff run` holds equal to a fresh run on every landing. hr_chk1of4_x1 misses pmm stuck-open because its pm1 is two fingers, twice pmm. With pmm gone and CLK low, pm1 alone still out-drives one input, so a code word reads (1,0) as before. pmm stuck-on leaves the netlist as it was, so its reads are the fault-free ones. One finger of pmm of hr_chk2of4_x1 stuck-open is an escape at both corners. With two fingers left and CLK high, one input pulls Q into the band (0.535 V at typ_1p20V_25C on word 0001), so a word of weight 1 can be taken for code. It is our own record and outside the paper's list.
+The figures are those of doc/faults.md, which `make study` writes from `hrcells faults --corner CORNER` on build/extracted/ and which the rebuilt check of `signoff run` holds equal to a fresh run on every landing. hr_chk1of4_x1 misses pmm stuck-open because its pm1 is two fingers, twice pmm. With pmm gone and CLK low, pm1 alone against one input leaves Q at 0.535 V at typ_1p20V_25C, inside the flop's band, so no test word reads a safe (0,0). Every non-code word still reads a safe pair, so the fault is undetected but code-disjoint, and a flop may or may not flag it. pmm stuck-on leaves the netlist as it was, so its reads are the fault-free ones. One finger of pmm of hr_chk2of4_x1 stuck-open is an escape at both corners. With two fingers left and CLK high, one input pulls Q into the band (0.535 V at typ_1p20V_25C on word 0001), so a word of weight 1 can be taken for code. It is our own record and outside the paper's list.
 
 The planted fault chk1of4_pmm_wide gives pmm of hr_chk1of4_x1 three fingers in place of one. Every word of weight 2 then reads (1,0) at slow_1p08V_125C, and spec:chk1of4_noncode_as_code must fail.
 
