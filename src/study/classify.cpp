@@ -12,12 +12,6 @@ namespace hr {
 
 namespace {
 
-std::string word_text(const Word &word) {
-  std::string text;
-  for (bool bit : word) text += bit ? '1' : '0';
-  return text;
-}
-
 std::string volts_text(double volts) {
   char text[32];
   std::snprintf(text, sizeof text, "%.3f V", volts);

@@ -22,12 +22,6 @@ namespace hr {
 
 namespace {
 
-std::string word_text(const Word &word) {
-  std::string text;
-  for (bool bit : word) text += bit ? '1' : '0';
-  return text;
-}
-
 std::string finger_names(const ExtractedCell &cell, const std::vector<std::size_t> &fingers) {
   std::string names;
   for (auto f : fingers) names += (names.empty() ? "" : ", ") + cell.transistors.at(f).name;

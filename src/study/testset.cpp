@@ -7,6 +7,12 @@
 
 namespace hr {
 
+std::string word_text(const Word &word) {
+  std::string text;
+  for (bool bit : word) text += bit ? '1' : '0';
+  return text;
+}
+
 int weight(const Word &word) { return static_cast<int>(std::count(word.begin(), word.end(), true)); }
 
 int test_set_size(int n, int m) {

@@ -1,5 +1,6 @@
 // Test set of an m-out-of-n checker: code words in which every input takes both values
 #pragma once
+#include <string>
 #include <vector>
 
 namespace hr {
@@ -7,6 +8,8 @@ namespace hr {
 using Word = std::vector<bool>;  // one value per input, in the description's order
 
 int weight(const Word &word);
+// "1010", the first input first
+std::string word_text(const Word &word);
 // max{ceil(n/m), ceil(n/(n - m))}; throws unless 1 <= m < n
 int test_set_size(int n, int m);
 // test_set_size(n, m) code words of weight m in which every input is 1 in one word and 0 in another

@@ -76,11 +76,25 @@ def test_garbled_rule_table(hrcells, tmp_path, out):
     ("hr_nowidth_x1", r"\bMN1\b.*\bw="),
     ("hr_badport_x1", r"\bSEL\b"),
     ("hr_unitless_x1", r"hr_unitless_x1\.cdl:5: device MN1 has w = 600000 um, outside the 0\.15 to 10 um"),
+    ("hr_twodevices_x1", r"hr_twodevices_x1\.cdl:6: device MN1 is already defined at \S*hr_twodevices_x1\.cdl:5"),
+    ("hr_unknownkey_x1", r"hr_unknownkey_x1\.toml:4: the cell has an unknown key funktion"),
+    ("hr_portkey_x1", r"hr_portkey_x1\.toml:13: port B has an unknown key pull"),
+    ("hr_badfunction_x1", r"hr_badfunction_x1\.toml: function '[^']*\(A&C \| B&C': missing '\)'"),
 ])
-def test_bad_cell_source(hrcells, out, subcommand, cell, cause):
+@pytest.mark.parametrize("old_output", [False, True], ids=["no_old_output", "old_output"])
+def test_bad_cell_source(hrcells, out, subcommand, cell, cause, old_output):
     assert (BAD_CELLS / cell / f"{cell}.cdl").is_file() and (BAD_CELLS / cell / f"{cell}.toml").is_file()
-    result = hrcells("--cells-dir", BAD_CELLS, *outputs(subcommand, out, cell))
-    assert_refused(result, cause, out)
+    args = outputs(subcommand, out, cell)
+    target = Path(args[args.index("--out") + 1])
+    if not old_output:
+        assert_refused(hrcells("--cells-dir", BAD_CELLS, *args), cause, out)
+        return
+    target.write_text(OLD_OUTPUT)
+    result = hrcells("--cells-dir", BAD_CELLS, *args)
+    assert result.returncode == 1, f"exit {result.returncode}, stderr: {result.stderr!r}"
+    assert result.stderr.startswith("hrcells: error: ") and re.search(cause, result.stderr), result.stderr
+    assert target.read_text() == OLD_OUTPUT
+    assert sorted(path.name for path in out.rglob("*")) == [target.name]
 
 
 def test_missing_device_table(hrcells, tmp_path, out):
@@ -515,26 +529,6 @@ def test_unknown_model_names_exit_code_and_first_error(hrcells, typ_header, tmp_
     assert re.search(r"\(Error: unknown subckt: xcell\.x1 [^)]*sg13_xx_nmos", result.stderr), result.stderr
     assert f"see {runs / 'window' / 'ngspice.log'}" in result.stderr, result.stderr
     assert "status 256" not in result.stderr
-
-
-@pytest.mark.parametrize("subcommand", ["gds", "lef"])
-@pytest.mark.parametrize("cell, cause", [
-    ("hr_twodevices_x1", r"hr_twodevices_x1\.cdl:6: device MN1 is already defined at \S*hr_twodevices_x1\.cdl:5"),
-    ("hr_unknownkey_x1", r"hr_unknownkey_x1\.toml:4: the cell has an unknown key funktion"),
-    ("hr_portkey_x1", r"hr_portkey_x1\.toml:13: port B has an unknown key pull"),
-    ("hr_badfunction_x1", r"hr_badfunction_x1\.toml: function '[^']*\(A&C \| B&C': missing '\)'"),
-])
-def test_bad_source_keeps_old_output(hrcells, out, subcommand, cell, cause):
-    assert (BAD_CELLS / cell / f"{cell}.cdl").is_file() and (BAD_CELLS / cell / f"{cell}.toml").is_file()
-    args = outputs(subcommand, out, cell)
-    target = Path(args[args.index("--out") + 1])
-    target.write_text(OLD_OUTPUT)
-    result = hrcells("--cells-dir", BAD_CELLS, *args)
-    assert result.returncode == 1, f"exit {result.returncode}, stderr: {result.stderr!r}"
-    assert result.stderr.startswith("hrcells: error: "), result.stderr
-    assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
-    assert target.read_text() == OLD_OUTPUT
-    assert sorted(path.name for path in out.rglob("*")) == [target.name]
 
 
 def test_device_table_option_reaches_the_netlist_check(hrcells, typ_header, tmp_path):
