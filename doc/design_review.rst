@@ -26,7 +26,7 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - The locked rows read figures such as faults_chk1of4.pmm_on_code_disjoint and tmrdff.upset_scrubbed, which no planned bench printed under those names. A correct cell would then fail its rows for want of a value.
      - medium
      - Bench names and printed figures are fixed in the plan's bench table and match the lock exactly.
-     - Not built yet. Planned: ``signoff run --only spec`` on each bench as it lands.
+     - ``signoff run`` in .ci/run judges the window rows of the three ratioed cells and the eight fault rows of hr_chk1of4_x1 and hr_chk2of4_x1 from the benches faults_chk1of4 and faults_chk2of4, at both corners (18 of 33 spec rows passing at commit 87e8dc0). The rows of hr_chk2of4d_x1, hr_chk3of6_x1 and hr_tmrdff_x1 wait for their cells, and the block rows for signoff (W9).
    * - R4
      - With CLK low an m = 2 cell must tell two conducting inputs from three, a 3:2 current ratio (4:3 for m = 3), while the early probe showed only a 2:1 case. Interpolated to ss, the m = 2 window is about 0.36 V to 0.72 V, a few tens of millivolts outside the sg13g2_dfrbp_1 D-input band near 0.5 V to 0.6 V, which device mismatch can close.
      - high
@@ -36,12 +36,12 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - A read between VIL and VIH counted as neither 0 nor 1, so the word counted as non-code. For example, reads of 0.55 V and 0.28 V against a 0.45 V to 0.60 V band passed as non-code, while a real flop switching near 0.50 V samples the code pair (1,0).
      - high
      - A non-code word counts as read-as-code when each of its reads is either the code value or unsafe. A second fault-free figure, code_not_safe, counts code words that do not read a safe (1,0) and must be 0. The wide-pmm patch states its width, chosen by simulation at ss.
-     - Not built yet. Planned: classifier unit tests (the 0.55 V and 0.28 V case counts 1, unequal reads in both orders) and the chk1of4_pmm_wide fault.
+     - tests/unit/test_classify.cpp: the 0.55 V and 0.28 V case counts 1 in both orders, and each band edge is read 1 mV either side. The fault chk1of4_pmm_wide gives pmm three fingers in place of one, which reads every word of weight 2 as (1,0) at slow_1p08V_125C, and ``signoff run`` at commit 87e8dc0 reports it caught by spec:chk1of4_noncode_as_code, 6 at both corners.
    * - R6
      - The harness injected classes a to e, but Section III.1 of "TSC checkers for m-out-of-n codes under a realistic fault model" lists a to h (pmm stuck-open, Q stuck-at 0 and Q stuck-at 1 as well). Against the full fixture agreement could not pass 21 of 24 records (87.5%), under the locked 90%. In hr_chk2of4d_x1 the role finder could not tell L0 from L1, and L0's pm1 and the inverter got no role.
      - high
      - The harness injects a to h, pmm stuck-open by moving its drain and Q stuck-at through 10 Ohm to a rail. Roles are found from gate and drain net together, per module, and the inverter's devices by their gate I. Agreement is taken over every injected record.
-     - Not built yet. Planned: faults_chk1of4 scored against the full fixture, and a role-finding unit test on hr_chk2of4d_x1's netlist.
+     - The benches faults_chk1of4 and faults_chk2of4 score every record of tests/fixtures/paper_fault_classes.toml (24 for each cell). tests/unit/test_roles.cpp finds L0, L1 and the inverter in the test netlist tests/cases/roles/hr_chk2of4d_x1.spice. The double-output cell itself is not drawn yet.
    * - R7
      - Input words are launched by rising-edge sg13g2_dfrbp_1 flops on the same edge that switches the checker, but the margin used only the checker's CLK to Q arc. Leaving out the flop's CLK to Q (about 0.29 ns at ss) passes periods about 0.5 ns too short. Hold at the rising-edge sampler was not checked at all.
      - medium
