@@ -290,15 +290,16 @@ The gds and lef figures are whole processes that load the kit's layer map and ru
 
 ## CI stage times
 
-.ci/run on a fresh clone of commit 0a3c9b8, held to two cores with `taskset -c 0,1`, took 891 s in all:
+.ci/run on a fresh clone of commit 7655abf, held to two cores with `taskset -c 0,1`, took 1533 s in all:
 
 | stage | time |
 |---|---|
 | packages | 1 s |
-| liberty (`make lib verilog`: hr_maj3_x1 in 13 sessions and 257 transients at each corner, 48 s at typ_1p20V_25C and 55 s at slow_1p08V_125C; the three ratioed cells in 81 sessions and 859 transients at typ, 167 s, and 80 sessions and 810 transients at slow, 165 s) | 507 s |
-| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 76 s |
-| test (unit and pytest tests) | 79 s |
-| flow (datasheets, then `signoff run` with its spec benches, the routed check and three planted faults) | 228 s |
+| liberty (`make lib verilog`: hr_maj3_x1 in 13 sessions and 257 transients at each corner, 44 s at typ_1p20V_25C and 48 s at slow_1p08V_125C; the three ratioed cells in 81 sessions and 859 transients at typ, 152 s, and 80 sessions and 810 transients at slow, 147 s) | 457 s |
+| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 73 s |
+| study (`make study`: `hrcells faults` on both checkers at both corners, 29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1, and doc/faults.md) | 188 s |
+| test (unit and pytest tests) | 235 s |
+| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 579 s |
 
 ## Pending
 
