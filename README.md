@@ -203,7 +203,7 @@ A new cell needs its two source files in cells/NAME/, a recipe in src/cells/ if 
 
 `signoff` is a tool the project needs. It is installed on the machine, and `signoff help` describes it. We configure it in signoff/hrcells.toml, which includes the locked specification signoff/hrcells.limits.toml. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Each planted fault in tests/faults/ is a `[[fault]]` entry that `signoff run` applies to a copy of the project, which must then fail the named check. chk1of4_clk_x1_swap_layout exchanges the CLK and X1 labels of hr_chk1of4_x1 in the layout recipe and must fail lvs, because CLK acts as one more input of weight 1 and the swapped cell still computes the same function. stale_liberty raises one delay of the committed typical Liberty by 10% and must fail rebuilt. It is a patch against views/lib, so it must be made again whenever the committed Liberty changes.
 
-The library is not signed off yet. The last line of `signoff run` in CI at commit 3a8f378 was SIGNOFF OPEN, with 13 checks passing and spec open: its unmet rows are the fault-harness figures, the windows of the release cells, the block rows that signoff refuses to take from a bench (judged by scripts/block_rows.py instead) and the tmrdff row, each in signoff/pending.
+The library is not signed off yet. The last line of `signoff run` in CI at commit 87e8dc0 was SIGNOFF OPEN, with 13 checks passing and spec open at 18 of 33 rows. Its unmet rows are those of the cells not drawn yet (hr_chk2of4d_x1, hr_chk3of6_x1 and hr_tmrdff_x1) and the two block rows that signoff refuses to take from a bench (judged by scripts/block_rows.py instead), each in signoff/pending.
 
 Each figure of a datasheet is checked by one of these:
 
