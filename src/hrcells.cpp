@@ -11,6 +11,7 @@
 #include "geom/gds.hpp"
 #include "netlist/cdl.hpp"
 #include "sizing/size_command.hpp"
+#include "study/bridge.hpp"
 #include "study/faults.hpp"
 #include "study/faults_doc.hpp"
 #include "views/datasheet.hpp"
@@ -97,6 +98,21 @@ int main(int argc, char **argv) {
   fault->add_option("--fixture", faults.fixture, "the paper's fault classes")->capture_default_str();
   fault->add_option("--jobs", faults.jobs, "ngspice sessions at once (default: the core count)");
 
+  BridgeOptions bridging;
+  auto *bridge = app.add_subcommand("bridge", "resistive bridges of an extracted checker, swept from 1 Ohm to 1 MOhm");
+  bridge->add_option("--cell", bridging.checker.cell)->required();
+  bridge->add_option("--corner", bridging.checker.corner, "corner of the specification, in place of --header and --vdd");
+  bridge->add_option("--header", bridging.checker.header, "models, seed and temperature (default $SIGNOFF_HEADER)");
+  bridge->add_option("--vdd", bridging.checker.vdd, "supply voltage, V (default $SIGNOFF_VDD)");
+  bridge->add_option("--netlist", bridging.checker.netlist, "extracted netlist of the cell")->required();
+  bridge->add_option("--dir", bridging.checker.dir, "run folder")->required();
+  bridge->add_option("--spec", bridging.checker.spec, "specification with the corners")->capture_default_str();
+  bridge->add_option("--steps", bridging.steps, "bisection steps inside the bracket")->capture_default_str();
+  bridge->add_option("--pair", bridging.pair, "NET,NET: this pair alone");
+  bridge->add_option("--ohms", bridging.ohms, "with --pair: this resistance alone, in place of the sweep");
+  bridge->add_flag("--ideal-drivers", bridging.ideal_drivers, "inputs from ideal sources in place of sg13g2_inv_1");
+  bridge->add_option("--jobs", bridging.checker.jobs, "ngspice sessions at once (default: the core count)");
+
   FaultsDocOptions faults_doc;
   auto *fault_doc = app.add_subcommand("faults-doc", "the fault study's document from the records of hrcells faults");
   fault_doc->add_option("--run", faults_doc.runs, "run folder of hrcells faults (repeat, in the document's order)")->required();
@@ -169,6 +185,13 @@ int main(int argc, char **argv) {
       faults.devices = paths.devices.empty() ? kit_device_table(faults.kit_root) : paths.devices;
       faults.cells_dir = paths.cells;
       return run_faults(faults, std::cout, std::cerr);
+    }
+    if (bridge->parsed()) {
+      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
+      bridging.checker.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
+      bridging.checker.devices = paths.devices.empty() ? kit_device_table(bridging.checker.kit_root) : paths.devices;
+      bridging.checker.cells_dir = paths.cells;
+      return run_bridge(bridging, std::cout, std::cerr);
     }
     if (fault_doc->parsed()) {
       write_faults_doc(faults_doc);

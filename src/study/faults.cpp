@@ -41,88 +41,18 @@ std::string pwl(const std::vector<bool> &levels, double vdd, const BenchTiming &
   return s.str();
 }
 
-std::string clock_pwl(std::size_t periods, double vdd, const BenchTiming &timing) {
+// low in the first half of each period and high in the second, or the inverse for a driver
+std::string clock_pwl(std::size_t periods, double vdd, const BenchTiming &timing, bool inverted) {
+  const double low = inverted ? vdd : 0, high = inverted ? 0 : vdd;
   std::ostringstream s;
-  s << "PWL(0 0";
+  s << "PWL(0 " << low;
   for (std::size_t k = 0; k < periods; ++k) {
     const double rise = timing.period_ns * (k + 0.5), fall = timing.period_ns * (k + 1);
-    s << " " << rise << "n 0 " << rise + timing.edge_ns << "n " << vdd;
-    if (k + 1 < periods) s << " " << fall << "n " << vdd << " " << fall + timing.edge_ns << "n 0";
+    s << " " << rise << "n " << low << " " << rise + timing.edge_ns << "n " << high;
+    if (k + 1 < periods) s << " " << fall << "n " << high << " " << fall + timing.edge_ns << "n " << low;
   }
   s << ")";
   return s.str();
-}
-
-struct Bench {
-  std::string cell_name, corner, header, netlist, stdcell;
-  double vdd = 0;
-  const Threshold *threshold = nullptr;
-  std::vector<std::string> ports;  // the cell's ports in order
-  std::vector<Word> words;
-  BenchTiming timing;
-};
-
-std::string net_of(const Bench &bench, const std::string &port, const Description &description) {
-  const Threshold &th = *bench.threshold;
-  if (std::find(th.inputs.begin(), th.inputs.end(), port) != th.inputs.end() || port == th.clock)
-    return "in_" + lowercase(port);
-  if (port == th.output) return "out";
-  const auto &info = description.port(port);
-  if (info.direction == "power") return "vdd";
-  if (info.direction == "ground") return "0";
-  throw Error("cell " + bench.cell_name + " has port " + port + " that the fault bench cannot drive");
-}
-
-std::string fault_deck(const Bench &bench, const Description &description, const ExtractedCell &cell,
-                       const FaultCase &fault, bool with_band) {
-  const Threshold &th = *bench.threshold;
-  const std::string faulty = cell.name + "_fault";
-  std::ostringstream d;
-  d << "* fault bench, " << bench.cell_name << ", " << fault.name << ", " << bench.corner << "\n"
-    << ".include \"" << bench.header << "\"\n"
-    << ".include \"" << bench.netlist << "\"\n";
-  if (!bench.stdcell.empty()) d << ".include \"" << bench.stdcell << "\"\n";
-  d << "* " << fault.model << "\n" << edited_subckt(cell, faulty, fault.edits) << "\n";
-
-  d << "Vdd vdd 0 " << bench.vdd << "\n";
-  for (std::size_t i = 0; i < th.inputs.size(); ++i) {
-    const std::string &port = th.inputs[i];
-    d << "Vin_" << lowercase(port) << " in_" << lowercase(port) << " 0 ";
-    if (auto held = fault.held.find(port); held != fault.held.end()) {
-      d << (held->second ? bench.vdd : 0) << "\n";
-      continue;
-    }
-    std::vector<bool> levels;
-    for (const auto &word : bench.words) levels.push_back(word[i]);
-    d << pwl(levels, bench.vdd, bench.timing, 0) << "\n";
-  }
-  d << "Vin_" << lowercase(th.clock) << " in_" << lowercase(th.clock) << " 0 ";
-  if (auto held = fault.held.find(th.clock); held != fault.held.end())
-    d << (held->second ? bench.vdd : 0) << "\n";
-  else
-    d << clock_pwl(bench.words.size(), bench.vdd, bench.timing) << "\n";
-  d << "Xcell";
-  for (const auto &port : bench.ports) d << " " << net_of(bench, port, description);
-  d << " " << faulty << "\n";
-  if (fault.tied >= 0) d << "Rtied out " << (fault.tied ? "vdd" : "0") << " 10\n";
-
-  // The output drives the D input of a flop whose master is transparent, as the sampler sees it.
-  d << "Vflop_clk flop_clk 0 0\nVflop_rb flop_rb 0 " << bench.vdd << "\n"
-    << "Xload load_q load_qn flop_clk out flop_rb vdd 0 sg13g2_dfrbp_1\n";
-  if (with_band)
-    d << "Vband_d band_d 0 0\nXband band_q band_qn flop_clk band_d flop_rb vdd 0 sg13g2_dfrbp_1\n";
-
-  const double stop = bench.timing.period_ns * bench.words.size();
-  d << ".control\nset num_threads=1\n"
-    << "tran 5p " << stop << "n\n";
-  for (std::size_t k = 0; k < bench.words.size(); ++k)
-    d << "meas tran low_" << k << " find v(out) at=" << bench.timing.read_low_ns(k) << "n\n"
-      << "meas tran high_" << k << " find v(out) at=" << bench.timing.read_high_ns(k) << "n\n"
-      << "echo \"" << k << " $&low_" << k << " $&high_" << k << "\" >> reads.txt\n";
-  if (with_band)
-    d << "dc Vband_d 0 " << bench.vdd << " 0.001\nwrdata transfer.txt v(band_d) v(xband.db)\n";
-  d << ".endc\n.end\n";
-  return d.str();
 }
 
 std::string job_name(std::size_t index, const std::string &fault) {
@@ -207,26 +137,40 @@ std::vector<FaultCase> fault_cases(const Threshold &th, const ExtractedCell &cel
   return cases;
 }
 
-int run_faults(const FaultOptions &o, std::ostream &out, std::ostream &err) {
+std::string bench_net(const CheckerBench &bench, const std::string &port) {
+  const Threshold &th = bench.description.threshold;
+  if (std::find(th.inputs.begin(), th.inputs.end(), port) != th.inputs.end() || port == th.clock)
+    return "in_" + lowercase(port);
+  if (port == th.output) return "out";
+  const auto &info = bench.description.port(port);
+  if (info.direction == "power") return "vdd";
+  if (info.direction == "ground") return "0";
+  throw Error("cell " + bench.cell.name + " has port " + port + " that the bench cannot drive");
+}
+
+int workers_for(int jobs) {
+  return jobs > 0 ? jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
+}
+
+CheckerBench prepare_checker(const FaultOptions &o, const std::string &subcommand) {
+  CheckerBench bench;
+  bench.options = o;
   const fs::path source = fs::path(o.cells_dir) / o.cell;
-  auto description = Description::from_toml((source / (o.cell + ".toml")).string());
-  if (!description.ratioed) throw Error("cell " + o.cell + " has no [threshold] table, so it is no checker");
-  const Threshold &th = description.threshold;
+  bench.description = Description::from_toml((source / (o.cell + ".toml")).string());
+  if (!bench.description.ratioed) throw Error("cell " + o.cell + " has no [threshold] table, so it is no checker");
+  const Threshold &th = bench.description.threshold;
   if (!(th.m < th.n)) throw Error("cell " + o.cell + " has m = n, so it has no non-code word above the code");
-  const std::string dir = bench_input(o.dir, "SIGNOFF_DIR", "--dir");
-  fs::create_directories(dir);
+  bench.dir = bench_input(o.dir, "SIGNOFF_DIR", "--dir");
+  fs::create_directories(bench.dir);
 
   // header and supply: signoff's, or those of a corner of the specification
-  Bench bench;
-  bench.cell_name = o.cell;
-  bench.threshold = &th;
   SpiceKit kit{o.kit_root};
   if (!o.corner.empty()) {
     if (!o.header.empty() || !o.vdd.empty()) throw Error("give --corner or --header and --vdd, not both");
     const auto corners = read_corners(o.spec);
     const Corner &corner = find_corner(corners, o.corner);
     bench.corner = corner.name;
-    bench.header = (fs::absolute(dir) / "header.spice").string();
+    bench.header = (fs::absolute(bench.dir) / "header.spice").string();
     write_file_atomic(bench.header, kit.header(corner));
     bench.vdd = corner.vdd;
   } else {
@@ -237,40 +181,139 @@ int run_faults(const FaultOptions &o, std::ostream &out, std::ostream &err) {
   }
   const std::string netlist_given = bench_input(o.netlist, "SIGNOFF_NETLIST", "--netlist");
   bench.netlist = fs::absolute(netlist_given).string();
-  const std::string command = "hrcells faults --cell " + o.cell +
-                              (o.corner.empty() ? " in signoff's bench at " + bench.corner : " --corner " + o.corner) +
-                              " --netlist " + netlist_given;
+  bench.command = "hrcells " + subcommand + " --cell " + o.cell +
+                  (o.corner.empty() ? " in signoff's bench at " + bench.corner : " --corner " + o.corner) +
+                  " --netlist " + netlist_given;
   for (const auto &f : {bench.header, bench.netlist})
     if (!fs::is_regular_file(f)) throw Error("file " + f + " does not exist");
-  if (!fs::is_regular_file(o.fixture)) throw Error("fixture " + o.fixture + " does not exist");
 
-  // the cell as extracted, its roles and the paper's records
+  // the cell as extracted and its roles
   auto schematic = read_subckt((source / (o.cell + ".cdl")).string(), o.cell);
   check_ports(bench.netlist, o.cell, schematic.ports);
   check_values(bench.netlist, o.cell, read_device_ranges(o.devices));
-  auto cell = read_extracted(bench.netlist, o.cell);
-  auto roles = find_single_roles(cell, th.inputs, th.clock, th.output);
+  bench.cell = read_extracted(bench.netlist, o.cell);
+  bench.roles = find_single_roles(bench.cell, th.inputs, th.clock, th.output);
+  bench.words = applied_words(th.n, th.m);
+  if (!defines_subckt(bench.header, "sg13g2_dfrbp_1") && !defines_subckt(bench.netlist, "sg13g2_dfrbp_1"))
+    bench.stdcell = kit.stdcell_spice();
+  return bench;
+}
+
+std::string checker_deck(const CheckerBench &bench, const FaultCase &fault, const std::vector<std::string> &extra,
+                         const std::vector<std::vector<std::string>> &runs, bool with_band, const std::string &title) {
+  if (runs.empty()) throw Error("a session of " + title + " needs at least one run");
+  const Threshold &th = bench.description.threshold;
+  const std::string faulty = bench.cell.name + "_fault";
+  std::ostringstream d;
+  d << "* " << title << ", " << bench.corner << "\n"
+    << ".include \"" << bench.header << "\"\n"
+    << ".include \"" << bench.netlist << "\"\n";
+  if (!bench.stdcell.empty()) d << ".include \"" << bench.stdcell << "\"\n";
+  d << "* " << fault.model << "\n" << edited_subckt(bench.cell, faulty, fault.edits) << "\n";
+
+  // Each input is an ideal source, or an sg13g2_inv_1 fed the inverse level by one, so that a
+  // bridge to the input meets a real driver.
+  d << "Vdd vdd 0 " << bench.vdd << "\n";
+  auto source = [&](const std::string &port, const std::string &wave) {
+    const std::string net = "in_" + lowercase(port);
+    if (!bench.inverter_drivers) {
+      d << "V" << net << " " << net << " 0 " << wave << "\n";
+      return;
+    }
+    d << "Vsrc_" << lowercase(port) << " src_" << lowercase(port) << " 0 " << wave << "\n"
+      << "Xdrv_" << lowercase(port) << " " << net << " src_" << lowercase(port) << " vdd 0 sg13g2_inv_1\n";
+  };
+  auto level = [&](bool one) { return std::to_string(one != bench.inverter_drivers ? bench.vdd : 0.0); };
+  for (std::size_t i = 0; i < th.inputs.size(); ++i) {
+    const std::string &port = th.inputs[i];
+    if (auto held = fault.held.find(port); held != fault.held.end()) {
+      source(port, level(held->second));
+      continue;
+    }
+    std::vector<bool> levels;
+    for (const auto &word : bench.words) levels.push_back(word[i] != bench.inverter_drivers);
+    source(port, pwl(levels, bench.vdd, bench.timing, 0));
+  }
+  if (auto held = fault.held.find(th.clock); held != fault.held.end())
+    source(th.clock, level(held->second));
+  else
+    source(th.clock, clock_pwl(bench.words.size(), bench.vdd, bench.timing, bench.inverter_drivers));
+  d << "Xcell";
+  for (const auto &port : bench.cell.ports) d << " " << bench_net(bench, port);
+  d << " " << faulty << "\n";
+  if (fault.tied >= 0) d << "Rtied out " << (fault.tied ? "vdd" : "0") << " 10\n";
+  for (const auto &line : extra) d << line << "\n";
+
+  // The output drives the D input of a flop whose master is transparent, as the sampler sees it.
+  d << "Vflop_clk flop_clk 0 0\nVflop_rb flop_rb 0 " << bench.vdd << "\n"
+    << "Xload load_q load_qn flop_clk out flop_rb vdd 0 sg13g2_dfrbp_1\n";
+  if (with_band)
+    d << "Vband_d band_d 0 0\nXband band_q band_qn flop_clk band_d flop_rb vdd 0 sg13g2_dfrbp_1\n";
+
+  const double stop = bench.timing.period_ns * bench.words.size();
+  const std::size_t count = bench.words.size();
+  d << ".control\nset num_threads=1\n";
+  for (std::size_t r = 0; r < runs.size(); ++r) {
+    for (const auto &line : runs[r]) d << line << "\n";
+    d << "tran 5p " << stop << "n 0 " << bench.timing.max_step_ps << "p\n";
+    for (std::size_t k = 0; k < count; ++k) {
+      const std::size_t row = r * count + k;
+      d << "meas tran low_" << row << " find v(out) at=" << bench.timing.read_low_ns(k) << "n\n"
+        << "meas tran high_" << row << " find v(out) at=" << bench.timing.read_high_ns(k) << "n\n"
+        << "echo \"" << row << " $&low_" << row << " $&high_" << row << "\" >> reads.txt\n";
+    }
+    if (r + 1 < runs.size()) d << "destroy all\n";
+  }
+  if (with_band)
+    d << "dc Vband_d 0 " << bench.vdd << " 0.001\nwrdata transfer.txt v(band_d) v(xband.db)\n";
+  d << ".endc\n.end\n";
+  return d.str();
+}
+
+std::vector<std::vector<WordReads>> read_session(const CheckerBench &bench, const std::string &folder,
+                                                 std::size_t runs, const std::string &owner,
+                                                 const std::function<std::string(std::size_t)> &describe) {
+  const std::size_t count = bench.words.size();
+  std::vector<std::vector<double>> rows;
+  try {
+    rows = read_rows((fs::path(folder) / "reads.txt").string(), runs * count, 2, owner, [&](std::size_t row) {
+      const std::string run = describe(row / count);
+      return (run.empty() ? "" : run + ", ") + "word " + word_text(bench.words[row % count]);
+    });
+  } catch (const Error &e) {
+    throw Error(e.what() + std::string(", see ") + folder);
+  }
+  std::vector<std::vector<WordReads>> reads(runs);
+  for (std::size_t row = 0; row < rows.size(); ++row)
+    reads[row / count].push_back({bench.words[row % count], rows[row][0], rows[row][1]});
+  return reads;
+}
+
+int run_faults(const FaultOptions &o, std::ostream &out, std::ostream &err) {
+  if (!fs::is_regular_file(o.fixture)) throw Error("fixture " + o.fixture + " does not exist");
+  CheckerBench bench = prepare_checker(o, "faults");
+  const Threshold &th = bench.description.threshold;
+  const std::string &dir = bench.dir;
+  const std::string &command = bench.command;
+  const ExtractedCell &cell = bench.cell;
+  SpiceKit kit{o.kit_root};
+
   auto records = paper_records(o.fixture, "single", th.inputs, th.output, th.clock);
-  auto cases = fault_cases(th, cell, roles);
+  auto cases = fault_cases(th, cell, bench.roles);
   for (const auto &record : records)
     if (std::none_of(cases.begin(), cases.end(), [&](const FaultCase &c) { return c.name == record.fault; }))
       err << "fault " << record.fault << " of the paper has no model here, so it is a miss\n";
 
-  bench.ports = cell.ports;
-  bench.words = applied_words(th.n, th.m);
-  if (!defines_subckt(bench.header, "sg13g2_dfrbp_1") && !defines_subckt(bench.netlist, "sg13g2_dfrbp_1"))
-    bench.stdcell = kit.stdcell_spice();
-
   // one session per fault, the flop's band swept in the fault-free one
   std::vector<Job> jobs;
   for (std::size_t i = 0; i < cases.size(); ++i)
-    jobs.push_back({job_name(i, cases[i].name), fault_deck(bench, description, cell, cases[i], i == 0),
+    jobs.push_back({job_name(i, cases[i].name),
+                    checker_deck(bench, cases[i], {}, {{}}, i == 0, "fault bench, " + o.cell + ", " + cases[i].name),
                     i == 0 ? std::vector<std::string>{"reads.txt", "transfer.txt"} : std::vector<std::string>{"reads.txt"}});
-  int workers = o.jobs > 0 ? o.jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
   const fs::path runs = fs::path(dir) / "runs";
   std::vector<JobResult> results;
   try {
-    results = run_jobs(kit, jobs, runs.string(), workers);
+    results = run_jobs(kit, jobs, runs.string(), workers_for(o.jobs));
   } catch (const JobError &e) {
     throw Error("fault " + cases.at(std::stoul(e.job.substr(0, 2))).name + ": " + e.what());
   }
@@ -287,14 +330,9 @@ int run_faults(const FaultOptions &o, std::ostream &out, std::ostream &err) {
   StagedFiles files;
   for (std::size_t i = 0; i < cases.size(); ++i) {
     const FaultCase &fault = cases[i];
-    std::vector<WordReads> reads;
-    try {
-      auto rows = read_rows((fs::path(results[i].folder) / "reads.txt").string(), bench.words.size(), 2,
-                            "fault " + fault.name, [&](std::size_t k) { return "word " + word_text(bench.words[k]); });
-      for (std::size_t k = 0; k < rows.size(); ++k) reads.push_back({bench.words[k], rows[k][0], rows[k][1]});
-    } catch (const Error &e) {
-      throw Error(e.what() + std::string(", see ") + results[i].folder);
-    }
+    const auto reads = read_session(bench, results[i].folder, 1, "fault " + fault.name,
+                                    [](std::size_t) { return std::string(); })
+                           .at(0);
     Verdict verdict = classify_single(reads, th.m, tests, band);
     nlohmann::json record = {{"cell", o.cell},
                              {"corner", bench.corner},
