@@ -144,7 +144,8 @@ block: $(BLOCK) $(BLOCK_STA)
 # The fault study: the paper's faults in every checker at both corners, one run folder each,
 # and the document made from their records
 FAULT_RUNS := $(foreach cell,$(CHECKERS),$(foreach corner,$(CORNERS),build/study/faults/$(cell)_$(corner)))
-STUDY_DOCS := build/doc/faults.md
+BRIDGE_RUNS := $(foreach cell,$(CHECKERS),$(foreach corner,$(CORNERS),build/study/bridge/$(cell)_$(corner)))
+STUDY_DOCS := build/doc/faults.md build/doc/bridging.md
 
 build/doc/faults.md: $(CHECKERS:%=build/extracted/%.spice) $(foreach cell,$(CHECKERS),cells/$(cell)/$(cell).toml) \
         tests/fixtures/paper_fault_classes.toml signoff/hrcells.limits.toml $(HRCELLS)
@@ -159,6 +160,21 @@ build/doc/faults.md: $(CHECKERS:%=build/extracted/%.spice) $(foreach cell,$(CHEC
 	    done; \
 	done
 	$(HRCELLS) faults-doc $(FAULT_RUNS:%=--run %) --out $@
+
+# The bridging sweep: every distinct net pair of each checker at both corners, inputs through kit inverters
+build/doc/bridging.md: $(CHECKERS:%=build/extracted/%.spice) $(foreach cell,$(CHECKERS),cells/$(cell)/$(cell).toml) \
+        tests/fixtures/paper_bridging.toml signoff/hrcells.limits.toml $(HRCELLS)
+	rm -rf build/study/bridge
+	mkdir -p build/study
+	for cell in $(CHECKERS); do \
+	    for corner in $(CORNERS); do \
+	        echo "hrcells bridge $$cell $$corner"; \
+	        $(HRCELLS) bridge --cell $$cell --corner $$corner --netlist build/extracted/$$cell.spice \
+	            --dir build/study/bridge/$${cell}_$$corner 2> build/study/bridge_$${cell}_$$corner.log || \
+	            { cat build/study/bridge_$${cell}_$$corner.log; exit 1; }; \
+	    done; \
+	done
+	$(HRCELLS) bridging-doc $(BRIDGE_RUNS:%=--run %) --out $@
 
 study: $(STUDY_DOCS)
 

@@ -81,7 +81,7 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - With X_i and CLK held by ideal sources, every bridge to an input (X_i to VSS, CLK to VDD and X_i to X_j) changes no node at any resistance, while the paper drove its checker from standard-cell inverters and gives thresholds for them.
      - high
      - The bridging decks drive X_i and CLK through kit sg13g2_inv_1 cells. Each distinct net pair is swept once and mapped to every Table II row it stands for, and pmm gate-to-source (VDD to VSS) is left out as a supply short.
-     - Not built yet (plan step 9, the bridging sweep).
+     - tests/cli/test_bridge.py: X1 to VSS at 1 Ohm is detected with the inverter drivers and reads as fault-free with ideal sources. tests/unit/test_bridge.cpp holds the distinct net pairs of both checkers, with VDD to VSS left out. doc/bridging.md gives every threshold, from ``make study``.
    * - R15
      - Bridge pm1's gate to its drain (CLK to Q) at 1 Ohm and every word reads a safe (0,1). Compared with the code value (1,0) the test word counts as detected and every non-code word as non-code, but the sampling pair flags only (0,0) and (1,1), so the checker accepts every input.
      - high

@@ -12,6 +12,7 @@
 #include "netlist/cdl.hpp"
 #include "sizing/size_command.hpp"
 #include "study/bridge.hpp"
+#include "study/bridge_doc.hpp"
 #include "study/faults.hpp"
 #include "study/faults_doc.hpp"
 #include "views/datasheet.hpp"
@@ -113,6 +114,13 @@ int main(int argc, char **argv) {
   bridge->add_flag("--ideal-drivers", bridging.ideal_drivers, "inputs from ideal sources in place of sg13g2_inv_1");
   bridge->add_option("--jobs", bridging.checker.jobs, "ngspice sessions at once (default: the core count)");
 
+  std::vector<std::string> bridge_runs;
+  std::string bridge_fixture = "tests/fixtures/paper_bridging.toml";
+  auto *bridge_doc = app.add_subcommand("bridging-doc", "the bridging document from the records of hrcells bridge");
+  bridge_doc->add_option("--run", bridge_runs, "run folder of hrcells bridge (repeat, in the document's order)")->required();
+  bridge_doc->add_option("--fixture", bridge_fixture, "Table II of the paper")->capture_default_str();
+  bridge_doc->add_option("--out", out)->required();
+
   FaultsDocOptions faults_doc;
   auto *fault_doc = app.add_subcommand("faults-doc", "the fault study's document from the records of hrcells faults");
   fault_doc->add_option("--run", faults_doc.runs, "run folder of hrcells faults (repeat, in the document's order)")->required();
@@ -192,6 +200,10 @@ int main(int argc, char **argv) {
       bridging.checker.devices = paths.devices.empty() ? kit_device_table(bridging.checker.kit_root) : paths.devices;
       bridging.checker.cells_dir = paths.cells;
       return run_bridge(bridging, std::cout, std::cerr);
+    }
+    if (bridge_doc->parsed()) {
+      write_file_atomic(out, bridging_doc(bridge_runs, bridge_fixture));
+      return 0;
     }
     if (fault_doc->parsed()) {
       write_faults_doc(faults_doc);

@@ -143,6 +143,14 @@ The figures are those of doc/faults.md, which `make study` writes from `hrcells 
 
 The planted fault chk1of4_pmm_wide gives pmm of hr_chk1of4_x1 three fingers in place of one. Every word of weight 2 then reads (1,0) at slow_1p08V_125C, and spec:chk1of4_noncode_as_code must fail.
 
+## Resistive bridging
+
+`hrcells bridge --cell CELL --corner CORNER --netlist build/extracted/CELL.spice --dir DIR` places a resistor between two nets of a single-output checker and sweeps it from 1 Ohm to 1 MOhm, one point per decade and then five bisection steps with geometric midpoints inside the decade where detection stops. Each resistance runs the fault bench of `hrcells faults` and is classified the same way. The threshold is the largest resistance still detected. A sweep that is not detected at 1 Ohm says so, one whose detection changes more than once along R is reported as not monotonic, and the resistances that land in escape are given as a range. `make study` runs it for both checkers at both corners into build/study/bridge/ and writes doc/bridging.md beside Table II of the paper (tests/fixtures/paper_bridging.toml, labelled by reading Table II and the text below it). The figures gate nothing.
+
+The inputs and CLK reach the cell through kit sg13g2_inv_1 cells, each fed by an ideal source. An ideal source would hold an input against any bridge to it, so X1 to VSS at 1 Ohm reads as fault-free with `--ideal-drivers` and is detected with the inverters (design review R14). The sites are the three terminal pairs of every role and every pair of inputs, reduced to the distinct net pairs they stand for: 22 for a checker with four inputs, plus VDD to VSS (pmm gate-source), which is left out as a supply short. Every bridge of one step runs in the same few ngspice sessions, one bridge switched in at a time with `alter`, so a sweep of one checker at one corner takes 13 sessions and 240 transients. `--pair NET,NET` sweeps one pair, and `--ohms R` with it simulates one resistance.
+
+doc/bridging.md gives the thresholds. At typ_1p20V_25C most bridges of hr_chk1of4_x1 are detected up to 3 to 7 kOhm, below the 16 to 18 kOhm of Table II, and just above each threshold there is a range of resistances that escapes, where a read sits inside the flop's band. CLK to Q is not detected at any resistance up to 1 kOhm and escapes there, the case of design review R15, because Q follows CLK and reads the code pair (0,1) on every word. The test set of hr_chk2of4_x1 (1100 and 0011) never drives X1 against X2 or X3 against X4, so those bridges are not detected at 1 Ohm and escape on non-code words. A bridge from an input to CLK is not detected either, but the cell stays code-disjoint.
+
 ## Using the cells in an ORFS design
 
 A design on the ihp-sg13g2 platform of OpenROAD-flow-scripts takes the cells with the lines below in its config.mk. HR_ROOT is the folder of this project. The LEF and Liberty are the committed views, and the GDS must first be drawn with `make gds` because it is not committed.
@@ -258,7 +266,7 @@ CI runs .ci/run, which installs the packages, runs `make lib verilog`, `make blo
 | src/sizing/ | KP and Vt, relations (5) to (7), the flop's input band, simulated stage levels |
 | src/window/ | the window bench of the ratioed cells |
 | src/block/ | pathsim, the worst path of the block in ngspice |
-| src/study/ | the fault study: test set, role finder, fault models, classifier, the harness and its document |
+| src/study/ | the fault study: test set, role finder, fault models, classifier, the fault harness, the bridging sweep and their documents |
 | src/hrcells.cpp | command line |
 | cells/NAME/ | NAME.cdl (the schematic) and NAME.toml (ports and Liberty function) |
 | tech/ | sg13g2_row.toml, the row template |
@@ -271,7 +279,7 @@ CI runs .ci/run, which installs the packages, runs `make lib verilog`, `make blo
 | tests/cases/ | test inputs that we write |
 | tests/fixtures/ | files taken from elsewhere |
 | tests/faults/ | planted faults, each a patch that `signoff run` applies to a copy and that a check must catch |
-| doc/ | design_review.rst, sizing.md, datasheets/ and faults.md (generated, committed by make views) |
+| doc/ | design_review.rst, sizing.md, datasheets/, faults.md and bridging.md (generated, committed by make views) |
 | scripts/ | install-deps.sh, render_layout.py, stale_liberty_patch.py, block_rows.py |
 | .ci/run | the CI script |
 

@@ -21,28 +21,28 @@ Run: `hrcells faults --cell hr_chk1of4_x1 --corner typ_1p20V_25C --netlist build
 
 | item | fault | paper | simulated | reads of the test words (V) |
 |---|---|---|---|---|
-| III.1 a | X1 stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 1.200, 1.200; 0100: 0.855, 0.166; 0010: 0.855, 0.166; 0001: 0.855, 0.166 |
-| III.1 a | X2 stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 0.855, 0.166; 0100: 1.200, 1.200; 0010: 0.855, 0.166; 0001: 0.855, 0.166 |
-| III.1 a | X3 stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 0.855, 0.166; 0100: 0.855, 0.166; 0010: 1.200, 1.200; 0001: 0.855, 0.166 |
-| III.1 a | X4 stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 0.855, 0.166; 0100: 0.855, 0.166; 0010: 0.855, 0.166; 0001: 1.200, 1.200 |
-| III.1 a | nm1 stuck-open | detected (1,1) | detected (1,1) | 1000: 1.200, 1.200; 0100: 0.855, 0.166; 0010: 0.855, 0.166; 0001: 0.855, 0.166 |
-| III.1 a | nm2 stuck-open | detected (1,1) | detected (1,1) | 1000: 0.855, 0.166; 0100: 1.200, 1.200; 0010: 0.855, 0.166; 0001: 0.855, 0.166 |
-| III.1 a | nm3 stuck-open | detected (1,1) | detected (1,1) | 1000: 0.855, 0.166; 0100: 0.855, 0.166; 0010: 1.200, 1.200; 0001: 0.855, 0.166 |
-| III.1 a | nm4 stuck-open | detected (1,1) | detected (1,1) | 1000: 0.855, 0.166; 0100: 0.855, 0.166; 0010: 0.855, 0.166; 0001: 1.200, 1.200 |
-| III.1 b | X1 stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.855, 0.166; 0100: 0.305, 0.074; 0010: 0.305, 0.074; 0001: 0.305, 0.074 |
-| III.1 b | X2 stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.855, 0.166; 0010: 0.305, 0.074; 0001: 0.305, 0.074 |
-| III.1 b | X3 stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.305, 0.074; 0010: 0.855, 0.166; 0001: 0.305, 0.074 |
-| III.1 b | X4 stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.305, 0.074; 0010: 0.305, 0.074; 0001: 0.855, 0.166 |
-| III.1 b | nm1 stuck-on | detected (0,0) | detected (0,0) | 1000: 0.855, 0.166; 0100: 0.305, 0.074; 0010: 0.305, 0.074; 0001: 0.305, 0.074 |
-| III.1 b | nm2 stuck-on | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.855, 0.166; 0010: 0.305, 0.074; 0001: 0.305, 0.074 |
-| III.1 b | nm3 stuck-on | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.305, 0.074; 0010: 0.855, 0.166; 0001: 0.305, 0.074 |
-| III.1 b | nm4 stuck-on | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.305, 0.074; 0010: 0.305, 0.074; 0001: 0.855, 0.166 |
+| III.1 a | X1 stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 1.200, 1.200; 0100: 0.855, 0.165; 0010: 0.855, 0.165; 0001: 0.855, 0.165 |
+| III.1 a | X2 stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 0.855, 0.165; 0100: 1.200, 1.200; 0010: 0.855, 0.165; 0001: 0.855, 0.165 |
+| III.1 a | X3 stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 0.855, 0.165; 0100: 0.855, 0.165; 0010: 1.200, 1.200; 0001: 0.855, 0.165 |
+| III.1 a | X4 stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 0.855, 0.165; 0100: 0.855, 0.165; 0010: 0.855, 0.165; 0001: 1.200, 1.200 |
+| III.1 a | nm1 stuck-open | detected (1,1) | detected (1,1) | 1000: 1.200, 1.200; 0100: 0.855, 0.165; 0010: 0.855, 0.165; 0001: 0.855, 0.165 |
+| III.1 a | nm2 stuck-open | detected (1,1) | detected (1,1) | 1000: 0.855, 0.165; 0100: 1.200, 1.200; 0010: 0.855, 0.165; 0001: 0.855, 0.165 |
+| III.1 a | nm3 stuck-open | detected (1,1) | detected (1,1) | 1000: 0.855, 0.165; 0100: 0.855, 0.165; 0010: 1.200, 1.200; 0001: 0.855, 0.165 |
+| III.1 a | nm4 stuck-open | detected (1,1) | detected (1,1) | 1000: 0.855, 0.165; 0100: 0.855, 0.165; 0010: 0.855, 0.165; 0001: 1.200, 1.200 |
+| III.1 b | X1 stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.855, 0.165; 0100: 0.305, 0.074; 0010: 0.305, 0.074; 0001: 0.305, 0.074 |
+| III.1 b | X2 stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.855, 0.165; 0010: 0.305, 0.074; 0001: 0.305, 0.074 |
+| III.1 b | X3 stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.305, 0.074; 0010: 0.855, 0.165; 0001: 0.305, 0.074 |
+| III.1 b | X4 stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.305, 0.074; 0010: 0.305, 0.074; 0001: 0.855, 0.165 |
+| III.1 b | nm1 stuck-on | detected (0,0) | detected (0,0) | 1000: 0.855, 0.165; 0100: 0.305, 0.074; 0010: 0.305, 0.074; 0001: 0.305, 0.074 |
+| III.1 b | nm2 stuck-on | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.855, 0.165; 0010: 0.305, 0.074; 0001: 0.305, 0.074 |
+| III.1 b | nm3 stuck-on | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.305, 0.074; 0010: 0.855, 0.165; 0001: 0.305, 0.074 |
+| III.1 b | nm4 stuck-on | detected (0,0) | detected (0,0) | 1000: 0.305, 0.074; 0100: 0.305, 0.074; 0010: 0.305, 0.074; 0001: 0.855, 0.165 |
 | III.1 c | CLK stuck-at 0 | detected (1,1) | detected (1,1) | 1000: 0.855, 0.855; 0100: 0.855, 0.855; 0010: 0.855, 0.855; 0001: 0.855, 0.855 |
 | III.1 c | pm1 stuck-on | detected (1,1) | detected (1,1) | 1000: 0.855, 0.855; 0100: 0.855, 0.855; 0010: 0.855, 0.855; 0001: 0.855, 0.855 |
 | III.1 d | CLK stuck-at 1 | detected (0,0) | detected (0,0) | 1000: 0.166, 0.166; 0100: 0.166, 0.166; 0010: 0.166, 0.166; 0001: 0.166, 0.166 |
 | III.1 d | pm1 stuck-open | detected (0,0) | detected (0,0) | 1000: 0.166, 0.166; 0100: 0.166, 0.166; 0010: 0.166, 0.166; 0001: 0.166, 0.166 |
-| III.1 e | pmm stuck-on | undetected but code-disjoint | undetected but code-disjoint | 1000: 0.855, 0.166; 0100: 0.855, 0.166; 0010: 0.855, 0.166; 0001: 0.855, 0.166 |
-| III.1 f | pmm stuck-open | detected (0,0) | undetected but code-disjoint | 1000: 0.535, 0.000; 0100: 0.535, 0.000; 0010: 0.535, 0.000; 0001: 0.535, 0.000 |
+| III.1 e | pmm stuck-on | undetected but code-disjoint | undetected but code-disjoint | 1000: 0.855, 0.165; 0100: 0.855, 0.165; 0010: 0.855, 0.165; 0001: 0.855, 0.165 |
+| III.1 f | pmm stuck-open | detected (0,0) | undetected but code-disjoint | 1000: 0.535, -0.000; 0100: 0.535, -0.000; 0010: 0.535, -0.000; 0001: 0.535, -0.000 |
 | III.1 g | Q stuck-at 0 | detected (0,0) | detected (0,0) | 1000: 0.005, 0.002; 0100: 0.005, 0.002; 0010: 0.005, 0.002; 0001: 0.005, 0.002 |
 | III.1 h | Q stuck-at 1 | detected (1,1) | detected (1,1) | 1000: 1.197, 1.197; 0100: 1.197, 1.197; 0010: 1.197, 1.197; 0001: 1.197, 1.197 |
 
@@ -133,20 +133,20 @@ Run: `hrcells faults --cell hr_chk2of4_x1 --corner typ_1p20V_25C --netlist build
 | III.1 a | nm2 stuck-open | detected (1,1) | detected (1,1) | 1100: 1.022, 0.855; 0011: 0.741, 0.305 |
 | III.1 a | nm3 stuck-open | detected (1,1) | detected (1,1) | 1100: 0.741, 0.305; 0011: 1.022, 0.855 |
 | III.1 a | nm4 stuck-open | detected (1,1) | detected (1,1) | 1100: 0.741, 0.305; 0011: 1.022, 0.855 |
-| III.1 b | X1 stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.741, 0.305; 0011: 0.371, 0.166 |
-| III.1 b | X2 stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.741, 0.305; 0011: 0.371, 0.166 |
-| III.1 b | X3 stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.371, 0.166; 0011: 0.741, 0.305 |
-| III.1 b | X4 stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.371, 0.166; 0011: 0.741, 0.305 |
-| III.1 b | nm1 stuck-on | detected (0,0) | detected (0,0) | 1100: 0.741, 0.305; 0011: 0.371, 0.166 |
-| III.1 b | nm2 stuck-on | detected (0,0) | detected (0,0) | 1100: 0.741, 0.305; 0011: 0.371, 0.166 |
-| III.1 b | nm3 stuck-on | detected (0,0) | detected (0,0) | 1100: 0.371, 0.166; 0011: 0.741, 0.305 |
-| III.1 b | nm4 stuck-on | detected (0,0) | detected (0,0) | 1100: 0.371, 0.166; 0011: 0.741, 0.305 |
+| III.1 b | X1 stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.741, 0.305; 0011: 0.371, 0.165 |
+| III.1 b | X2 stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.741, 0.305; 0011: 0.371, 0.165 |
+| III.1 b | X3 stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.371, 0.165; 0011: 0.741, 0.305 |
+| III.1 b | X4 stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.371, 0.165; 0011: 0.741, 0.305 |
+| III.1 b | nm1 stuck-on | detected (0,0) | detected (0,0) | 1100: 0.741, 0.305; 0011: 0.371, 0.165 |
+| III.1 b | nm2 stuck-on | detected (0,0) | detected (0,0) | 1100: 0.741, 0.305; 0011: 0.371, 0.165 |
+| III.1 b | nm3 stuck-on | detected (0,0) | detected (0,0) | 1100: 0.371, 0.165; 0011: 0.741, 0.305 |
+| III.1 b | nm4 stuck-on | detected (0,0) | detected (0,0) | 1100: 0.371, 0.165; 0011: 0.741, 0.305 |
 | III.1 c | CLK stuck-at 0 | detected (1,1) | detected (1,1) | 1100: 0.741, 0.741; 0011: 0.741, 0.741 |
 | III.1 c | pm1 stuck-on | detected (1,1) | detected (1,1) | 1100: 0.741, 0.741; 0011: 0.741, 0.741 |
 | III.1 d | CLK stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.305, 0.305; 0011: 0.305, 0.305 |
 | III.1 d | pm1 stuck-open | detected (0,0) | detected (0,0) | 1100: 0.305, 0.305; 0011: 0.305, 0.305 |
 | III.1 e | pmm stuck-on | undetected but code-disjoint | undetected but code-disjoint | 1100: 0.741, 0.305; 0011: 0.741, 0.305 |
-| III.1 f | pmm stuck-open | detected (0,0) | detected (0,0) | 1100: 0.166, 0.000; 0011: 0.166, 0.000 |
+| III.1 f | pmm stuck-open | detected (0,0) | detected (0,0) | 1100: 0.166, -0.000; 0011: 0.166, -0.000 |
 | III.1 g | Q stuck-at 0 | detected (0,0) | detected (0,0) | 1100: 0.008, 0.005; 0011: 0.008, 0.005 |
 | III.1 h | Q stuck-at 1 | detected (1,1) | detected (1,1) | 1100: 1.194, 1.194; 0011: 1.194, 1.194 |
 
@@ -156,11 +156,11 @@ Run: `hrcells faults --cell hr_chk2of4_x1 --corner typ_1p20V_25C --netlist build
 | pm1 finger X1 stuck-on | undetected but code-disjoint | 1100: 0.741, 0.535; 0011: 0.741, 0.535 |
 | pm1 finger X6 stuck-open | undetected but code-disjoint | 1100: 0.535, 0.305; 0011: 0.535, 0.305 |
 | pm1 finger X6 stuck-on | undetected but code-disjoint | 1100: 0.741, 0.535; 0011: 0.741, 0.535 |
-| pmm finger X0 stuck-open | escape | 1100: 0.535, 0.166; 0011: 0.535, 0.166 |
+| pmm finger X0 stuck-open | escape | 1100: 0.535, 0.165; 0011: 0.535, 0.165 |
 | pmm finger X0 stuck-on | undetected but code-disjoint | 1100: 0.741, 0.305; 0011: 0.741, 0.305 |
-| pmm finger X3 stuck-open | escape | 1100: 0.535, 0.166; 0011: 0.535, 0.166 |
+| pmm finger X3 stuck-open | escape | 1100: 0.535, 0.165; 0011: 0.535, 0.165 |
 | pmm finger X3 stuck-on | undetected but code-disjoint | 1100: 0.741, 0.305; 0011: 0.741, 0.305 |
-| pmm finger X8 stuck-open | escape | 1100: 0.535, 0.166; 0011: 0.535, 0.166 |
+| pmm finger X8 stuck-open | escape | 1100: 0.535, 0.165; 0011: 0.535, 0.165 |
 | pmm finger X8 stuck-on | undetected but code-disjoint | 1100: 0.741, 0.305; 0011: 0.741, 0.305 |
 
 Every record of the paper is matched.
@@ -202,7 +202,7 @@ Run: `hrcells faults --cell hr_chk2of4_x1 --corner slow_1p08V_125C --netlist bui
 | III.1 d | CLK stuck-at 1 | detected (0,0) | detected (0,0) | 1100: 0.303, 0.303; 0011: 0.303, 0.303 |
 | III.1 d | pm1 stuck-open | detected (0,0) | detected (0,0) | 1100: 0.303, 0.303; 0011: 0.303, 0.303 |
 | III.1 e | pmm stuck-on | undetected but code-disjoint | undetected but code-disjoint | 1100: 0.726, 0.303; 0011: 0.726, 0.303 |
-| III.1 f | pmm stuck-open | detected (0,0) | detected (0,0) | 1100: 0.154, 0.000; 0011: 0.154, 0.000 |
+| III.1 f | pmm stuck-open | detected (0,0) | detected (0,0) | 1100: 0.154, -0.000; 0011: 0.154, -0.000 |
 | III.1 g | Q stuck-at 0 | detected (0,0) | detected (0,0) | 1100: 0.005, 0.003; 0011: 0.005, 0.003 |
 | III.1 h | Q stuck-at 1 | detected (1,1) | detected (1,1) | 1100: 1.077, 1.077; 0011: 1.077, 1.077 |
 
