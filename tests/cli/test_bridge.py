@@ -1,0 +1,155 @@
+# hrcells bridge on the extracted hr_chk1of4_x1: single resistances against the sweep's record, damaged runs and bad input
+
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[2]
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+CELL = "hr_chk1of4_x1"
+CORNER = "typ_1p20V_25C"
+NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
+STAND_IN = REPO / "tests" / "cases" / "faults" / "ngspice_stand_in.sh"
+SINGLE = re.compile(r"^bridge (\S+) to (\S+) at (\S+) Ohm with (sg13g2_inv_1 drivers|ideal sources): "
+                    r"(detected|undetected but code-disjoint|escape)(?: \((\S+)\))?$")
+
+
+def bridge(hrcells, folder, *extra, netlist=NETLIST):
+    assert Path(netlist).is_file(), f"{netlist} is missing (run signoff extract or copy build/extracted)"
+    return hrcells("--pdk-root", PDK_ROOT, "bridge", "--cell", CELL, "--corner", CORNER, "--netlist", netlist,
+                   "--dir", folder, "--jobs", 2, *extra)
+
+
+def single(hrcells, folder, pair, ohms, *extra):
+    """(class, pattern) of one resistance, from the line hrcells prints."""
+    result = bridge(hrcells, folder, "--pair", pair, "--ohms", repr(ohms), *extra)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 1, result.stdout
+    found = SINGLE.match(lines[0])
+    assert found, f"unexpected line {lines[0]!r}"
+    a, b = pair.split(",")
+    assert (found[1], found[2]) == (a, b), lines[0]
+    assert found[4] == ("ideal sources" if "--ideal-drivers" in extra else "sg13g2_inv_1 drivers"), lines[0]
+    assert not (folder / "bridge.json").exists(), "a single resistance writes no record"
+    return found[5], found[6] or ""
+
+
+# R14 of the design review
+
+def test_x1_to_vss_at_1_ohm_is_detected_with_inverter_drivers(hrcells, tmp_path):
+    fault_class, pattern = single(hrcells, tmp_path, "X1,VSS", 1.0)
+    assert fault_class == "detected"
+    assert pattern in ("0,0", "1,1"), pattern
+
+
+def test_x1_to_vss_at_1_ohm_is_not_detected_with_ideal_drivers(hrcells, tmp_path):
+    fault_class, _ = single(hrcells, tmp_path, "X1,VSS", 1.0, "--ideal-drivers")
+    assert fault_class != "detected"
+
+
+# the threshold against single runs
+
+@pytest.fixture(scope="module")
+def q_to_vss(hrcells, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bridge_q_vss")
+    result = bridge(hrcells, folder, "--pair", "Q,VSS")
+    assert result.returncode == 0, result.stderr
+    record = json.loads((folder / "bridge.json").read_text())
+    # the record also lists the supply short as left out, so we pick the swept pairs
+    swept = [entry for entry in record["pairs"] if "left_out" not in entry]
+    assert len(swept) == 1, record["pairs"]
+    entry = swept[0]
+    assert (entry["a"], entry["b"]) == ("Q", "VSS")
+    assert entry["outcome"] == "threshold", entry["outcome"]
+    points = entry["points"]
+    assert [point["ohms"] for point in points] == sorted(point["ohms"] for point in points)
+    at = [point for point in points if point["ohms"] == entry["threshold_ohms"]]
+    assert len(at) == 1, f"threshold {entry['threshold_ohms']} Ohm is no simulated point"
+    above = [point for point in points if point["ohms"] > entry["threshold_ohms"]]
+    assert above, "no simulated point above the threshold"
+    return SimpleNamespace(result=result, entry=entry, at=at[0], above=above[0])
+
+
+def test_record_detects_at_the_threshold_and_not_above(q_to_vss):
+    assert q_to_vss.at["class"] == "detected"
+    assert q_to_vss.above["class"] != "detected"
+    assert q_to_vss.entry["above"] == q_to_vss.above["class"]
+
+
+@pytest.mark.parametrize("where", ["at", "above"])
+def test_single_run_matches_the_record(hrcells, tmp_path, q_to_vss, where):
+    point = getattr(q_to_vss, where)
+    fault_class, pattern = single(hrcells, tmp_path, "Q,VSS", point["ohms"])
+    assert (fault_class, pattern) == (point["class"], point["pattern"]), f"{point['ohms']} Ohm"
+    assert (fault_class == "detected") == (where == "at")
+
+
+# stops
+
+def assert_stopped(result, cause, folder, before_runs=True):
+    assert result.returncode == 1, f"exit {result.returncode}, stderr: {result.stderr!r}"
+    assert result.stdout == "", result.stdout
+    assert result.stderr.startswith("hrcells: error: "), result.stderr
+    assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
+    assert not (folder / "bridge.json").exists()
+    if before_runs:
+        assert not (folder / "runs").exists(), "the check must come before any ngspice run"
+
+
+# The stand-in damages word 3 (0001) of the first run in the grid session, which is 1 Ohm.
+@pytest.mark.parametrize("damage, cause", [
+    ("garble", r"^hrcells: error: bridge bench: \S+/step0_0/reads\.txt:4: "
+               r"cannot read '3 0\.8a12 0\.1' at pair Q to VSS at 1 Ohm, word 0001"),
+    ("drop", r"^hrcells: error: bridge bench: no measurement at pair Q to VSS at 1 Ohm, word 0001 in "
+             r"\S+/step0_0/reads\.txt"),
+])
+def test_damaged_reads_stop_naming_the_pair_and_resistance(hrcells, tmp_path, monkeypatch, damage, cause):
+    assert STAND_IN.read_text().startswith("# Test stand-in for ngspice")
+    real = shutil.which("ngspice")
+    assert real, "no ngspice on PATH"
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.parent.mkdir()
+    shutil.copy(STAND_IN, stand_in)
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("STAND_IN_NGSPICE", real)
+    monkeypatch.setenv("STAND_IN_SESSION", "step0_0")
+    monkeypatch.setenv("STAND_IN_DAMAGE", damage)
+
+    result = bridge(hrcells, tmp_path / "run", "--pair", "Q,VSS")
+    assert_stopped(result, cause, tmp_path / "run", before_runs=False)
+
+
+@pytest.mark.parametrize("extra, cause", [
+    (["--ohms", "100"], r"--ohms needs the --pair"),
+    (["--pair", "Q,VSS", "--ohms", "0"], r"--ohms must be above 0"),
+    (["--pair", "Q,VSS", "--ohms", "-10"], r"--ohms must be above 0"),
+    (["--steps", "-1"], r"--steps must lie from 0 to 20, not -1"),
+    (["--steps", "21"], r"--steps must lie from 0 to 20, not 21"),
+    (["--pair", "X1,X1"], rf"cell {CELL} has no bridge site between X1,X1"),
+    (["--pair", "X1,nokit"], rf"cell {CELL} has no bridge site between X1,nokit"),
+    (["--pair", "VDD,VSS"], r"VDD to VSS is left out: a short between the supplies"),
+    (["--pair", "VSS,VDD"], r"VDD to VSS is left out: a short between the supplies"),
+], ids=["ohms_without_pair", "ohms_0", "ohms_negative", "steps_-1", "steps_21", "pair_x1_x1", "pair_x1_nokit",
+        "pair_vdd_vss", "pair_vss_vdd"])
+def test_bad_input_is_refused(hrcells, tmp_path, extra, cause):
+    result = bridge(hrcells, tmp_path / "run", *extra)
+    assert_stopped(result, cause, tmp_path / "run")
+
+
+def test_netlist_without_pm1_stops_naming_the_cell(hrcells, tmp_path):
+    lines = NETLIST.read_text().splitlines(keepends=True)
+    pm1 = re.compile(r"^X\S+ \S+ CLK \S+ VDD sg13_lv_pmos ")
+    kept = [line for line in lines if not pm1.match(line)]
+    assert len(lines) - len(kept) == 2, "hr_chk1of4_x1 has two pm1 fingers"
+    netlist = tmp_path / f"{CELL}.spice"
+    netlist.write_text("".join(kept))
+    result = bridge(hrcells, tmp_path / "run", netlist=netlist)
+    assert_stopped(result, rf"cell {CELL} in {re.escape(str(netlist))}: no pm1 \(PMOS with gate CLK between Q and VDD\)",
+                   tmp_path / "run")
