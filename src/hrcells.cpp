@@ -110,7 +110,7 @@ int main(int argc, char **argv) {
   bridge->add_option("--spec", bridging.checker.spec, "specification with the corners")->capture_default_str();
   bridge->add_option("--steps", bridging.steps, "bisection steps inside the bracket")->capture_default_str();
   bridge->add_option("--pair", bridging.pair, "NET,NET: this pair alone");
-  bridge->add_option("--ohms", bridging.ohms, "with --pair: this resistance alone, in place of the sweep");
+  auto *bridge_ohms = bridge->add_option("--ohms", bridging.ohms, "with --pair: this resistance alone, in place of the sweep");
   bridge->add_flag("--ideal-drivers", bridging.ideal_drivers, "inputs from ideal sources in place of sg13g2_inv_1");
   bridge->add_option("--jobs", bridging.checker.jobs, "ngspice sessions at once (default: the core count)");
 
@@ -199,6 +199,7 @@ int main(int argc, char **argv) {
       bridging.checker.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
       bridging.checker.devices = paths.devices.empty() ? kit_device_table(bridging.checker.kit_root) : paths.devices;
       bridging.checker.cells_dir = paths.cells;
+      bridging.ohms_given = bridge_ohms->count() > 0;
       return run_bridge(bridging, std::cout, std::cerr);
     }
     if (bridge_doc->parsed()) {

@@ -112,8 +112,9 @@ std::vector<NetPair> bridge_pairs(const CheckerBench &bench) {
 int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
   const auto started = std::chrono::steady_clock::now();
   if (o.steps < 0 || o.steps > 20) throw Error("--steps must lie from 0 to 20, not " + std::to_string(o.steps));
-  if (!(o.ohms >= 0)) throw Error("--ohms must be above 0");
-  if (o.ohms > 0 && o.pair.empty()) throw Error("--ohms needs the --pair it applies to");
+  const bool single = o.ohms_given || o.ohms != 0;
+  if (single && !(o.ohms > 0)) throw Error("--ohms must be above 0");
+  if (single && o.pair.empty()) throw Error("--ohms needs the --pair it applies to");
   CheckerBench bench = prepare_checker(o.checker, "bridge");
   bench.inverter_drivers = !o.ideal_drivers;
   const Threshold &th = bench.description.threshold;
@@ -203,7 +204,7 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
   };
 
   // one point alone
-  if (o.ohms > 0) {
+  if (single) {
     simulate({{swept[0], o.ohms}});
     const Verdict &verdict = verdicts.at({swept[0], o.ohms});
     out << "bridge " << pair_text(pairs[swept[0]]) << " at " << ohms_text(o.ohms) << " with "

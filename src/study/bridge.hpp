@@ -15,6 +15,7 @@ struct BridgeOptions {
   int steps = 5;         // bisection steps inside the bracket
   std::string pair;      // "NET,NET": this pair alone
   double ohms = 0;       // with pair: this resistance alone, in place of the sweep
+  bool ohms_given = false;  // --ohms was on the command line, so 0 is refused, not read as absent
   bool ideal_drivers = false;  // inputs from ideal sources, to show what they hide
 };
 
