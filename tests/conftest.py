@@ -1,3 +1,5 @@
+import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -5,6 +7,7 @@ import pytest
 
 REPO = Path(__file__).resolve().parents[1]
 HRCELLS = REPO / "build" / "bin" / "hrcells"
+STAND_IN = REPO / "tests" / "cases" / "faults" / "ngspice_stand_in.sh"
 
 
 @pytest.fixture(scope="session")
@@ -22,3 +25,23 @@ def hrcells():
                               capture_output=True, text=True, timeout=300)
 
     return run
+
+
+@pytest.fixture
+def damaged_ngspice(tmp_path, monkeypatch):
+    """Puts the ngspice stand-in first on PATH; damaged_ngspice(session, damage) picks what it damages."""
+    assert STAND_IN.read_text().startswith("# Test stand-in for ngspice")
+    real = shutil.which("ngspice")
+    assert real, "no ngspice on PATH"
+    stand_in = tmp_path / "stand_in_bin" / "ngspice"
+    stand_in.parent.mkdir()
+    shutil.copy(STAND_IN, stand_in)
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("STAND_IN_NGSPICE", real)
+
+    def damage(session, how):
+        monkeypatch.setenv("STAND_IN_SESSION", session)
+        monkeypatch.setenv("STAND_IN_DAMAGE", how)
+
+    return damage

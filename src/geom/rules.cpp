@@ -6,15 +6,20 @@
 
 namespace hr {
 
-nlohmann::json read_kit_table(const std::string &path, const std::string &what, const std::string &key) {
+nlohmann::json read_json_file(const std::string &path, const std::string &what, const std::string &missing) {
   std::ifstream in(path);
-  if (!in) throw Error("cannot read the kit's " + what + " " + path);
+  if (!in) throw Error(missing);
   nlohmann::json doc;
   try {
     in >> doc;
   } catch (const nlohmann::json::exception &e) {
     throw Error(what + " " + path + " is not valid JSON: " + e.what());
   }
+  return doc;
+}
+
+nlohmann::json read_kit_table(const std::string &path, const std::string &what, const std::string &key) {
+  nlohmann::json doc = read_json_file(path, what, "cannot read the kit's " + what + " " + path);
   if (!doc.is_object() || !doc.contains(key) || !doc[key].is_object())
     throw Error(what + " " + path + " has no " + key + " object");
   return doc;

@@ -8,6 +8,8 @@
 
 namespace hr {
 
+// a JSON file; missing is the error when it cannot be read, what names the file when it does not parse
+nlohmann::json read_json_file(const std::string &path, const std::string &what, const std::string &missing);
 // a JSON table of the kit that must hold an object under key; what names the table in errors
 nlohmann::json read_kit_table(const std::string &path, const std::string &what, const std::string &key);
 

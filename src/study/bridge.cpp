@@ -20,12 +20,6 @@ namespace hr {
 
 namespace {
 
-std::string ohms_text(double ohms) {
-  std::ostringstream s;
-  s << std::setprecision(4) << ohms << " Ohm";
-  return s.str();
-}
-
 std::string pair_text(const NetPair &pair) { return pair.a + " to " + pair.b; }
 
 // one simulated point: the pair's index and its resistance

@@ -2,13 +2,13 @@
 
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <nlohmann/json.hpp>
 #include <set>
 #include <sstream>
 #include <toml++/toml.hpp>
 
 #include "geom/geom.hpp"
+#include "geom/rules.hpp"
 
 namespace fs = std::filesystem;
 
@@ -29,14 +29,8 @@ std::string kilohms(double ohms) {
 
 nlohmann::json read_record(const std::string &run) {
   const std::string path = (fs::path(run) / "bridge.json").string();
-  std::ifstream in(path);
-  if (!in) throw Error("no bridge.json in " + run + "; run hrcells bridge there first");
-  nlohmann::json record;
-  try {
-    in >> record;
-  } catch (const nlohmann::json::exception &e) {
-    throw Error(path + " is not valid JSON: " + e.what());
-  }
+  nlohmann::json record =
+      read_json_file(path, "bridge record", "no bridge.json in " + run + "; run hrcells bridge there first");
   for (const char *key : {"cell", "corner", "command", "drivers", "band", "steps", "pairs"})
     if (!record.contains(key)) throw Error(path + " has no " + key);
   return record;

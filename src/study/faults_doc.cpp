@@ -2,13 +2,13 @@
 
 #include <cstdio>
 #include <filesystem>
-#include <fstream>
 #include <map>
 #include <nlohmann/json.hpp>
 #include <sstream>
 
 #include "geom/gds.hpp"
 #include "geom/geom.hpp"
+#include "geom/rules.hpp"
 
 namespace fs = std::filesystem;
 
@@ -18,14 +18,8 @@ namespace {
 
 nlohmann::json read_summary(const std::string &run) {
   const std::string path = (fs::path(run) / "faults.json").string();
-  std::ifstream in(path);
-  if (!in) throw Error("no faults.json in " + run + "; run hrcells faults there first");
-  nlohmann::json summary;
-  try {
-    in >> summary;
-  } catch (const nlohmann::json::exception &e) {
-    throw Error(path + " is not valid JSON: " + e.what());
-  }
+  nlohmann::json summary =
+      read_json_file(path, "fault summary", "no faults.json in " + run + "; run hrcells faults there first");
   for (const char *key : {"cell", "corner", "command", "band", "test_set", "agreement", "figures", "paper_records",
                           "faults"})
     if (!summary.contains(key)) throw Error(path + " has no " + key);

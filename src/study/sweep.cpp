@@ -9,13 +9,13 @@
 
 namespace hr {
 
-namespace {
-
 std::string ohms_text(double ohms) {
   char text[32];
-  std::snprintf(text, sizeof text, "%g Ohm", ohms);
+  std::snprintf(text, sizeof text, "%.4g Ohm", ohms);
   return text;
 }
+
+namespace {
 
 bool detected(const SweepPoint &point) { return point.fault_class == FaultClass::detected; }
 

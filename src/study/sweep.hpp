@@ -8,6 +8,9 @@
 
 namespace hr {
 
+// a resistance in messages and lines: four significant digits, "2371 Ohm"
+std::string ohms_text(double ohms);
+
 // 1 Ohm to 1 MOhm, one point per decade
 std::vector<double> grid_ohms();
 

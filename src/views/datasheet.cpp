@@ -11,6 +11,7 @@
 #include "cells/function.hpp"
 #include "geom/gds.hpp"
 #include "geom/geom.hpp"
+#include "geom/rules.hpp"
 #include "views/lef.hpp"
 
 namespace hr {
@@ -299,14 +300,8 @@ int run_datasheet(const DatasheetOptions &o) {
   std::vector<DatasheetCorner> corners;
   for (const auto &lib : o.libs) {
     const std::string record_path = fs::path(lib).replace_extension(".json").string();
-    std::ifstream in(record_path);
-    if (!in) throw Error("no char record " + record_path + " beside " + lib);
-    nlohmann::json record;
-    try {
-      in >> record;
-    } catch (const nlohmann::json::exception &e) {
-      throw Error("char record " + record_path + " is not valid JSON: " + e.what());
-    }
+    const nlohmann::json record =
+        read_json_file(record_path, "char record", "no char record " + record_path + " beside " + lib);
     corners.push_back(datasheet_corner(lib, read_liberty(lib), record, record_path, specification));
   }
   require_every_corner(corners, specification, o.spec);

@@ -3,7 +3,6 @@
 import json
 import os
 import re
-import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -14,7 +13,6 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL = "hr_chk1of4_x1"
 CORNER = "typ_1p20V_25C"
 NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
-STAND_IN = REPO / "tests" / "cases" / "faults" / "ngspice_stand_in.sh"
 SINGLE = re.compile(r"^bridge (\S+) to (\S+) at (\S+) Ohm with (sg13g2_inv_1 drivers|ideal sources): "
                     r"(detected|undetected but code-disjoint|escape)(?: \((\S+)\))?$")
 
@@ -109,18 +107,8 @@ def assert_stopped(result, cause, folder, before_runs=True):
     ("drop", r"^hrcells: error: bridge bench: no measurement at pair Q to VSS at 1 Ohm, word 0001 in "
              r"\S+/step0_0/reads\.txt"),
 ])
-def test_damaged_reads_stop_naming_the_pair_and_resistance(hrcells, tmp_path, monkeypatch, damage, cause):
-    assert STAND_IN.read_text().startswith("# Test stand-in for ngspice")
-    real = shutil.which("ngspice")
-    assert real, "no ngspice on PATH"
-    stand_in = tmp_path / "bin" / "ngspice"
-    stand_in.parent.mkdir()
-    shutil.copy(STAND_IN, stand_in)
-    stand_in.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("STAND_IN_NGSPICE", real)
-    monkeypatch.setenv("STAND_IN_SESSION", "step0_0")
-    monkeypatch.setenv("STAND_IN_DAMAGE", damage)
+def test_damaged_reads_stop_naming_the_pair_and_resistance(hrcells, tmp_path, damaged_ngspice, damage, cause):
+    damaged_ngspice("step0_0", damage)
 
     result = bridge(hrcells, tmp_path / "run", "--pair", "Q,VSS")
     assert_stopped(result, cause, tmp_path / "run", before_runs=False)

@@ -3,7 +3,6 @@
 import json
 import os
 import re
-import shutil
 import tomllib
 from pathlib import Path
 from types import SimpleNamespace
@@ -18,7 +17,6 @@ CELL = "hr_chk1of4_x1"
 CORNER = "typ_1p20V_25C"
 NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
 FIXTURE = REPO / "tests" / "fixtures" / "paper_fault_classes.toml"
-STAND_IN = REPO / "tests" / "cases" / "faults" / "ngspice_stand_in.sh"
 INTEGERS = ["escapes", "pmm_on_code_disjoint", "noncode_as_code", "code_not_safe", "detected",
             "undetected_code_disjoint", "escaped", "finger_escapes", "sessions", "transients"]
 FIGURES = ["agreement_pct", *INTEGERS]
@@ -200,18 +198,8 @@ def test_corner_with_header_or_vdd_is_refused(hrcells, tmp_path, option):
     ("drop", r"^hrcells: error: fault pm1 stuck-open: no measurement at word 0001 in "
              r"\S+/20_pm1_stuck_open/reads\.txt"),
 ])
-def test_damaged_reads_stop_naming_the_fault(hrcells, tmp_path, monkeypatch, damage, cause):
-    assert STAND_IN.read_text().startswith("# Test stand-in for ngspice")
-    real = shutil.which("ngspice")
-    assert real, "no ngspice on PATH"
-    stand_in = tmp_path / "bin" / "ngspice"
-    stand_in.parent.mkdir()
-    shutil.copy(STAND_IN, stand_in)
-    stand_in.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
-    monkeypatch.setenv("STAND_IN_NGSPICE", real)
-    monkeypatch.setenv("STAND_IN_SESSION", "pm1_stuck_open")
-    monkeypatch.setenv("STAND_IN_DAMAGE", damage)
+def test_damaged_reads_stop_naming_the_fault(hrcells, tmp_path, damaged_ngspice, damage, cause):
+    damaged_ngspice("pm1_stuck_open", damage)
 
     result = faults(hrcells, tmp_path / "run", "--corner", CORNER)
     assert_stopped(result, cause, tmp_path / "run", before_runs=False)
