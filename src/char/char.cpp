@@ -15,7 +15,6 @@
 #include <regex>
 #include <set>
 #include <sstream>
-#include <thread>
 
 #include "cells/description.hpp"
 #include "geom/gds.hpp"
@@ -336,7 +335,7 @@ int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
   const auto full = table_points(header.index_1, header.index_2);
   const std::vector<TablePoint> screen = {full.front(), {full.back().transition, full.back().load, true}};
   const std::string runs = (fs::absolute(o.run_dir) / corner.name).string();
-  const int workers = o.jobs > 0 ? o.jobs : std::max(1u, std::thread::hardware_concurrency());
+  const int workers = workers_for(o.jobs);
   std::size_t sessions = 0, transients = 0;
 
   // Runs the sessions and reads each one's points, naming the arc and point of any failure. A

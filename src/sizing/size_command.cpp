@@ -6,7 +6,6 @@
 #include <iomanip>
 #include <nlohmann/json.hpp>
 #include <ostream>
-#include <thread>
 
 #include "geom/gds.hpp"
 #include "geom/geom.hpp"
@@ -56,7 +55,7 @@ int run_size(const SizeOptions &o, std::ostream &out, std::ostream &err) {
   for (const auto &name : o.corners) corners.push_back(find_corner(all, name));
   const std::string label = o.label.empty() ? "m" + std::to_string(o.m) + "n" + std::to_string(o.n) : o.label;
   const std::string runs = (fs::path(o.out_dir) / "runs" / label).string();
-  int workers = o.jobs > 0 ? o.jobs : std::max(1u, std::thread::hardware_concurrency());
+  int workers = workers_for(o.jobs);
 
   // device fits and the flop's band, every corner at once
   std::vector<Job> jobs;

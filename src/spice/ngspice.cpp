@@ -10,6 +10,7 @@
 #include <mutex>
 #include <optional>
 #include <regex>
+#include <sched.h>
 #include <sstream>
 #include <sys/wait.h>
 #include <thread>
@@ -139,6 +140,14 @@ static void run_one(const SpiceKit &kit, const Job &job, const std::string &fold
   for (const auto &out : job.outputs)
     if (!fs::is_regular_file(fs::path(folder) / out))
       throw Error("ngspice run " + job.name + " did not write " + out + ", see " + folder);
+}
+
+int workers_for(int jobs) {
+  if (jobs > 0) return jobs;
+  cpu_set_t allowed;
+  CPU_ZERO(&allowed);
+  if (sched_getaffinity(0, sizeof allowed, &allowed) == 0 && CPU_COUNT(&allowed) > 0) return CPU_COUNT(&allowed);
+  return static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
 }
 
 std::vector<JobResult> run_jobs(const SpiceKit &kit, const std::vector<Job> &jobs, const std::string &base,

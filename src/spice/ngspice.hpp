@@ -51,6 +51,9 @@ struct JobError : Error {
   std::string job, folder;
 };
 
+// --jobs when it is above 0, else the cores this process may run on (as nproc counts them)
+int workers_for(int jobs);
+
 // runs every job in its own folder under base, at most workers at a time, one thread each;
 // any failed run throws a JobError naming the job
 std::vector<JobResult> run_jobs(const SpiceKit &kit, const std::vector<Job> &jobs, const std::string &base,

@@ -8,7 +8,6 @@
 #include <ostream>
 #include <set>
 #include <sstream>
-#include <thread>
 
 #include "geom/gds.hpp"
 #include "geom/geom.hpp"
@@ -146,10 +145,6 @@ std::string bench_net(const CheckerBench &bench, const std::string &port) {
   if (info.direction == "power") return "vdd";
   if (info.direction == "ground") return "0";
   throw Error("cell " + bench.cell.name + " has port " + port + " that the bench cannot drive");
-}
-
-int workers_for(int jobs) {
-  return jobs > 0 ? jobs : static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
 }
 
 CheckerBench prepare_checker(const FaultOptions &o, const std::string &subcommand) {

@@ -81,7 +81,6 @@ std::string bench_net(const CheckerBench &bench, const std::string &port);
 std::vector<std::vector<WordReads>> read_session(const CheckerBench &bench, const std::string &folder,
                                                  std::size_t runs, const std::string &owner,
                                                  const std::function<std::string(std::size_t)> &describe);
-int workers_for(int jobs);
 
 int run_faults(const FaultOptions &options, std::ostream &out, std::ostream &err);
 

@@ -2,8 +2,10 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <filesystem>
 #include <fstream>
+#include <sched.h>
 
 #include "netlist/spice.hpp"
+#include "spice/ngspice.hpp"
 #include "unit/common.hpp"
 
 using namespace hr;
@@ -106,4 +108,14 @@ TEST_CASE("only the cell's own subcircuit is checked") {
                                                        ".subckt other a b\nR1 a b 1k5\n.ends\n" +
                                                            extracted());
   CHECK_NOTHROW(check(other));
+}
+
+TEST_CASE("the worker count is --jobs when given, else the cores this process may run on") {
+  CHECK(workers_for(3) == 3);
+  CHECK(workers_for(1) == 1);
+  cpu_set_t allowed;
+  CPU_ZERO(&allowed);
+  REQUIRE(sched_getaffinity(0, sizeof allowed, &allowed) == 0);
+  CHECK(workers_for(0) == CPU_COUNT(&allowed));
+  CHECK(workers_for(-1) == CPU_COUNT(&allowed));
 }
