@@ -1,4 +1,4 @@
-// CDL and SPICE subcircuit reader for the cells' hand-written schematics
+// CDL and SPICE subcircuit reader for the cells' schematics, which are written as CDL in cells/, not generated
 #pragma once
 #include <map>
 #include <optional>

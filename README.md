@@ -1,6 +1,6 @@
 # hr_cells
 
-hr_cells is a cell library and a C++ tool, `hrcells`, for the IHP SG13G2 process. We use it to compare ratioed threshold gates with static CMOS as on-line checkers and voters, on real layout and after extraction. Each cell is drawn by our own geometry core from its hand-written CDL netlist, its description and the row template, and signed off with `signoff`.
+hr_cells is a cell library and a C++ tool, `hrcells`, for the IHP SG13G2 process. We use it to compare ratioed threshold gates with static CMOS as on-line checkers and voters, on real layout and after extraction. Each cell is drawn by our own geometry core from its CDL netlist (written in cells/, not generated), its description and the row template, and signed off with `signoff`.
 
 So far the library contains four cells, all in the kit's CoreSite rows (3.78 um high):
 
@@ -298,16 +298,16 @@ The gds and lef figures are whole processes that load the kit's layer map and ru
 
 ## CI stage times
 
-.ci/run on a fresh clone of commit 7655abf, held to two cores with `taskset -c 0,1`, took 1533 s in all:
+.ci/run on a fresh clone of commit 97ec4b7, held to two cores with `taskset -c 2,3`, took 1325 s in all:
 
 | stage | time |
 |---|---|
-| packages | 1 s |
-| liberty (`make lib verilog`: hr_maj3_x1 in 13 sessions and 257 transients at each corner, 44 s at typ_1p20V_25C and 48 s at slow_1p08V_125C; the three ratioed cells in 81 sessions and 859 transients at typ, 152 s, and 80 sessions and 810 transients at slow, 147 s) | 457 s |
-| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 73 s |
-| study (`make study`: `hrcells faults` on both checkers at both corners, 29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1, and doc/faults.md) | 188 s |
-| test (unit and pytest tests) | 235 s |
-| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 579 s |
+| packages | 0 s |
+| liberty (`make lib verilog`: hr_maj3_x1 in 13 sessions and 257 transients at each corner, 48 s at typ_1p20V_25C and 55 s at slow_1p08V_125C; the three ratioed cells in 81 sessions and 859 transients at typ, 144 s, and 80 sessions and 810 transients at slow, 138 s) | 454 s |
+| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 78 s |
+| study (`make study`: `hrcells faults` on both checkers at both corners, 29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1; `hrcells bridge` on both at both corners, 13 sessions a run with 240 transients for hr_chk1of4_x1 and 230 for hr_chk2of4_x1, 66 s to 71 s a run; doc/faults.md and doc/bridging.md) | 317 s |
+| test (unit and pytest tests) | 170 s |
+| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 306 s |
 
 ## Pending
 
