@@ -175,30 +175,31 @@ int main(int argc, char **argv) {
           throw Error(command->get_name() + " " + flag + " is empty");
       }
 
-    if (size->parsed()) {
+    auto kit_root = [&] {
       if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
-      sizing.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
+      return (fs::path(paths.pdk_root) / paths.kit).string();
+    };
+    // the kit, its device limits and the cells folder of a command that simulates a netlist
+    auto place_kit = [&](auto &options) {
+      options.kit_root = kit_root();
+      options.devices = paths.devices.empty() ? kit_device_table(options.kit_root) : paths.devices;
+      options.cells_dir = paths.cells;
+    };
+
+    if (size->parsed()) {
+      sizing.kit_root = kit_root();
       return run_size(sizing, std::cout, std::cerr);
     }
     if (chr->parsed()) {
-      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
-      characterise.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
-      characterise.devices = paths.devices.empty() ? kit_device_table(characterise.kit_root) : paths.devices;
-      characterise.cells_dir = paths.cells;
+      place_kit(characterise);
       return run_char(characterise, std::cout, std::cerr);
     }
     if (fault->parsed()) {
-      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
-      faults.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
-      faults.devices = paths.devices.empty() ? kit_device_table(faults.kit_root) : paths.devices;
-      faults.cells_dir = paths.cells;
+      place_kit(faults);
       return run_faults(faults, std::cout, std::cerr);
     }
     if (bridge->parsed()) {
-      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
-      bridging.checker.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
-      bridging.checker.devices = paths.devices.empty() ? kit_device_table(bridging.checker.kit_root) : paths.devices;
-      bridging.checker.cells_dir = paths.cells;
+      place_kit(bridging.checker);
       bridging.ohms_given = bridge_ohms->count() > 0;
       return run_bridge(bridging, std::cout, std::cerr);
     }
@@ -211,17 +212,11 @@ int main(int argc, char **argv) {
       return 0;
     }
     if (bench->parsed()) {
-      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
-      window.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
-      window.devices = paths.devices.empty() ? kit_device_table(window.kit_root) : paths.devices;
-      window.cells_dir = paths.cells;
+      place_kit(window);
       return run_window(window, std::cout, std::cerr);
     }
     if (path->parsed()) {
-      if (paths.pdk_root.empty()) throw Error("no PDK root: set PDK_ROOT or pass --pdk-root");
-      pathsim.kit_root = (fs::path(paths.pdk_root) / paths.kit).string();
-      pathsim.devices = paths.devices.empty() ? kit_device_table(pathsim.kit_root) : paths.devices;
-      pathsim.cells_dir = paths.cells;
+      place_kit(pathsim);
       return run_pathsim(pathsim, std::cout, std::cerr);
     }
     if (verilog->parsed()) {
