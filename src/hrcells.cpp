@@ -15,6 +15,8 @@
 #include "study/bridge_doc.hpp"
 #include "study/faults.hpp"
 #include "study/faults_doc.hpp"
+#include "study/qcrit.hpp"
+#include "study/qcrit_doc.hpp"
 #include "views/datasheet.hpp"
 #include "views/lef.hpp"
 #include "views/verilog.hpp"
@@ -114,6 +116,28 @@ int main(int argc, char **argv) {
   bridge->add_flag("--ideal-drivers", bridging.ideal_drivers, "inputs from ideal sources in place of sg13g2_inv_1");
   bridge->add_option("--jobs", bridging.checker.jobs, "ngspice sessions at once (default: the core count)");
 
+  QcritOptions qcrit;
+  auto *qcrit_command = app.add_subcommand("qcrit", "critical charge of every diffusion node of an extracted cell");
+  qcrit_command->add_option("--cell", qcrit.cell)->required();
+  qcrit_command->add_option("--corner", qcrit.corner, "corner of the specification")->required();
+  auto *qcrit_netlist = qcrit_command->add_option("--netlist", qcrit.netlist, "extracted netlist (default build/extracted/CELL.spice)");
+  qcrit_command->add_option("--dir", qcrit.dir, "run folder")->required();
+  qcrit_command->add_option("--spec", qcrit.spec, "specification with the corners")->capture_default_str();
+  qcrit_command->add_option("--steps", qcrit.steps, "bisection steps of each search")->capture_default_str();
+  qcrit_command->add_option("--floor", qcrit.floor_fc, "least charge of a search, fC")->capture_default_str();
+  qcrit_command->add_option("--ceiling", qcrit.ceiling_fc, "largest charge of a search, fC")->capture_default_str();
+  qcrit_command->add_option("--node", qcrit.node, "this node alone");
+  qcrit_command->add_option("--state", qcrit.state, "this state alone (101, or w2_clk1 for a ratioed cell)");
+  auto *qcrit_charge = qcrit_command->add_option("--charge", qcrit.charge_fc,
+                                                 "with --node and --state: one transient at this charge, fC");
+  qcrit_command->add_option("--jobs", qcrit.jobs, "ngspice sessions at once (default: the core count)");
+
+  std::vector<std::string> qcrit_runs, spacing_records;
+  auto *qcrit_doc_command = app.add_subcommand("qcrit-doc", "the critical-charge document from the records of qcrit and spacing");
+  qcrit_doc_command->add_option("--run", qcrit_runs, "run folder of hrcells qcrit (repeat, in the document's order)")->required();
+  qcrit_doc_command->add_option("--spacing", spacing_records, "record of hrcells spacing, one per cell (repeat)")->required();
+  qcrit_doc_command->add_option("--out", out)->required();
+
   std::vector<std::string> bridge_runs;
   std::string bridge_fixture = "tests/fixtures/paper_bridging.toml";
   auto *bridge_doc = app.add_subcommand("bridging-doc", "the bridging document from the records of hrcells bridge");
@@ -202,6 +226,16 @@ int main(int argc, char **argv) {
       place_kit(bridging.checker);
       bridging.ohms_given = bridge_ohms->count() > 0;
       return run_bridge(bridging, std::cout, std::cerr);
+    }
+    if (qcrit_command->parsed()) {
+      place_kit(qcrit);
+      qcrit.charge_given = qcrit_charge->count() > 0;
+      if (!qcrit_netlist->count()) qcrit.netlist = "build/extracted/" + qcrit.cell + ".spice";
+      return run_qcrit(qcrit, std::cout, std::cerr);
+    }
+    if (qcrit_doc_command->parsed()) {
+      write_file_atomic(out, qcrit_doc(qcrit_runs, spacing_records));
+      return 0;
     }
     if (bridge_doc->parsed()) {
       write_file_atomic(out, bridging_doc(bridge_runs, bridge_fixture));

@@ -29,7 +29,7 @@ def hrcells():
 
 @pytest.fixture
 def damaged_ngspice(tmp_path, monkeypatch):
-    """Puts the ngspice stand-in first on PATH; damaged_ngspice(session, damage) picks what it damages."""
+    """Puts the ngspice stand-in first on PATH; damaged_ngspice(session, damage, file) picks what it damages."""
     assert STAND_IN.read_text().startswith("# Test stand-in for ngspice")
     real = shutil.which("ngspice")
     assert real, "no ngspice on PATH"
@@ -40,8 +40,9 @@ def damaged_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{stand_in.parent}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("STAND_IN_NGSPICE", real)
 
-    def damage(session, how):
+    def damage(session, how, file="reads.txt"):
         monkeypatch.setenv("STAND_IN_SESSION", session)
         monkeypatch.setenv("STAND_IN_DAMAGE", how)
+        monkeypatch.setenv("STAND_IN_FILE", file)
 
     return damage

@@ -1,4 +1,4 @@
-# Test stand-in for ngspice: runs the real ngspice, then damages reads.txt of one session.
+# Test stand-in for ngspice: runs the real ngspice, then damages reads.txt (or STAND_IN_FILE) of one session.
 # There is no shebang, so that the line above comes first. The shell that hrcells starts runs a
 # file without one as a script of its own.
 
@@ -10,6 +10,17 @@ case "$PWD" in
   *"$STAND_IN_SESSION"*) ;;
   *) exit 0 ;;
 esac
+
+# strikes.txt: its fourth row, the third run of the first search
+if [ "${STAND_IN_FILE:-reads.txt}" = strikes.txt ]; then
+  [ "$(wc -l < strikes.txt)" -ge 4 ]
+  case "$STAND_IN_DAMAGE" in
+    garble) sed -i '4s/[^ ]*$/0.8a12/' strikes.txt ;;
+    drop) sed -i '4d' strikes.txt ;;
+    *) echo "stand-in: unknown damage '$STAND_IN_DAMAGE'" >&2; exit 1 ;;
+  esac
+  exit 0
+fi
 
 # word 3 of the applied words
 grep -q '^3 ' reads.txt
