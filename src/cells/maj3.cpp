@@ -121,8 +121,15 @@ Cell draw_maj3(const Description &desc, const Subckt &subckt, const Rules &rules
   for (std::size_t i = 0; i < gates.size(); ++i) region_x.push_back(gate_x[i] + gate_to_cont);
   const Coord strip_right = region_x.back() + edge_to_cont;
 
-  cell.add("Activ", "", {margin, n_bottom, strip_right, n_top});
-  cell.add("Activ", "", {margin, p_bottom, strip_right, p_top});
+  std::vector<std::pair<Coord, Coord>> channels;
+  for (Coord x : gate_x) channels.emplace_back(x - length / 2, x + length / 2);
+  std::vector<std::string> n_nets, p_nets;
+  for (const auto &region : regions) {
+    n_nets.push_back(region.n);
+    p_nets.push_back(region.p);
+  }
+  draw.strip({margin, n_bottom, strip_right, n_top}, channels, n_nets);
+  draw.strip({margin, p_bottom, strip_right, p_top}, channels, p_nets);
 
   // gates
   const Coord poly_low = n_bottom - rules.nm("Gat_c"), poly_high = p_top + rules.nm("Gat_c");

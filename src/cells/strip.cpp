@@ -16,6 +16,24 @@ void Drawer::frame(Coord width, const std::string &power, const std::string &gro
   cell.label("Metal1.text", power, {width / 2, row.vdd_y});
 }
 
+void Drawer::strip(const Rect &extent, const std::vector<std::pair<Coord, Coord>> &gates,
+                   const std::vector<std::string> &nets) {
+  if (nets.size() != gates.size() + 1)
+    throw Error("diffusion strip with " + std::to_string(gates.size()) + " gates needs " +
+                std::to_string(gates.size() + 1) + " region nets, not " + std::to_string(nets.size()));
+  Coord left = extent.x0;
+  for (std::size_t i = 0; i <= gates.size(); ++i) {
+    Coord right = i < gates.size() ? gates[i].first : extent.x1;
+    if (right <= left)
+      throw Error("diffusion region " + std::to_string(i) + " of net " + nets[i] + " at x = " + fmt_um(left) +
+                  " um has no length");
+    cell.add("Activ", nets[i], {left, extent.y0, right, extent.y1});
+    if (i == gates.size()) break;
+    cell.add("Activ", "", {gates[i].first, extent.y0, gates[i].second, extent.y1});
+    left = gates[i].second;
+  }
+}
+
 std::vector<Rect> Drawer::contacts(Coord x, Coord y0, Coord y1, const std::string &net, bool from_top) {
   const Coord size = rules.nm("Cnt_a");
   const Coord pitch = size + rules.nm("Cnt_b");

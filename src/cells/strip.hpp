@@ -1,6 +1,7 @@
-// Drawing helpers shared by the recipes: row frame, contacts, vias and gates
+// Drawing helpers shared by the recipes: row frame, diffusion strips, contacts, vias and gates
 #pragma once
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "cells/row_template.hpp"
@@ -17,6 +18,12 @@ struct Drawer {
 
   // rails, NWell, pSD and boundary of a row cell of the given width
   void frame(Coord width, const std::string &power, const std::string &ground);
+
+  // Activ strip cut at each gate (left and right edges, in order along the strip): one piece per
+  // diffusion region with its net, and a piece with no net under each gate, since the channel
+  // belongs to no net
+  void strip(const Rect &extent, const std::vector<std::pair<Coord, Coord>> &gates,
+             const std::vector<std::string> &nets);
 
   // a column of contacts on Activ between y0 and y1, stacked from the given end
   std::vector<Rect> contacts(Coord x, Coord y0, Coord y1, const std::string &net, bool from_top);

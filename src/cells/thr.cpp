@@ -184,8 +184,15 @@ Cell draw_threshold(const Description &desc, const Subckt &subckt, const Rules &
     p_gate.push_back(p_region[i] + gate_to_cont(p_lengths[i]));
     p_region.push_back(p_gate[i] + gate_to_cont(p_lengths[i]));
   }
-  cell.add("Activ", "", {margin, n_bottom, n_region.back() + edge_to_cont, n_top});
-  cell.add("Activ", "", {margin, p_bottom, p_region.back() + edge_to_cont, p_top});
+  // VSS and VDD on the even regions, the output on the odd ones
+  std::vector<std::pair<Coord, Coord>> n_channels, p_channels;
+  std::vector<std::string> n_nets, p_nets;
+  for (int i = 0; i < n; ++i) n_channels.emplace_back(n_gate[i] - ln / 2, n_gate[i] + ln / 2);
+  for (int i = 0; i < p_gates; ++i) p_channels.emplace_back(p_gate[i] - p_lengths[i] / 2, p_gate[i] + p_lengths[i] / 2);
+  for (std::size_t i = 0; i < n_region.size(); ++i) n_nets.push_back(i % 2 ? out : vss);
+  for (std::size_t i = 0; i < p_region.size(); ++i) p_nets.push_back(i % 2 ? out : vdd);
+  draw.strip({margin, n_bottom, n_region.back() + edge_to_cont, n_top}, n_channels, n_nets);
+  draw.strip({margin, p_bottom, p_region.back() + edge_to_cont, p_top}, p_channels, p_nets);
 
   // NMOS: VSS on even regions; rails under the Y strap keep one contact at the bottom
   const Coord n_cut_low = std::max(n_bottom + rules.nm("Cnt_c"), rail_top + m1_space + endcap);

@@ -16,16 +16,17 @@ static const BuiltCell &checker(const std::string &name) {
   return found->second;
 }
 
-// transistors as drawn: each GatPoly shape that crosses Activ, by its net
+// transistors as drawn: each GatPoly shape that crosses a diffusion strip, by its net
 static std::map<std::string, int> drawn_gates(const Cell &cell) {
   std::map<std::string, int> gates;
+  const auto strips = cell.merged_layer("Activ");
   for (const auto &poly : cell.shapes) {
     if (poly.layer != "GatPoly") continue;
-    for (const auto &active : cell.shapes)
-      if (active.layer == "Activ" && overlaps(poly.bbox(), active.bbox())) {
-        Rect p = poly.bbox(), a = active.bbox();
+    for (const auto &strip : strips)
+      if (overlaps(poly.bbox(), strip)) {
+        Rect p = poly.bbox();
         // a gate runs across the strip, beyond both of its edges
-        if (p.y0 < a.y0 && p.y1 > a.y1) ++gates[poly.net];
+        if (p.y0 < strip.y0 && p.y1 > strip.y1) ++gates[poly.net];
       }
   }
   return gates;

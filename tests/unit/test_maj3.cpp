@@ -38,8 +38,7 @@ TEST_CASE("every schematic device is drawn and its width moves the layout") {
   auto narrow = build_cell(paths, test_kit(), "hr_maj3_x1");
   auto activ_heights = [](const Cell &c) {
     std::vector<Coord> h;
-    for (const auto &s : c.shapes)
-      if (s.layer == "Activ") h.push_back(s.bbox().height());
+    for (const auto &strip : c.merged_layer("Activ")) h.push_back(strip.height());
     return h;
   };
   CHECK(activ_heights(majority().cell) == std::vector<Coord>{600, 1000});

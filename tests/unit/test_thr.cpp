@@ -18,8 +18,7 @@ static Paths edited(const std::string &ext, const Edits &edits) { return edited_
 
 static std::vector<Coord> activ_heights(const Cell &cell) {
   std::vector<Coord> heights;
-  for (const auto &s : cell.shapes)
-    if (s.layer == "Activ") heights.push_back(s.bbox().height());
+  for (const auto &strip : cell.merged_layer("Activ")) heights.push_back(strip.height());
   std::sort(heights.begin(), heights.end());
   return heights;
 }
