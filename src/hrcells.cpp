@@ -15,6 +15,7 @@
 #include "study/bridge_doc.hpp"
 #include "study/faults.hpp"
 #include "study/faults_doc.hpp"
+#include "study/spacing.hpp"
 #include "views/datasheet.hpp"
 #include "views/lef.hpp"
 #include "views/verilog.hpp"
@@ -45,6 +46,9 @@ int main(int argc, char **argv) {
   lef->add_option("--out", out)->required();
   auto *cases = app.add_subcommand("rulecases", "write the rule cases as GDS with their records");
   cases->add_option("--out", out)->required();
+  auto *spacing = app.add_subcommand("spacing", "least distance between the diffusions of every pair of a cell's nets");
+  spacing->add_option("--cell", cell_name)->required();
+  spacing->add_option("--out", out, "JSON record")->required();
 
   SizeOptions sizing;
   auto *size = app.add_subcommand("size", "KP and Vt, the threshold windows and the simulated levels of a stage");
@@ -242,6 +246,11 @@ int main(int argc, char **argv) {
       files.stage(out, std::string(bytes.begin(), bytes.end()));
       if (gds->get_option("--dump")->count()) files.stage(dump, dump_cell(built.cell, kit.layers).dump(1) + "\n");
       files.commit();
+    } else if (spacing->parsed()) {
+      auto built = build_cell(paths, kit, cell_name);
+      auto study = diffusion_spacing(built.cell, built.description.port_names());
+      write_file_atomic(out, spacing_record(study, "hrcells spacing --cell " + cell_name + " --out " + out).dump(1) + "\n");
+      print_spacing(study, std::cout);
     } else if (lef->parsed()) {
       auto built = build_cell(paths, kit, cell_name);
       write_file_atomic(out, lef_library(lef_macro(built.cell, built.description, built.schematic, kit.row.site)));
