@@ -145,7 +145,10 @@ block: $(BLOCK) $(BLOCK_STA)
 # and the document made from their records
 FAULT_RUNS := $(foreach cell,$(CHECKERS),$(foreach corner,$(CORNERS),build/study/faults/$(cell)_$(corner)))
 BRIDGE_RUNS := $(foreach cell,$(CHECKERS),$(foreach corner,$(CORNERS),build/study/bridge/$(cell)_$(corner)))
-STUDY_DOCS := build/doc/faults.md build/doc/bridging.md
+QCRIT_RUNS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/study/qcrit/$(cell)_$(corner)))
+QCRIT_RECORDS := $(QCRIT_RUNS:%=%/qcrit.json)
+SPACING := $(CELLS:%=build/study/spacing/%.json)
+STUDY_DOCS := build/doc/faults.md build/doc/bridging.md build/doc/qcrit.md
 
 build/doc/faults.md: $(CHECKERS:%=build/extracted/%.spice) $(foreach cell,$(CHECKERS),cells/$(cell)/$(cell).toml) \
         tests/fixtures/paper_fault_classes.toml signoff/hrcells.limits.toml $(HRCELLS)
@@ -175,6 +178,32 @@ build/doc/bridging.md: $(CHECKERS:%=build/extracted/%.spice) $(foreach cell,$(CH
 	    done; \
 	done
 	$(HRCELLS) bridging-doc $(BRIDGE_RUNS:%=--run %) --out $@
+
+# Critical charge of every diffusion node of the four cells at both corners, one ngspice session
+# of searches per cell and corner, and the spacing of the diffusions of each drawn cell
+define qcrit_run
+build/study/qcrit/$(1)_$(2)/qcrit.json: build/extracted/$(1).spice cells/$(1)/$(1).toml cells/$(1)/$(1).cdl \
+        signoff/hrcells.limits.toml $(HRCELLS)
+	rm -rf build/study/qcrit/$(1)_$(2)
+	mkdir -p build/study/qcrit
+	$(HRCELLS) qcrit --cell $(1) --corner $(2) --netlist build/extracted/$(1).spice --jobs 1 \
+	    --dir build/study/qcrit/$(1)_$(2) > build/study/qcrit_$(1)_$(2).txt 2> build/study/qcrit_$(1)_$(2).log || \
+	    { cat build/study/qcrit_$(1)_$(2).log; exit 1; }
+	sed 's/^/hrcells qcrit $(1) $(2): /' build/study/qcrit_$(1)_$(2).txt
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call qcrit_run,$(cell),$(corner)))))
+
+build/study/spacing/%.json: cells/$$*/$$*.cdl cells/$$*/$$*.toml tech/sg13g2_row.toml $(HRCELLS)
+	mkdir -p $(@D)
+	$(HRCELLS) spacing --cell $* --out $@ > $@.txt
+	sed 's/^/hrcells spacing $*: /' $@.txt
+
+# The searches run side by side, one session per core.
+build/doc/qcrit.md: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).toml) signoff/hrcells.limits.toml \
+        $(SPACING) $(HRCELLS)
+	start=$$SECONDS; $(MAKE) --no-print-directory -j$$(nproc) $(QCRIT_RECORDS); \
+	    echo "hrcells qcrit: $(words $(QCRIT_RECORDS)) runs in $$((SECONDS - start)) s on $$(nproc) cores"
+	$(HRCELLS) qcrit-doc $(QCRIT_RUNS:%=--run %) $(SPACING:%=--spacing %) --out $@
 
 study: $(STUDY_DOCS)
 

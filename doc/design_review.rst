@@ -61,7 +61,7 @@ The plan was reviewed before any design work, by reviewers who had no part in it
      - Critical charge over every node, state, polarity, ten bisection steps and two corners needs 5,120 runs for the first four cells and about 26,000 with the release cells. Bridging adds 2,860 and the kit compositions at least 12,000, which takes hours at one process per run. Bisection alone also hides an outcome that is not monotonic in R.
      - high
      - Each search runs in one ngspice session per cell and corner. A node is struck only in the polarity that moves it off its level, and threshold-cell states are enumerated by weight and CLK. Bridging runs one point per decade, bisects inside the bracket and flags a second change of outcome as not monotonic. Compositions are benches of their own with counted runs, and the report only reads records.
-     - Bridging: tests/unit/test_sweep.cpp holds the synthetic detected, undetected, detected curve, which must be reported as not monotonic, and ``hrcells bridge`` prints its sessions and transients in the study stage of .ci/run, which times the stage. Critical charge and the compositions are not built yet (plan steps 10 and 11); planned: their run counts in the same stage and a report test that fails on a missing composition record.
+     - Bridging: tests/unit/test_sweep.cpp holds the synthetic detected, undetected, detected curve, which must be reported as not monotonic, and ``hrcells bridge`` prints its sessions and transients in the study stage of .ci/run, which times the stage. Critical charge: ``hrcells qcrit`` runs every search of a cell and corner in one ngspice session (with one session for the levels and one for the flop's band) and prints its strikes, sessions and transients in the same stage, where ``make study`` prints the time of its eight runs. tests/unit/test_qcrit.cpp holds the search on a synthetic step and on a response never upset, and tests/cli/test_qcrit.py a critical charge against plain transients at 0.9 and 1.1 times it. The compositions are not built yet (plan step 11); planned: their run counts in the same stage and a report test that fails on a missing composition record.
    * - R11
      - One Liberty pass took about 44 minutes on 2 cores before batching, the study issue held four tools, and the release issue held about five hours of flow time, none of which fits a three-hour issue.
      - high

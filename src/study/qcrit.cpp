@@ -513,7 +513,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
         continue;
       }
       const auto &criterion = subset[best].criteria[c];
-      entry[key] = {{"outcome", outcome_name(criterion.outcome)}, {"state", subset[best].state}};
+      entry[key] = {{"outcome", outcome_name(criterion.outcome)}, {"node", subset[best].node}, {"state", subset[best].state}};
       if (criterion.outcome == ChargeSearch::Outcome::critical) entry[key]["critical_fc"] = criterion.critical_c * 1e15;
     }
     return entry;

@@ -82,9 +82,12 @@ const nlohmann::json *find_criterion(const nlohmann::json &strike, const std::st
   return nullptr;
 }
 
-std::string least_text(const nlohmann::json &least, const std::string &path) {
+// with_node names the node as well as the state
+std::string least_text(const nlohmann::json &least, const std::string &path, bool with_node = false) {
   if (!least.contains("critical_fc")) return get<std::string>(least, "outcome", path);
-  return fc(least.at("critical_fc").get<double>()) + " in " + get<std::string>(least, "state", path);
+  return fc(least.at("critical_fc").get<double>()) + ", " +
+         (with_node ? get<std::string>(least, "node", path) + " in " : std::string("in ")) +
+         get<std::string>(least, "state", path);
 }
 
 // a strike that no diffusion of the node collects cannot come from a particle
@@ -191,8 +194,8 @@ std::string qcrit_doc(const std::vector<std::string> &run_folders, const std::ve
   for (const auto &run : runs) {
     const auto &r = run.record;
     const auto &least = field(r, "cell_least", run.path);
-    std::string half = least_text(field(least, "half", run.path), run.path);
-    std::string far = least.contains("far_band") ? least_text(least.at("far_band"), run.path) : "(full swing)";
+    std::string half = least_text(field(least, "half", run.path), run.path, true);
+    std::string far = least.contains("far_band") ? least_text(least.at("far_band"), run.path, true) : "(full swing)";
     d << "| " << r.at("cell").get<std::string>() << " | " << r.at("corner").get<std::string>() << " | " << half
       << " | " << far << " | " << r.at("strikes").size() << " | " << get<int>(r, "transients", run.path) << " | "
       << get<int>(r, "sessions", run.path) << " |\n";
@@ -256,7 +259,15 @@ std::string qcrit_doc(const std::vector<std::string> &run_folders, const std::ve
       const auto a = get<std::string>(pair, "a", s.path), b = get<std::string>(pair, "b", s.path);
       char distance[32];
       std::snprintf(distance, sizeof distance, "%.3f um", get<double>(pair, "distance_um", s.path));
+      bool struck_a = false, struck_b = false;
+      for (const Run *run : of_cell)
+        for (const auto &node : run->record.at("nodes")) {
+          struck_a = struck_a || node.at("name") == a;
+          struck_b = struck_b || node.at("name") == b;
+        }
       std::string states;
+      if (!struck_a && !struck_b) states = "not struck (supplies)";
+      else if (!struck_a || !struck_b) states = "not struck (" + (struck_a ? b : a) + " is a supply)";
       for (const Run *run : of_cell) {
         const auto both = both_sensitive(sensitive_states(run->record), a, b);
         if (both.empty()) continue;

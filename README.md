@@ -151,6 +151,25 @@ The inputs and CLK reach the cell through kit sg13g2_inv_1 cells, each fed by an
 
 doc/bridging.md gives the thresholds. At typ_1p20V_25C most bridges of hr_chk1of4_x1 are detected up to 3 to 7 kOhm, below the 16 to 18 kOhm of Table II, and just above each threshold there is a range of resistances that escapes, where a read sits inside the flop's band. CLK to Q is not detected at any resistance up to 1 kOhm and escapes there, the case of design review R15, because Q follows CLK and reads the code pair (0,1) on every word. The test set of hr_chk2of4_x1 (1100 and 0011) never drives X1 against X2 or X3 against X4, so those bridges are not detected at 1 Ohm and escape on non-code words. A bridge from an input to CLK is not detected either, but the cell stays code-disjoint.
 
+## Critical charge and spacing
+
+`hrcells qcrit --cell CELL --corner CORNER --dir DIR` strikes every node of the extracted cell that owns a diffusion, the supplies aside, with a double-exponential current pulse. The rise and fall time constants are 20 ps and 500 ps, the defaults of ngspice's seegen code model. Each node is struck in every state the cell can hold, which is every input word of hr_maj3_x1 and, for a ratioed cell, the weights W = 0 to n with CLK low and high, since the stage is symmetric in its inputs. The polarity is the one that moves the node away from its level at the operating point. The least charge that carries the output past 50% of VDD is found by geometric bisection between 0.1 fC and 1000 fC, ten steps after a run at the ceiling (0.9% resolution), and a strike that the ceiling does not upset is reported as not upset. For a ratioed cell a second search gives the charge that carries the output past the far edge of the sg13g2_dfrbp_1 D-input band, because the flop reads the band and not 50%. The output drives four sg13g2_inv_1 inputs and, behind a ratioed cell, the D input of the flop.
+
+One ngspice session finds the levels of every state, one more measures the flop's band, and every search of the cell and corner then runs in a single session, with the bisection written in ngspice's control language. hrcells replays each search from the rows that the session prints and stops if a charge differs from the one it would have chosen or a row cannot be read. `--node` and `--state` limit a run to one strike, and `--charge FC` with them runs one plain transient and prints whether it upsets the output and the charge that the source delivered.
+
+`hrcells spacing --cell CELL --out FILE` measures the least edge-to-edge distance between the diffusions of every pair of nets of the drawn cell. The recipes draw each diffusion strip as one Activ piece per region, which carries its net, and one piece without a net under each gate, so the spacing needs no read-back of the GDS. tests/readback/test_spacing_gds.py compares the distances with klayout.db on the GDS.
+
+`make study` runs both on the four cells at both corners and writes doc/qcrit.md, which also lists for each pair of nets the states in which both are sensitive. The least charges, from `make study` at commit QCRIT_COMMIT:
+
+| cell | to 50%, typ_1p20V_25C | to 50%, slow_1p08V_125C | past the far band edge, typ | past the far band edge, slow |
+|---|---|---|---|---|
+| hr_maj3_x1 | 66.71 fC (n1, 001) | 42.94 fC (n2, 010) | none, full swing | none, full swing |
+| hr_thr2of3_x1 | 68.54 fC (Y, w2_clk0) | 49.58 fC (Y, w3_clk0) | 109 fC (Y, w2_clk0) | 69.77 fC (Y, w2_clk1) |
+| hr_chk1of4_x1 | 82.79 fC (Q, w1_clk0) | 53.28 fC (Q, w2_clk0) | 111.1 fC (Q, w1_clk0) | 69.77 fC (Q, w2_clk0) |
+| hr_chk2of4_x1 | 69.16 fC (Q, w2_clk0) | 49.58 fC (Q, w3_clk0) | 109.2 fC (Q, w2_clk0) | 70.14 fC (Q, w2_clk1) |
+
+The ratioed cells have a single struck node, their output, so no pair of nodes can be upset together. hr_maj3_x1 has six, and its least charge lies at the internal nodes n1 and n2, on the same order as the outputs of the ratioed cells. Behind the flop, a ratioed output needs 31% to 59% more charge than the 50% criterion gives.
+
 ## Using the cells in an ORFS design
 
 A design on the ihp-sg13g2 platform of OpenROAD-flow-scripts takes the cells with the lines below in its config.mk. HR_ROOT is the folder of this project. The LEF and Liberty are the committed views, and the GDS must first be drawn with `make gds` because it is not committed.
@@ -266,7 +285,7 @@ CI runs .ci/run, which installs the packages, runs `make lib verilog`, `make blo
 | src/sizing/ | KP and Vt, relations (5) to (7), the flop's input band, simulated stage levels |
 | src/window/ | the window bench of the ratioed cells |
 | src/block/ | pathsim, the worst path of the block in ngspice |
-| src/study/ | the fault study: test set, role finder, fault models, classifier, the fault harness, the bridging sweep and their documents |
+| src/study/ | the fault study: test set, role finder, fault models, classifier, the fault harness, the bridging sweep, the strike and critical-charge search, the diffusion spacing and their documents |
 | src/hrcells.cpp | command line |
 | cells/NAME/ | NAME.cdl (the schematic) and NAME.toml (ports and Liberty function) |
 | tech/ | sg13g2_row.toml, the row template |
