@@ -140,6 +140,12 @@ double parse_number(const std::string &text, const std::string &what) {
   return *value;
 }
 
+std::string volts_text(double volts) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.3f V", volts);
+  return text;
+}
+
 std::string fmt_um(Coord nm) {
   char buf[64];
   std::snprintf(buf, sizeof buf, "%.3f", double(nm) / 1000.0);

@@ -81,6 +81,8 @@ std::vector<Rect> merge_shapes(const std::vector<const Shape *> &shapes);
 double area_um2(const std::vector<Rect> &merged);
 
 std::string fmt_um(Coord nm);
+// a level in messages and tables, "0.535 V"
+std::string volts_text(double volts);
 std::string lowercase(std::string text);
 
 // The finite number that all of text spells, or none

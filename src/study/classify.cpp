@@ -12,12 +12,6 @@ namespace hr {
 
 namespace {
 
-std::string volts_text(double volts) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.3f V", volts);
-  return text;
-}
-
 struct Pair {
   const WordReads *reads = nullptr;
   Level low = Level::unsafe, high = Level::unsafe;

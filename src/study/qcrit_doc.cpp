@@ -8,6 +8,7 @@
 
 #include "geom/geom.hpp"
 #include "geom/rules.hpp"
+#include "study/strike.hpp"
 
 namespace fs = std::filesystem;
 
@@ -15,17 +16,7 @@ namespace hr {
 
 namespace {
 
-std::string fc(double charge_fc) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.4g fC", charge_fc);
-  return text;
-}
-
-std::string volts(double v) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.3f V", v);
-  return text;
-}
+std::string fc(double charge_fc) { return charge_text(charge_fc * 1e-15); }
 
 // a field that must be there, named with its file in the error
 const nlohmann::json &field(const nlohmann::json &record, const std::string &key, const std::string &path) {
@@ -221,8 +212,8 @@ std::string qcrit_doc(const std::vector<std::string> &run_folders, const std::ve
         << " sessions. Load: " << get<std::string>(r, "load", run->path) << ".";
       if (ratioed) {
         const auto &band = field(r, "band", run->path);
-        d << " The flop's band is " << volts(get<double>(band, "vil", run->path)) << " to "
-          << volts(get<double>(band, "vih", run->path)) << ".";
+        d << " The flop's band is " << volts_text(get<double>(band, "vil", run->path)) << " to "
+          << volts_text(get<double>(band, "vih", run->path)) << ".";
       }
       d << "\n\n| node | diffusion | least charge to 50% |" << (ratioed ? " least far-band charge |" : "") << "\n|---|---|---|"
         << (ratioed ? "---|" : "") << "\n";
@@ -238,8 +229,8 @@ std::string qcrit_doc(const std::vector<std::string> &run_folders, const std::ve
         const auto *half = find_criterion(strike, "50%");
         if (!half) throw Error(run->path + ": a strike has no 50% criterion");
         d << "| " << strike.at("node").get<std::string>() << " | " << strike.at("state_text").get<std::string>() << " | "
-          << volts(get<double>(strike, "node_level_v", run->path)) << " | "
-          << volts(get<double>(strike, "output_level_v", run->path)) << " | pulls "
+          << volts_text(get<double>(strike, "node_level_v", run->path)) << " | "
+          << volts_text(get<double>(strike, "output_level_v", run->path)) << " | pulls "
           << strike.at("polarity").get<std::string>() << collected(strike, kinds, run->path) << " | "
           << result_text(*half, run->path) << " |";
         if (ratioed) {
