@@ -159,7 +159,7 @@ One ngspice session finds the levels of every state, one more measures the flop'
 
 `hrcells spacing --cell CELL --out FILE` measures the least edge-to-edge distance between the diffusions of every pair of nets of the drawn cell. The recipes draw each diffusion strip as one Activ piece per region, which carries its net, and one piece without a net under each gate, so the spacing needs no read-back of the GDS. tests/readback/test_spacing_gds.py compares the distances with klayout.db on the GDS.
 
-`make study` runs both on the four cells at both corners and writes doc/qcrit.md, which also lists for each pair of nets the states in which both are sensitive. The least charges, from `make study` in .ci/run on a fresh clone of commit 03b4178, where the rebuilt check held doc/qcrit.md equal to the committed one:
+`make study` runs both on the four cells at both corners, into build/study/qcrit/CELL_CORNER/ and build/study/spacing/, and writes doc/qcrit.md from the records (`hrcells qcrit-doc`), which also lists for each pair of nets the states in which both are sensitive. The least charges, from `make study` in .ci/run on a fresh clone of commit 03b4178, where the rebuilt check held doc/qcrit.md equal to the committed one:
 
 | cell | to 50%, typ_1p20V_25C | to 50%, slow_1p08V_125C | past the far band edge, typ | past the far band edge, slow |
 |---|---|---|---|---|
@@ -268,9 +268,9 @@ On a fresh machine two commands set everything up:
 
 klayout.db and NumPy come with $PYTHON_EXE. gdstk, klayout.db and NumPy are used in tests only.
 
-Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, and the datasheets into doc/datasheets/, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
+Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, the datasheets into doc/datasheets/, and the study documents (doc/faults.md, doc/bridging.md and doc/qcrit.md) into doc/, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
 
-CI runs .ci/run, which installs the packages, runs `make lib verilog`, `make block`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
+CI runs .ci/run, which installs the packages, builds the program with `make tool`, runs `make lib verilog`, `make block`, `make study`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
 
 ## Repository
 
@@ -317,19 +317,20 @@ The gds and lef figures are whole processes that load the kit's layer map and ru
 
 ## CI stage times
 
-.ci/run on a fresh clone of commit c467337, held to two cores with `taskset -c 2,3`, took 1520 s in all:
+.ci/run on a fresh clone of commit 0af1641, held to two cores with `taskset -c 2,3`, took 1650 s in all:
 
 | stage | time |
 |---|---|
 | packages | 0 s |
-| liberty (`make lib verilog`, with the build of the program: hr_maj3_x1 in 13 sessions and 257 transients at each corner, 55 s at typ_1p20V_25C and 59 s at slow_1p08V_125C; the three ratioed cells in 81 sessions and 859 transients at typ, 158 s, and 80 sessions and 810 transients at slow, 148 s) | 508 s |
-| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 87 s |
-| study (`make study`: `hrcells faults` on both checkers at both corners, 29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1; `hrcells bridge` on both at both corners, 13 sessions a run with 240 transients for hr_chk1of4_x1 and 230 for hr_chk2of4_x1, 67 s to 70 s a run; `hrcells qcrit` on the four cells at both corners, two runs at a time, 78 s for all eight: 48 strikes, 338 transients and 2 sessions a run for hr_maj3_x1, 14 s, and 8 or 10 strikes, 168 or 210 transients and 3 sessions a run for the ratioed cells, 18 s to 23 s; `hrcells spacing` on the four cells; doc/faults.md, doc/bridging.md and doc/qcrit.md) | 392 s |
-| test (unit and pytest tests) | 194 s |
-| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 339 s |
+| build (`make tool`) | 83 s |
+| liberty (`make lib verilog`: hr_maj3_x1 in 13 sessions and 257 transients at each corner, 49 s at typ_1p20V_25C and 53 s at slow_1p08V_125C; the three ratioed cells in 81 sessions and 859 transients at typ, 151 s, and 80 sessions and 810 transients at slow, 152 s) | 408 s |
+| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 86 s |
+| study (`make study`: `hrcells faults` on both checkers at both corners, 29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1; `hrcells bridge` on both at both corners, 13 sessions a run with 240 transients for hr_chk1of4_x1 and 230 for hr_chk2of4_x1, 73 s to 78 s a run; `hrcells qcrit` on the four cells at both corners, two runs at a time, 91 s for all eight: 48 strikes, 338 transients and 2 sessions a run for hr_maj3_x1, 16 s, and 8 or 10 strikes, 168 or 210 transients and 3 sessions a run for the ratioed cells, 21 s to 27 s; `hrcells spacing` on the four cells; doc/faults.md, doc/bridging.md and doc/qcrit.md) | 437 s |
+| test (unit and pytest tests) | 232 s |
+| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 404 s |
 
-The liberty stage ran over its 8-minute budget in this run. Its work is the same as at commit 97ec4b7, where it took 454 s on the same two cores, and the char runs themselves took 419 s here against 385 s there, so the machine was about 9% slower. signoff/pending holds the row until the stage is back inside its budget.
+Until commit c467337 the liberty stage also built the program. There it took 508 s on the same two cores, over its budget of 8 minutes. A fresh build of hrcells alone with `cmake --build -j2`, held to two cores, took 105 s at commit eb18903 against 72 s at commit 97ec4b7. The build now has a stage of its own, as the first row of the plan's budget counts it. The same stages vary by about 10% from run to run on this machine: the study stage took 392 s at commit c467337 with the same work.
 
 ## Pending
 
-signoff/pending holds one row for every item that is unmet or not built yet, a key followed by two or more spaces and a plain reason. Keys of the form hrcells:CHECK or hrcells:CHECK:ITEM name signoff's own checks, and the others (cell:, release:, view:, study:, fault:, corner:, review:, ci:) are our own. CI prints the file on every run. No release is made while it holds a row.
+signoff/pending holds one row for every item that is unmet or not built yet, a key followed by two or more spaces and a plain reason. Keys of the form hrcells:CHECK or hrcells:CHECK:ITEM name signoff's own checks, and the others (cell:, release:, view:, study:, fault:, corner:, review:) are our own. CI prints the file on every run. No release is made while it holds a row.
