@@ -296,9 +296,7 @@ int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
       throw Error("the library has unequal rise and fall thresholds (" + key + "), which char does not handle");
   }
 
-  const std::string header_file = (fs::absolute(o.run_dir) / corner.name / "header.spice").string();
-  fs::create_directories(fs::path(header_file).parent_path());
-  write_file_atomic(header_file, kit.header(corner));
+  const std::string header_file = kit.write_header(corner, (fs::path(o.run_dir) / corner.name).string());
 
   // cells and their arcs
   std::vector<CellWork> work;

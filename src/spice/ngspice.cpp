@@ -16,6 +16,7 @@
 #include <thread>
 #include <toml++/toml.hpp>
 
+#include "geom/gds.hpp"
 #include "geom/geom.hpp"
 
 namespace fs = std::filesystem;
@@ -88,6 +89,13 @@ std::string SpiceKit::header(const Corner &corner) const {
       << ".temp " << corner.temp << "\n"
       << ".options tnom=" << corner.temp << "\n";
   return out.str();
+}
+
+std::string SpiceKit::write_header(const Corner &corner, const std::string &folder) const {
+  fs::create_directories(folder);
+  const std::string path = (fs::absolute(folder) / "header.spice").string();
+  write_file_atomic(path, header(corner));
+  return path;
 }
 
 static std::string slurp(const std::string &path) {

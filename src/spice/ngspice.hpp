@@ -27,6 +27,8 @@ struct SpiceKit {
   void require_files() const;
   // model include and temperature for a corner
   std::string header(const Corner &corner) const;
+  // the header written as header.spice in folder, which is made; returns its absolute path
+  std::string write_header(const Corner &corner, const std::string &folder) const;
 };
 
 // a bench's input: the option when given, else the variable that signoff sets

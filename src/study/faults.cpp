@@ -13,6 +13,7 @@
 #include "geom/geom.hpp"
 #include "netlist/cdl.hpp"
 #include "netlist/spice.hpp"
+#include "sizing/sizing.hpp"
 #include "spice/ngspice.hpp"
 
 namespace fs = std::filesystem;
@@ -165,8 +166,7 @@ CheckerBench prepare_checker(const FaultOptions &o, const std::string &subcomman
     const auto corners = read_corners(o.spec);
     const Corner &corner = find_corner(corners, o.corner);
     bench.corner = corner.name;
-    bench.header = (fs::absolute(bench.dir) / "header.spice").string();
-    write_file_atomic(bench.header, kit.header(corner));
+    bench.header = kit.write_header(corner, bench.dir);
     bench.vdd = corner.vdd;
   } else {
     bench.header = fs::absolute(bench_input(o.header, "SIGNOFF_HEADER", "--header")).string();
@@ -240,8 +240,7 @@ std::string checker_deck(const CheckerBench &bench, const FaultCase &fault, cons
   for (const auto &line : extra) d << line << "\n";
 
   // The output drives the D input of a flop whose master is transparent, as the sampler sees it.
-  d << "Vflop_clk flop_clk 0 0\nVflop_rb flop_rb 0 " << bench.vdd << "\n"
-    << "Xload load_q load_qn flop_clk out flop_rb vdd 0 sg13g2_dfrbp_1\n";
+  d << sampler_lines("load", "out", bench.vdd);
   if (with_band)
     d << "Vband_d band_d 0 0\nXband band_q band_qn flop_clk band_d flop_rb vdd 0 sg13g2_dfrbp_1\n";
 

@@ -127,8 +127,7 @@ std::string circuit(const Bench &b, bool strikes) {
   // four inverter inputs, and the sampling flop's D input behind a ratioed cell
   for (int k = 1; k <= 4; ++k) d << "Xload_" << k << " load_" << k << " out vdd 0 sg13g2_inv_1\n";
   if (b.description.ratioed)
-    d << "Vflop_clk flop_clk 0 0\nVflop_rb flop_rb 0 " << b.corner.vdd << "\n"
-      << "Xflop flop_q flop_qn flop_clk out flop_rb vdd 0 sg13g2_dfrbp_1\n";
+    d << sampler_lines("flop", "out", b.corner.vdd);
   if (strikes)
     for (std::size_t k = 0; k < b.nodes.size(); ++k) d << strike_source(std::to_string(k), b.nodes[k].net, b.pulse) << "\n";
   return d.str();
@@ -291,8 +290,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   b.dir = o.dir;
   fs::create_directories(b.dir);
   SpiceKit kit{o.kit_root};
-  b.header = (fs::absolute(b.dir) / "header.spice").string();
-  write_file_atomic(b.header, kit.header(b.corner));
+  b.header = kit.write_header(b.corner, b.dir);
   if (!fs::is_regular_file(o.netlist)) throw Error("cell " + o.cell + ": netlist " + o.netlist + " does not exist");
   b.netlist = fs::absolute(o.netlist).string();
   b.command = "hrcells qcrit --cell " + o.cell + " --corner " + o.corner + " --netlist " + o.netlist;

@@ -14,6 +14,7 @@
 #include "geom/geom.hpp"
 #include "netlist/cdl.hpp"
 #include "netlist/spice.hpp"
+#include "sizing/sizing.hpp"
 #include "spice/ngspice.hpp"
 
 namespace fs = std::filesystem;
@@ -137,8 +138,7 @@ int run_window(const WindowOptions &o, std::ostream &out, std::ostream &err) {
   d << " " << o.cell << "\n";
 
   // flop with CLK low, so the master is transparent and D sees its loaded first stage
-  d << "Vflop_clk flop_clk 0 0\nVflop_rb flop_rb 0 " << vdd << "\nVflop_d flop_d 0 0\n"
-    << "Xflop flop_q flop_qn flop_clk flop_d flop_rb vdd 0 sg13g2_dfrbp_1\n";
+  d << sampler_lines("flop", "flop_d", vdd) << "Vflop_d flop_d 0 0\n";
 
   d << ".control\nset num_threads=1\n";
   for (std::size_t r = 0; r < reads.size(); ++r) {
