@@ -148,7 +148,7 @@ BRIDGE_RUNS := $(foreach cell,$(CHECKERS),$(foreach corner,$(CORNERS),build/stud
 QCRIT_RUNS := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/study/qcrit/$(cell)_$(corner)))
 QCRIT_RECORDS := $(QCRIT_RUNS:%=%/qcrit.json)
 SPACING := $(CELLS:%=build/study/spacing/%.json)
-STUDY_DOCS := build/doc/faults.md build/doc/bridging.md build/doc/qcrit.md
+STUDY_DOCS := build/doc/faults.md build/doc/bridging.md build/doc/qcrit.md build/doc/comparison.md
 
 build/doc/faults.md: $(CHECKERS:%=build/extracted/%.spice) $(foreach cell,$(CHECKERS),cells/$(cell)/$(cell).toml) \
         tests/fixtures/paper_fault_classes.toml signoff/hrcells.limits.toml $(HRCELLS)
@@ -205,7 +205,70 @@ build/doc/qcrit.md: $(EXTRACTED) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).t
 	    echo "hrcells qcrit: $(words $(QCRIT_RECORDS)) runs in $$((SECONDS - start)) s on $$(nproc) cores"
 	$(HRCELLS) qcrit-doc $(QCRIT_RUNS:%=--run %) $(SPACING:%=--spacing %) --out $@
 
-study: $(STUDY_DOCS)
+# Kit compositions of each cell's function (hrcells compose), their kit cells extracted by signoff,
+# and one bench of delay, energy and static current per cell or composition and corner. The
+# compositions' critical charge runs with our cells' searches, strikes pruned by the logic pass.
+COMPOSE_DIRS := $(CELLS:%=build/study/compose/%)
+COMPOSITIONS := $(COMPOSE_DIRS:%=%/composition.json)
+KIT_NETLISTS := build/study/compose/kit
+SUBJECTS := cell composition
+MEASURE_RUNS := $(foreach cell,$(CELLS),$(foreach subject,$(SUBJECTS),$(foreach corner,$(CORNERS),build/study/measure/$(cell)_$(subject)_$(corner))))
+MEASURE_RECORDS := $(MEASURE_RUNS:%=%/measure.json)
+COMPOSITION_QCRIT := $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),build/study/qcrit/$(cell)_composition_$(corner)/qcrit.json))
+BLOCK_PERIOD := $(shell sed -n 's/^set clk_period //p' block/hr_block.sdc)
+liberty_of = build/lib/hr_cells_$(if $(filter $(1),$(RATIOED)),ratioed_)typ_1p20V_25C.lib
+
+build/study/compose/%/composition.json: $$(call liberty_of,$$*) cells/$$*/$$*.toml $(HRCELLS)
+	rm -rf $(@D)
+	$(HRCELLS) compose --cell $* --from $(call liberty_of,$*) --dir $(@D) | sed 's/^/hrcells compose $*: /'
+
+$(KIT_NETLISTS)/extracted.txt: $(COMPOSITIONS)
+	rm -rf $(KIT_NETLISTS)
+	mkdir -p $(KIT_NETLISTS)
+	sort -u $(COMPOSE_DIRS:%=%/cells.txt) > $(KIT_NETLISTS)/cells.txt
+	signoff extract $(SIGNOFF_CONFIG) $$(cat $(KIT_NETLISTS)/cells.txt) --to $(KIT_NETLISTS) \
+	    --out build/study/compose/extract > $(KIT_NETLISTS)/extract.log 2>&1 || { cat $(KIT_NETLISTS)/extract.log; exit 1; }
+	for cell in $$(cat $(KIT_NETLISTS)/cells.txt); do test -s $(KIT_NETLISTS)/$$cell.spice; done
+	cp $(KIT_NETLISTS)/cells.txt $@
+
+define measure_run
+build/study/measure/$(1)_$(2)_$(3)/measure.json: build/extracted/$(1).spice build/lef/$(1).lef cells/$(1)/$(1).toml \
+        cells/$(1)/$(1).cdl block/hr_block.sdc signoff/hrcells.limits.toml $(HRCELLS) \
+        $(if $(filter composition,$(2)),build/study/compose/$(1)/composition.json $(KIT_NETLISTS)/extracted.txt)
+	rm -rf build/study/measure/$(1)_$(2)_$(3)
+	mkdir -p build/study/measure
+	$(HRCELLS) measure --cell $(1) --corner $(3) --period $(BLOCK_PERIOD) --jobs 1 --dir build/study/measure/$(1)_$(2)_$(3) \
+	    $(if $(filter composition,$(2)),--composition build/study/compose/$(1)/composition.json --kit-netlists $(KIT_NETLISTS)) \
+	    > build/study/measure_$(1)_$(2)_$(3).txt 2> build/study/measure_$(1)_$(2)_$(3).log || \
+	    { cat build/study/measure_$(1)_$(2)_$(3).log; exit 1; }
+	sed 's/^/hrcells measure $(1) $(2) $(3): /' build/study/measure_$(1)_$(2)_$(3).txt
+endef
+$(foreach cell,$(CELLS),$(foreach subject,$(SUBJECTS),$(foreach corner,$(CORNERS),$(eval $(call measure_run,$(cell),$(subject),$(corner))))))
+
+define composition_qcrit_run
+build/study/qcrit/$(1)_composition_$(2)/qcrit.json: build/study/compose/$(1)/composition.json $(KIT_NETLISTS)/extracted.txt \
+        cells/$(1)/$(1).toml cells/$(1)/$(1).cdl signoff/hrcells.limits.toml $(HRCELLS)
+	rm -rf build/study/qcrit/$(1)_composition_$(2)
+	mkdir -p build/study/qcrit
+	$(HRCELLS) qcrit --cell $(1) --corner $(2) --composition build/study/compose/$(1)/composition.json \
+	    --kit-netlists $(KIT_NETLISTS) --jobs 1 --dir build/study/qcrit/$(1)_composition_$(2) \
+	    > build/study/qcrit_$(1)_composition_$(2).txt 2> build/study/qcrit_$(1)_composition_$(2).log || \
+	    { cat build/study/qcrit_$(1)_composition_$(2).log; exit 1; }
+	sed 's/^/hrcells qcrit $(1) composition $(2): /' build/study/qcrit_$(1)_composition_$(2).txt
+endef
+$(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call composition_qcrit_run,$(cell),$(corner)))))
+
+# The benches run side by side, one session per core; the report reads their records only.
+build/doc/comparison.md: $(COMPOSITIONS) build/doc/qcrit.md build/doc/faults.md build/doc/bridging.md \
+        tests/fixtures/paper_table3.toml $(HRCELLS)
+	start=$$SECONDS; $(MAKE) --no-print-directory -j$$(nproc) $(MEASURE_RECORDS) $(COMPOSITION_QCRIT); \
+	    echo "hrcells measure and composition qcrit: $(words $(MEASURE_RECORDS) $(COMPOSITION_QCRIT)) runs in $$((SECONDS - start)) s on $$(nproc) cores"
+	$(HRCELLS) report $(CELLS:%=--cell %) $(CORNERS:%=--corner %) --study build/study --out $@
+
+build/doc/comparison.png: build/doc/comparison.md scripts/comparison_plot.py
+	$(PYTHON_EXE) scripts/comparison_plot.py --out $@ $(MEASURE_RECORDS)
+
+study: $(STUDY_DOCS) build/doc/comparison.png
 
 # Committed views are written here and nowhere else.
 views: lef lib verilog datasheets study

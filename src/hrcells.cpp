@@ -16,6 +16,7 @@
 #include "study/faults.hpp"
 #include "study/faults_doc.hpp"
 #include "study/qcrit.hpp"
+#include "study/measure.hpp"
 #include "study/qcrit_doc.hpp"
 #include "study/spacing.hpp"
 #include "views/datasheet.hpp"
@@ -134,7 +135,24 @@ int main(int argc, char **argv) {
   qcrit_command->add_option("--state", qcrit.state, "this state alone (101, or w2_clk1 for a ratioed cell)");
   auto *qcrit_charge = qcrit_command->add_option("--charge", qcrit.charge_fc,
                                                  "with --node and --state: one transient at this charge, fC");
+  qcrit_command->add_option("--composition", qcrit.composition, "composition.json of hrcells compose: strike the composition");
+  qcrit_command->add_option("--kit-netlists", qcrit.kit_netlists, "folder of the kit cells signoff extracted")->capture_default_str();
   qcrit_command->add_option("--jobs", qcrit.jobs, "ngspice sessions at once (default: the core count)");
+
+  MeasureOptions measuring;
+  auto *measure_command = app.add_subcommand("measure", "delay, energy, static current and area of a cell or its kit composition");
+  measure_command->add_option("--cell", measuring.cell)->required();
+  measure_command->add_option("--corner", measuring.corner, "corner of the specification")->required();
+  measure_command->add_option("--dir", measuring.dir, "run folder")->required();
+  measure_command->add_option("--period", measuring.period_ns, "the block's clock period, ns")->required();
+  auto *measure_netlist = measure_command->add_option("--netlist", measuring.netlist, "extracted netlist (default build/extracted/CELL.spice)");
+  auto *measure_lef = measure_command->add_option("--lef", measuring.lef, "the cell's LEF (default build/lef/CELL.lef)");
+  measure_command->add_option("--composition", measuring.composition, "composition.json of hrcells compose: measure the composition");
+  measure_command->add_option("--kit-netlists", measuring.kit_netlists, "folder of the kit cells signoff extracted")->capture_default_str();
+  measure_command->add_option("--spec", measuring.spec, "specification with the corners")->capture_default_str();
+  measure_command->add_option("--transition", measuring.transition_ps, "input transition between the kit's slew thresholds, ps")->capture_default_str();
+  measure_command->add_option("--hold", measuring.hold_ns, "each word of the energy sequence and edge of an arc, ns (default: the period)");
+  measure_command->add_option("--jobs", measuring.jobs, "ngspice sessions at once (default: the core count)");
 
   std::vector<std::string> qcrit_runs, spacing_records;
   auto *qcrit_doc_command = app.add_subcommand("qcrit-doc", "the critical-charge document from the records of qcrit and spacing");
@@ -236,6 +254,12 @@ int main(int argc, char **argv) {
       qcrit.charge_given = qcrit_charge->count() > 0;
       if (!qcrit_netlist->count()) qcrit.netlist = "build/extracted/" + qcrit.cell + ".spice";
       return run_qcrit(qcrit, std::cout, std::cerr);
+    }
+    if (measure_command->parsed()) {
+      place_kit(measuring);
+      if (!measure_netlist->count()) measuring.netlist = "build/extracted/" + measuring.cell + ".spice";
+      if (!measure_lef->count()) measuring.lef = "build/lef/" + measuring.cell + ".lef";
+      return run_measure(measuring, std::cout, std::cerr);
     }
     if (qcrit_doc_command->parsed()) {
       write_file_atomic(out, qcrit_doc(qcrit_runs, spacing_records));

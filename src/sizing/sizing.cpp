@@ -128,10 +128,11 @@ Job flop_job(const SpiceKit &kit, const Corner &corner, const std::string &name)
   return {name, d.str(), {"transfer.txt"}};
 }
 
-std::string sampler_lines(const std::string &name, const std::string &d_net, double vdd) {
+std::string sampler_lines(const std::string &name, const std::string &d_net, double vdd, const std::string &supply) {
   std::ostringstream d;
   d << "Vflop_clk flop_clk 0 0\nVflop_rb flop_rb 0 " << vdd << "\n"
-    << "X" << name << " " << name << "_q " << name << "_qn flop_clk " << d_net << " flop_rb vdd 0 sg13g2_dfrbp_1\n";
+    << "X" << name << " " << name << "_q " << name << "_qn flop_clk " << d_net << " flop_rb " << supply
+    << " 0 sg13g2_dfrbp_1\n";
   return d.str();
 }
 

@@ -57,7 +57,9 @@ Band unity_gain_band(const std::vector<double> &vin, const std::vector<double> &
 Job flop_job(const SpiceKit &kit, const Corner &corner, const std::string &name);
 // The sampling sg13g2_dfrbp_1 behind a cell, with CLK low so that its master is transparent and D
 // sees the loaded first stage: instance XNAME, outputs NAME_q and NAME_qn, and its CLK and RB sources.
-std::string sampler_lines(const std::string &name, const std::string &d_net, double vdd);
+// The flop runs from supply, so a bench can keep its current apart from the cell's.
+std::string sampler_lines(const std::string &name, const std::string &d_net, double vdd,
+                          const std::string &supply = "vdd");
 Band read_flop_band(const std::string &folder);
 
 // m/(m+1) stage: n parallel inputs, pmm with its gate on VSS, pm1 with its gate on CLK

@@ -8,6 +8,7 @@
 #include <iomanip>
 #include <nlohmann/json.hpp>
 #include <ostream>
+#include <set>
 #include <sstream>
 
 #include "cells/description.hpp"
@@ -18,6 +19,7 @@
 #include "sizing/sizing.hpp"
 #include "spice/ngspice.hpp"
 #include "study/roles.hpp"
+#include "study/subject.hpp"
 
 namespace fs = std::filesystem;
 
@@ -284,69 +286,34 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   if (o.dir.empty()) throw Error("qcrit needs a run folder (--dir)");
 
   Bench b;
-  const fs::path source = fs::path(o.cells_dir) / o.cell;
-  b.description = Description::from_toml((source / (o.cell + ".toml")).string());
   b.corner = find_corner(read_corners(o.spec), o.corner);
   b.dir = o.dir;
   fs::create_directories(b.dir);
   SpiceKit kit{o.kit_root};
   b.header = kit.write_header(b.corner, b.dir);
-  if (!fs::is_regular_file(o.netlist)) throw Error("cell " + o.cell + ": netlist " + o.netlist + " does not exist");
-  b.netlist = fs::absolute(o.netlist).string();
-  b.command = "hrcells qcrit --cell " + o.cell + " --corner " + o.corner + " --netlist " + o.netlist;
-  auto schematic = read_subckt((source / (o.cell + ".cdl")).string(), o.cell);
-  check_ports(b.netlist, o.cell, schematic.ports);
-  check_values(b.netlist, o.cell, read_device_ranges(o.devices));
-  b.cell = read_extracted(b.netlist, o.cell);
+  const auto ranges = read_device_ranges(o.devices);
+  const Subject subject =
+      o.composition.empty()
+          ? cell_subject(o.cells_dir, o.cell, o.netlist, "", ranges)
+          : composition_subject(o.cells_dir, o.cell, o.composition, o.kit_netlists, b.dir, ranges);
+  b.description = subject.description;
+  b.netlist = subject.netlist;
+  b.cell.name = subject.subckt;
+  b.cell.ports = subject.ports;
+  b.command = "hrcells qcrit --cell " + o.cell + " --corner " + o.corner +
+              (subject.composition ? " --composition " + o.composition : " --netlist " + o.netlist);
   b.stdcell = kit.stdcell_spice();
+  b.inputs = subject.inputs;
+  b.output = subject.output;
 
-  // inputs, output and states
-  int ratioed_inputs = 0;
-  if (b.description.ratioed) {
-    const Threshold &th = b.description.threshold;
-    b.inputs = th.inputs;
-    b.inputs.push_back(th.clock);
-    b.output = th.output;
-    ratioed_inputs = th.n;
-  } else {
-    for (const auto &port : b.description.ports) {
-      if (port.direction == "input") b.inputs.push_back(port.name);
-      if (port.direction == "output") {
-        if (!b.output.empty()) throw Error("cell " + o.cell + " has two outputs, and qcrit reads one");
-        b.output = port.name;
-      }
-    }
-    if (b.output.empty()) throw Error("cell " + o.cell + " has no output");
+  // A composition's words are every word of its inputs, pruned below by the logic pass; our ratioed
+  // cells' states go by weight and CLK.
+  b.states = cell_states(b.inputs, subject.description.ratioed && !subject.composition ? subject.description.threshold.n : 0);
+  std::vector<std::string> owners;
+  for (const auto &node : diffusion_nodes(subject)) {
+    b.nodes.push_back({node.name, node.net, node.diffusion});
+    owners.push_back(node.instance);
   }
-  b.states = cell_states(b.inputs, ratioed_inputs);
-
-  // every net that owns a diffusion, but the supplies
-  auto is_supply = [&](const std::string &net) {
-    for (const auto &port : b.description.ports)
-      if (lowercase(port.name) == lowercase(net)) return port.direction == "power" || port.direction == "ground";
-    return false;
-  };
-  for (const auto &t : b.cell.transistors)
-    for (const auto &net : {t.drain, t.source}) {
-      if (is_supply(net)) continue;
-      auto found = std::find_if(b.nodes.begin(), b.nodes.end(), [&](const Node &n) { return n.name == net; });
-      if (found == b.nodes.end()) {
-        const bool port = std::find(b.cell.ports.begin(), b.cell.ports.end(), net) != b.cell.ports.end();
-        if (port && net != b.output)
-          throw Error("cell " + o.cell + ": input " + net + " owns a diffusion, which qcrit does not strike");
-        b.nodes.push_back({net, port ? "out" : "xcell." + lowercase(net), {}});
-        found = b.nodes.end() - 1;
-      }
-      const std::string kind = t.pmos ? "p" : "n";
-      if (std::find(found->diffusion.begin(), found->diffusion.end(), kind) == found->diffusion.end())
-        found->diffusion.push_back(kind);
-    }
-  std::stable_sort(b.nodes.begin(), b.nodes.end(), [&](const Node &x, const Node &y) {
-    const bool xo = x.name == b.output, yo = y.name == b.output;
-    return xo != yo ? xo : x.name < y.name;
-  });
-  if (b.nodes.empty()) throw Error("cell " + o.cell + " has no node that owns a diffusion");
-  for (auto &node : b.nodes) std::sort(node.diffusion.begin(), node.diffusion.end());
 
   // what was asked for
   std::vector<std::size_t> node_set, state_set;
@@ -366,7 +333,10 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   const int workers = workers_for(o.jobs);
   int sessions = 0, transients = 0;
   std::vector<Job> first{{"levels", levels_deck(b), {"levels.txt"}}};
-  if (b.description.ratioed) first.push_back(flop_job(kit, b.corner, "flop"));
+  // The far band is a figure of our ratioed outputs, whose swing sits near it; a composition swings
+  // rail to rail and is searched to 50% alone, though the flop stays in its load.
+  const bool far_band = b.description.ratioed && !subject.composition;
+  if (far_band) first.push_back(flop_job(kit, b.corner, "flop"));
   std::vector<JobResult> done;
   try {
     done = run_jobs(kit, first, runs.string(), workers);
@@ -378,15 +348,39 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
                                 1 + b.nodes.size(), "qcrit levels of " + o.cell,
                                 [&](std::size_t s) { return "state " + b.states[s].text; });
   Band band;
-  if (b.description.ratioed) {
+  if (far_band) {
     band = read_flop_band(done[1].folder);
     if (!(band.vil < b.corner.vdd / 2 && b.corner.vdd / 2 < band.vih))
       throw Error("qcrit " + o.cell + ": 50% of VDD lies outside the flop's band");
   }
 
+  // R16: a node of a composition is struck only in words where flipping the net of its kit cell
+  // reaches the output, and of those in the first word of each state of that kit cell's pins
+  int words_observable = 0;
+  std::set<std::pair<std::size_t, std::size_t>> struck;
+  if (subject.composition) {
+    std::map<std::string, std::set<std::vector<bool>>> seen;
+    std::map<std::string, std::vector<std::size_t>> chosen;
+    for (const auto &instance : subject.parts.instances)
+      for (std::size_t w = 0; w < b.states.size(); ++w) {
+        std::map<std::string, bool> word;
+        for (std::size_t i = 0; i < b.inputs.size(); ++i) word[b.inputs[i]] = b.states[w].levels[i];
+        if (!observable(subject.parts, instance.name, word)) continue;
+        ++words_observable;
+        const auto nets = evaluate(subject.parts, word);
+        std::vector<bool> pins;
+        for (const auto &pin : instance.pins)
+          if (pin.first != instance.output) pins.push_back(nets.at(pin.second));
+        if (seen[instance.name].insert(pins).second) chosen[instance.name].push_back(w);
+      }
+    for (std::size_t k = 0; k < b.nodes.size(); ++k)
+      for (auto w : chosen[owners[k]]) struck.insert({k, w});
+  }
+
   std::vector<Plan> plans;
   for (auto s : state_set)
     for (auto k : node_set) {
+      if (subject.composition && !struck.count({k, s})) continue;
       Plan p;
       p.node = k;
       p.state = s;
@@ -395,9 +389,11 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
       p.output_high = p.output_level > b.corner.vdd / 2;
       p.pull_up = !(p.node_level > b.corner.vdd / 2);
       p.edges.push_back(b.corner.vdd / 2);
-      if (b.description.ratioed) p.edges.push_back(p.output_high ? band.vil : band.vih);
+      if (far_band) p.edges.push_back(p.output_high ? band.vil : band.vih);
       plans.push_back(p);
     }
+  if (plans.empty())
+    throw Error(subject.name + ": no strike asked for can reach the output, by the logic of its kit cells");
   auto describe = [&](const Plan &p) {
     return "node " + b.nodes[p.node].name + " in state " + b.states[p.state].text + " (" + b.states[p.state].name +
            "), pulled " + (p.pull_up ? "up" : "down");
@@ -529,11 +525,13 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   nlohmann::json record = {{"generator", "hrcells qcrit"},
                            {"cell", o.cell},
+                           {"subject", subject.composition ? "composition" : "cell"},
+                           {"name", subject.name},
                            {"corner", b.corner.name},
                            {"command", b.command},
                            {"vdd", b.corner.vdd},
                            {"output", b.output},
-                           {"ratioed", b.description.ratioed},
+                           {"ratioed", far_band},
                            {"pulse", {{"rise_ps", b.pulse.rise_s * 1e12}, {"fall_ps", b.pulse.fall_s * 1e12},
                                       {"delay_ps", b.pulse.delay_s * 1e12}}},
                            {"load", b.description.ratioed ? "four sg13g2_inv_1 inputs and one sg13g2_dfrbp_1 D input"
@@ -548,7 +546,11 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
                            {"cell_least", cell_least},
                            {"sessions", sessions},
                            {"transients", transients}};
-  if (b.description.ratioed) record["band"] = {{"vil", band.vil}, {"vih", band.vih}};
+  if (far_band) record["band"] = {{"vil", band.vil}, {"vih", band.vih}};
+  if (subject.composition) {
+    record["words_observable"] = words_observable;
+    record["strikes_unpruned"] = node_set.size() * state_set.size();
+  }
   for (const auto &node : b.nodes) record["nodes"].push_back({{"name", node.name}, {"diffusion", node.diffusion}});
   for (const auto &state : b.states) record["states"].push_back({{"name", state.name}, {"text", state.text}});
   write_file_atomic((fs::path(b.dir) / "qcrit.json").string(), record.dump(1) + "\n");
@@ -577,6 +579,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
     }
     out << "\n";
   }
+  if (subject.composition) out << "strikes_unpruned = " << node_set.size() * state_set.size() << "\n";
   out << std::fixed << std::setprecision(1) << "strikes = " << plans.size() << "\nsessions = " << sessions
       << "\ntransients = " << transients << "\nseconds = " << seconds << "\n";
   return 0;

@@ -16,6 +16,9 @@ struct QcritOptions {
   std::string devices;
   std::string corner, netlist, dir;
   std::string spec = "signoff/hrcells.limits.toml";
+  // the composition of record composition.json is struck instead, from these kit netlists
+  std::string composition;
+  std::string kit_netlists = "build/study/compose/kit";
   int jobs = 0;
   int steps = 10;
   double floor_fc = 0.1, ceiling_fc = 1000;

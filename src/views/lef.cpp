@@ -2,7 +2,6 @@
 
 #include <cstdio>
 #include <fstream>
-#include <regex>
 #include <set>
 #include <sstream>
 
@@ -69,18 +68,27 @@ std::string lef_library(const std::string &macros) {
          macros + "\nEND LIBRARY\n";
 }
 
-double lef_area(const std::string &path, const std::string &cell) {
-  std::ifstream in(path);
-  if (!in) throw Error("cannot read LEF " + path + " for the area of " + cell);
-  static const std::regex size_re(R"(^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;)");
+double lef_area(const std::string &lef, const std::string &macro) {
+  // the macro's own SIZE: MACRO sg13g2_inv_1 is not MACRO sg13g2_inv_16
+  std::ifstream in(lef);
+  if (!in) throw Error("cannot read LEF " + lef);
   std::string line;
+  int number = 0;
   bool inside = false;
   while (std::getline(in, line)) {
-    if (line.find("MACRO " + cell) != std::string::npos) inside = true;
-    std::smatch m;
-    if (inside && std::regex_search(line, m, size_re)) return std::stod(m[1].str()) * std::stod(m[2].str());
+    ++number;
+    std::istringstream words(line);
+    std::vector<std::string> w;
+    for (std::string word; words >> word;) w.push_back(word);
+    if (w.size() >= 2 && w[0] == "MACRO") inside = w[1] == macro;
+    if (!inside || w.empty() || w[0] != "SIZE") continue;
+    const auto width = w.size() >= 4 ? strict_number(w[1]) : std::nullopt;
+    const auto height = w.size() >= 4 ? strict_number(w[3]) : std::nullopt;
+    if (!width || !height || w[2] != "BY" || !(*width > 0) || !(*height > 0))
+      throw Error(lef + ":" + std::to_string(number) + ": cannot read the SIZE of " + macro + ", '" + line + "'");
+    return *width * *height;
   }
-  throw Error("LEF " + path + " gives no SIZE for " + cell);
+  throw Error(lef + " has no SIZE for macro " + macro);
 }
 
 }  // namespace hr

@@ -22,10 +22,11 @@ if [ "${STAND_IN_FILE:-reads.txt}" = strikes.txt ]; then
   exit 0
 fi
 
-# word 3 of the applied words
-grep -q '^3 ' reads.txt
+# row 3 of reads.txt (the applied words) or of another row file
+file="${STAND_IN_FILE:-reads.txt}"
+grep -q '^3 ' "$file"
 case "$STAND_IN_DAMAGE" in
-  garble) sed -i 's/^3 .*/3 0.8a12 0.1/' reads.txt ;;
-  drop) sed -i '/^3 /d' reads.txt ;;
+  garble) sed -i 's/^3 .*/3 0.8a12 0.1/' "$file" ;;
+  drop) sed -i '/^3 /d' "$file" ;;
   *) echo "stand-in: unknown damage '$STAND_IN_DAMAGE'" >&2; exit 1 ;;
 esac

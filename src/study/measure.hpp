@@ -1,0 +1,54 @@
+// hrcells measure: delay, energy, static current, area and transistor count of one of our cells
+// or of its kit composition, by the same benches at one corner
+#pragma once
+#include <iosfwd>
+#include <string>
+#include <vector>
+
+namespace hr {
+
+struct MeasureOptions {
+  std::string cell;
+  std::string cells_dir = "cells";
+  std::string kit_root;
+  std::string devices;
+  std::string corner, dir;
+  std::string spec = "signoff/hrcells.limits.toml";
+  std::string netlist;  // our cell's extracted netlist
+  std::string lef;      // our cell's LEF
+  // the composition of record composition.json is measured instead, from these kit netlists
+  std::string composition;
+  std::string kit_netlists = "build/study/compose/kit";
+  double period_ns = 0;  // the block's clock period, for the energy per operation
+  double transition_ps = 100;
+  double hold_ns = 0;  // each word of the energy sequence and each edge of an arc; 0 for the period
+  int jobs = 0;
+};
+
+// the words of a cyclic Gray code over bits inputs: word k flips one input of word k - 1, and the
+// first word follows the last
+std::vector<unsigned> gray_sequence(int bits);
+
+struct ArcFigure {
+  std::string pin, state, input_edge, output_edge;
+  double delay_s = 0, band_s = 0;
+};
+// the arc of greatest delay (band: of greatest band time); -1 for none
+int worst_arc(const std::vector<ArcFigure> &arcs, bool band);
+
+// Energy per input transition: the supply energy less the static current's over the held words and
+// less the energy that charged the load on each rise of the output, over the transitions.
+struct EnergyFigures {
+  double supply_j = 0, static_j = 0, load_j = 0;
+  int transitions = 0;
+  double per_transition() const;
+  // with the mean static current drawn over one period
+  double per_operation(double mean_static_a, double vdd, double period_s) const;
+};
+// static_a and output_v of every word of the sequence in its order; load_f charged from vdd
+EnergyFigures energy_figures(double supply_j, const std::vector<double> &static_a,
+                             const std::vector<double> &output_v, double hold_s, double load_f, double vdd);
+
+int run_measure(const MeasureOptions &options, std::ostream &out, std::ostream &err);
+
+}  // namespace hr
