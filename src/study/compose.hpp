@@ -14,6 +14,9 @@ struct ComposeOptions {
   std::string cell;
   std::string cells_dir = "cells";
   std::string kit_root;
+  // our Liberty that holds the cell's function; default: build/lib/hr_cells_typ_1p20V_25C.lib, or
+  // hr_cells_ratioed_typ_1p20V_25C.lib for a ratioed cell
+  std::string from;
   std::string liberty;  // default: the kit's sg13g2_stdcell Liberty at typ_1p20V_25C
   std::string lef;      // default: the kit's sg13g2_stdcell LEF
   std::string dir;      // mapped.v, cells.txt and composition.json
@@ -42,6 +45,26 @@ struct Composition {
   // the net the instance drives
   std::string driven_net(const ComposedInstance &instance) const;
 };
+
+// one instance of Yosys's write_verilog -noattr output, connections in the order written
+struct MappedInstance {
+  std::string name, cell;
+  std::vector<std::pair<std::string, std::string>> pins;  // pin, net
+};
+
+// The one module of a mapped netlist. Nets joined by assign statements carry one name, the port's
+// when the group holds one; an assign from a constant, or one that joins two ports, throws.
+struct MappedNetlist {
+  std::string module;
+  std::vector<std::string> inputs, outputs;  // in the module's port order
+  std::vector<MappedInstance> instances;
+};
+
+MappedNetlist read_mapped_verilog(const std::string &text, const std::string &source);
+
+// A kit Liberty function in our syntax: * and + become & and |, and a postfix ' becomes a leading
+// !, so "!((A1*A2)+B1)" reads "!((A1&A2)|B1)". Throws on anything else.
+std::string kit_function(const std::string &liberty_function);
 
 // Composition of record DIR/composition.json; throws naming the file on a missing or garbled one
 Composition read_composition(const std::string &path);
