@@ -13,6 +13,7 @@
 #include "sizing/size_command.hpp"
 #include "study/bridge.hpp"
 #include "study/bridge_doc.hpp"
+#include "study/compose.hpp"
 #include "study/faults.hpp"
 #include "study/faults_doc.hpp"
 #include "study/qcrit.hpp"
@@ -136,6 +137,17 @@ int main(int argc, char **argv) {
                                                  "with --node and --state: one transient at this charge, fC");
   qcrit_command->add_option("--jobs", qcrit.jobs, "ngspice sessions at once (default: the core count)");
 
+  ComposeOptions compose;
+  auto *compose_command = app.add_subcommand("compose", "a cell's Liberty function mapped onto the kit's cells by Yosys and ABC");
+  compose_command->add_option("--cell", compose.cell)->required();
+  compose_command->add_option("--from", compose.from,
+                              "our Liberty with the cell's function (default: build/lib/hr_cells_typ_1p20V_25C.lib, "
+                              "or hr_cells_ratioed_typ_1p20V_25C.lib for a ratioed cell)");
+  compose_command->add_option("--liberty", compose.liberty, "Liberty to map onto (default: the kit's sg13g2_stdcell at typ_1p20V_25C)");
+  compose_command->add_option("--lef", compose.lef, "LEF of the areas (default: the kit's sg13g2_stdcell.lef)");
+  compose_command->add_option("--dir", compose.dir, "run folder")->required();
+  compose_command->add_option("--yosys", compose.yosys, "Yosys program")->capture_default_str();
+
   std::vector<std::string> qcrit_runs, spacing_records;
   auto *qcrit_doc_command = app.add_subcommand("qcrit-doc", "the critical-charge document from the records of qcrit and spacing");
   qcrit_doc_command->add_option("--run", qcrit_runs, "run folder of hrcells qcrit (repeat, in the document's order)")->required();
@@ -236,6 +248,11 @@ int main(int argc, char **argv) {
       qcrit.charge_given = qcrit_charge->count() > 0;
       if (!qcrit_netlist->count()) qcrit.netlist = "build/extracted/" + qcrit.cell + ".spice";
       return run_qcrit(qcrit, std::cout, std::cerr);
+    }
+    if (compose_command->parsed()) {
+      if (compose.liberty.empty() || compose.lef.empty()) compose.kit_root = kit_root();
+      compose.cells_dir = paths.cells;
+      return run_compose(compose, std::cout, std::cerr);
     }
     if (qcrit_doc_command->parsed()) {
       write_file_atomic(out, qcrit_doc(qcrit_runs, spacing_records));

@@ -1,16 +1,29 @@
 #include "study/compose.hpp"
 
+#include <sys/wait.h>
+
 #include <algorithm>
 #include <cctype>
+#include <cmath>
+#include <cstdlib>
 #include <cstring>
+#include <filesystem>
+#include <fstream>
 #include <functional>
+#include <iomanip>
 #include <nlohmann/json.hpp>
 #include <ostream>
+#include <regex>
 #include <set>
 #include <sstream>
 
+#include "cells/description.hpp"
+#include "geom/gds.hpp"
 #include "geom/geom.hpp"
 #include "geom/rules.hpp"
+#include "views/liberty.hpp"
+
+namespace fs = std::filesystem;
 
 namespace hr {
 
@@ -513,6 +526,415 @@ Composition read_composition(const std::string &path) {
   check_structure(composition, path);
   check_function(composition, function, path);
   return composition;
+}
+
+// hrcells compose
+
+namespace {
+
+struct Script {
+  std::string name, folder, abc;
+};
+
+double rounded_area(double um2) { return std::round(um2 * 1e6) / 1e6; }
+
+std::string area_text(double um2) {
+  std::ostringstream text;
+  text << std::fixed << std::setprecision(2) << um2 << " um2";
+  return text.str();
+}
+
+const std::vector<Script> &scripts() {
+  static const std::vector<Script> list = {
+      {"yosys default", "default", ""},
+      {"dch map", "dch_map", "+strash;dch;map,-a;topo"},
+      {"resyn2 dch map", "resyn2_dch_map",
+       "+strash;balance;rewrite;refactor;balance;rewrite;rewrite,-z;balance;refactor,-z;rewrite,-z;balance;dch;map,-a"},
+  };
+  return list;
+}
+
+struct KitCell {
+  std::vector<std::string> pins;  // in the Liberty's order
+  std::string output, function_text;
+  Function function;
+  double area_um2 = 0;
+};
+
+// SIZE of every macro of a LEF, um2
+std::map<std::string, double> lef_sizes(const std::string &path) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read LEF " + path);
+  static const std::regex macro_re(R"(^\s*MACRO\s+(\S+))"), size_re(R"(^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;)"),
+      end_re(R"(^\s*END\s+(\S+))");
+  std::map<std::string, double> sizes;
+  std::string macro, line;
+  for (int number = 1; std::getline(in, line); ++number) {
+    std::smatch m;
+    if (std::regex_search(line, m, macro_re)) {
+      macro = m[1];
+    } else if (!macro.empty() && std::regex_search(line, m, size_re)) {
+      sizes[macro] = parse_number(m[1], path + ":" + std::to_string(number)) * parse_number(m[2], path + ":" + std::to_string(number));
+    } else if (std::regex_search(line, m, end_re) && m[1] == macro) {
+      macro.clear();
+    }
+  }
+  if (sizes.empty()) throw Error("LEF " + path + " gives the SIZE of no macro");
+  return sizes;
+}
+
+class KitLibrary {
+ public:
+  KitLibrary(const std::string &liberty, const std::string &lef)
+      : liberty_(liberty), lef_(lef), library_(read_liberty(liberty)), sizes_(lef_sizes(lef)) {}
+
+  // a combinational sg13g2_ cell of one output that the Liberty and the LEF both hold
+  const KitCell &cell(const std::string &name) {
+    if (const auto found = cells_.find(name); found != cells_.end()) return found->second;
+    const std::string used = "the mapping uses " + name;
+    if (name.rfind("hr_", 0) == 0)
+      throw Error(used + ", one of our own cells, and a composition holds kit cells alone; Liberty " + liberty_ +
+                  " must not hold ours");
+    if (name.rfind("sg13g2_", 0) != 0) throw Error(used + ", which is no sg13g2_ cell of the kit");
+    const LibertyGroup *group = nullptr;
+    for (const auto *candidate : library_.children("cell"))
+      if (!candidate->names.empty() && candidate->names[0] == name) group = candidate;
+    if (!group) throw Error(used + ", which Liberty " + liberty_ + " does not hold");
+    const auto size = sizes_.find(name);
+    if (size == sizes_.end()) throw Error(used + ", which LEF " + lef_ + " gives no SIZE for");
+    for (const char *kind : {"ff", "latch", "ff_bank", "latch_bank", "statetable"})
+      if (!group->children(kind).empty()) throw Error(used + ", a sequential cell (" + group->where + ")");
+
+    KitCell cell;
+    cell.area_um2 = rounded_area(size->second);
+    std::vector<const LibertyGroup *> outputs;
+    for (const auto *pin : group->children("pin")) {
+      const auto *direction = pin->value("direction");
+      for (const auto &pin_name : pin->names) {
+        if (!direction || (*direction != "input" && *direction != "output"))
+          throw Error(used + ", whose pin " + pin_name + " is no input or output (" + pin->where + ")");
+        cell.pins.push_back(pin_name);
+        if (*direction == "output") {
+          cell.output = pin_name;
+          outputs.push_back(pin);
+        }
+      }
+    }
+    if (outputs.size() != 1)
+      throw Error(used + ", which has " + std::to_string(outputs.size()) + " outputs, and a composition reads cells of one");
+    const auto *text = outputs[0]->value("function");
+    if (!text) throw Error(used + ", whose output " + cell.output + " states no function (" + outputs[0]->where + ")");
+    try {
+      cell.function_text = kit_function(*text);
+      cell.function = Function::parse(cell.output + " = " + cell.function_text);
+    } catch (const Error &e) {
+      throw Error(used + ", whose function cannot be read (" + outputs[0]->where + "): " + e.what());
+    }
+    for (const auto &input : cell.function.inputs())
+      if (input == cell.output || std::find(cell.pins.begin(), cell.pins.end(), input) == cell.pins.end())
+        throw Error(used + ", whose function reads " + input + ", which is no input pin");
+    return cells_.emplace(name, cell).first->second;
+  }
+
+ private:
+  std::string liberty_, lef_;
+  LibertyGroup library_;
+  std::map<std::string, double> sizes_;
+  std::map<std::string, KitCell> cells_;
+};
+
+// The mapped netlist as a composition: instances in topological order, nets renamed n0, n1, ...
+// in the order they are driven. function_texts gets the kit text of each instance's function.
+Composition composed(const MappedNetlist &netlist, const Composition &base, KitLibrary &kit, const std::string &owner,
+                     std::vector<std::string> &function_texts) {
+  if (netlist.module != base.cell) throw Error(owner + ": the mapped module is " + netlist.module + ", not " + base.cell);
+  if (std::set<std::string>(netlist.inputs.begin(), netlist.inputs.end()) !=
+      std::set<std::string>(base.inputs.begin(), base.inputs.end()))
+    throw Error(owner + ": the mapped module's inputs are not those of " + base.cell);
+  if (netlist.outputs != std::vector<std::string>{base.output})
+    throw Error(owner + ": the mapped module's outputs are not " + base.output + " alone");
+
+  // pins in the kit's order, and the net each instance drives
+  std::vector<MappedInstance> instances;
+  std::set<std::string> driven;
+  for (const auto &mapped : netlist.instances) {
+    const auto &cell = kit.cell(mapped.cell);
+    MappedInstance ordered{mapped.name, mapped.cell, {}};
+    for (const auto &pin : cell.pins) {
+      std::vector<std::string> nets;
+      for (const auto &[name, net] : mapped.pins)
+        if (name == pin) nets.push_back(net);
+      if (nets.size() != 1)
+        throw Error(owner + ": instance " + mapped.name + " of " + mapped.cell + " connects pin " + pin + " " +
+                    std::to_string(nets.size()) + " times");
+      ordered.pins.emplace_back(pin, nets[0]);
+      if (pin != cell.output) continue;
+      if (std::find(base.inputs.begin(), base.inputs.end(), nets[0]) != base.inputs.end())
+        throw Error(owner + ": instance " + mapped.name + " drives input " + nets[0]);
+      if (!driven.insert(nets[0]).second) throw Error(owner + ": net " + nets[0] + " is driven twice");
+    }
+    if (ordered.pins.size() != mapped.pins.size())
+      throw Error(owner + ": instance " + mapped.name + " connects a pin that " + mapped.cell + " does not have");
+    instances.push_back(ordered);
+  }
+  if (!driven.count(base.output)) throw Error(owner + ": no instance drives output " + base.output);
+
+  // topological order, the earliest instance in the netlist first among the ready ones
+  std::vector<std::size_t> order;
+  std::vector<bool> placed(instances.size(), false);
+  std::set<std::string> ready(base.inputs.begin(), base.inputs.end()), read;
+  while (order.size() < instances.size()) {
+    bool found = false;
+    for (std::size_t k = 0; k < instances.size() && !found; ++k) {
+      if (placed[k]) continue;
+      const auto &cell = kit.cell(instances[k].cell);
+      bool inputs_ready = true;
+      for (const auto &[pin, net] : instances[k].pins) {
+        if (pin == cell.output) continue;
+        if (!ready.count(net) && !driven.count(net))
+          throw Error(owner + ": net " + net + " of instance " + instances[k].name + " is driven by nothing");
+        inputs_ready = inputs_ready && ready.count(net);
+      }
+      if (!inputs_ready) continue;
+      for (const auto &[pin, net] : instances[k].pins) (pin == cell.output ? ready : read).insert(net);
+      placed[k] = found = true;
+      order.push_back(k);
+    }
+    if (!found) throw Error(owner + ": the mapped netlist has a loop");
+  }
+
+  // names
+  std::map<std::string, std::string> renamed;
+  for (const auto &input : base.inputs) renamed[input] = input;
+  renamed[base.output] = base.output;
+  int next_net = 0;
+  for (const auto k : order) {
+    const auto &cell = kit.cell(instances[k].cell);
+    for (const auto &[pin, net] : instances[k].pins)
+      if (pin == cell.output && net != base.output) {
+        if (!read.count(net)) throw Error(owner + ": instance " + instances[k].name + " drives " + net + ", which nothing reads");
+        renamed[net] = "n" + std::to_string(next_net++);
+      }
+  }
+
+  Composition composition = base;
+  composition.area_um2 = 0;
+  function_texts.clear();
+  for (const auto k : order) {
+    const auto &cell = kit.cell(instances[k].cell);
+    ComposedInstance instance;
+    instance.name = "u" + std::to_string(composition.instances.size());
+    instance.cell = instances[k].cell;
+    for (const auto &[pin, net] : instances[k].pins) instance.pins.emplace_back(pin, renamed.at(net));
+    instance.output = cell.output;
+    instance.function = cell.function;
+    instance.area_um2 = cell.area_um2;
+    composition.area_um2 += cell.area_um2;
+    composition.instances.push_back(instance);
+    function_texts.push_back(cell.output + " = " + cell.function_text);
+  }
+  composition.area_um2 = rounded_area(composition.area_um2);
+  check_structure(composition, owner);
+  return composition;
+}
+
+std::string read_text(const std::string &path, const std::string &what) {
+  std::ifstream in(path);
+  if (!in) throw Error("cannot read " + what + " " + path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+std::string shell_quoted(const std::string &text) {
+  std::string quoted = "'";
+  for (const char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+  return quoted + "'";
+}
+
+// a path inside a Yosys script, where it is double quoted
+std::string script_path(const std::string &path) {
+  const std::string absolute = fs::absolute(path).lexically_normal().string();
+  if (absolute.find_first_of("\"\n") != std::string::npos) throw Error("path " + path + " cannot go into a Yosys script");
+  return "\"" + absolute + "\"";
+}
+
+std::string log_tail(const std::string &path, std::size_t count) {
+  std::ifstream in(path);
+  std::vector<std::string> lines;
+  for (std::string line; std::getline(in, line);)
+    if (line.find_first_not_of(" \t\r") != std::string::npos) lines.push_back(line);
+  if (lines.empty()) return "(the log is empty)";
+  std::string tail;
+  for (std::size_t k = lines.size() > count ? lines.size() - count : 0; k < lines.size(); ++k) tail += "\n  " + lines[k];
+  return tail;
+}
+
+// one Yosys run in its own folder; returns the mapped Verilog
+std::string run_yosys(const ComposeOptions &options, const Script &script, const std::string &module_text,
+                      const std::string &liberty) {
+  const fs::path folder = fs::path(options.dir) / "yosys" / script.folder;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  std::ofstream(folder / "function.v") << module_text;
+  {
+    const std::string lib = script_path(liberty);
+    std::ofstream ys(folder / "script.ys");
+    ys << "read_verilog function.v\nsynth -top " << options.cell << " -flatten\nabc -liberty " << lib;
+    if (!script.abc.empty()) ys << " -script \"" << script.abc << "\"";
+    ys << "\nopt_clean\nwrite_verilog -noattr mapped.v\ntee -o stat.txt stat -liberty " << lib << "\n";
+  }
+  const std::string log = (folder / "yosys.log").string();
+  const std::string command = "cd " + shell_quoted(folder.string()) + " && " + shell_quoted(options.yosys) +
+                              " -s script.ys > yosys.log 2>&1";
+  const int status = std::system(command.c_str());
+  std::string failure;
+  if (status == -1)
+    failure = "could not be started";
+  else if (WIFSIGNALED(status))
+    failure = "was ended by signal " + std::to_string(WTERMSIG(status));
+  else if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
+    failure = "exited with code " + std::to_string(WEXITSTATUS(status));
+  else if (!fs::is_regular_file(folder / "mapped.v"))
+    failure = "wrote no mapped.v";
+  if (!failure.empty())
+    throw Error("yosys run " + script.name + " of " + options.cell + " " + failure + ", see " + log + "; its log ends:" +
+                log_tail(log, 12));
+  return read_text((folder / "mapped.v").string(), "mapped netlist");
+}
+
+void require_file(const std::string &path, const std::string &what) {
+  if (!fs::is_regular_file(path)) throw Error(what + " " + path + " does not exist");
+}
+
+struct Trial {
+  const Script *script = nullptr;
+  std::string mapped;
+  Composition composition;
+  std::vector<std::string> function_texts;
+};
+
+}  // namespace
+
+int run_compose(const ComposeOptions &options, std::ostream &out, std::ostream &) {
+  if (options.cell.empty()) throw Error("compose needs a cell (--cell)");
+  if (options.dir.empty()) throw Error("compose needs a run folder (--dir)");
+  const fs::path toml = fs::path(options.cells_dir) / options.cell / (options.cell + ".toml");
+  if (!fs::is_regular_file(toml)) throw Error("unknown cell " + options.cell + ": there is no " + toml.string());
+  const auto description = Description::from_toml(toml.string());
+  if (description.name != options.cell) throw Error("description " + toml.string() + " names cell " + description.name);
+
+  const fs::path stdcell = fs::path(options.kit_root) / "libs.ref" / "sg13g2_stdcell";
+  const std::string liberty =
+      options.liberty.empty() ? (stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib").string() : options.liberty;
+  const std::string lef = options.lef.empty() ? (stdcell / "lef" / "sg13g2_stdcell.lef").string() : options.lef;
+  const std::string from = !options.from.empty() ? options.from
+                           : description.ratioed ? "build/lib/hr_cells_ratioed_typ_1p20V_25C.lib"
+                                                 : "build/lib/hr_cells_typ_1p20V_25C.lib";
+  require_file(from, "Liberty (--from)");
+  require_file(liberty, "Liberty (--liberty)");
+  require_file(lef, "LEF (--lef)");
+
+  // our function, inputs in the cell's port order
+  Composition base;
+  base.cell = options.cell;
+  const auto our_library = read_liberty(from);
+  const auto &ours = described_cell(our_library, description);
+  base.output = Function::parse(description.function).output();
+  base.function = *ours.child("pin", base.output).value("function");
+  const Function function = Function::parse(base.output + " = " + base.function);
+  for (const auto &port : description.ports)
+    if (port.direction == "input") base.inputs.push_back(port.name);
+
+  std::ostringstream module_text;
+  module_text << "// hrcells compose: the function of " << options.cell << " in " << from << "\nmodule " << options.cell
+              << "(";
+  for (const auto &input : base.inputs) module_text << input << ", ";
+  module_text << base.output << ");\n";
+  for (const auto &input : base.inputs) module_text << "  input " << input << ";\n";
+  module_text << "  output " << base.output << ";\n  assign " << base.output << " = " << function.verilog()
+              << ";\nendmodule\n";
+
+  // stale records would pass for this run's when it stops
+  const fs::path dir(options.dir);
+  fs::create_directories(dir);
+  for (const char *name : {"mapped.v", "cells.txt", "composition.json"}) fs::remove(dir / name);
+
+  KitLibrary kit(liberty, lef);
+  std::vector<Trial> trials;
+  for (const auto &script : scripts()) {
+    Trial trial;
+    trial.script = &script;
+    trial.mapped = run_yosys(options, script, module_text.str(), liberty);
+    const std::string mapped_path = (dir / "yosys" / script.folder / "mapped.v").string();
+    const std::string owner = "the " + script.name + " mapping of " + options.cell + " (" + mapped_path + ")";
+    trial.composition = composed(read_mapped_verilog(trial.mapped, mapped_path), base, kit, owner, trial.function_texts);
+    check_function(trial.composition, function, owner);
+    trials.push_back(trial);
+  }
+  const Trial *best = &trials[0];
+  for (const auto &trial : trials)
+    if (trial.composition.area_um2 < best->composition.area_um2 - 1e-6) best = &trial;
+  const auto &chosen = best->composition;
+
+  // records
+  nlohmann::ordered_json script_list = nlohmann::ordered_json::array();
+  for (const auto &trial : trials)
+    script_list.push_back({{"name", trial.script->name},
+                           {"abc", trial.script->abc},
+                           {"area_um2", trial.composition.area_um2},
+                           {"instances", trial.composition.instances.size()}});
+  nlohmann::ordered_json instance_list = nlohmann::ordered_json::array();
+  std::set<std::string> cells;
+  for (std::size_t k = 0; k < chosen.instances.size(); ++k) {
+    const auto &instance = chosen.instances[k];
+    nlohmann::ordered_json pins = nlohmann::ordered_json::array();
+    for (const auto &[pin, net] : instance.pins) pins.push_back({pin, net});
+    instance_list.push_back({{"name", instance.name},
+                             {"cell", instance.cell},
+                             {"pins", pins},
+                             {"output", instance.output},
+                             {"function", best->function_texts[k]},
+                             {"area_um2", instance.area_um2}});
+    cells.insert(instance.cell);
+  }
+  std::string command = "hrcells compose --cell " + options.cell + " --from " + from;
+  if (!options.liberty.empty()) command += " --liberty " + options.liberty;
+  if (!options.lef.empty()) command += " --lef " + options.lef;
+  command += " --dir " + options.dir;
+  const nlohmann::ordered_json record = {{"generator", "hrcells compose"},
+                                 {"cell", options.cell},
+                                 {"function", base.function},
+                                 {"inputs", base.inputs},
+                                 {"output", base.output},
+                                 {"liberty", fs::absolute(liberty).lexically_normal().string()},
+                                 {"lef", fs::absolute(lef).lexically_normal().string()},
+                                 {"command", command},
+                                 {"scripts", script_list},
+                                 {"chosen", best->script->name},
+                                 {"instances", instance_list},
+                                 {"area_um2", chosen.area_um2},
+                                 {"cells", cells}};
+  std::string cell_lines;
+  for (const auto &cell : cells) cell_lines += cell + "\n";
+  StagedFiles files;
+  files.stage((dir / "mapped.v").string(), best->mapped);
+  files.stage((dir / "cells.txt").string(), cell_lines);
+  files.stage((dir / "composition.json").string(), record.dump(1) + "\n");
+  files.commit();
+
+  // summary
+  out << "compose " << options.cell << ": " << best->script->name << ", " << chosen.instances.size() << " kit cells, "
+      << area_text(chosen.area_um2) << "\n";
+  for (const auto &instance : chosen.instances) {
+    out << instance.name << " " << instance.cell;
+    for (const auto &[pin, net] : instance.pins) out << " " << pin << "=" << net;
+    out << "\n";
+  }
+  for (const auto &trial : trials)
+    out << "script " << trial.script->name << ": " << area_text(trial.composition.area_um2) << ", "
+        << trial.composition.instances.size() << " kit cells\n";
+  return 0;
 }
 
 }  // namespace hr
