@@ -204,11 +204,12 @@ std::string energy_deck(const Bench &b, const std::vector<unsigned> &sequence, d
     << "tran 1p " << number(stop) << " 0 " << number(b.ramp_s / 12) << "\n"
     << "meas tran charge integ vdd#branch from=" << number(t1) << " to=" << number(stop) << "\n"
     << "echo \"0 $&charge\" >> energy.txt\n";
-  // the settled current of each word, read just before the next word comes
-  const double before = std::min(20e-12, hold_s / 10);
+  // The settled current of each word is its mean over the last quarter of its hold, because the
+  // trapezoidal rule rings by a few uA around a flat supply current.
   for (std::size_t k = 0; k < sequence.size(); ++k) {
-    const double at = k == 0 ? stop - before : t1 + k * hold_s - before;
-    d << "meas tran settled find vdd#branch at=" << number(at) << "\necho \"" << k << " $&settled\" >> settled.txt\n";
+    const double end = k == 0 ? stop : t1 + k * hold_s;
+    d << "meas tran settled avg vdd#branch from=" << number(end - hold_s / 4) << " to=" << number(end) << "\necho \"" << k
+      << " $&settled\" >> settled.txt\n";
   }
   d << ".endc\n.end\n";
   return d.str();
@@ -376,17 +377,17 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   const int worst_band = s.description.ratioed ? worst_arc(arcs, true) : -1;
 
   // energy over the sequence
-  // The static part is taken from the transient's own settled current, which must agree with the
-  // operating point within 1% or 0.01 fJ over the hold: a word that has not settled would count
-  // switching as static.
+  // The static part is the operating point's current. The transient's current at the end of each
+  // hold must agree with it within 0.5% or 0.5 fJ over the hold, since a word that has not settled
+  // would leave switching energy out of the sequence.
   std::vector<double> sequence_static, sequence_output;
   for (std::size_t k = 0; k < sequence.size(); ++k) {
     const double op = -levels[sequence[k]][0], held = -settled[k][0];
-    if (std::abs(held - op) > 0.01 * std::abs(op) && std::abs(held - op) * b.corner.vdd * hold_s > 0.01e-15)
+    if (std::abs(held - op) > 0.005 * std::abs(op) && std::abs(held - op) * b.corner.vdd * hold_s > 0.5e-15)
       throw Error("measure " + s.name + " " + b.corner.name + ": in " + state_text(sequence[k], n) + " the supply draws " +
                   fixed(held * 1e6, 4) + " uA at the end of its hold and " + fixed(op * 1e6, 4) +
                   " uA at the operating point; the word has not settled in " + number(hold_ns) + " ns");
-    sequence_static.push_back(held);
+    sequence_static.push_back(op);
     sequence_output.push_back(levels[sequence[k]][1]);
   }
   const double supply_j = -supply_charge * b.corner.vdd;

@@ -205,6 +205,8 @@ def test_energy_per_transition_against_one_transient_per_word(composed):
     ports = next(line.split()[2:] for line in netlist.read_text().splitlines() if line.lower().startswith(".subckt"))
     folder = composed["top"] / "second"
     folder.mkdir()
+    # the kit's PSP models load from the same .spiceinit as the bench's sessions
+    (folder / ".spiceinit").write_text((composed["top"] / "cell" / "runs" / "levels" / ".spiceinit").read_text())
     total = 0.0
     for k in range(1, 9):
         old, new = gray[k - 1], gray[k % 8]
@@ -223,7 +225,8 @@ def test_energy_per_transition_against_one_transient_per_word(composed):
                           "meas tran v0 find v(out) at=0.05n", f"meas tran v1 find v(out) at={0.1e-9 + hold - 20e-12}",
                           'echo "$&q $&i_end $&v0 $&v1" > step.txt', ".endc", ".end", ""])
         (folder / "step.sp").write_text(deck)
-        run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+        run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=folder, capture_output=True, text=True, timeout=120,
+                             env={**os.environ, "HOME": str(folder)})
         assert run.returncode == 0, run.stdout[-2000:]
         q, i_end, v0, v1 = map(float, (folder / "step.txt").read_text().split())
         energy = -q * vdd - (-i_end) * vdd * hold - max(0.0, v1 - v0) * record["load_ff"] * 1e-15 * vdd
