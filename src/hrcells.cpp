@@ -152,7 +152,7 @@ int main(int argc, char **argv) {
   measure_command->add_option("--kit-netlists", measuring.kit_netlists, "folder of the kit cells signoff extracted")->capture_default_str();
   measure_command->add_option("--spec", measuring.spec, "specification with the corners")->capture_default_str();
   measure_command->add_option("--transition", measuring.transition_ps, "input transition between the kit's slew thresholds, ps")->capture_default_str();
-  measure_command->add_option("--hold", measuring.hold_ns, "each word of the energy sequence and edge of an arc, ns (default: the period)");
+  measure_command->add_option("--hold", measuring.hold_ns, "each word of the energy sequence and edge of an arc, ns")->capture_default_str();
   measure_command->add_option("--jobs", measuring.jobs, "ngspice sessions at once (default: the core count)");
 
   ComposeOptions compose;

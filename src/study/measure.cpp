@@ -243,7 +243,7 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   if (o.dir.empty()) throw Error("measure needs a run folder (--dir)");
   if (!(o.period_ns > 0)) throw Error("measure needs the block's period above 0 ns (--period)");
   if (!(o.transition_ps > 0)) throw Error("--transition must be above 0 ps");
-  if (o.hold_ns < 0) throw Error("--hold must be above 0 ns");
+  if (!(o.hold_ns > 0)) throw Error("--hold must be above 0 ns");
 
   Bench b;
   b.corner = find_corner(read_corners(o.spec), o.corner);
@@ -259,9 +259,7 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   const Subject &s = b.subject;
   const std::size_t n = s.inputs.size();
   if (n < 1 || n > 10) throw Error(s.name + " has " + std::to_string(n) + " inputs; measure takes 1 to 10");
-  // Each word is held for the block's period, so the sequence's energy per transition with the
-  // static current left in is the energy per operation at that period.
-  const double hold_ns = o.hold_ns > 0 ? o.hold_ns : o.period_ns;
+  const double hold_ns = o.hold_ns;
   const double hold_s = hold_ns * 1e-9;
 
   // thresholds, ramp and load from the kit's Liberty at the corner

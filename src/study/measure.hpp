@@ -21,7 +21,9 @@ struct MeasureOptions {
   std::string kit_netlists = "build/study/compose/kit";
   double period_ns = 0;  // the block's clock period, for the energy per operation
   double transition_ps = 100;
-  double hold_ns = 0;  // each word of the energy sequence and each edge of an arc; 0 for the period
+  // Each word of the energy sequence and each edge of an arc. The output of hr_chk1of4_x1's
+  // composition takes 1.2 ns to settle at slow_1p08V_125C, longer than the block's period.
+  double hold_ns = 2.5;
   int jobs = 0;
 };
 
