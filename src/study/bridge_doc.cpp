@@ -27,7 +27,9 @@ std::string kilohms(double ohms) {
   return text;
 }
 
-nlohmann::json read_record(const std::string &run) {
+}  // namespace
+
+nlohmann::json read_bridge_record(const std::string &run) {
   const std::string path = (fs::path(run) / "bridge.json").string();
   nlohmann::json record =
       read_json_file(path, "bridge record", "no bridge.json in " + run + "; run hrcells bridge there first");
@@ -35,8 +37,6 @@ nlohmann::json read_record(const std::string &run) {
     if (!record.contains(key)) throw Error(path + " has no " + key);
   return record;
 }
-
-}  // namespace
 
 std::map<std::string, double> paper_rmax(const std::string &fixture) {
   toml::table doc;
@@ -83,7 +83,7 @@ std::string bridging_doc(const std::vector<std::string> &runs, const std::string
        "thresholds are expected to differ.\n";
 
   for (const auto &run : runs) {
-    const auto record = read_record(run);
+    const auto record = read_bridge_record(run);
     d << "\n## " << record.at("cell").get<std::string>() << " at " << record.at("corner").get<std::string>() << "\n\n"
       << "Run: `" << record.at("command").get<std::string>() << "`, inputs through "
       << record.at("drivers").get<std::string>() << ".\n\n"

@@ -16,16 +16,6 @@ namespace hr {
 
 namespace {
 
-nlohmann::json read_summary(const std::string &run) {
-  const std::string path = (fs::path(run) / "faults.json").string();
-  nlohmann::json summary =
-      read_json_file(path, "fault summary", "no faults.json in " + run + "; run hrcells faults there first");
-  for (const char *key : {"cell", "corner", "command", "band", "test_set", "agreement", "figures", "paper_records",
-                          "faults"})
-    if (!summary.contains(key)) throw Error(path + " has no " + key);
-  return summary;
-}
-
 std::string volts(double value) {
   char text[32];
   std::snprintf(text, sizeof text, "%.3f", value);
@@ -49,6 +39,16 @@ std::string verdict(const std::string &fault_class, const std::string &pattern) 
 
 }  // namespace
 
+nlohmann::json read_faults_summary(const std::string &run) {
+  const std::string path = (fs::path(run) / "faults.json").string();
+  nlohmann::json summary =
+      read_json_file(path, "fault summary", "no faults.json in " + run + "; run hrcells faults there first");
+  for (const char *key : {"cell", "corner", "command", "band", "test_set", "agreement", "figures", "paper_records",
+                          "faults"})
+    if (!summary.contains(key)) throw Error(path + " has no " + key);
+  return summary;
+}
+
 std::string faults_doc(const std::vector<std::string> &runs) {
   if (runs.empty()) throw Error("faults-doc needs at least one --run");
   std::ostringstream d;
@@ -66,7 +66,7 @@ std::string faults_doc(const std::vector<std::string> &runs) {
        "Faults of a single finger are our own records, listed after the paper's and left out of the agreement.\n";
 
   for (const auto &run : runs) {
-    const auto s = read_summary(run);
+    const auto s = read_faults_summary(run);
     const auto &figures = s.at("figures");
     const auto &agreed = s.at("agreement");
     d << "\n## " << s.at("cell").get<std::string>() << " at " << s.at("corner").get<std::string>() << "\n\n"

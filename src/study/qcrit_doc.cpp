@@ -94,6 +94,8 @@ std::string collected(const nlohmann::json &strike, const std::map<std::string, 
 
 }  // namespace
 
+nlohmann::json read_qcrit_record(const std::string &run) { return read_run(run).record; }
+
 std::map<std::string, std::set<std::string>> sensitive_states(const nlohmann::json &record) {
   std::map<std::string, std::set<std::string>> sensitive;
   for (const auto &strike : record.at("strikes")) {

@@ -16,6 +16,9 @@ std::map<std::string, std::set<std::string>> sensitive_states(const nlohmann::js
 std::set<std::string> both_sensitive(const std::map<std::string, std::set<std::string>> &sensitive,
                                      const std::string &a, const std::string &b);
 
+// qcrit.json of a run folder, checked as qcrit-doc checks it; throws naming the file
+nlohmann::json read_qcrit_record(const std::string &run);
+
 // runs are qcrit run folders (qcrit.json in each), spacing the records of hrcells spacing
 std::string qcrit_doc(const std::vector<std::string> &runs, const std::vector<std::string> &spacing);
 
