@@ -17,6 +17,7 @@
 #include "study/faults_doc.hpp"
 #include "study/qcrit.hpp"
 #include "study/qcrit_doc.hpp"
+#include "study/report.hpp"
 #include "study/spacing.hpp"
 #include "views/datasheet.hpp"
 #include "views/lef.hpp"
@@ -142,6 +143,15 @@ int main(int argc, char **argv) {
   qcrit_doc_command->add_option("--spacing", spacing_records, "record of hrcells spacing, one per cell (repeat)")->required();
   qcrit_doc_command->add_option("--out", out)->required();
 
+  ReportOptions report;
+  auto *report_command = app.add_subcommand("report", "our cells beside their kit compositions, from the study's records");
+  report_command->add_option("--study", report.study, "folder of the study's records")->capture_default_str();
+  report_command->add_option("--cell", report.cells, "cell to compare (repeat; default the four of the study)");
+  report_command->add_option("--corner", report.corners, "corner (repeat; default typ_1p20V_25C and slow_1p08V_125C)");
+  report_command->add_option("--table3", report.table3, "Table III of the paper")->capture_default_str();
+  report_command->add_option("--picture", report.picture, "the picture, relative to the document")->capture_default_str();
+  report_command->add_option("--out", report.out, "Markdown file to write")->required();
+
   std::vector<std::string> bridge_runs;
   std::string bridge_fixture = "tests/fixtures/paper_bridging.toml";
   auto *bridge_doc = app.add_subcommand("bridging-doc", "the bridging document from the records of hrcells bridge");
@@ -239,6 +249,10 @@ int main(int argc, char **argv) {
     }
     if (qcrit_doc_command->parsed()) {
       write_file_atomic(out, qcrit_doc(qcrit_runs, spacing_records));
+      return 0;
+    }
+    if (report_command->parsed()) {
+      write_file_atomic(report.out, comparison_report(report));
       return 0;
     }
     if (bridge_doc->parsed()) {
