@@ -427,7 +427,7 @@ struct Criterion {
 };
 
 std::string less_by(double winner, double loser) {
-  return loser > 0 ? ", " + percent((1 - winner / loser) * 100) + " less" : std::string();
+  return loser > 0 && winner < loser ? ", " + percent((1 - winner / loser) * 100) + " less" : std::string();
 }
 
 std::vector<Criterion> criteria() {
@@ -448,7 +448,7 @@ std::vector<Criterion> criteria() {
                   [](const Subject &a, const Subject &b) { return better(a.measure.mean_ua, b.measure.mean_ua); },
                   [](const Subject &w, const Subject &l) {
                     std::string text = amps(w.measure.mean_ua) + " against " + amps(l.measure.mean_ua) + " mean";
-                    if (w.measure.mean_ua > 0 && l.measure.mean_ua > 0)
+                    if (w.measure.mean_ua > 0 && l.measure.mean_ua > w.measure.mean_ua)
                       text += ", a factor of " + ratio_text(l.measure.mean_ua / w.measure.mean_ua);
                     return text;
                   }});
