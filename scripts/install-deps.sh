@@ -4,7 +4,7 @@ set -euo pipefail
 
 python_exe="${PYTHON_EXE:-/opt/eda/bin/python3}"
 apt_packages=(cmake g++ make libboost-dev nlohmann-json3-dev libtomlplusplus-dev libcli11-dev catch2 rsync tcl tcllib)
-pip_packages=(gdstk pytest)
+pip_packages=(gdstk pytest matplotlib)
 
 # Nothing below may write to HOME, because CI runs with an empty one.
 export PIP_NO_CACHE_DIR=1

@@ -264,7 +264,7 @@ On a fresh machine two commands set everything up:
 | Debian | cmake, g++, make | build |
 | Debian | rsync | copying the locked files (`signoff help project`) |
 | Debian | tcl, tcllib | tests of block/sta_procs.tcl in tclsh (openroad has its own Tcl) |
-| PyPI | gdstk, pytest | read-back and command-line tests |
+| PyPI | gdstk, pytest, matplotlib | read-back and command-line tests, and matplotlib for the comparison picture (scripts/comparison_plot.py) |
 
 klayout.db and NumPy come with $PYTHON_EXE. gdstk, klayout.db and NumPy are used in tests only.
 
