@@ -161,6 +161,7 @@ std::string corners_phrase(const std::vector<std::string> &corners) {
 struct Measure {
   std::string path, command, load, worst_arc, band_arc, worst_state;
   bool ratioed = false;
+  int sessions = 0, transients = 0, operating_points = 0;
   double area_um2 = 0, transistors = 0, instances = 0, transition_ps = 0, load_ff = 0;
   double delay_ps = 0, band_ps = 0, per_transition_fj = 0, per_operation_fj = 0, period_ns = 0;
   double mean_ua = 0, worst_ua = 0;
@@ -198,7 +199,9 @@ Measure read_measure(const fs::path &study, const std::string &cell, const std::
   m.mean_ua = record_figure(r, "static.mean_ua", p);
   m.worst_ua = record_figure(r, "static.worst_ua", p);
   m.worst_state = text_field(r, "static.worst_state", p);
-  for (const char *key : {"sessions", "transients", "operating_points"}) count_field(r, key, p);
+  m.sessions = count_field(r, "sessions", p);
+  m.transients = count_field(r, "transients", p);
+  m.operating_points = count_field(r, "operating_points", p);
   return m;
 }
 
@@ -491,7 +494,8 @@ struct Side {
   std::vector<const Subject *> at;
 };
 
-enum class Standing { first, second, mixed };
+// first or second is better at every corner, level at none, mixed otherwise
+enum class Standing { first, second, level, mixed };
 
 // the sentences that rank a against b on one criterion over the corners, the first one after lead
 Standing rank(const Side &a, const Side &b, const Criterion &criterion, const std::vector<std::string> &corners,
@@ -525,10 +529,15 @@ Standing rank(const Side &a, const Side &b, const Criterion &criterion, const st
     const Side &w = first ? a : b, &l = first ? b : a;
     out << w.name << " " << criterion.than << " " << l.name << " (" << criterion.detail(*w.at[k], *l.at[k]) << "). ";
   }
-  return Standing::mixed;
+  return same ? Standing::level : Standing::mixed;
 }
 
 std::string ratio_cell(std::optional<double> value) { return value ? ratio_text(*value) : ""; }
+
+std::string runs_text(const Measure &m) {
+  return std::to_string(m.transients) + " transients and " + std::to_string(m.operating_points) +
+         " operating points in " + std::to_string(m.sessions) + (m.sessions == 1 ? " session" : " sessions");
+}
 
 }  // namespace
 
@@ -540,9 +549,9 @@ double record_figure(const nlohmann::json &record, const std::string &key, const
   return number;
 }
 
-Pick better(double first, double second, bool larger_is_better) {
+Pick better(double first, double second) {
   if (first == second) return Pick::neither;
-  return (first < second) != larger_is_better ? Pick::first : Pick::second;
+  return first < second ? Pick::first : Pick::second;
 }
 
 ChargeRange charge_range(const nlohmann::json &least, double floor_fc, double ceiling_fc, const std::string &path) {
@@ -697,13 +706,13 @@ std::string comparison_report(const ReportOptions &options) {
       d << "\nRuns at " << corner << ":\n\n";
       for (const auto *c : shown) {
         const auto &o = c->ours.measure, &k = c->kit.measure;
-        d << "- " << c->cell << ": `" << o.command << "` and `" << c->ours.charge.command << "`. The worst arc is "
-          << o.worst_arc;
+        d << "- " << c->cell << ": `" << o.command << "` (" << runs_text(o) << ") and `" << c->ours.charge.command
+          << "`. The worst arc is " << o.worst_arc;
         if (o.ratioed) d << ", and to the band " << o.band_arc;
         d << ". The most static current is drawn in " << o.worst_state << ".\n"
           << "- Kit composition of " << c->cell << ": `" << c->composed->command << "` chose the script \"" << c->composed->chosen
           << "\", " << c->composed->instances << " instances of " << joined(c->composed->cells) << ". It is measured by `"
-          << k.command << "` and `" << c->kit.charge.command << "`. The worst arc is " << k.worst_arc
+          << k.command << "` (" << runs_text(k) << ") and `" << c->kit.charge.command << "`. The worst arc is " << k.worst_arc
           << ". The most static current is drawn in " << k.worst_state << ".\n";
         if (o.load == k.load && o.load_ff == k.load_ff && o.transition_ps == k.transition_ps)
           d << "- Both drive " << o.load << " (" << format("%.3g fF", o.load_ff) << ") from inputs of "
@@ -805,9 +814,12 @@ std::string comparison_report(const ReportOptions &options) {
     return s;
   };
   auto verdict = [&](const Side &a, const Side &b, const std::string &as, const std::vector<Standing> &standings) {
-    std::vector<std::string> wins, losses, mixed;
-    for (std::size_t i = 0; i < list.size(); ++i)
-      (standings[i] == Standing::first ? wins : standings[i] == Standing::second ? losses : mixed).push_back(list[i].word);
+    std::vector<std::string> wins, losses, level, mixed;
+    for (std::size_t i = 0; i < list.size(); ++i) {
+      const auto s = standings[i];
+      (s == Standing::first ? wins : s == Standing::second ? losses : s == Standing::level ? level : mixed)
+          .push_back(list[i].word);
+    }
     std::string text;
     if (!wins.empty() && losses.empty())
       text = "On these figures " + a.name + " is the better " + as + " " + corners_phrase(corners) + ".";
@@ -818,6 +830,7 @@ std::string comparison_report(const ReportOptions &options) {
              joined(losses) + ".";
     else
       text = "Neither is the better " + as + " on these figures.";
+    if (!level.empty()) text += " The two are level on " + joined(level) + ".";
     if (!mixed.empty()) text += " On " + joined(mixed) + " the two do not rank the same " + corners_phrase(corners) + ".";
     return capital(text);
   };

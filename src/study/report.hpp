@@ -21,8 +21,8 @@ double record_figure(const nlohmann::json &record, const std::string &key, const
 
 enum class Pick { first, second, neither };
 
-// the better of two figures, the smaller one unless larger_is_better
-Pick better(double first, double second, bool larger_is_better = false);
+// the better of two figures, the smaller one
+Pick better(double first, double second);
 
 // A least critical charge as the range it is known to lie in. A critical charge is exact, "not
 // upset" lies at or above the ceiling and "upset at the floor" at or below the floor.

@@ -267,7 +267,8 @@ def test_corners_that_disagree_are_named_one_by_one(hrcells, tmp_path):
 def test_equal_figures_name_neither(hrcells, tmp_path):
     text = answer(written(hrcells, tmp_path, merged(both_corners(CHK, "cell", "area_um2", 20.0),
                                                     both_corners(CHK, "composition", "area_um2", 20.0))))
-    assert "At typ_1p20V_25C, hr_chk1of4_x1 and its kit composition are equally large" in text
+    assert "At typ_1p20V_25C, hr_chk1of4_x1 and its kit composition are equally large (20.00 um2 against 20.00 um2)." in text
+    assert "The two are level on area." in text
 
 
 @pytest.mark.parametrize("order", ["ours_not_upset", "kit_not_upset"])

@@ -46,12 +46,6 @@ TEST_CASE("the smaller of two figures is better, in both orders") {
   CHECK(better(15, 15) == Pick::neither);
 }
 
-TEST_CASE("the larger of two figures is better when asked, in both orders") {
-  CHECK(better(10, 20, true) == Pick::second);
-  CHECK(better(20, 10, true) == Pick::first);
-  CHECK(better(15, 15, true) == Pick::neither);
-}
-
 static ChargeRange range(const nlohmann::json &least) { return charge_range(least, 0.1, 1000, "q.json"); }
 
 TEST_CASE("a least charge is known exactly, above the ceiling or below the floor") {
