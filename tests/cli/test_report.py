@@ -284,3 +284,9 @@ def test_a_cell_that_no_charge_upsets_has_the_larger_charge(hrcells, tmp_path, o
     else:
         assert ("Its kit composition has a larger least critical charge than hr_chk1of4_x1 at both corners "
                 "(not upset up to 1000 fC against 55 fC at typ_1p20V_25C") in text, text
+
+
+def test_a_cell_given_twice_is_refused(hrcells, tmp_path):
+    study = build_study(tmp_path / "study")
+    error = refused(hrcells, study, tmp_path / "comparison.md", "--cell", "hr_maj3_x1", "--cell", "hr_maj3_x1")
+    assert "cell hr_maj3_x1 is given twice" in error, error
