@@ -92,7 +92,8 @@ const nlohmann::json &array_field(const nlohmann::json &record, const std::strin
   return value;
 }
 
-void expect_text(const nlohmann::json &record, const std::string &key, const std::string &wanted, const std::string &path) {
+void expect_text(const nlohmann::json &record, const std::string &key, const std::string &wanted,
+                 const std::string &path) {
   const auto value = text_field(record, key, path);
   if (value != wanted) throw Error(path + ": " + key + " is " + value + ", not " + wanted);
 }
@@ -167,7 +168,8 @@ struct Measure {
   double mean_ua = 0, worst_ua = 0;
 };
 
-Measure read_measure(const fs::path &study, const std::string &cell, const std::string &subject, const std::string &corner) {
+Measure read_measure(const fs::path &study, const std::string &cell, const std::string &subject,
+                     const std::string &corner) {
   Measure m;
   m.path = need_file(study / "measure" / (cell + "_" + subject + "_" + corner) / "measure.json", "hrcells measure");
   const auto r = read_json_file(m.path, "measure record", "cannot read " + m.path);
@@ -522,7 +524,8 @@ Standing rank(const Side &a, const Side &b, const Criterion &criterion, const st
   for (std::size_t k = 0; k < corners.size(); ++k) {
     out << (k == 0 && !lead.empty() ? lead + ", at " : std::string("At ")) << corners[k] << ", ";
     if (picks[k] == Pick::neither) {
-      out << a.name << " and " << b.name << " " << criterion.tie << " (" << criterion.detail(*a.at[k], *b.at[k]) << "). ";
+      out << a.name << " and " << b.name << " " << criterion.tie << " (" << criterion.detail(*a.at[k], *b.at[k])
+          << "). ";
       continue;
     }
     const bool first = picks[k] == Pick::first;
@@ -630,10 +633,11 @@ std::string comparison_report(const ReportOptions &options) {
     << options.picture << ")\n\n"
     << "We set each of our cells beside the kit composition of its own Liberty function, the least-area mapping of "
        "that function onto sg13g2_stdcell that Yosys and ABC find (hrcells compose). Both are simulated in ngspice "
-       "on extracted netlists, ours from `signoff extract` and the composition from the kit cells that it extracts, "
-       "with the same load and input transition. The delay is the worst 50% to 50% delay over every arc. A "
-       "ratioed cell does not swing rail to rail, so the sampling flop needs its output inside the far edge of the "
-       "flop's D-input band, and the time to that edge is given as well. The energy per transition is the supply "
+       "on extracted netlists, ours from `signoff extract` and the composition from the kit cells that it extracts. "
+       "The load and input transition of each are given under its table. The delay is the worst 50% to 50% delay "
+       "over every arc. A ratioed cell does not swing rail to rail, so the sampling flop needs its output past the "
+       "far edge of the flop's D-input band, and the time to that edge is given as well. The energy per transition "
+       "is the supply "
        "energy per input change less the load's CV^2, averaged over the test sequence. The energy per operation "
        "adds the static current over one period of the block, because a ratioed cell draws current whenever an "
        "input is high. The static current is taken in every input and clock state. The least critical charge is "
@@ -667,13 +671,15 @@ std::string comparison_report(const ReportOptions &options) {
       using Ratio = std::function<std::optional<double>(const Column &)>;
       auto row = [&](const std::string &label, const Text &text, const Ratio &divide) {
         d << "| " << label << " |";
-        for (const auto *c : shown) d << " " << text(c->ours) << " | " << text(c->kit) << " | " << ratio_cell(divide(*c)) << " |";
+        for (const auto *c : shown)
+          d << " " << text(c->ours) << " | " << text(c->kit) << " | " << ratio_cell(divide(*c)) << " |";
         d << "\n";
       };
       auto measured = [](double Measure::*field) {
         return [field](const Column &c) { return ratio(c.ours.measure.*field, c.kit.measure.*field); };
       };
-      row("delay, worst 50% to 50%", [](const Subject &s) { return ps(s.measure.delay_ps); }, measured(&Measure::delay_ps));
+      row("delay, worst 50% to 50%", [](const Subject &s) { return ps(s.measure.delay_ps); },
+          measured(&Measure::delay_ps));
       if (any_ratioed)
         row("delay to the flop's band",
             [](const Subject &s) { return s.measure.ratioed ? ps(s.measure.band_ps) : std::string("full swing"); },
@@ -685,10 +691,14 @@ std::string comparison_report(const ReportOptions &options) {
             [](const Subject &s) { return fj(s.measure.per_operation_fj); }, measured(&Measure::per_operation_fj));
       else
         row("energy per operation at the block's period",
-            [](const Subject &s) { return fj(s.measure.per_operation_fj) + " at " + format("%.3g ns", s.measure.period_ns); },
+            [](const Subject &s) {
+              return fj(s.measure.per_operation_fj) + " at " + format("%.3g ns", s.measure.period_ns);
+            },
             measured(&Measure::per_operation_fj));
-      row("static current, mean", [](const Subject &s) { return amps(s.measure.mean_ua); }, measured(&Measure::mean_ua));
-      row("static current, worst", [](const Subject &s) { return amps(s.measure.worst_ua); }, measured(&Measure::worst_ua));
+      row("static current, mean", [](const Subject &s) { return amps(s.measure.mean_ua); },
+          measured(&Measure::mean_ua));
+      row("static current, worst", [](const Subject &s) { return amps(s.measure.worst_ua); },
+          measured(&Measure::worst_ua));
       row("area", [](const Subject &s) { return um2(s.measure.area_um2); }, measured(&Measure::area_um2));
       row("transistors", [](const Subject &s) { return format("%.0f", s.measure.transistors); },
           measured(&Measure::transistors));
@@ -710,9 +720,10 @@ std::string comparison_report(const ReportOptions &options) {
           << "`. The worst arc is " << o.worst_arc;
         if (o.ratioed) d << ", and to the band " << o.band_arc;
         d << ". The most static current is drawn in " << o.worst_state << ".\n"
-          << "- Kit composition of " << c->cell << ": `" << c->composed->command << "` chose the script \"" << c->composed->chosen
-          << "\", " << c->composed->instances << " instances of " << joined(c->composed->cells) << ". It is measured by `"
-          << k.command << "` (" << runs_text(k) << ") and `" << c->kit.charge.command << "`. The worst arc is " << k.worst_arc
+          << "- Kit composition of " << c->cell << ": `" << c->composed->command << "` chose the script \""
+          << c->composed->chosen << "\", " << c->composed->instances << " instances of " << joined(c->composed->cells)
+          << ". It is measured by `" << k.command << "` (" << runs_text(k) << ") and `" << c->kit.charge.command
+          << "`. The worst arc is " << k.worst_arc
           << ". The most static current is drawn in " << k.worst_state << ".\n";
         if (o.load == k.load && o.load_ff == k.load_ff && o.transition_ps == k.transition_ps)
           d << "- Both drive " << o.load << " (" << format("%.3g fF", o.load_ff) << ") from inputs of "
@@ -746,7 +757,8 @@ std::string comparison_report(const ReportOptions &options) {
       }
     d << "\nRuns:\n\n";
     for (const auto &cell : checkers)
-      for (const auto &corner : corners) d << "- " << cell << " at " << corner << ": `" << faults.at({cell, corner}).command << "`.\n";
+      for (const auto &corner : corners)
+        d << "- " << cell << " at " << corner << ": `" << faults.at({cell, corner}).command << "`.\n";
 
     d << "\n## Resistive bridging of the checkers\n\n"
       << "Each distinct net pair of a checker is bridged and swept from 1 Ohm to 1 MOhm with the inputs driven "
@@ -766,7 +778,8 @@ std::string comparison_report(const ReportOptions &options) {
       }
     d << "\nRuns:\n\n";
     for (const auto &cell : checkers)
-      for (const auto &corner : corners) d << "- " << cell << " at " << corner << ": `" << bridges.at({cell, corner}).command << "`.\n";
+      for (const auto &corner : corners)
+        d << "- " << cell << " at " << corner << ": `" << bridges.at({cell, corner}).command << "`.\n";
   }
 
   // critical charge
@@ -789,7 +802,8 @@ std::string comparison_report(const ReportOptions &options) {
   for (const auto &cell : cells)
     for (const auto &corner : corners) {
       const auto &c = column(cell, corner);
-      d << "- " << cell << " at " << corner << ": `" << c.ours.charge.command << "` and `" << c.kit.charge.command << "`.\n";
+      d << "- " << cell << " at " << corner << ": `" << c.ours.charge.command << "` and `" << c.kit.charge.command
+        << "`.\n";
     }
 
   // the paper's figures
@@ -831,7 +845,8 @@ std::string comparison_report(const ReportOptions &options) {
     else
       text = "Neither is the better " + as + " on these figures.";
     if (!level.empty()) text += " The two are level on " + joined(level) + ".";
-    if (!mixed.empty()) text += " On " + joined(mixed) + " the two do not rank the same " + corners_phrase(corners) + ".";
+    if (!mixed.empty())
+      text += " On " + joined(mixed) + " the two do not rank the same " + corners_phrase(corners) + ".";
     return capital(text);
   };
   auto compare = [&](const Side &a, const Side &b, const std::string &as, bool ratioed_first) {
@@ -839,7 +854,8 @@ std::string comparison_report(const ReportOptions &options) {
     std::vector<Standing> standings;
     for (const auto &criterion : list) standings.push_back(rank(a, b, criterion, corners, p));
     if (ratioed_first) {
-      rank(a, b, band_criterion(), corners, p, "Counted to the flop's band for " + a.name + " and to 50% for " + b.name);
+      rank(a, b, band_criterion(), corners, p,
+           "Counted to the flop's band for " + a.name + " and to 50% for " + b.name);
       rank(a, b, energy_criterion(), corners, p);
     }
     p << verdict(a, b, as, standings);
@@ -895,7 +911,8 @@ std::string comparison_report(const ReportOptions &options) {
       << "A voter masks an upset on one of its inputs but not one inside itself, so its own least critical charge "
          "counts as much as its size and speed.\n";
     for (const auto &cell : voters) {
-      d << "\n" << compare(side(cell, cell, false), side("its kit composition", cell, true), "voter", ratioed(cell)) << "\n";
+      d << "\n" << compare(side(cell, cell, false), side("its kit composition", cell, true), "voter", ratioed(cell))
+        << "\n";
       if (!ratioed(cell)) continue;
       for (const auto &other : voters)
         if (!ratioed(other))
@@ -920,7 +937,8 @@ std::string comparison_report(const ReportOptions &options) {
       }
       d << "\n" << cell << " agrees with the paper's fault classes for " << joined(agreement) << ", with " << escapes
         << (escapes == 1 ? " escape" : " escapes") << " in all, and pmm stuck-on is "
-        << (pmm_on ? "undetected but code-disjoint " + corners_phrase(corners) : std::string("not code-disjoint at every corner"))
+        << (pmm_on ? "undetected but code-disjoint " + corners_phrase(corners)
+                   : std::string("not code-disjoint at every corner"))
         << ". " << compare(side(cell, cell, false), side("its kit composition", cell, true), "checker", ratioed(cell))
         << "\n";
     }
