@@ -73,18 +73,19 @@ $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 
 extract: $(EXTRACTED)
 
-# Liberty from our own ngspice runs on the extracted netlists, one file per corner
+# Liberty from our own ngspice runs on the extracted netlists, one file per corner, each library
+# with a run folder of its own so that make -j can run them side by side
 $(CORNERS:%=build/lib/hr_cells_%.lib): build/lib/hr_cells_%.lib: $(FULL_SWING:%=build/extracted/%.spice) \
         $(FULL_SWING:%=build/lef/%.lef) $(foreach cell,$(FULL_SWING),cells/$(cell)/$(cell).toml) \
         signoff/hrcells.limits.toml $(HRCELLS)
 	mkdir -p $(@D)
-	$(HRCELLS) char $(FULL_SWING:%=--cell %) --corner $* --out $@
+	$(HRCELLS) char $(FULL_SWING:%=--cell %) --corner $* --run-dir build/char/$(basename $(@F)) --out $@
 
 $(CORNERS:%=build/lib/hr_cells_ratioed_%.lib): build/lib/hr_cells_ratioed_%.lib: $(RATIOED:%=build/extracted/%.spice) \
         $(RATIOED:%=build/lef/%.lef) $(foreach cell,$(RATIOED),cells/$(cell)/$(cell).toml) \
         signoff/hrcells.limits.toml $(HRCELLS)
 	mkdir -p $(@D)
-	$(HRCELLS) char $(RATIOED:%=--cell %) --corner $* $(RATIOED_SLEWS) --out $@
+	$(HRCELLS) char $(RATIOED:%=--cell %) --corner $* $(RATIOED_SLEWS) --run-dir build/char/$(basename $(@F)) --out $@
 
 lib: $(LIBS)
 

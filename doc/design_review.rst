@@ -162,3 +162,23 @@ These cases were found while building the cells, by simulation or by reading our
      - medium
      - The two rows stay in signoff/pending with a reason that starts with 'tool:'. scripts/block_rows.py stands in: ``make block`` runs it on the STA outputs of both corners against the locked limits, and it fails the build when a row is not met or an output is missing or garbled.
      - tests/cli/test_block_rows.py, with a value just below each limit at each corner, zero, a missing corner, a garbled value and a missing figure.
+   * - W10
+     - The first energy figure of the comparison took the operating-point current of every held word out of the supply energy of the sequence. For hr_chk2of4_x1 at slow_1p08V_125C that left -4.3 fJ per transition, because the static part was 8984 fJ of 8901 fJ: an input ramp draws less than the mean of the currents on either side, and the switching energy of a ratioed cell is smaller than that difference.
+     - medium
+     - None in the method. The report gives the energy per operation at the block's period, with the mean static current included, as the figure to compare, and the energy per transition beside it for what it is.
+     - tests/cli/test_measure.py holds the energy per transition of hr_maj3_x1 against one transient per step of the sequence within 10%, and the energy per operation against the mean static current over one period.
+   * - W11
+     - The supply current of a held word rang by about 1.3 uA around its settled value in the trapezoidal transient of hr_maj3_x1's composition, so a current read at one time point said the word had not settled. The output of hr_chk1of4_x1's composition took 1.2 ns to settle at slow_1p08V_125C, longer than the block's period of 1.6 ns less the ramp.
+     - low
+     - ``hrcells measure`` holds each word and each edge for 2.5 ns. It reads the settled current as the mean over the last quarter of the hold and stops when it differs from the operating point by more than 0.5% and 0.5 fJ over the hold.
+     - The measure runs of ``make study`` at both corners.
+   * - W12
+     - ``lef_area`` took the first line that contained "MACRO" and the name, so sg13g2_inv_1 also matched MACRO sg13g2_inv_16. The kit's LEF lists the _1 cells first, which hid it.
+     - medium
+     - The macro's name is matched as a whole word.
+     - The unit test "the area of a LEF macro is its own SIZE, not that of a longer name".
+   * - W13
+     - Two char runs of the same corner (hr_cells and hr_cells_ratioed) shared build/char/CORNER/, so ``make -j lib`` stopped with "cannot rename .../header.spice.partial".
+     - low
+     - Each library runs in build/char/LIBRARY/.
+     - ``make -j8 lib`` on the development machine. CI runs ``make lib`` one library at a time.

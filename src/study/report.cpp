@@ -637,10 +637,13 @@ std::string comparison_report(const ReportOptions &options) {
        "The load and input transition of each are given under its table. The delay is the worst 50% to 50% delay "
        "over every arc. A ratioed cell does not swing rail to rail, so the sampling flop needs its output past the "
        "far edge of the flop's D-input band, and the time to that edge is given as well. The energy per transition "
-       "is the supply "
-       "energy per input change less the load's CV^2, averaged over the test sequence. The energy per operation "
-       "adds the static current over one period of the block, because a ratioed cell draws current whenever an "
-       "input is high. The static current is taken in every input and clock state. The least critical charge is "
+       "is the supply energy per input change over a Gray sequence of every input word, less the static current "
+       "of the held words and less the load's CV^2. The energy per operation adds the mean static current over "
+       "one period of the block, because a ratioed cell draws current whenever an input is high. A ratioed cell's "
+       "switching energy is smaller than the error of taking its static current out, since an input ramp draws "
+       "less than the mean of the currents on either side, so its energy per transition can come out below zero "
+       "and only its energy per operation should be compared. The static current is taken in every input and "
+       "clock state. The least critical charge is "
        "the least charge of a double-exponential pulse at any node, in any state, that carries the output across "
        "50% of VDD (doc/qcrit.md). The last column of each pair is our figure divided by the composition's.\n";
 

@@ -170,6 +170,31 @@ One ngspice session finds the levels of every state, one more measures the flop'
 
 The ratioed cells have a single struck node, their output, so no pair of nodes can be upset together. hr_maj3_x1 has six, and its least charge lies at the internal nodes n1 and n2, on the same order as the outputs of the ratioed cells. Behind the flop, a ratioed output needs 31% to 59% more charge than the 50% criterion gives.
 
+## Comparison with the kit
+
+Each cell is set beside the composition of sg13g2_stdcell cells that computes its Liberty function. `hrcells compose --cell CELL --dir DIR` writes the function as a Verilog module and maps it with Yosys and ABC onto the kit's typ_1p20V_25C Liberty with three ABC scripts (Yosys's default, "dch; map -a" and resyn2 followed by "dch; map -a"), and keeps the one of least area from the kit's LEF. CLK of a ratioed cell is an ordinary input of its function. A mapping that uses any cell other than a combinational sg13g2_ cell of the kit, one of ours among them, is refused. The composition is checked against the function in every input word before it is written to DIR/composition.json, with the mapped netlist and its list of kit cells. `make study` extracts those kit cells with `signoff extract` into build/study/compose/kit/, and the benches assemble each composition from the extracted netlists under the same ports as our cell.
+
+| cell | composition (`make study` at commit 0706b47) | area |
+|---|---|---|
+| hr_maj3_x1 | 2 sg13g2_nand2_1, sg13g2_o21ai_1 | 23.59 um2 |
+| hr_thr2of3_x1 | sg13g2_nor2_1, 2 sg13g2_nand2_1, 2 sg13g2_o21ai_1 | 39.92 um2 |
+| hr_chk1of4_x1 | sg13g2_or2_2, sg13g2_nor2_1, sg13g2_nand2b_1, sg13g2_nor2b_1, sg13g2_a21o_1, sg13g2_a221oi_1 | 63.50 um2 |
+| hr_chk2of4_x1 | sg13g2_a22oi_1, 2 sg13g2_nor2_1, sg13g2_o21ai_1, sg13g2_nor3_1, sg13g2_a21oi_1 | 52.62 um2 |
+
+`hrcells measure --cell CELL --corner CORNER --period NS --dir DIR` runs the same bench on our extracted cell or, with `--composition DIR/composition.json`, on its composition. The inputs are ideal ramps of 0.1 ns between the kit's slew thresholds (20% and 80%), and the output drives four sg13g2_inv_1 inputs and, for a ratioed cell's function, the D input of sg13g2_dfrbp_1, all on a supply of their own. The bench gives:
+
+| figure | how |
+|---|---|
+| delay | every arc (an input and a word of the others in which the output follows it), both edges, 50% to 50%; for a ratioed function also to the far edge of the flop's D-input band |
+| static current | the supply current at the operating point of every input word, mean and worst; the output must read the function in each word |
+| energy per transition | one transient through a cyclic Gray sequence of every input word, each held 2.5 ns: the supply energy less the static current of the held words and less the energy that charged the load on each rise of the output, over the transitions |
+| energy per operation | the energy per transition with the mean static current drawn for one period of the block (1.6 ns, from block/hr_block.sdc) |
+| area and transistors | our cell's LEF SIZE, or the sum of the kit LEF SIZE of the composition's cells, and the transistors of the extracted netlists |
+
+The critical charge of a composition comes from `hrcells qcrit --composition`, with the pulse, search and load of our cells. A node is struck only in the input words in which flipping the net of its kit cell changes the output, found by evaluating the mapped netlist with the kit's Liberty functions, and of those in the first word of each state of that kit cell's pins (design review R16). The composition swings rail to rail, so it is searched to 50% of VDD alone.
+
+`hrcells report` reads these records and those of the fault, bridging and critical-charge studies and writes doc/comparison.md, which `make views` copies. `scripts/comparison_plot.py` draws build/doc/comparison.png (delay and static power against area) with matplotlib; the picture is not committed.
+
 ## Using the cells in an ORFS design
 
 A design on the ihp-sg13g2 platform of OpenROAD-flow-scripts takes the cells with the lines below in its config.mk. HR_ROOT is the folder of this project. The LEF and Liberty are the committed views, and the GDS must first be drawn with `make gds` because it is not committed.
@@ -268,7 +293,7 @@ On a fresh machine two commands set everything up:
 
 klayout.db and NumPy come with $PYTHON_EXE. gdstk, klayout.db and NumPy are used in tests only.
 
-Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, the datasheets into doc/datasheets/, and the study documents (doc/faults.md, doc/bridging.md and doc/qcrit.md) into doc/, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
+Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, the datasheets into doc/datasheets/, and the study documents (doc/faults.md, doc/bridging.md, doc/qcrit.md and doc/comparison.md) into doc/, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
 
 CI runs .ci/run, which installs the packages, builds the program with `make tool`, runs `make lib verilog`, `make block`, `make study`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
 
@@ -285,7 +310,7 @@ CI runs .ci/run, which installs the packages, builds the program with `make tool
 | src/sizing/ | KP and Vt, relations (5) to (7), the flop's input band, simulated stage levels |
 | src/window/ | the window bench of the ratioed cells |
 | src/block/ | pathsim, the worst path of the block in ngspice |
-| src/study/ | the fault study: test set, role finder, fault models, classifier, the fault harness, the bridging sweep, the strike and critical-charge search, the diffusion spacing and their documents |
+| src/study/ | the fault study: test set, role finder, fault models, classifier, the fault harness, the bridging sweep, the strike and critical-charge search, the diffusion spacing, the kit compositions, the measure bench, the comparison report and their documents |
 | src/hrcells.cpp | command line |
 | cells/NAME/ | NAME.cdl (the schematic) and NAME.toml (ports and Liberty function) |
 | tech/ | sg13g2_row.toml, the row template |
@@ -298,8 +323,8 @@ CI runs .ci/run, which installs the packages, builds the program with `make tool
 | tests/cases/ | test inputs that we write |
 | tests/fixtures/ | files taken from elsewhere |
 | tests/faults/ | planted faults, each a patch that `signoff run` applies to a copy and that a check must catch |
-| doc/ | design_review.rst, sizing.md, datasheets/, faults.md and bridging.md (generated, committed by make views) |
-| scripts/ | install-deps.sh, render_layout.py, stale_liberty_patch.py, block_rows.py |
+| doc/ | design_review.rst, sizing.md, datasheets/, faults.md, bridging.md, qcrit.md and comparison.md (generated, committed by make views) |
+| scripts/ | install-deps.sh, render_layout.py, stale_liberty_patch.py, block_rows.py, comparison_plot.py |
 | .ci/run | the CI script |
 
 ## Benchmark
