@@ -182,3 +182,8 @@ These cases were found while building the cells, by simulation or by reading our
      - low
      - Each library runs in build/char/LIBRARY/.
      - ``make -j8 lib`` on the development machine. CI runs ``make lib`` one library at a time.
+   * - W14
+     - The critical charge of the compositions as planned in R16 still overran the study stage. The composition of hr_chk1of4_x1's function keeps 143 of its 640 strikes after the logic pass and hr_chk2of4_x1's 137 of 544. A transient of either takes about 0.25 s, because the 42 PSP transistors of the six kit cells and the 34 of the sampling flop are evaluated at every time point. The eight composition runs took 976 s of CPU at commit 0706b47, which would put the study stage near 1000 s on two cores against its 10 minutes.
+     - high
+     - Each state of a composition's node after the first is run once at the least charge found so far at that node, and searched below it only when that upsets. The least of each node and of the composition stay exact, while the other states of a composition are given only as above the node's least. Our own cells keep the full search of every state, because doc/qcrit.md lists every strike and the states in which two nets are both sensitive. The stage is still over its budget, so signoff/pending holds a row with its time.
+     - tests/cli/test_measure.py: the bounded least of a node of the MAJ3 composition against each of its states searched alone, within the 0.9% resolution, and a node upset at the floor that is struck no more. The study stage time of .ci/run in the README.

@@ -180,12 +180,12 @@ std::string run_lines(const Bench &b, const Plan &p, std::size_t k, std::size_t 
 
 // The search of one criterion, as ChargeSearch runs it. top holds the extreme at the ceiling.
 std::string search_lines(const Bench &b, const Plan &p, std::size_t k, std::size_t criterion, int steps, double floor_c,
-                         double ceiling_c, bool keep_safe) {
+                         const std::string &ceiling, bool keep_safe) {
   const double edge = p.edges[criterion];
   std::ostringstream d;
   d << "if " << past(p, "top", edge) << "\n";
   if (!keep_safe) d << "let lo = " << number(floor_c) << "\nlet seen = 0\n";
-  d << "let hi = " << number(ceiling_c) << "\n";
+  d << "let hi = " << ceiling << "\n";
   if (steps > 0) {
     d << "repeat " << steps << "\nlet q = sqrt(lo * hi)\n" << run_lines(b, p, k, criterion)
       << "if " << past(p, "v", edge) << "\nlet hi = q\nelse\nlet lo = q\nlet seen = 1\nend\nend\n";
@@ -194,24 +194,37 @@ std::string search_lines(const Bench &b, const Plan &p, std::size_t k, std::size
   return d.str();
 }
 
-std::string strikes_deck(const Bench &b, const std::vector<Plan> &plans, int steps, double floor_c, double ceiling_c) {
+// With bounded, each node's least charge so far (best_N, 0 for none) is the ceiling of its next
+// strike, and a node already upset at the floor is struck no more.
+std::string strikes_deck(const Bench &b, const std::vector<Plan> &plans, int steps, double floor_c, double ceiling_c,
+                         bool bounded) {
   std::ostringstream d;
   d << "* qcrit strikes, " << b.cell.name << ", " << b.corner.name << "\n" << circuit(b, true)
     << ".control\nset num_threads=1\n";
   // every vector the searches use lives in the constant plot, so destroy all keeps it
-  d << "let q = 0\nlet amp = 0\nlet v = 0\nlet top = 0\nlet lo = 0\nlet hi = 0\nlet seen = 0\nlet run = 0\n";
+  d << "let q = 0\nlet amp = 0\nlet v = 0\nlet top = 0\nlet lo = 0\nlet hi = 0\nlet seen = 0\nlet run = 0\n"
+    << "let qtop = " << number(ceiling_c) << "\nlet skip = 0\n";
+  if (bounded)
+    for (std::size_t n = 0; n < b.nodes.size(); ++n) d << "let best_" << n << " = 0\n";
   for (std::size_t k = 0; k < plans.size(); ++k) {
     const Plan &p = plans[k];
     const Node &node = b.nodes[p.node];
+    const std::string best = "best_" + std::to_string(p.node);
     d << "* strike " << k << ": " << node.name << " in " << b.states[p.state].text << ", pulled "
-      << (p.pull_up ? "up" : "down") << "\n"
-      << state_lines(b, b.states[p.state]) << "let run = 0\nlet q = " << number(ceiling_c) << "\n"
+      << (p.pull_up ? "up" : "down") << "\n";
+    if (bounded)
+      d << "let skip = 0\nlet qtop = " << number(ceiling_c) << "\nif " << best << " > 0\nif " << best << " > "
+        << number(floor_c) << "\nlet qtop = " << best << "\nelse\nlet skip = 1\nend\nend\nif skip = 0\n";
+    d << state_lines(b, b.states[p.state]) << "let run = 0\nlet q = qtop\n"
       << run_lines(b, p, k, 0) << "let top = v\nlet lo = " << number(floor_c) << "\nlet seen = 0\n";
     for (std::size_t c = 0; c < p.edges.size(); ++c) {
       // the far band lies past 50%, so the search keeps the charge found safe at 50%
       const bool keep = c > 0 && (p.output_high ? p.edges[c] <= p.edges[0] : p.edges[c] >= p.edges[0]);
-      d << search_lines(b, p, k, c, steps, floor_c, ceiling_c, keep || c == 0);
+      d << search_lines(b, p, k, c, steps, floor_c, "qtop", keep || c == 0);
     }
+    if (bounded)
+      d << "if " << past(p, "top", p.edges[0]) << "\nlet " << best << " = hi\nif seen = 0\nif " << past(p, "v", p.edges[0])
+        << "\nlet " << best << " = " << number(floor_c) << "\nend\nend\nend\nend\n";
     d << strike_alter(std::to_string(p.node), "0", b.pulse) << "\n";
   }
   d << ".endc\n.end\n";
@@ -429,7 +442,10 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   }
 
   // the searches, in one session
-  std::vector<Job> strikes{{"strikes", strikes_deck(b, plans, o.steps, floor_c, ceiling_c), {"strikes.txt"}}};
+  // A composition's node keeps its least charge alone: each later state of the node is run first
+  // at the least found so far, and searched below it only when that upsets.
+  const bool bounded = subject.composition;
+  std::vector<Job> strikes{{"strikes", strikes_deck(b, plans, o.steps, floor_c, ceiling_c, bounded), {"strikes.txt"}}};
   try {
     done = run_jobs(kit, strikes, runs.string(), 1);
   } catch (const JobError &e) {
@@ -441,9 +457,34 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   RowReader reader((fs::path(done[0].folder) / "strikes.txt").string(), "qcrit " + o.cell + " " + b.corner.name);
   std::vector<StrikeResult> results;
   nlohmann::json strike_list = nlohmann::json::array();
+  std::vector<double> node_best(b.nodes.size(), 0);
+  int above_least = 0, skipped = 0;
   for (std::size_t k = 0; k < plans.size(); ++k) {
     const Plan &p = plans[k];
     StrikeResult result{b.nodes[p.node].name, b.states[p.state].name, {}};
+    double top_c = ceiling_c;
+    bool capped = false;
+    if (bounded && node_best[p.node] > 0) {
+      if (!(node_best[p.node] > floor_c)) {
+        // the node is upset at the floor already, so no state of it can have less
+        ++skipped;
+        result.criteria.push_back({criterion_names[0], p.edges[0], ChargeSearch::Outcome::not_upset, 0, 0});
+        results.push_back(result);
+        strike_list.push_back({{"node", result.node},
+                               {"state", result.state},
+                               {"state_text", b.states[p.state].text},
+                               {"polarity", p.pull_up ? "up" : "down"},
+                               {"node_level_v", p.node_level},
+                               {"output_level_v", p.output_level},
+                               {"criteria", nlohmann::json::array({{{"name", criterion_names[0]},
+                                                                    {"edge_v", p.edges[0]},
+                                                                    {"outcome", "not struck, the node is upset at the floor"},
+                                                                    {"runs", 0}}})}});
+        continue;
+      }
+      top_c = node_best[p.node];
+      capped = true;
+    }
     nlohmann::json entry = {{"node", result.node},
                             {"state", result.state},
                             {"state_text", b.states[p.state].text},
@@ -460,13 +501,13 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
       ++run;
       return row;
     };
-    const Row top = read(0, ceiling_c);
+    const Row top = read(0, top_c);
     std::vector<ChargeSearch> searches;
     for (std::size_t c = 0; c < p.edges.size(); ++c) {
       const Upset at_ceiling = upset(p, top.extreme, p.edges[c]) ? Upset::yes : Upset::no;
       const bool keep = c > 0 && (p.output_high ? p.edges[c] <= p.edges[0] : p.edges[c] >= p.edges[0]) &&
                         searches[0].safe_seen();
-      ChargeSearch search(floor_c, ceiling_c, o.steps, keep ? searches[0].safe() : 0, at_ceiling);
+      ChargeSearch search(floor_c, top_c, o.steps, keep ? searches[0].safe() : 0, at_ceiling);
       nlohmann::json points = nlohmann::json::array();
       points.push_back({{"charge_fc", top.charge * 1e15}, {"extreme_v", top.extreme}});
       while (!search.done()) {
@@ -477,12 +518,17 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
       }
       StrikeCriterion criterion{criterion_names[c], p.edges[c], search.outcome(), 0, search.runs() + (c == 0 ? 1 : 0)};
       if (criterion.outcome == ChargeSearch::Outcome::critical) criterion.critical_c = search.critical();
+      const bool above = capped && criterion.outcome == ChargeSearch::Outcome::not_upset;
       nlohmann::json record = {{"name", criterion.name},
                                {"edge_v", criterion.edge_v},
-                               {"outcome", outcome_name(criterion.outcome)},
+                               {"outcome", above ? "above the node's least" : outcome_name(criterion.outcome)},
                                {"runs", criterion.runs},
                                {"points", points}};
+      if (capped) record["ceiling_fc"] = top_c * 1e15;
       if (criterion.outcome == ChargeSearch::Outcome::critical) record["critical_fc"] = criterion.critical_c * 1e15;
+      if (above) ++above_least;
+      if (bounded && c == 0 && criterion.outcome == ChargeSearch::Outcome::critical) node_best[p.node] = criterion.critical_c;
+      if (bounded && c == 0 && criterion.outcome == ChargeSearch::Outcome::at_floor) node_best[p.node] = floor_c;
       entry["criteria"].push_back(record);
       result.criteria.push_back(criterion);
       searches.push_back(search);
@@ -550,6 +596,8 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   if (subject.composition) {
     record["words_observable"] = words_observable;
     record["strikes_unpruned"] = node_set.size() * state_set.size();
+    record["strikes_above_least"] = above_least;
+    record["strikes_not_struck"] = skipped;
   }
   for (const auto &node : b.nodes) record["nodes"].push_back({{"name", node.name}, {"diffusion", node.diffusion}});
   for (const auto &state : b.states) record["states"].push_back({{"name", state.name}, {"text", state.text}});
@@ -579,7 +627,9 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
     }
     out << "\n";
   }
-  if (subject.composition) out << "strikes_unpruned = " << node_set.size() * state_set.size() << "\n";
+  if (subject.composition)
+    out << "strikes_unpruned = " << node_set.size() * state_set.size() << "\nstrikes_above_least = " << above_least
+        << "\nstrikes_not_struck = " << skipped << "\n";
   out << std::fixed << std::setprecision(1) << "strikes = " << plans.size() << "\nsessions = " << sessions
       << "\ntransients = " << transients << "\nseconds = " << seconds << "\n";
   return 0;

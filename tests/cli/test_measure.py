@@ -278,3 +278,59 @@ def test_an_unknown_kit_is_refused(hrcells, tmp_path):
                      "--period", PERIOD_NS, "--dir", tmp_path / "run")
     assert result.returncode != 0
     assert "nokit" in result.stderr
+
+
+# critical charge of the composition: the logic pass and the search bounded by each node's least
+
+def composition_qcrit(hrcells, composed, folder, *extra):
+    result = hrcells("--pdk-root", PDK_ROOT, "qcrit", "--cell", CELL, "--corner", CORNER, "--jobs", 1, "--dir", folder,
+                     "--composition", composed["top"] / "compose" / "composition.json",
+                     "--kit-netlists", composed["top"] / "kit", *extra)
+    assert result.returncode == 0, result.stderr
+    return json.loads((folder / "qcrit.json").read_text())
+
+
+def test_a_composition_node_is_struck_only_where_its_flip_reaches_the_output(hrcells, tmp_path, composed):
+    composition = composed["composition"]
+    record = composition_qcrit(hrcells, composed, tmp_path / "run", "--node", "u2.net1")
+    [output_cell] = [i for i in composition["instances"] if dict(i["pins"])[i["output"]] == "Y"]
+    assert output_cell["name"] == "u2"
+    # every word reaches the output through the last cell, so one word per state of its pins
+    pin_states = set()
+    for word in range(8):
+        nets = evaluate(composition, {name: bool(word >> (2 - i) & 1) for i, name in enumerate("ABC")})
+        pin_states.add(tuple(nets[net] for pin, net in output_cell["pins"] if pin != output_cell["output"]))
+    assert len(record["strikes"]) == len(pin_states)
+    assert record["subject"] == "composition" and record["strikes_unpruned"] == 8
+
+
+def test_the_bounded_least_of_a_node_equals_the_least_of_its_states_searched_alone(hrcells, tmp_path, composed):
+    record = composition_qcrit(hrcells, composed, tmp_path / "bounded", "--node", "u2.net1")
+    [least] = record["least"]
+    outcomes = [s["criteria"][0]["outcome"] for s in record["strikes"]]
+    assert "above the node's least" in outcomes, outcomes
+    alone = []
+    for strike in record["strikes"]:
+        single = composition_qcrit(hrcells, composed, tmp_path / strike["state"], "--node", "u2.net1",
+                                   "--state", strike["state"])
+        half = single["strikes"][0]["criteria"][0]
+        if half["outcome"] == "critical":
+            alone.append((half["critical_fc"], strike["state"]))
+    charge, state = min(alone)
+    assert least["half"]["state"] == state
+    assert least["half"]["critical_fc"] == pytest.approx(charge, rel=0.009)
+    # a state that the bound stopped needs more than the least
+    for strike in record["strikes"]:
+        half = strike["criteria"][0]
+        if half["outcome"] == "above the node's least":
+            assert half["ceiling_fc"] >= least["half"]["critical_fc"]
+
+
+def test_a_node_upset_at_the_floor_is_struck_no_more(hrcells, tmp_path, composed):
+    # with the floor at 150 fC, state 101 of u2.net1 (about 138 fC) upsets at the floor
+    record = composition_qcrit(hrcells, composed, tmp_path / "run", "--node", "u2.net1", "--floor", 150)
+    [least] = record["least"]
+    assert least["half"]["outcome"] == "upset at the floor", least
+    later = [s["criteria"][0]["outcome"] for s in record["strikes"]]
+    assert later[-1] == "not struck, the node is upset at the floor", later
+    assert record["strikes_not_struck"] >= 1

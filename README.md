@@ -191,7 +191,7 @@ Each cell is set beside the composition of sg13g2_stdcell cells that computes it
 | energy per operation | the energy per transition with the mean static current drawn for one period of the block (1.6 ns, from block/hr_block.sdc) |
 | area and transistors | our cell's LEF SIZE, or the sum of the kit LEF SIZE of the composition's cells, and the transistors of the extracted netlists |
 
-The critical charge of a composition comes from `hrcells qcrit --composition`, with the pulse, search and load of our cells. A node is struck only in the input words in which flipping the net of its kit cell changes the output, found by evaluating the mapped netlist with the kit's Liberty functions, and of those in the first word of each state of that kit cell's pins (design review R16). The composition swings rail to rail, so it is searched to 50% of VDD alone.
+The critical charge of a composition comes from `hrcells qcrit --composition`, with the pulse, search and load of our cells. A node is struck only in the input words in which flipping the net of its kit cell changes the output, found by evaluating the mapped netlist with the kit's Liberty functions, and of those in the first word of each state of that kit cell's pins (design review R16). The composition swings rail to rail, so it is searched to 50% of VDD alone. The states of one node are taken in word order, and each state after the first is run once at the least charge found so far at that node. A state that this leaves alone is recorded as above the node's least, and one that it upsets is searched between the floor and that charge, so the least of each node and of the composition are exact to the resolution of a full search or finer (design review W14).
 
 `hrcells report` reads these records and those of the fault, bridging and critical-charge studies and writes doc/comparison.md, which `make views` copies. `scripts/comparison_plot.py` draws build/doc/comparison.png (delay and static power against area) with matplotlib; the picture is not committed.
 
