@@ -29,3 +29,12 @@ def function_value(cell, values):
     expression = description(cell)["function"].split("=", 1)[1]
     python = expression.replace("!", " not ").replace("&", " and ").replace("|", " or ")
     return int(bool(eval(python, {}, {name: bool(value) for name, value in values.items()})))
+
+
+def assert_stopped(result, cause, record):
+    """The command stopped with one error line naming cause, and wrote no record."""
+    assert result.returncode == 1, result.stdout
+    assert result.stdout == "", result.stdout
+    assert result.stderr.startswith("hrcells: error: "), result.stderr
+    assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
+    assert not record.exists()

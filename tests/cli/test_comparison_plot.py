@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from report_study import build_study, measure_records
+from report_study import build_study, measure_records, set_key
 
 REPO = Path(__file__).resolve().parents[2]
 SCRIPT = REPO / "scripts" / "comparison_plot.py"
@@ -56,14 +56,7 @@ def test_a_garbled_record_fails_with_its_path_and_field(tmp_path, key, value, co
     records = measure_records(build_study(tmp_path / "study"))
     path = records[3]
     record = json.loads(path.read_text())
-    *parents, last = key.split(".")
-    target = record
-    for part in parents:
-        target = target[part]
-    if value is None:
-        del target[last]
-    else:
-        target[last] = value
+    set_key(record, key, value)
     path.write_text(json.dumps(record))
     out = tmp_path / "comparison.png"
     result = plot(records, out)

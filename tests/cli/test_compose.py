@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from bench_output import assert_stopped as stopped
+
 REPO = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 STDCELL = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
@@ -97,11 +99,7 @@ def test_a_ratioed_cell_is_composed_with_clk_as_an_input(hrcells, tmp_path, cell
 # our own cells and bad input
 
 def assert_stopped(result, cause, folder):
-    assert result.returncode == 1, result.stdout
-    assert result.stdout == "", result.stdout
-    assert result.stderr.startswith("hrcells: error: "), result.stderr
-    assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
-    assert not (folder / "composition.json").exists()
+    stopped(result, cause, folder / "composition.json")
 
 
 def group(text, head):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import pytest
 
+from bench_output import assert_stopped as stopped
+
 REPO = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CORNER = "typ_1p20V_25C"
@@ -106,11 +108,7 @@ def test_the_record_holds_the_bracket_of_each_critical_charge(maj3_yb, chk1of4_q
 # damaged runs and bad input
 
 def assert_stopped(result, cause, folder):
-    assert result.returncode == 1, result.stdout
-    assert result.stdout == "", result.stdout
-    assert result.stderr.startswith("hrcells: error: "), result.stderr
-    assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
-    assert not (folder / "qcrit.json").exists()
+    stopped(result, cause, folder / "qcrit.json")
 
 
 # The stand-in damages the fourth row of strikes.txt, the third run of the first search.

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from report_study import CASES, CELLS, CHECKERS, CORNERS, build_study
+from report_study import CASES, CELLS, CHECKERS, CORNERS, build_study, set_key
 
 TYP, SLOW = CORNERS
 HEADINGS = ["## Majority of three", "## 1-out-of-4 checker", "## 2-out-of-4 checker",
@@ -175,14 +175,7 @@ def test_a_garbled_checker_record_is_named(hrcells, tmp_path, section, key, valu
     study = build_study(tmp_path / "study")
     path = study / section / f"hr_chk2of4_x1_{TYP}" / f"{section}.json"
     record = json.loads(path.read_text())
-    *parents, last = key.split(".")
-    target = record
-    for part in parents:
-        target = target[part]
-    if value is None:
-        del target[last]
-    else:
-        target[last] = value
+    set_key(record, key, value)
     path.write_text(json.dumps(record))
     error = refused(hrcells, study, tmp_path / "comparison.md")
     assert f"{path}: {key} " in error, error
