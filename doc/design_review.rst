@@ -168,7 +168,7 @@ These cases were found while building the cells, by simulation or by reading our
      - None in the method. The report gives the energy per operation at the block's period, with the mean static current included, as the figure to compare, and the energy per transition beside it for what it is.
      - tests/cli/test_measure.py holds the energy per transition of hr_maj3_x1 against one transient per step of the sequence within 10%, and the energy per operation against the mean static current over one period.
    * - W11
-     - The supply current of a held word rang by about 1.3 uA around its settled value in the trapezoidal transient of hr_maj3_x1's composition, so a current read at one time point said the word had not settled. The output of hr_chk1of4_x1's composition took 1.2 ns to settle at slow_1p08V_125C, longer than the block's period of 1.6 ns less the ramp.
+     - The supply current of a held word rang by about 1.3 uA around its settled value in the trapezoidal transient of hr_maj3_x1's composition, so a current read at one time point said the word had not settled. At slow_1p08V_125C the composition of hr_chk1of4_x1 still drew 0.35 uA, a hundred times its static current, at the end of a 1.6 ns hold, because its output rises through the three series PMOS of sg13g2_a221oi_1 into the flop and four inverters.
      - low
      - ``hrcells measure`` holds each word and each edge for 2.5 ns. It reads the settled current as the mean over the last quarter of the hold and stops when it differs from the operating point by more than 0.5% and 0.5 fJ over the hold.
      - The measure runs of ``make study`` at both corners.
@@ -187,3 +187,19 @@ These cases were found while building the cells, by simulation or by reading our
      - high
      - Each state of a composition's node after the first is run once at the least charge found so far at that node, and searched below it only when that upsets. The least of each node and of the composition stay exact, while the other states of a composition are given only as above the node's least. Our own cells keep the full search of every state, because doc/qcrit.md lists every strike and the states in which two nets are both sensitive. The stage is still over its budget, so signoff/pending holds a row with its time.
      - tests/cli/test_measure.py: the bounded least of a node of the MAJ3 composition against each of its states searched alone, within the 0.9% resolution, and a node upset at the floor that is struck no more. The study stage time of .ci/run in the README.
+   * - W15
+     - The far edge of the flop's band is the optimistic criterion for an upset. A read inside the band is unsafe (R5) and a real flop may resolve it either way, so a high ratioed output can be corrupted once it falls past VIH, before 50% of VDD at slow_1p08V_125C, while the second search runs on to VIL.
+     - medium
+     - None in this step. The near edge of the band would be a third criterion of every strike, for our cells and the compositions alike. doc/qcrit.md and doc/comparison.md state that the figures are to 50% and to the far edge.
+     - signoff/pending row review:W15-near-band-qcrit.
+   * - W16
+     - The energy per operation counts one input transition per period of the block, while the block toggles CLK twice in each period and may change the word as well, and it weights every input word alike. The composition of hr_chk1of4_x1's function is almost all switching energy, so its figure is low by a factor of two or more against the block's activity, and hr_thr2of3_x1 in a triple-redundant register mostly sees 000 and 111, where less static current flows than in the mean over every word.
+     - high
+     - None in this step. The report states the definition beside the figure. The block's own sequence (test-set words launched on its clock, CLK at the period) would give the energy per period directly.
+     - signoff/pending row review:W16-energy-per-period.
+   * - W17
+     - Two comparison figures are missing. The least period of each topology, 2(td + ts) with its own delay, would show which topology misses the block's period, and the load's own supply current shows what a reduced-swing output costs its receivers, whose PMOS conduct at VOH = 0.72 V and VDD = 1.08 V.
+     - low
+     - None in this step. The composition of each ratioed function is timed to the flop's band like our cells, which answers the part of this case that concerns the delay.
+     - signoff/pending row review:W17-period-and-load-current.
+

@@ -21,8 +21,8 @@ struct MeasureOptions {
   std::string kit_netlists = "build/study/compose/kit";
   double period_ns = 0;  // the block's clock period, for the energy per operation
   double transition_ps = 100;
-  // Each word of the energy sequence and each edge of an arc. The output of hr_chk1of4_x1's
-  // composition takes 1.2 ns to settle at slow_1p08V_125C, longer than the block's period.
+  // Each word of the energy sequence and each edge of an arc. At slow_1p08V_125C the composition
+  // of hr_chk1of4_x1 still draws 0.35 uA, a hundred times its static current, 1.6 ns after an edge.
   double hold_ns = 2.5;
   int jobs = 0;
 };

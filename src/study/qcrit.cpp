@@ -159,8 +159,10 @@ std::string past(const Plan &p, const std::string &value, double edge) {
   return value + (p.output_high ? " < " : " > ") + number(edge);
 }
 
-// One transient at charge q: its row "strike criterion run q extreme" goes to strikes.txt and the
-// extreme stays in v. delivered also writes the source's charge over the transient to charge.txt.
+// One transient at charge q: its row "strike criterion run q extreme upset" goes to strikes.txt and
+// the extreme stays in v. The row carries ngspice's own verdict against the criterion's edge, since
+// the printed extreme has six digits and a search ends with extremes close to the edge. delivered
+// also writes the source's charge over the transient to charge.txt.
 std::string run_lines(const Bench &b, const Plan &p, std::size_t k, std::size_t criterion, bool delivered = false) {
   std::ostringstream d;
   const std::string source = "@istrike_" + std::to_string(p.node) + "[current]";
@@ -170,7 +172,8 @@ std::string run_lines(const Bench &b, const Plan &p, std::size_t k, std::size_t 
   d << "tran 5p " << number(b.pulse.stop_s()) << " 0 20p\n"
     << "meas tran extreme " << (p.output_high ? "min" : "max") << " v(out) from=" << number(b.pulse.delay_s)
     << " to=" << number(b.pulse.stop_s()) << "\n"
-    << "echo \"" << k << " " << criterion << " $&run $&q $&extreme\" >> strikes.txt\n";
+    << "let up = 0\nif " << past(p, "extreme", p.edges[criterion]) << "\nlet up = 1\nend\n"
+    << "echo \"" << k << " " << criterion << " $&run $&q $&extreme $&up\" >> strikes.txt\n";
   if (delivered)
     d << "meas tran delivered integ " << source << " from=0 to=" << number(b.pulse.stop_s()) << "\n"
       << "echo \"0 $&delivered\" >> charge.txt\n";
@@ -202,7 +205,7 @@ std::string strikes_deck(const Bench &b, const std::vector<Plan> &plans, int ste
   d << "* qcrit strikes, " << b.cell.name << ", " << b.corner.name << "\n" << circuit(b, true)
     << ".control\nset num_threads=1\n";
   // every vector the searches use lives in the constant plot, so destroy all keeps it
-  d << "let q = 0\nlet amp = 0\nlet v = 0\nlet top = 0\nlet lo = 0\nlet hi = 0\nlet seen = 0\nlet run = 0\n"
+  d << "let q = 0\nlet amp = 0\nlet v = 0\nlet up = 0\nlet top = 0\nlet lo = 0\nlet hi = 0\nlet seen = 0\nlet run = 0\n"
     << "let qtop = " << number(ceiling_c) << "\nlet skip = 0\n";
   if (bounded)
     for (std::size_t n = 0; n < b.nodes.size(); ++n) d << "let best_" << n << " = 0\n";
@@ -236,6 +239,7 @@ struct Row {
   std::size_t strike = 0, criterion = 0;
   int run = 0;
   double charge = 0, extreme = 0;
+  bool upset = false;  // past the edge of the row's criterion, as ngspice judged it
 };
 
 class RowReader {
@@ -259,11 +263,12 @@ class RowReader {
     std::vector<double> values;
     for (const auto &f : fields)
       if (auto v = strict_number(f)) values.push_back(*v);
-    if (fields.size() != 5 || values.size() != 5 || values[0] < 0 || values[1] < 0 || values[2] < 0 ||
-        values[0] != std::floor(values[0]) || values[1] != std::floor(values[1]) || values[2] != std::floor(values[2]))
+    if (fields.size() != 6 || values.size() != 6 || values[0] < 0 || values[1] < 0 || values[2] < 0 ||
+        values[0] != std::floor(values[0]) || values[1] != std::floor(values[1]) || values[2] != std::floor(values[2]) ||
+        (values[5] != 0 && values[5] != 1))
       throw Error(at + ": cannot read '" + line + "'");
     Row row{static_cast<std::size_t>(values[0]), static_cast<std::size_t>(values[1]), static_cast<int>(values[2]),
-            values[3], values[4]};
+            values[3], values[4], values[5] == 1};
     if (row.strike != k || row.criterion != c || row.run != run)
       throw Error(at + ": '" + line + "' is not run " + std::to_string(run) + " of criterion " + std::to_string(c));
     return row;
@@ -420,7 +425,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
     std::ostringstream d;
     d << "* qcrit single strike, " << o.cell << ", " << b.corner.name << "\n" << circuit(b, true)
       << ".control\nset num_threads=1\nlet q = " << number(o.charge_fc * 1e-15)
-      << "\nlet amp = 0\nlet v = 0\nlet run = 0\n" << state_lines(b, b.states[p.state])
+      << "\nlet amp = 0\nlet v = 0\nlet up = 0\nlet run = 0\n" << state_lines(b, b.states[p.state])
       << run_lines(b, p, 0, 0, true) << ".endc\n.end\n";
     std::vector<Job> single{{"single", d.str(), {"strikes.txt", "charge.txt"}}};
     try {
@@ -436,7 +441,8 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
     out << "strike " << describe(p) << ", " << charge_text(o.charge_fc * 1e-15) << ": output extreme "
         << std::fixed << std::setprecision(4) << row.extreme << " V\n";
     for (std::size_t c = 0; c < p.edges.size(); ++c)
-      out << "upset_" << (c == 0 ? "50" : "band") << " = " << (upset(p, row.extreme, p.edges[c]) ? 1 : 0) << "\n";
+      out << "upset_" << (c == 0 ? "50" : "band") << " = " << ((c == 0 ? row.upset : upset(p, row.extreme, p.edges[c])) ? 1 : 0)
+          << "\n";
     out << "extreme_v = " << row.extreme << "\ndelivered_fc = " << delivered * 1e15 << "\n";
     return 0;
   }
@@ -478,7 +484,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
                                {"output_level_v", p.output_level},
                                {"criteria", nlohmann::json::array({{{"name", criterion_names[0]},
                                                                     {"edge_v", p.edges[0]},
-                                                                    {"outcome", "not struck, the node is upset at the floor"},
+                                                                    {"outcome", not_struck_outcome},
                                                                     {"runs", 0}}})}});
         continue;
       }
@@ -504,7 +510,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
     const Row top = read(0, top_c);
     std::vector<ChargeSearch> searches;
     for (std::size_t c = 0; c < p.edges.size(); ++c) {
-      const Upset at_ceiling = upset(p, top.extreme, p.edges[c]) ? Upset::yes : Upset::no;
+      const Upset at_ceiling = (c == 0 ? top.upset : upset(p, top.extreme, p.edges[c])) ? Upset::yes : Upset::no;
       const bool keep = c > 0 && (p.output_high ? p.edges[c] <= p.edges[0] : p.edges[c] >= p.edges[0]) &&
                         searches[0].safe_seen();
       ChargeSearch search(floor_c, top_c, o.steps, keep ? searches[0].safe() : 0, at_ceiling);
@@ -513,7 +519,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
       while (!search.done()) {
         const double charge = search.next();
         const Row row = read(c, charge);
-        search.update(charge, upset(p, row.extreme, p.edges[c]));
+        search.update(charge, row.upset);
         points.push_back({{"charge_fc", charge * 1e15}, {"extreme_v", row.extreme}});
       }
       StrikeCriterion criterion{criterion_names[c], p.edges[c], search.outcome(), 0, search.runs() + (c == 0 ? 1 : 0)};
@@ -521,7 +527,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
       const bool above = capped && criterion.outcome == ChargeSearch::Outcome::not_upset;
       nlohmann::json record = {{"name", criterion.name},
                                {"edge_v", criterion.edge_v},
-                               {"outcome", above ? "above the node's least" : outcome_name(criterion.outcome)},
+                               {"outcome", above ? std::string(above_least_outcome) : outcome_name(criterion.outcome)},
                                {"runs", criterion.runs},
                                {"points", points}};
       if (capped) record["ceiling_fc"] = top_c * 1e15;

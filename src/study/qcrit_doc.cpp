@@ -50,8 +50,11 @@ Run read_run(const std::string &folder) {
     for (const char *key : {"node", "state", "state_text", "polarity", "criteria"}) field(strike, key, path);
     for (const auto &c : strike.at("criteria")) {
       const auto outcome = get<std::string>(c, "outcome", path);
-      if (outcome != "critical" && outcome != "not upset" && outcome != "upset at the floor")
+      if (outcome != "critical" && outcome != "not upset" && outcome != "upset at the floor" &&
+          outcome != above_least_outcome && outcome != not_struck_outcome)
         throw Error(path + ": outcome '" + outcome + "' is not one that hrcells qcrit writes");
+      if (outcome == above_least_outcome && !(get<double>(c, "ceiling_fc", path) > 0))
+        throw Error(path + ": a strike above the node's least gives no ceiling above 0");
       if (outcome == "critical" && !(get<double>(c, "critical_fc", path) > 0))
         throw Error(path + ": a critical charge is not above 0");
       get<std::string>(c, "name", path);
@@ -101,7 +104,8 @@ std::map<std::string, std::set<std::string>> sensitive_states(const nlohmann::js
   for (const auto &strike : record.at("strikes")) {
     const auto *half = find_criterion(strike, "50%");
     if (!half) throw Error("a strike of " + record.at("cell").get<std::string>() + " has no 50% criterion");
-    if (half->at("outcome") != "not upset")
+    // a bounded strike of a composition says nothing of the charges up to the ceiling
+    if (half->at("outcome") == "critical" || half->at("outcome") == "upset at the floor")
       sensitive[strike.at("node").get<std::string>()].insert(strike.at("state").get<std::string>());
   }
   return sensitive;

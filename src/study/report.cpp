@@ -162,6 +162,7 @@ std::string corners_phrase(const std::vector<std::string> &corners) {
 struct Measure {
   std::string path, command, load, worst_arc, band_arc, worst_state;
   bool ratioed = false;
+  bool has_band = false;  // the output drives the flop, so the bench timed it to the band too
   int sessions = 0, transients = 0, operating_points = 0;
   double area_um2 = 0, transistors = 0, instances = 0, transition_ps = 0, load_ff = 0;
   double delay_ps = 0, band_ps = 0, per_transition_fj = 0, per_operation_fj = 0, period_ns = 0;
@@ -191,7 +192,9 @@ Measure read_measure(const fs::path &study, const std::string &cell, const std::
   m.load_ff = record_figure(r, "load_ff", p);
   m.delay_ps = positive_field(r, "delay.worst_ps", p);
   m.worst_arc = text_field(r, "delay.worst_arc", p);
-  if (m.ratioed) {
+  // every subject of a ratioed function drives the flop; a ratioed cell must give its band time
+  m.has_band = m.ratioed || (r.contains("delay") && r["delay"].is_object() && r["delay"].contains("band_worst_ps"));
+  if (m.has_band) {
     m.band_ps = positive_field(r, "delay.band_worst_ps", p);
     m.band_arc = text_field(r, "delay.band_arc", p);
   }
@@ -475,17 +478,17 @@ Criterion energy_criterion() {
           }};
 }
 
-// our ratioed cell counted to the flop's band, the other subject to 50%
+// each subject counted to the flop's band where its bench timed that, else to 50%
 Criterion band_criterion() {
   return {"delay to the flop's band", "is faster than", "are equally fast",
           [](const Subject &a, const Subject &b) {
-            const double first = a.measure.ratioed ? a.measure.band_ps : a.measure.delay_ps;
-            const double second = b.measure.ratioed ? b.measure.band_ps : b.measure.delay_ps;
+            const double first = a.measure.has_band ? a.measure.band_ps : a.measure.delay_ps;
+            const double second = b.measure.has_band ? b.measure.band_ps : b.measure.delay_ps;
             return better(first, second);
           },
           [](const Subject &w, const Subject &l) {
-            const double first = w.measure.ratioed ? w.measure.band_ps : w.measure.delay_ps;
-            const double second = l.measure.ratioed ? l.measure.band_ps : l.measure.delay_ps;
+            const double first = w.measure.has_band ? w.measure.band_ps : w.measure.delay_ps;
+            const double second = l.measure.has_band ? l.measure.band_ps : l.measure.delay_ps;
             return ps(first) + " against " + ps(second);
           }};
 }
@@ -685,7 +688,7 @@ std::string comparison_report(const ReportOptions &options) {
           measured(&Measure::delay_ps));
       if (any_ratioed)
         row("delay to the flop's band",
-            [](const Subject &s) { return s.measure.ratioed ? ps(s.measure.band_ps) : std::string("full swing"); },
+            [](const Subject &s) { return s.measure.has_band ? ps(s.measure.band_ps) : std::string("no flop in its load"); },
             [](const Column &) { return std::optional<double>(); });
       row("energy per transition", [](const Subject &s) { return fj(s.measure.per_transition_fj); },
           measured(&Measure::per_transition_fj));
@@ -721,7 +724,7 @@ std::string comparison_report(const ReportOptions &options) {
         const auto &o = c->ours.measure, &k = c->kit.measure;
         d << "- " << c->cell << ": `" << o.command << "` (" << runs_text(o) << ") and `" << c->ours.charge.command
           << "`. The worst arc is " << o.worst_arc;
-        if (o.ratioed) d << ", and to the band " << o.band_arc;
+        if (o.has_band) d << ", and to the band " << o.band_arc;
         d << ". The most static current is drawn in " << o.worst_state << ".\n"
           << "- Kit composition of " << c->cell << ": `" << c->composed->command << "` chose the script \""
           << c->composed->chosen << "\", " << c->composed->instances << " instances of " << joined(c->composed->cells)
@@ -857,8 +860,10 @@ std::string comparison_report(const ReportOptions &options) {
     std::vector<Standing> standings;
     for (const auto &criterion : list) standings.push_back(rank(a, b, criterion, corners, p));
     if (ratioed_first) {
+      const bool both = std::all_of(b.at.begin(), b.at.end(), [](const Subject *x) { return x->measure.has_band; });
       rank(a, b, band_criterion(), corners, p,
-           "Counted to the flop's band for " + a.name + " and to 50% for " + b.name);
+           both ? "Counted to the flop's band for both"
+                : "Counted to the flop's band for " + a.name + " and to 50% for " + b.name);
       rank(a, b, energy_criterion(), corners, p);
     }
     p << verdict(a, b, as, standings);

@@ -92,6 +92,9 @@ double ChargeSearch::critical() const {
   return upset_;
 }
 
+const char *const above_least_outcome = "above the node's least";
+const char *const not_struck_outcome = "not struck, the node is upset at the floor";
+
 std::string outcome_name(ChargeSearch::Outcome outcome) {
   switch (outcome) {
     case ChargeSearch::Outcome::not_upset: return "not upset";

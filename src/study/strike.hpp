@@ -54,6 +54,10 @@ class ChargeSearch {
 };
 
 std::string outcome_name(ChargeSearch::Outcome outcome);
+// Outcomes of a strike of a composition's node searched against the node's least so far: not
+// upset at that least (the strike's ceiling_fc), or not struck since the node upsets at the floor.
+extern const char *const above_least_outcome;
+extern const char *const not_struck_outcome;
 // a charge in lines and tables: four significant digits in fC, "12.34 fC"
 std::string charge_text(double charge_c);
 

@@ -111,12 +111,13 @@ def assert_stopped(result, cause, folder):
     stopped(result, cause, folder / "qcrit.json")
 
 
-# The stand-in damages the fourth row of strikes.txt, the third run of the first search.
+# The stand-in damages the fourth row of strikes.txt, the third run of the first search: its last
+# field, the verdict, when garbled.
 @pytest.mark.parametrize("damage, cause", [
     ("garble", r"^hrcells: error: qcrit hr_maj3_x1 typ_1p20V_25C, node yb in state A=1 B=0 C=0 \(100\), "
-               r"pulled down, 50%: \S+/strikes/strikes\.txt:4: cannot read '0 0 3 \S+ 0\.8a12'"),
+               r"pulled down, 50%: \S+/strikes/strikes\.txt:4: cannot read '0 0 3 \S+ \S+ 0\.8a12'"),
     ("drop", r"^hrcells: error: qcrit hr_maj3_x1 typ_1p20V_25C, node yb in state A=1 B=0 C=0 \(100\), "
-             r"pulled down, 50%: \S+/strikes/strikes\.txt:4: '0 0 4 \S+ \S+' is not run 3 of criterion 0"),
+             r"pulled down, 50%: \S+/strikes/strikes\.txt:4: '0 0 4 \S+ \S+ [01]' is not run 3 of criterion 0"),
 ])
 def test_damaged_rows_stop_naming_the_cell_node_and_state(hrcells, tmp_path, damaged_ngspice, damage, cause):
     damaged_ngspice("strikes", damage, "strikes.txt")

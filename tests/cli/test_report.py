@@ -54,7 +54,8 @@ def test_the_whole_study_gives_one_document_with_every_run_named(hrcells, tmp_pa
     assert "| area | 15.42 um2 | 29.03 um2 | 0.53 | 12.70 um2 | 56.25 um2 | 0.23 |" in document
     assert "| static current, mean | 350 pA | 480 pA | 0.73 | 310 uA | 420 pA | 7.4e5 |" in document
     assert "| transistors | 6 | 28 | 0.21 |" in document
-    assert "| delay to the flop's band | 47.0 ps | full swing |  |" in document
+    assert "| delay to the flop's band | 47.0 ps | 110.0 ps |  |" in document
+    assert "| delay to the flop's band | no flop in its load | no flop in its load |  | 55.0 ps | 120.5 ps |  |" in document
     assert "| least critical charge, 50% | 55 fC, Y in w2_clk0 | 19 fC, n3 in 1101 | 2.89 |" in document
     assert "| hr_chk1of4_x1 | typ_1p20V_25C | 23 of 24, 95.8% | 0 | yes | 0 | 0 |" in document
     assert "| hr_chk1of4_x1 | typ_1p20V_25C | 3 | 3162 Ohm, Q to VDD | 1 | 0 | 3 | 0 | 1 |" in document
@@ -227,8 +228,12 @@ ORDERS = [
 @pytest.mark.parametrize("order", ["ours_better", "kit_better"])
 def test_the_better_of_two_is_named_in_both_orders(hrcells, tmp_path, key, good, bad, ours_better, kit_better, order):
     ours, kit = (good, bad) if order == "ours_better" else (bad, good)
-    document = written(hrcells, tmp_path, merged(both_corners(CHK, "cell", key, ours),
-                                                 both_corners(CHK, "composition", key, kit)))
+    parts = [both_corners(CHK, "cell", key, ours), both_corners(CHK, "composition", key, kit)]
+    if key == "delay.worst_ps":
+        # both drive the flop, so the band times must follow the same order
+        parts += [both_corners(CHK, "cell", "delay.band_worst_ps", ours + 5),
+                  both_corners(CHK, "composition", "delay.band_worst_ps", kit + 5)]
+    document = written(hrcells, tmp_path, merged(*parts))
     text = answer(document)
     wanted, unwanted = (ours_better, kit_better) if order == "ours_better" else (kit_better, ours_better)
     assert wanted in text, text

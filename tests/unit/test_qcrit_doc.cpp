@@ -2,9 +2,11 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <filesystem>
 #include <fstream>
+#include <set>
 
 #include "geom/geom.hpp"
 #include "study/qcrit_doc.hpp"
+#include "study/strike.hpp"
 
 using namespace hr;
 using Catch::Matchers::ContainsSubstring;
@@ -115,3 +117,18 @@ TEST_CASE("a cell without its spacing record, or a spacing record without a run,
   CHECK_THROWS_WITH(qcrit_doc({run}, {space}), ContainsSubstring("no spacing record of hr_maj3_x1"));
   CHECK_THROWS_WITH(qcrit_doc({}, {space}), ContainsSubstring("at least one --run"));
 }
+
+TEST_CASE("a composition's bounded strikes are read, but a bound without its ceiling is refused") {
+  auto bounded = record({strike("yb", "000", "critical", 67.9), strike("yb", "001", above_least_outcome),
+                         strike("yb", "010", not_struck_outcome)});
+  bounded["strikes"][1]["criteria"][0]["ceiling_fc"] = 67.9;
+  auto [run, space] = write("bounded", bounded, spacing());
+  CHECK(read_qcrit_record(run)["strikes"].size() == 3);
+  const auto sensitive = sensitive_states(bounded);
+  CHECK(sensitive.at("yb") == std::set<std::string>{"000"});
+
+  bounded["strikes"][1]["criteria"][0].erase("ceiling_fc");
+  auto [run2, space2] = write("unbounded", bounded, spacing());
+  CHECK_THROWS_WITH(read_qcrit_record(run2), ContainsSubstring("has no ceiling_fc"));
+}
+

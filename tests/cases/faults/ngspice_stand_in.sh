@@ -11,7 +11,7 @@ case "$PWD" in
   *) exit 0 ;;
 esac
 
-# strikes.txt: its fourth row, the third run of the first search
+# strikes.txt: its fourth row, the third run of the first search (garble replaces its last field)
 if [ "${STAND_IN_FILE:-reads.txt}" = strikes.txt ]; then
   [ "$(wc -l < strikes.txt)" -ge 4 ]
   case "$STAND_IN_DAMAGE" in

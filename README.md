@@ -155,7 +155,7 @@ doc/bridging.md gives the thresholds. At typ_1p20V_25C most bridges of hr_chk1of
 
 `hrcells qcrit --cell CELL --corner CORNER --dir DIR` strikes every node of the extracted cell that owns a diffusion, the supplies aside, with a double-exponential current pulse. The rise and fall time constants are 20 ps and 500 ps, the defaults of ngspice's seegen code model. Each node is struck in every state the cell can hold, which is every input word of hr_maj3_x1 and, for a ratioed cell, the weights W = 0 to n with CLK low and high, since the stage is symmetric in its inputs. The polarity is the one that moves the node away from its level at the operating point. The least charge that carries the output past 50% of VDD is found by geometric bisection between 0.1 fC and 1000 fC, ten steps after a run at the ceiling (0.9% resolution), and a strike that the ceiling does not upset is reported as not upset. For a ratioed cell a second search gives the charge that carries the output past the far edge of the sg13g2_dfrbp_1 D-input band, because the flop reads the band and not 50%. The output drives four sg13g2_inv_1 inputs and, behind a ratioed cell, the D input of the flop.
 
-One ngspice session finds the levels of every state, one more measures the flop's band, and every search of the cell and corner then runs in a single session, with the bisection written in ngspice's control language. hrcells replays each search from the rows that the session prints and stops if a charge differs from the one it would have chosen or a row cannot be read. `--node` and `--state` limit a run to one strike, and `--charge FC` with them runs one plain transient and prints whether it upsets the output and the charge that the source delivered.
+One ngspice session finds the levels of every state, one more measures the flop's band, and every search of the cell and corner then runs in a single session, with the bisection written in ngspice's control language. hrcells replays each search from the rows that the session prints, each with ngspice's own verdict against the edge because the printed extreme has only six digits, and stops if a charge differs from the one it would have chosen or a row cannot be read. `--node` and `--state` limit a run to one strike, and `--charge FC` with them runs one plain transient and prints whether it upsets the output and the charge that the source delivered.
 
 `hrcells spacing --cell CELL --out FILE` measures the least edge-to-edge distance between the diffusions of every pair of nets of the drawn cell. The recipes draw each diffusion strip as one Activ piece per region, which carries its net, and one piece without a net under each gate, so the spacing needs no read-back of the GDS. tests/readback/test_spacing_gds.py compares the distances with klayout.db on the GDS.
 

@@ -14,7 +14,7 @@ hr_maj3_x1 is our static mirror majority, Y = MAJ(A,B,C). hr_thr2of3_x1 is the c
 | figure | hr_maj3_x1 | kit composition | ours / kit | hr_thr2of3_x1 | kit composition | ours / kit |
 |---|---|---|---|---|---|---|
 | delay, worst 50% to 50% | 167.4 ps | 192.2 ps | 0.87 | 89.1 ps | 228.0 ps | 0.39 |
-| delay to the flop's band | full swing | full swing |  | 117.5 ps | full swing |  |
+| delay to the flop's band | no flop in its load | no flop in its load |  | 117.5 ps | 239.5 ps |  |
 | energy per transition | 5.1 fJ | 6.5 fJ | 0.78 | -8.1 fJ | 6.6 fJ |  |
 | energy per operation at 1.6 ns | 5.1 fJ | 6.5 fJ | 0.78 | 734.5 fJ | 6.6 fJ | 111 |
 | static current, mean | 157 pA | 226 pA | 0.69 | 387 uA | 373 pA | 1.0e6 |
@@ -22,7 +22,7 @@ hr_maj3_x1 is our static mirror majority, Y = MAJ(A,B,C). hr_thr2of3_x1 is the c
 | area | 14.52 um2 | 23.59 um2 | 0.62 | 12.70 um2 | 39.92 um2 | 0.32 |
 | transistors | 12 | 14 | 0.86 | 8 | 24 | 0.33 |
 | kit cells | none | 3 instances of 2 cells | | none | 5 instances of 3 cells | |
-| least critical charge, 50% | 66.71 fC, n1 in 001 | 63.78 fC, u1.net1 in 100 | 1.05 | 68.54 fC, Y in w2_clk0 | 66.12 fC, u3.net1 in 0111 | 1.04 |
+| least critical charge, 50% | 66.71 fC, n1 in 001 | 63.78 fC, u1.net1 in 100 | 1.05 | 68.54 fC, Y in w2_clk0 | 65.77 fC, u3.net1 in 0111 | 1.04 |
 
 Runs at typ_1p20V_25C:
 
@@ -38,7 +38,7 @@ Runs at typ_1p20V_25C:
 | figure | hr_maj3_x1 | kit composition | ours / kit | hr_thr2of3_x1 | kit composition | ours / kit |
 |---|---|---|---|---|---|---|
 | delay, worst 50% to 50% | 247.6 ps | 283.6 ps | 0.87 | 99.6 ps | 340.9 ps | 0.29 |
-| delay to the flop's band | full swing | full swing |  | 134.0 ps | full swing |  |
+| delay to the flop's band | no flop in its load | no flop in its load |  | 134.0 ps | 356.6 ps |  |
 | energy per transition | 4.2 fJ | 5.3 fJ | 0.79 | -4.3 fJ | 5.3 fJ |  |
 | energy per operation at 1.6 ns | 4.2 fJ | 5.3 fJ | 0.79 | 368.2 fJ | 5.3 fJ | 69.0 |
 | static current, mean | 728 pA | 1.23 nA | 0.59 | 216 uA | 1.91 nA | 1.1e5 |
@@ -46,7 +46,7 @@ Runs at typ_1p20V_25C:
 | area | 14.52 um2 | 23.59 um2 | 0.62 | 12.70 um2 | 39.92 um2 | 0.32 |
 | transistors | 12 | 14 | 0.86 | 8 | 24 | 0.33 |
 | kit cells | none | 3 instances of 2 cells | | none | 5 instances of 3 cells | |
-| least critical charge, 50% | 42.94 fC, n2 in 010 | 42.17 fC, u1.net1 in 100 | 1.02 | 49.58 fC, Y in w3_clk0 | 43.32 fC, u3.net1 in 0111 | 1.14 |
+| least critical charge, 50% | 42.94 fC, n2 in 010 | 42.17 fC, u1.net1 in 100 | 1.02 | 49.58 fC, Y in w3_clk0 | 43.21 fC, u3.net1 in 0111 | 1.15 |
 
 Runs at slow_1p08V_125C:
 
@@ -66,7 +66,7 @@ hr_chk1of4_x1 is the single-output checker of the 1-out-of-4 code, and CLK is an
 | figure | hr_chk1of4_x1 | kit composition | ours / kit |
 |---|---|---|---|
 | delay, worst 50% to 50% | 102.5 ps | 422.4 ps | 0.24 |
-| delay to the flop's band | 117.6 ps | full swing |  |
+| delay to the flop's band | 117.6 ps | 446.0 ps |  |
 | energy per transition | -8.1 fJ | 7.9 fJ |  |
 | energy per operation at 1.6 ns | 508.2 fJ | 7.9 fJ | 64.4 |
 | static current, mean | 269 uA | 547 pA | 4.9e5 |
@@ -87,7 +87,7 @@ Runs at typ_1p20V_25C:
 | figure | hr_chk1of4_x1 | kit composition | ours / kit |
 |---|---|---|---|
 | delay, worst 50% to 50% | 137.0 ps | 647.7 ps | 0.21 |
-| delay to the flop's band | 160.7 ps | full swing |  |
+| delay to the flop's band | 160.7 ps | 679.5 ps |  |
 | energy per transition | -4.5 fJ | 6.4 fJ |  |
 | energy per operation at 1.6 ns | 261.8 fJ | 6.4 fJ | 41.0 |
 | static current, mean | 154 uA | 3.11 nA | 5.0e4 |
@@ -112,7 +112,7 @@ hr_chk2of4_x1 is the single-output checker of the 2-out-of-4 code, and CLK is an
 | figure | hr_chk2of4_x1 | kit composition | ours / kit |
 |---|---|---|---|
 | delay, worst 50% to 50% | 90.1 ps | 277.5 ps | 0.32 |
-| delay to the flop's band | 119.4 ps | full swing |  |
+| delay to the flop's band | 119.4 ps | 292.3 ps |  |
 | energy per transition | -7.9 fJ | 7.6 fJ |  |
 | energy per operation at 1.6 ns | 878.2 fJ | 7.6 fJ | 116 |
 | static current, mean | 461 uA | 447 pA | 1.0e6 |
@@ -133,7 +133,7 @@ Runs at typ_1p20V_25C:
 | figure | hr_chk2of4_x1 | kit composition | ours / kit |
 |---|---|---|---|
 | delay, worst 50% to 50% | 101.2 ps | 419.3 ps | 0.24 |
-| delay to the flop's band | 137.3 ps | full swing |  |
+| delay to the flop's band | 137.3 ps | 439.7 ps |  |
 | energy per transition | -4.3 fJ | 6.1 fJ |  |
 | energy per operation at 1.6 ns | 444.9 fJ | 6.1 fJ | 72.6 |
 | static current, mean | 260 uA | 2.46 nA | 1.1e5 |
@@ -141,7 +141,7 @@ Runs at typ_1p20V_25C:
 | area | 14.52 um2 | 52.62 um2 | 0.28 |
 | transistors | 9 | 34 | 0.26 |
 | kit cells | none | 6 instances of 5 cells | |
-| least critical charge, 50% | 49.58 fC, Q in w3_clk0 | 36.19 fC, n4 in 01110 | 1.37 |
+| least critical charge, 50% | 49.58 fC, Q in w3_clk0 | 36.03 fC, n4 in 01110 | 1.38 |
 
 Runs at slow_1p08V_125C:
 
@@ -191,14 +191,14 @@ Every node of our cell is struck in every state. A composition's node is struck 
 
 | cell | corner | ours | kit composition | the larger | strikes, ours | strikes, kit (of unpruned) | transients, ours and kit |
 |---|---|---|---|---|---|---|---|
-| hr_maj3_x1 | typ_1p20V_25C | 66.71 fC, n1 in 001 | 63.78 fC, u1.net1 in 100 | ours | 48 | 34 (of 56) | 338 and 284 |
-| hr_maj3_x1 | slow_1p08V_125C | 42.94 fC, n2 in 010 | 42.17 fC, u1.net1 in 100 | ours | 48 | 34 (of 56) | 338 and 264 |
-| hr_thr2of3_x1 | typ_1p20V_25C | 68.54 fC, Y in w2_clk0 | 66.12 fC, u3.net1 in 0111 | ours | 8 | 62 (of 192) | 168 and 512 |
-| hr_thr2of3_x1 | slow_1p08V_125C | 49.58 fC, Y in w3_clk0 | 43.32 fC, u3.net1 in 0111 | ours | 8 | 62 (of 192) | 168 and 502 |
-| hr_chk1of4_x1 | typ_1p20V_25C | 82.79 fC, Q in w1_clk0 | 58.29 fC, u0.net2 in 00001 | ours | 10 | 143 (of 640) | 210 and 983 |
-| hr_chk1of4_x1 | slow_1p08V_125C | 53.28 fC, Q in w2_clk0 | 38.2 fC, u0.net2 in 00001 | ours | 10 | 143 (of 640) | 210 and 983 |
-| hr_chk2of4_x1 | typ_1p20V_25C | 69.16 fC, Q in w2_clk0 | 54.74 fC, n4 in 01110 | ours | 10 | 137 (of 544) | 210 and 1027 |
-| hr_chk2of4_x1 | slow_1p08V_125C | 49.58 fC, Q in w3_clk0 | 36.19 fC, n4 in 01110 | ours | 10 | 137 (of 544) | 210 and 1017 |
+| hr_maj3_x1 | typ_1p20V_25C | 66.71 fC, n1 in 001 | 63.78 fC, u1.net1 in 100 | ours | 48 | 34 (of 56) | 338 and 184 |
+| hr_maj3_x1 | slow_1p08V_125C | 42.94 fC, n2 in 010 | 42.17 fC, u1.net1 in 100 | ours | 48 | 34 (of 56) | 338 and 164 |
+| hr_thr2of3_x1 | typ_1p20V_25C | 68.54 fC, Y in w2_clk0 | 65.77 fC, u3.net1 in 0111 | ours | 8 | 62 (of 192) | 168 and 332 |
+| hr_thr2of3_x1 | slow_1p08V_125C | 49.58 fC, Y in w3_clk0 | 43.21 fC, u3.net1 in 0111 | ours | 8 | 62 (of 192) | 168 and 342 |
+| hr_chk1of4_x1 | typ_1p20V_25C | 82.79 fC, Q in w1_clk0 | 58.29 fC, u0.net2 in 00001 | ours | 10 | 143 (of 640) | 210 and 543 |
+| hr_chk1of4_x1 | slow_1p08V_125C | 53.28 fC, Q in w2_clk0 | 38.2 fC, u0.net2 in 00001 | ours | 10 | 143 (of 640) | 210 and 543 |
+| hr_chk2of4_x1 | typ_1p20V_25C | 69.16 fC, Q in w2_clk0 | 54.74 fC, n4 in 01110 | ours | 10 | 137 (of 544) | 210 and 607 |
+| hr_chk2of4_x1 | slow_1p08V_125C | 49.58 fC, Q in w3_clk0 | 36.03 fC, n4 in 01110 | ours | 10 | 137 (of 544) | 210 and 617 |
 
 Runs:
 
@@ -236,7 +236,7 @@ A voter masks an upset on one of its inputs but not one inside itself, so its ow
 
 hr_maj3_x1 is smaller than its kit composition at both corners (14.52 um2 against 23.59 um2, 38% less). hr_maj3_x1 is faster than its kit composition at both corners (167.4 ps against 192.2 ps, 13% less at typ_1p20V_25C and 247.6 ps against 283.6 ps, 13% less at slow_1p08V_125C). hr_maj3_x1 draws less static current than its kit composition at both corners (157 pA against 226 pA mean, a factor of 1.44 at typ_1p20V_25C and 728 pA against 1.23 nA mean, a factor of 1.68 at slow_1p08V_125C). hr_maj3_x1 has a larger least critical charge than its kit composition at both corners (66.71 fC against 63.78 fC at typ_1p20V_25C and 42.94 fC against 42.17 fC at slow_1p08V_125C). On these figures hr_maj3_x1 is the better voter at both corners.
 
-hr_thr2of3_x1 is smaller than its kit composition at both corners (12.70 um2 against 39.92 um2, 68% less). hr_thr2of3_x1 is faster than its kit composition at both corners (89.1 ps against 228.0 ps, 61% less at typ_1p20V_25C and 99.6 ps against 340.9 ps, 71% less at slow_1p08V_125C). Its kit composition draws less static current than hr_thr2of3_x1 at both corners (373 pA against 387 uA mean, a factor of 1.0e6 at typ_1p20V_25C and 1.91 nA against 216 uA mean, a factor of 1.1e5 at slow_1p08V_125C). hr_thr2of3_x1 has a larger least critical charge than its kit composition at both corners (68.54 fC against 66.12 fC at typ_1p20V_25C and 49.58 fC against 43.32 fC at slow_1p08V_125C). Counted to the flop's band for hr_thr2of3_x1 and to 50% for its kit composition, hr_thr2of3_x1 is faster than its kit composition at both corners (117.5 ps against 228.0 ps at typ_1p20V_25C and 134.0 ps against 340.9 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_thr2of3_x1 at both corners (6.6 fJ against 734.5 fJ at typ_1p20V_25C and 5.3 fJ against 368.2 fJ at slow_1p08V_125C). So hr_thr2of3_x1 is the better voter where area, delay and least critical charge count for more than static current.
+hr_thr2of3_x1 is smaller than its kit composition at both corners (12.70 um2 against 39.92 um2, 68% less). hr_thr2of3_x1 is faster than its kit composition at both corners (89.1 ps against 228.0 ps, 61% less at typ_1p20V_25C and 99.6 ps against 340.9 ps, 71% less at slow_1p08V_125C). Its kit composition draws less static current than hr_thr2of3_x1 at both corners (373 pA against 387 uA mean, a factor of 1.0e6 at typ_1p20V_25C and 1.91 nA against 216 uA mean, a factor of 1.1e5 at slow_1p08V_125C). hr_thr2of3_x1 has a larger least critical charge than its kit composition at both corners (68.54 fC against 65.77 fC at typ_1p20V_25C and 49.58 fC against 43.21 fC at slow_1p08V_125C). Counted to the flop's band for both, hr_thr2of3_x1 is faster than its kit composition at both corners (117.5 ps against 239.5 ps at typ_1p20V_25C and 134.0 ps against 356.6 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_thr2of3_x1 at both corners (6.6 fJ against 734.5 fJ at typ_1p20V_25C and 5.3 fJ against 368.2 fJ at slow_1p08V_125C). So hr_thr2of3_x1 is the better voter where area, delay and least critical charge count for more than static current.
 
 We also set hr_thr2of3_x1 beside our static hr_maj3_x1, which votes without a clock. hr_thr2of3_x1 is smaller than hr_maj3_x1 at both corners (12.70 um2 against 14.52 um2, 12% less). hr_thr2of3_x1 is faster than hr_maj3_x1 at both corners (89.1 ps against 167.4 ps, 47% less at typ_1p20V_25C and 99.6 ps against 247.6 ps, 60% less at slow_1p08V_125C). hr_maj3_x1 draws less static current than hr_thr2of3_x1 at both corners (157 pA against 387 uA mean, a factor of 2.5e6 at typ_1p20V_25C and 728 pA against 216 uA mean, a factor of 3.0e5 at slow_1p08V_125C). hr_thr2of3_x1 has a larger least critical charge than hr_maj3_x1 at both corners (68.54 fC against 66.71 fC at typ_1p20V_25C and 49.58 fC against 42.94 fC at slow_1p08V_125C). Counted to the flop's band for hr_thr2of3_x1 and to 50% for hr_maj3_x1, hr_thr2of3_x1 is faster than hr_maj3_x1 at both corners (117.5 ps against 167.4 ps at typ_1p20V_25C and 134.0 ps against 247.6 ps at slow_1p08V_125C). hr_maj3_x1 spends less energy per operation at the block's period than hr_thr2of3_x1 at both corners (5.1 fJ against 734.5 fJ at typ_1p20V_25C and 4.2 fJ against 368.2 fJ at slow_1p08V_125C). So hr_thr2of3_x1 is the better voter where area, delay and least critical charge count for more than static current.
 
@@ -244,6 +244,6 @@ We also set hr_thr2of3_x1 beside our static hr_maj3_x1, which votes without a cl
 
 A checker must flag every fault of its list before it can be trusted, so the fault study comes first and the figures of the comparison second.
 
-hr_chk1of4_x1 agrees with the paper's fault classes for 95.8% of the records at typ_1p20V_25C and 95.8% at slow_1p08V_125C, with 0 escapes in all, and pmm stuck-on is undetected but code-disjoint at both corners. hr_chk1of4_x1 is smaller than its kit composition at both corners (14.52 um2 against 63.50 um2, 77% less). hr_chk1of4_x1 is faster than its kit composition at both corners (102.5 ps against 422.4 ps, 76% less at typ_1p20V_25C and 137.0 ps against 647.7 ps, 79% less at slow_1p08V_125C). Its kit composition draws less static current than hr_chk1of4_x1 at both corners (547 pA against 269 uA mean, a factor of 4.9e5 at typ_1p20V_25C and 3.11 nA against 154 uA mean, a factor of 5.0e4 at slow_1p08V_125C). hr_chk1of4_x1 has a larger least critical charge than its kit composition at both corners (82.79 fC against 58.29 fC at typ_1p20V_25C and 53.28 fC against 38.2 fC at slow_1p08V_125C). Counted to the flop's band for hr_chk1of4_x1 and to 50% for its kit composition, hr_chk1of4_x1 is faster than its kit composition at both corners (117.6 ps against 422.4 ps at typ_1p20V_25C and 160.7 ps against 647.7 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_chk1of4_x1 at both corners (7.9 fJ against 508.2 fJ at typ_1p20V_25C and 6.4 fJ against 261.8 fJ at slow_1p08V_125C). So hr_chk1of4_x1 is the better checker where area, delay and least critical charge count for more than static current.
+hr_chk1of4_x1 agrees with the paper's fault classes for 95.8% of the records at typ_1p20V_25C and 95.8% at slow_1p08V_125C, with 0 escapes in all, and pmm stuck-on is undetected but code-disjoint at both corners. hr_chk1of4_x1 is smaller than its kit composition at both corners (14.52 um2 against 63.50 um2, 77% less). hr_chk1of4_x1 is faster than its kit composition at both corners (102.5 ps against 422.4 ps, 76% less at typ_1p20V_25C and 137.0 ps against 647.7 ps, 79% less at slow_1p08V_125C). Its kit composition draws less static current than hr_chk1of4_x1 at both corners (547 pA against 269 uA mean, a factor of 4.9e5 at typ_1p20V_25C and 3.11 nA against 154 uA mean, a factor of 5.0e4 at slow_1p08V_125C). hr_chk1of4_x1 has a larger least critical charge than its kit composition at both corners (82.79 fC against 58.29 fC at typ_1p20V_25C and 53.28 fC against 38.2 fC at slow_1p08V_125C). Counted to the flop's band for both, hr_chk1of4_x1 is faster than its kit composition at both corners (117.6 ps against 446.0 ps at typ_1p20V_25C and 160.7 ps against 679.5 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_chk1of4_x1 at both corners (7.9 fJ against 508.2 fJ at typ_1p20V_25C and 6.4 fJ against 261.8 fJ at slow_1p08V_125C). So hr_chk1of4_x1 is the better checker where area, delay and least critical charge count for more than static current.
 
-hr_chk2of4_x1 agrees with the paper's fault classes for 100.0% of the records at typ_1p20V_25C and 100.0% at slow_1p08V_125C, with 0 escapes in all, and pmm stuck-on is undetected but code-disjoint at both corners. hr_chk2of4_x1 is smaller than its kit composition at both corners (14.52 um2 against 52.62 um2, 72% less). hr_chk2of4_x1 is faster than its kit composition at both corners (90.1 ps against 277.5 ps, 68% less at typ_1p20V_25C and 101.2 ps against 419.3 ps, 76% less at slow_1p08V_125C). Its kit composition draws less static current than hr_chk2of4_x1 at both corners (447 pA against 461 uA mean, a factor of 1.0e6 at typ_1p20V_25C and 2.46 nA against 260 uA mean, a factor of 1.1e5 at slow_1p08V_125C). hr_chk2of4_x1 has a larger least critical charge than its kit composition at both corners (69.16 fC against 54.74 fC at typ_1p20V_25C and 49.58 fC against 36.19 fC at slow_1p08V_125C). Counted to the flop's band for hr_chk2of4_x1 and to 50% for its kit composition, hr_chk2of4_x1 is faster than its kit composition at both corners (119.4 ps against 277.5 ps at typ_1p20V_25C and 137.3 ps against 419.3 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_chk2of4_x1 at both corners (7.6 fJ against 878.2 fJ at typ_1p20V_25C and 6.1 fJ against 444.9 fJ at slow_1p08V_125C). So hr_chk2of4_x1 is the better checker where area, delay and least critical charge count for more than static current.
+hr_chk2of4_x1 agrees with the paper's fault classes for 100.0% of the records at typ_1p20V_25C and 100.0% at slow_1p08V_125C, with 0 escapes in all, and pmm stuck-on is undetected but code-disjoint at both corners. hr_chk2of4_x1 is smaller than its kit composition at both corners (14.52 um2 against 52.62 um2, 72% less). hr_chk2of4_x1 is faster than its kit composition at both corners (90.1 ps against 277.5 ps, 68% less at typ_1p20V_25C and 101.2 ps against 419.3 ps, 76% less at slow_1p08V_125C). Its kit composition draws less static current than hr_chk2of4_x1 at both corners (447 pA against 461 uA mean, a factor of 1.0e6 at typ_1p20V_25C and 2.46 nA against 260 uA mean, a factor of 1.1e5 at slow_1p08V_125C). hr_chk2of4_x1 has a larger least critical charge than its kit composition at both corners (69.16 fC against 54.74 fC at typ_1p20V_25C and 49.58 fC against 36.03 fC at slow_1p08V_125C). Counted to the flop's band for both, hr_chk2of4_x1 is faster than its kit composition at both corners (119.4 ps against 292.3 ps at typ_1p20V_25C and 137.3 ps against 439.7 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_chk2of4_x1 at both corners (7.6 fJ against 878.2 fJ at typ_1p20V_25C and 6.1 fJ against 444.9 fJ at slow_1p08V_125C). So hr_chk2of4_x1 is the better checker where area, delay and least critical charge count for more than static current.
