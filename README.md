@@ -193,7 +193,7 @@ Each cell is set beside the composition of sg13g2_stdcell cells that computes it
 
 The critical charge of a composition comes from `hrcells qcrit --composition`, with the pulse, search and load of our cells. A node is struck only in the input words in which flipping the net of its kit cell changes the output, found by evaluating the mapped netlist with the kit's Liberty functions, and of those in the first word of each state of that kit cell's pins (design review R16). The composition swings rail to rail, so it is searched to 50% of VDD alone. The states of one node are taken in word order, and each state after the first is run once at the least charge found so far at that node. A state that this leaves alone is recorded as above the node's least, and one that it upsets is searched between the floor and that charge, so the least of each node and of the composition are exact to the resolution of a full search or finer (design review W14).
 
-`hrcells report` reads these records and those of the fault, bridging and critical-charge studies and writes doc/comparison.md, which `make views` copies. `scripts/comparison_plot.py` draws build/doc/comparison.png (delay and static power against area) with matplotlib; the picture is not committed.
+`hrcells report` reads these records and those of the fault, bridging and critical-charge studies and writes doc/comparison.md, which `make views` copies. In `make study` in .ci/run at commit 1b1d3f1, whose rebuilt check held doc/comparison.md equal to the committed one, each ratioed cell was 3.1 to 4.4 times smaller than its composition and 2.6 to 4.7 times faster to 50%, with a 4% to 42% larger least critical charge. It drew 5e4 to 1e6 times the composition's static current, so at the block's period of 1.6 ns it spent 41 to 116 times its energy per operation. hr_maj3_x1 beats its composition on every figure by smaller factors. `scripts/comparison_plot.py` draws build/doc/comparison.png (delay and static power against area) with matplotlib; the picture is not committed.
 
 ## Using the cells in an ORFS design
 
@@ -342,19 +342,30 @@ The gds and lef figures are whole processes that load the kit's layer map and ru
 
 ## CI stage times
 
-.ci/run on a fresh clone of commit 0af1641, held to two cores with `taskset -c 2,3`, took 1650 s in all:
+.ci/run on a fresh clone of commit 1b1d3f1, held to two cores with `taskset -c 6,7`, took 1880 s in all:
 
 | stage | time |
 |---|---|
 | packages | 0 s |
 | build (`make tool`) | 83 s |
-| liberty (`make lib verilog`: hr_maj3_x1 in 13 sessions and 257 transients at each corner, 49 s at typ_1p20V_25C and 53 s at slow_1p08V_125C; the three ratioed cells in 81 sessions and 859 transients at typ, 151 s, and 80 sessions and 810 transients at slow, 152 s) | 408 s |
-| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 86 s |
-| study (`make study`: `hrcells faults` on both checkers at both corners, 29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1; `hrcells bridge` on both at both corners, 13 sessions a run with 240 transients for hr_chk1of4_x1 and 230 for hr_chk2of4_x1, 73 s to 78 s a run; `hrcells qcrit` on the four cells at both corners, two runs at a time, 91 s for all eight: 48 strikes, 338 transients and 2 sessions a run for hr_maj3_x1, 16 s, and 8 or 10 strikes, 168 or 210 transients and 3 sessions a run for the ratioed cells, 21 s to 27 s; `hrcells spacing` on the four cells; doc/faults.md, doc/bridging.md and doc/qcrit.md) | 437 s |
-| test (unit and pytest tests) | 232 s |
-| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 404 s |
+| liberty (`make lib verilog`: hr_maj3_x1 in 13 sessions and 257 transients at each corner, and the three ratioed cells in 81 sessions and 859 transients at typ_1p20V_25C and 80 sessions and 810 transients at slow_1p08V_125C) | 393 s |
+| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 83 s |
+| study (`make study`, below) | 759 s |
+| test (unit and pytest tests) | 221 s |
+| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 341 s |
 
-Until commit c467337 the liberty stage also built the program. There it took 508 s on the same two cores, over its budget of 8 minutes. A fresh build of hrcells alone with `cmake --build -j2`, held to two cores, took 105 s at commit eb18903 against 72 s at commit 97ec4b7. The build now has a stage of its own, as the first row of the plan's budget counts it. The same stages vary by about 10% from run to run on this machine: the study stage took 392 s at commit c467337 with the same work.
+The study stage runs `hrcells faults` on both checkers at both corners (29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1) and `hrcells bridge` on both at both corners (13 sessions a run with 240 transients for hr_chk1of4_x1 and 230 for hr_chk2of4_x1). `hrcells qcrit` then runs on the four cells at both corners, two runs at a time, in 75 s for all eight. It then runs `hrcells compose` on the four cells and `signoff extract` on their kit cells. The 16 measure runs and the 8 critical-charge runs of the compositions follow, two at a time, in 372 s:
+
+| runs | strikes, transients | time a run |
+|---|---|---|
+| measure, our cells | 7 to 31 arcs | 1.4 s to 11.6 s |
+| measure, compositions | 7 to 31 arcs | 1.3 s to 18.6 s |
+| qcrit, composition of hr_maj3_x1 | 34 strikes, 164 or 184 transients | 8 s |
+| qcrit, composition of hr_thr2of3_x1 | 62 strikes, 332 or 342 transients | 55 s |
+| qcrit, composition of hr_chk1of4_x1 | 143 strikes, 543 transients | 116 s to 124 s |
+| qcrit, composition of hr_chk2of4_x1 | 137 strikes, 607 or 617 transients | 110 s to 112 s |
+
+The study stage is over its budget of 10 minutes, and signoff/pending holds the row ci:study-budget until it is back inside it. A transient of a checker's composition takes about 0.25 s, twice one of our own checkers, because the six kit cells hold 42 transistors against our 7 or 9, beside the 34 of the sampling flop. The stage took 437 s at commit 0af1641, before the compositions. The same stages vary by about 10% from run to run on this machine.
 
 ## Pending
 
