@@ -7,6 +7,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <mutex>
 #include <optional>
 #include <regex>
@@ -28,6 +29,12 @@ std::string bench_input(const std::string &given, const char *variable, const ch
   const char *value = std::getenv(variable);
   if (!value || !*value) throw Error(std::string("no ") + variable + " in the environment and no " + option + " given");
   return value;
+}
+
+std::string deck_number(double value) {
+  std::ostringstream s;
+  s << std::setprecision(10) << value;
+  return s.str();
 }
 
 double parse_vdd(const std::string &text) {

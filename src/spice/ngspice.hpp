@@ -35,6 +35,8 @@ struct SpiceKit {
 std::string bench_input(const std::string &given, const char *variable, const char *option);
 // a supply voltage as signoff passes it, above 0 and below 5 V
 double parse_vdd(const std::string &text);
+// a number as a deck writes it, with ten significant digits
+std::string deck_number(double value);
 
 struct Job {
   std::string name;    // also the run folder's name

@@ -66,12 +66,6 @@ EnergyFigures energy_figures(double supply_j, const std::vector<double> &static_
 
 namespace {
 
-std::string number(double value) {
-  std::ostringstream s;
-  s << std::setprecision(10) << value;
-  return s.str();
-}
-
 struct Bench {
   Subject subject;
   Corner corner;
@@ -133,8 +127,8 @@ struct ArcPlan {
 };
 
 std::string pulse(double low, double high, double delay, double ramp, double width, double period) {
-  return "[ " + number(low) + " " + number(high) + " " + number(delay) + " " + number(ramp) + " " + number(ramp) + " " +
-         number(width) + " " + number(period) + " ]";
+  return "[ " + deck_number(low) + " " + deck_number(high) + " " + deck_number(delay) + " " + deck_number(ramp) + " " + deck_number(ramp) + " " +
+         deck_number(width) + " " + deck_number(period) + " ]";
 }
 
 // Each arc holds the other inputs and takes the pin up at t1 and down at t2, so one transient gives
@@ -157,18 +151,18 @@ std::string arcs_deck(const Bench &b, const std::vector<ArcPlan> &arcs, double h
     }
     const std::string pin = "v(" + input_net(s.inputs[a.pin]) + ")";
     const std::string first = a.positive ? "rise" : "fall", second = a.positive ? "fall" : "rise";
-    d << "tran 1p " << number(stop) << " 0 " << number(b.ramp_s / 12) << "\n"
-      << "meas tran d_up trig " << pin << " val=" << number(mid) << " rise=1 targ v(out) val=" << number(mid) << " "
+    d << "tran 1p " << deck_number(stop) << " 0 " << deck_number(b.ramp_s / 12) << "\n"
+      << "meas tran d_up trig " << pin << " val=" << deck_number(mid) << " rise=1 targ v(out) val=" << deck_number(mid) << " "
       << first << "=1\n"
-      << "meas tran d_down trig " << pin << " val=" << number(mid) << " td=" << number(t2) << " fall=1 targ v(out) val="
-      << number(mid) << " td=" << number(t2) << " " << second << "=1\n";
+      << "meas tran d_down trig " << pin << " val=" << deck_number(mid) << " td=" << deck_number(t2) << " fall=1 targ v(out) val="
+      << deck_number(mid) << " td=" << deck_number(t2) << " " << second << "=1\n";
     std::string row = std::to_string(k) + " $&d_up $&d_down";
     if (band) {
       const double up_edge = a.positive ? band->vih : band->vil, down_edge = a.positive ? band->vil : band->vih;
-      d << "meas tran b_up trig " << pin << " val=" << number(mid) << " rise=1 targ v(out) val=" << number(up_edge) << " "
+      d << "meas tran b_up trig " << pin << " val=" << deck_number(mid) << " rise=1 targ v(out) val=" << deck_number(up_edge) << " "
         << first << "=1\n"
-        << "meas tran b_down trig " << pin << " val=" << number(mid) << " td=" << number(t2)
-        << " fall=1 targ v(out) val=" << number(down_edge) << " td=" << number(t2) << " " << second << "=1\n";
+        << "meas tran b_down trig " << pin << " val=" << deck_number(mid) << " td=" << deck_number(t2)
+        << " fall=1 targ v(out) val=" << deck_number(down_edge) << " td=" << deck_number(t2) << " " << second << "=1\n";
       row += " $&b_up $&b_down";
     }
     d << "echo \"" << row << "\" >> arcs.txt\ndestroy all\n";
@@ -190,7 +184,7 @@ std::string energy_deck(const Bench &b, const std::vector<unsigned> &sequence, d
       const bool next = bit(sequence[k % sequence.size()], i, n);
       if (next == level) continue;
       const double at = t1 + (k - 1) * hold_s;
-      p << " " << number(at) << " " << (level ? b.corner.vdd : 0.0) << " " << number(at + b.ramp_s) << " "
+      p << " " << deck_number(at) << " " << (level ? b.corner.vdd : 0.0) << " " << deck_number(at + b.ramp_s) << " "
         << (next ? b.corner.vdd : 0.0);
       level = next;
     }
@@ -201,14 +195,14 @@ std::string energy_deck(const Bench &b, const std::vector<unsigned> &sequence, d
   std::ostringstream d;
   d << "* measure energy, " << s.name << ", " << b.corner.name << "\n" << circuit(b, sources)
     << ".control\nset num_threads=1\n"
-    << "tran 1p " << number(stop) << " 0 " << number(b.ramp_s / 12) << "\n"
-    << "meas tran charge integ vdd#branch from=" << number(t1) << " to=" << number(stop) << "\n"
+    << "tran 1p " << deck_number(stop) << " 0 " << deck_number(b.ramp_s / 12) << "\n"
+    << "meas tran charge integ vdd#branch from=" << deck_number(t1) << " to=" << deck_number(stop) << "\n"
     << "echo \"0 $&charge\" >> energy.txt\n";
   // The settled current of each word is its mean over the last quarter of its hold, because the
   // trapezoidal rule rings by a few uA around a flat supply current.
   for (std::size_t k = 0; k < sequence.size(); ++k) {
     const double end = k == 0 ? stop : t1 + k * hold_s;
-    d << "meas tran settled avg vdd#branch from=" << number(end - hold_s / 4) << " to=" << number(end) << "\necho \"" << k
+    d << "meas tran settled avg vdd#branch from=" << deck_number(end - hold_s / 4) << " to=" << deck_number(end) << "\necho \"" << k
       << " $&settled\" >> settled.txt\n";
   }
   d << ".endc\n.end\n";
@@ -384,7 +378,7 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
     if (std::abs(held - op) > 0.005 * std::abs(op) && std::abs(held - op) * b.corner.vdd * hold_s > 0.5e-15)
       throw Error("measure " + s.name + " " + b.corner.name + ": in " + state_text(sequence[k], n) + " the supply draws " +
                   fixed(held * 1e6, 4) + " uA at the end of its hold and " + fixed(op * 1e6, 4) +
-                  " uA at the operating point; the word has not settled in " + number(hold_ns) + " ns");
+                  " uA at the operating point; the word has not settled in " + deck_number(hold_ns) + " ns");
     sequence_static.push_back(op);
     sequence_output.push_back(levels[sequence[k]][1]);
   }

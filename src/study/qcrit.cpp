@@ -109,12 +109,6 @@ std::string bench_port(const Bench &b, const std::string &port) {
   throw Error("cell " + b.cell.name + " has port " + port + " that the qcrit bench cannot drive");
 }
 
-std::string number(double value) {
-  std::ostringstream s;
-  s << std::setprecision(10) << value;
-  return s.str();
-}
-
 // cell, loads, sources at their first state and one strike source per node
 std::string circuit(const Bench &b, bool strikes) {
   std::ostringstream d;
@@ -156,7 +150,7 @@ std::string levels_deck(const Bench &b) {
 
 // the upset test of a criterion: the output's extreme past the edge, away from its level
 std::string past(const Plan &p, const std::string &value, double edge) {
-  return value + (p.output_high ? " < " : " > ") + number(edge);
+  return value + (p.output_high ? " < " : " > ") + deck_number(edge);
 }
 
 // One transient at charge q: its row "strike criterion run q extreme upset" goes to strikes.txt and
@@ -166,16 +160,16 @@ std::string past(const Plan &p, const std::string &value, double edge) {
 std::string run_lines(const Bench &b, const Plan &p, std::size_t k, std::size_t criterion, bool delivered = false) {
   std::ostringstream d;
   const std::string source = "@istrike_" + std::to_string(p.node) + "[current]";
-  d << "let amp = " << (p.pull_up ? "" : "-1 * ") << "q / " << number(b.pulse.fall_s - b.pulse.rise_s) << "\n"
+  d << "let amp = " << (p.pull_up ? "" : "-1 * ") << "q / " << deck_number(b.pulse.fall_s - b.pulse.rise_s) << "\n"
     << strike_alter(std::to_string(p.node), "$&amp", b.pulse) << "\n";
   if (delivered) d << "save all " << source << "\n";
-  d << "tran 5p " << number(b.pulse.stop_s()) << " 0 20p\n"
-    << "meas tran extreme " << (p.output_high ? "min" : "max") << " v(out) from=" << number(b.pulse.delay_s)
-    << " to=" << number(b.pulse.stop_s()) << "\n"
+  d << "tran 5p " << deck_number(b.pulse.stop_s()) << " 0 20p\n"
+    << "meas tran extreme " << (p.output_high ? "min" : "max") << " v(out) from=" << deck_number(b.pulse.delay_s)
+    << " to=" << deck_number(b.pulse.stop_s()) << "\n"
     << "let up = 0\nif " << past(p, "extreme", p.edges[criterion]) << "\nlet up = 1\nend\n"
     << "echo \"" << k << " " << criterion << " $&run $&q $&extreme $&up\" >> strikes.txt\n";
   if (delivered)
-    d << "meas tran delivered integ " << source << " from=0 to=" << number(b.pulse.stop_s()) << "\n"
+    d << "meas tran delivered integ " << source << " from=0 to=" << deck_number(b.pulse.stop_s()) << "\n"
       << "echo \"0 $&delivered\" >> charge.txt\n";
   d << "let v = extreme\nlet run = run + 1\ndestroy all\n";
   return d.str();
@@ -187,13 +181,13 @@ std::string search_lines(const Bench &b, const Plan &p, std::size_t k, std::size
   const double edge = p.edges[criterion];
   std::ostringstream d;
   d << "if " << past(p, "top", edge) << "\n";
-  if (!keep_safe) d << "let lo = " << number(floor_c) << "\nlet seen = 0\n";
+  if (!keep_safe) d << "let lo = " << deck_number(floor_c) << "\nlet seen = 0\n";
   d << "let hi = " << ceiling << "\n";
   if (steps > 0) {
     d << "repeat " << steps << "\nlet q = sqrt(lo * hi)\n" << run_lines(b, p, k, criterion)
       << "if " << past(p, "v", edge) << "\nlet hi = q\nelse\nlet lo = q\nlet seen = 1\nend\nend\n";
   }
-  d << "if seen = 0\nlet q = " << number(floor_c) << "\n" << run_lines(b, p, k, criterion) << "end\nend\n";
+  d << "if seen = 0\nlet q = " << deck_number(floor_c) << "\n" << run_lines(b, p, k, criterion) << "end\nend\n";
   return d.str();
 }
 
@@ -206,7 +200,7 @@ std::string strikes_deck(const Bench &b, const std::vector<Plan> &plans, int ste
     << ".control\nset num_threads=1\n";
   // every vector the searches use lives in the constant plot, so destroy all keeps it
   d << "let q = 0\nlet amp = 0\nlet v = 0\nlet up = 0\nlet top = 0\nlet lo = 0\nlet hi = 0\nlet seen = 0\nlet run = 0\n"
-    << "let qtop = " << number(ceiling_c) << "\nlet skip = 0\n";
+    << "let qtop = " << deck_number(ceiling_c) << "\nlet skip = 0\n";
   if (bounded)
     for (std::size_t n = 0; n < b.nodes.size(); ++n) d << "let best_" << n << " = 0\n";
   for (std::size_t k = 0; k < plans.size(); ++k) {
@@ -216,10 +210,10 @@ std::string strikes_deck(const Bench &b, const std::vector<Plan> &plans, int ste
     d << "* strike " << k << ": " << node.name << " in " << b.states[p.state].text << ", pulled "
       << (p.pull_up ? "up" : "down") << "\n";
     if (bounded)
-      d << "let skip = 0\nlet qtop = " << number(ceiling_c) << "\nif " << best << " > 0\nif " << best << " > "
-        << number(floor_c) << "\nlet qtop = " << best << "\nelse\nlet skip = 1\nend\nend\nif skip = 0\n";
+      d << "let skip = 0\nlet qtop = " << deck_number(ceiling_c) << "\nif " << best << " > 0\nif " << best << " > "
+        << deck_number(floor_c) << "\nlet qtop = " << best << "\nelse\nlet skip = 1\nend\nend\nif skip = 0\n";
     d << state_lines(b, b.states[p.state]) << "let run = 0\nlet q = qtop\n"
-      << run_lines(b, p, k, 0) << "let top = v\nlet lo = " << number(floor_c) << "\nlet seen = 0\n";
+      << run_lines(b, p, k, 0) << "let top = v\nlet lo = " << deck_number(floor_c) << "\nlet seen = 0\n";
     for (std::size_t c = 0; c < p.edges.size(); ++c) {
       // the far band lies past 50%, so the search keeps the charge found safe at 50%
       const bool keep = c > 0 && (p.output_high ? p.edges[c] <= p.edges[0] : p.edges[c] >= p.edges[0]);
@@ -227,7 +221,7 @@ std::string strikes_deck(const Bench &b, const std::vector<Plan> &plans, int ste
     }
     if (bounded)
       d << "if " << past(p, "top", p.edges[0]) << "\nlet " << best << " = hi\nif seen = 0\nif " << past(p, "v", p.edges[0])
-        << "\nlet " << best << " = " << number(floor_c) << "\nend\nend\nend\nend\n";
+        << "\nlet " << best << " = " << deck_number(floor_c) << "\nend\nend\nend\nend\n";
     d << strike_alter(std::to_string(p.node), "0", b.pulse) << "\n";
   }
   d << ".endc\n.end\n";
@@ -424,7 +418,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
     const Plan &p = plans.at(0);
     std::ostringstream d;
     d << "* qcrit single strike, " << o.cell << ", " << b.corner.name << "\n" << circuit(b, true)
-      << ".control\nset num_threads=1\nlet q = " << number(o.charge_fc * 1e-15)
+      << ".control\nset num_threads=1\nlet q = " << deck_number(o.charge_fc * 1e-15)
       << "\nlet amp = 0\nlet v = 0\nlet up = 0\nlet run = 0\n" << state_lines(b, b.states[p.state])
       << run_lines(b, p, 0, 0, true) << ".endc\n.end\n";
     std::vector<Job> single{{"single", d.str(), {"strikes.txt", "charge.txt"}}};

@@ -4,7 +4,6 @@
 #include <filesystem>
 #include <fstream>
 #include <map>
-#include <set>
 #include <sstream>
 
 #include "geom/gds.hpp"
@@ -122,12 +121,12 @@ Subject composition_subject(const std::string &cells_dir, const std::string &cel
   std::ostringstream d;
   d << "* " << s.name << ", written by hrcells from " << composition_json << " and the kit cells extracted into "
     << kit_netlists << "\n";
-  std::set<std::string> written;
+  std::map<std::string, ExtractedCell> kit_cells;
   for (const auto &instance : s.parts.instances) {
-    if (!written.insert(instance.cell).second) continue;
+    if (kit_cells.count(instance.cell)) continue;
     const std::string path = kit_netlist(kit_netlists, instance.cell);
     check_values(path, instance.cell, ranges);
-    const auto kit = read_extracted(path, instance.cell);
+    const auto &kit = kit_cells.emplace(instance.cell, read_extracted(path, instance.cell)).first->second;
     d << "\n.subckt " << instance.cell << "_extracted";
     for (const auto &port : kit.ports) d << " " << port;
     d << "\n";
@@ -138,7 +137,7 @@ Subject composition_subject(const std::string &cells_dir, const std::string &cel
   for (const auto &port : s.ports) d << " " << port;
   d << "\n";
   for (const auto &instance : s.parts.instances) {
-    const auto kit = read_extracted(kit_netlist(kit_netlists, instance.cell), instance.cell);
+    const auto &kit = kit_cells.at(instance.cell);
     s.transistors += kit.transistors.size();
     d << "X" << instance.name;
     for (const auto &port : kit.ports) {
