@@ -27,6 +27,25 @@ BENCH_CELL := hr_maj3_x1
 BENCH_RUNS := 20
 BENCH_PIN := A
 
+# The input edge of char and signoff's arcs check, the normalised output edge of a kit
+# sg13g2_inv_1 driven by another at each corner: committed, and rebuilt by `make edge` for the
+# rebuilt check
+DRIVER_EDGE := signoff/driver_edge.toml
+EDGE := build/edge/driver_edge.toml build/edge/driver_edge.json
+
+# The kit's own cells, characterised by char with that edge on signoff's extraction of the kit's
+# layout and held against the kit's Liberty by signoff/kitref.toml
+KIT_CELLS := sg13g2_inv_1 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1
+KITREF_CONFIG := signoff/kitref.toml
+KIT_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef
+# The kit's loads jump from 1 fF to 23.4 fF, and a point between them was up to 11% off the
+# tables' interpolation in the arcs check, so char adds a load there
+KITREF_POINTS := --add-load 0.006
+KITREF_LIBS := $(CORNERS:%=build/kitref/sg13g2_kitref_%.lib)
+# a straight ramp as the input edge, for the comparison before and after the kit inverter's edge
+RAMP_EDGE := tests/cases/char/ramp_edge.toml
+KITREF_RAMP_LIBS := $(CORNERS:%=build/kitref_ramp/sg13g2_kitref_%.lib)
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -37,9 +56,9 @@ VERILOG := $(FULL_SWING:%=build/verilog/%.v) $(RATIOED:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/doc/datasheets/%.md)
 PICTURES := $(CELLS:%=build/doc/%.png)
 
-.PHONY: all deps tool gds lef extract lib verilog datasheets views block study test bench clean
+.PHONY: all deps tool gds lef extract lib verilog datasheets views block study test bench clean edge kitref
 
-all: deps tool gds lef extract lib verilog datasheets block study
+all: deps tool gds lef extract edge lib verilog datasheets block study kitref
 	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee build/signoff.log
 
@@ -73,21 +92,59 @@ $(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 
 extract: $(EXTRACTED)
 
+$(EDGE) &: signoff/hrcells.limits.toml $(HRCELLS)
+	mkdir -p build/edge
+	$(HRCELLS) edge --out build/edge/driver_edge.toml --record build/edge/driver_edge.json --run-dir build/edge/runs
+
+edge: $(EDGE)
+
 # Liberty from our own ngspice runs on the extracted netlists, one file per corner, each library
 # with a run folder of its own so that make -j can run them side by side
 $(CORNERS:%=build/lib/hr_cells_%.lib): build/lib/hr_cells_%.lib: $(FULL_SWING:%=build/extracted/%.spice) \
         $(FULL_SWING:%=build/lef/%.lef) $(foreach cell,$(FULL_SWING),cells/$(cell)/$(cell).toml) \
-        signoff/hrcells.limits.toml $(HRCELLS)
+        signoff/hrcells.limits.toml $(DRIVER_EDGE) $(HRCELLS)
 	mkdir -p $(@D)
 	$(HRCELLS) char $(FULL_SWING:%=--cell %) --corner $* --run-dir build/char/$(basename $(@F)) --out $@
 
 $(CORNERS:%=build/lib/hr_cells_ratioed_%.lib): build/lib/hr_cells_ratioed_%.lib: $(RATIOED:%=build/extracted/%.spice) \
         $(RATIOED:%=build/lef/%.lef) $(foreach cell,$(RATIOED),cells/$(cell)/$(cell).toml) \
-        signoff/hrcells.limits.toml $(HRCELLS)
+        signoff/hrcells.limits.toml $(DRIVER_EDGE) $(HRCELLS)
 	mkdir -p $(@D)
 	$(HRCELLS) char $(RATIOED:%=--cell %) --corner $* $(RATIOED_SLEWS) --run-dir build/char/$(basename $(@F)) --out $@
 
 lib: $(LIBS)
+
+# signoff extracts the kit's cells of kitref.toml from the kit's layout
+$(KIT_CELLS:%=build/extracted/%.spice) &: $(KITREF_CONFIG)
+	signoff extract $(KITREF_CONFIG)
+
+$(KITREF_LIBS): build/kitref/sg13g2_kitref_%.lib: $(KIT_CELLS:%=build/extracted/%.spice) $(DRIVER_EDGE) \
+        signoff/hrcells.limits.toml $(HRCELLS)
+	mkdir -p $(@D)
+	$(HRCELLS) char --kit-cells $(KIT_CELLS:%=--cell %) --corner $* --lef $(KIT_LEF) $(KITREF_POINTS) \
+	    --run-dir build/char/kitref_$* --out $@
+
+$(KITREF_RAMP_LIBS): build/kitref_ramp/sg13g2_kitref_%.lib: $(KIT_CELLS:%=build/extracted/%.spice) $(RAMP_EDGE) \
+        signoff/hrcells.limits.toml $(HRCELLS)
+	mkdir -p $(@D)
+	$(HRCELLS) char --kit-cells $(KIT_CELLS:%=--cell %) --corner $* --lef $(KIT_LEF) $(KITREF_POINTS) \
+	    --waveform $(RAMP_EDGE) --run-dir build/char/kitref_ramp_$* --out $@
+
+# The kit's cells, signed off as kind models, and the deviation of our tables from the kit's
+# with each input edge. Both runs write build/signoff/kitref/, so one recipe runs them in turn
+# and keeps each run's reference tables: the straight ramp's run is the reference check alone,
+# since the arcs check drives the configuration's edge. The last signoff run is the full one.
+KITREF_ADDED_LOAD := 1
+build/doc/kitref.md: $(KITREF_LIBS) $(KITREF_RAMP_LIBS) $(KITREF_CONFIG) scripts/kitref_deviation.py
+	mkdir -p $(@D)
+	signoff run $(KITREF_CONFIG) --only reference -D libs=kitref_ramp
+	cp build/signoff/kitref/models/reference.*.csv build/kitref_ramp/
+	signoff run $(KITREF_CONFIG)
+	cp build/signoff/kitref/models/reference.*.csv build/kitref/
+	$(PYTHON_EXE) scripts/kitref_deviation.py --run "kit inverter's edge" build/kitref \
+	    --run "straight ramp" build/kitref_ramp $(CORNERS:%=--corner %) --added-load $(KITREF_ADDED_LOAD) --out $@
+
+kitref: build/doc/kitref.md
 
 $(FULL_SWING:%=build/verilog/%.v): build/verilog/%.v: build/lib/hr_cells_$(VERILOG_CORNER).lib cells/$$*/$$*.toml \
         $(HRCELLS)
@@ -272,16 +329,19 @@ build/doc/comparison.png: build/doc/comparison.md scripts/comparison_plot.py
 study: $(STUDY_DOCS) build/doc/comparison.png
 
 # Committed views are written here and nowhere else.
-views: lef lib verilog datasheets study
+views: edge lef lib verilog datasheets study kitref
 	mkdir -p views/lef views/lib views/verilog doc/datasheets
 	cp $(LEF) views/lef/
 	cp $(LIBS) $(RECORDS) views/lib/
 	cp $(VERILOG) views/verilog/
 	cp $(DATASHEETS) doc/datasheets/
-	cp $(STUDY_DOCS) doc/
+	cp $(STUDY_DOCS) build/doc/kitref.md doc/
+	cp build/edge/driver_edge.json views/
+	# copied only when it differs, since every Liberty follows its time stamp
+	cmp -s build/edge/driver_edge.toml $(DRIVER_EDGE) || cp build/edge/driver_edge.toml $(DRIVER_EDGE)
 	$(PYTHON_EXE) scripts/stale_liberty_patch.py
 
-test: deps tool extract block
+test: deps tool extract block $(KIT_CELLS:%=build/extracted/%.spice)
 	cmake --build build/cmake -j$$(nproc) --target unit_tests
 	ctest --test-dir build/cmake --output-on-failure
 	$(PYTHON_EXE) -m pytest -q tests/readback tests/cli

@@ -8,6 +8,7 @@
 #include "cells/library.hpp"
 #include "cells/rulecases.hpp"
 #include "char/char.hpp"
+#include "char/edge.hpp"
 #include "geom/gds.hpp"
 #include "netlist/cdl.hpp"
 #include "sizing/size_command.hpp"
@@ -208,6 +209,21 @@ int main(int argc, char **argv) {
   chr->add_flag("--per-point", characterise.per_point, "benchmark: one ngspice process per table point");
   chr->add_option("--slew-low-pct", characterise.slew_low_pct, "lower slew threshold, % of VDD (default: the kit's)");
   chr->add_option("--slew-high-pct", characterise.slew_high_pct, "upper slew threshold, % of VDD (default: the kit's)");
+  chr->add_option("--waveform", characterise.waveform, "the input edge, [models] waveform of this file")
+      ->capture_default_str();
+  chr->add_option("--add-transition", characterise.add_transitions,
+                  "an input transition added to the kit's index, ns (repeat for more)");
+  chr->add_option("--add-load", characterise.add_loads, "a load added to the kit's index, pF (repeat for more)");
+  chr->add_flag("--kit-cells", characterise.kit_cells,
+                "the cells are the kit's: function and pins from its Liberty and CDL, no description of ours");
+
+  EdgeOptions edge;
+  auto *edge_command = app.add_subcommand("edge", "the input edge of char: a kit sg13g2_inv_1's output at each corner");
+  edge_command->add_option("--out", edge.out, "the [models] table for char and signoff")->required();
+  edge_command->add_option("--record", edge.record, "JSON of every edge measured")->required();
+  edge_command->add_option("--spec", edge.spec, "specification with the corners")->capture_default_str();
+  edge_command->add_option("--run-dir", edge.run_dir, "folder of the ngspice sessions")->capture_default_str();
+  edge_command->add_option("--jobs", edge.jobs, "ngspice sessions at once (default: the core count)");
 
   std::string liberty_file;
   double specify_transition = 0, specify_load = 0;
@@ -257,6 +273,10 @@ int main(int argc, char **argv) {
     if (size->parsed()) {
       sizing.kit_root = kit_root();
       return run_size(sizing, std::cout, std::cerr);
+    }
+    if (edge_command->parsed()) {
+      edge.kit_root = kit_root();
+      return run_edge(edge, std::cout);
     }
     if (chr->parsed()) {
       place_kit(characterise);

@@ -83,7 +83,17 @@ std::string point_text(const TablePoint &p) {
 std::string arc_deck(const ArcDeck &a, const std::vector<TablePoint> &points) {
   if (points.empty()) throw Error("arc " + a.title + " has no points to run");
   if (!(a.vdd > 0)) throw Error("arc " + a.title + " has no supply voltage");
-  const double ramp_share = a.slew_high - a.slew_low;
+  a.waveform.check("arc " + a.title + ": its input edge");
+  // The edge's length over its time between the slew thresholds, and the share of its length at
+  // each stop and at the delay threshold. The falling edge is the rising one upside down, so it
+  // passes the thresholds at the other shares: with thresholds of 40% and 55% of VDD, a rising
+  // input takes the transition from share 0.40 to 0.55 and a falling one from 0.45 to 0.60, as in
+  // signoff's arcs check.
+  const double length_rise = a.waveform.length_over(a.slew_low, a.slew_high);
+  const double length_fall = a.waveform.length_over(1 - a.slew_high, 1 - a.slew_low);
+  const double first = a.waveform.stops.front().first, span = a.waveform.stops.back().first - first;
+  const double at_delay_rise = (a.waveform.time_at(a.delay_at) - first) / span;
+  const double at_delay_fall = (a.waveform.time_at(1 - a.delay_at) - first) / span;
   std::vector<double> slews, loads, starts;
   for (const auto &p : points) {
     slews.push_back(p.transition);
@@ -109,9 +119,14 @@ std::string arc_deck(const ArcDeck &a, const std::vector<TablePoint> &points) {
   d << "* " << a.title << "\n"
     << ".include \"" << a.header << "\"\n"
     << ".include \"" << a.netlist << "\"\n"
-    << ".param ramp=0.05 half=2 cl=1f\n"
+    << ".param ramp=0.05 rampf=0.05 half=2 cl=1f\n"
     << "Vdd vdd 0 " << vdd << "\n"
-    << "Vin in 0 PWL(0 0 0.1n 0 '0.1n+ramp*1n' " << vdd << " 'half*1n' " << vdd << " 'half*1n+ramp*1n' 0)\n";
+    << "Vin in 0 PWL(0 0";
+  for (const auto &[t, share] : a.waveform.stops)
+    d << " '0.1n+ramp*" << deck_number((t - first) / span) << "*1n' " << deck_number(vdd * share);
+  for (const auto &[t, share] : a.waveform.stops)
+    d << " 'half*1n+rampf*" << deck_number((t - first) / span) << "*1n' " << deck_number(vdd * (1 - share));
+  d << ")\n";
   for (const auto &[name, value] : a.side) d << "Vside_" << name << " side_" << name << " 0 " << (value ? vdd : 0) << "\n";
   d << "Cload out 0 'cl'\nXcell";
   for (const auto &node : a.instance) d << " " << node;
@@ -138,12 +153,14 @@ std::string arc_deck(const ArcDeck &a, const std::vector<TablePoint> &points) {
     << "      if transitions[k] * 1e-9 / " << steps << " < tmax\n        let tmax = transitions[k] * 1e-9 / " << steps
     << "\n      end\n"
     << "      if tmax < 1e-12\n        let tmax = 1e-12\n      end\n    end\n  end\n"
-    << "  let r = transitions[k] / " << ramp_share << "\n"
+    << "  let r = transitions[k] * " << deck_number(length_rise) << "\n"
+    << "  let rf = transitions[k] * " << deck_number(length_fall) << "\n"
+    << "  let rm = transitions[k] * " << deck_number(std::max(length_rise, length_fall)) << "\n"
     // whole tens of picoseconds keep the second edge's breakpoints off the odd float that once
     // stopped a session with "Timestep too small" at the edge
-    << "  let h = ceil((0.1 + r + settle) * 100) / 100\n"
+    << "  let h = ceil((0.1 + rm + settle) * 100) / 100\n"
     << "  let c = loads[k] * 1e-12\n"
-    << "  alterparam ramp = $&r\n  alterparam half = $&h\n  alterparam cl = $&c\n  reset\n"
+    << "  alterparam ramp = $&r\n  alterparam rampf = $&rf\n  alterparam half = $&h\n  alterparam cl = $&c\n  reset\n"
     << "  let t1 = 0.1e-9\n  let t2 = h * 1e-9\n  let t3 = 2 * h * 1e-9\n"
     << "  let quiet = 0.2 * settle * 1e-9\n  let q2 = t2 - quiet\n  let q3 = t3 - quiet\n"
     << "  tran 1e-12 $&t3 0 $&tmax\n"
@@ -170,7 +187,8 @@ std::string arc_deck(const ArcDeck &a, const std::vector<TablePoint> &points) {
     // crossing and of the state after it, and less the load's CV2 where the output rose. A ratioed
     // cell draws a static current of a milliampere in some states, so both states count.
     // The state before the first edge is the one that the second half ends in.
-    << "  let m1 = t1 + r * 0.5e-9\n  let m2 = t2 + r * 0.5e-9\n"
+    << "  let m1 = t1 + r * " << deck_number(at_delay_rise) << "e-9\n  let m2 = t2 + rf * " << deck_number(at_delay_fall)
+    << "e-9\n"
     << "  let e_first = " << vdd << " * (i_second * (m1 - t1) + i_first * (t2 - m1) - q_first)"
     << (a.positive ? " - c * " : " - 0 * c * ") << vdd * vdd << "\n"
     << "  let e_second = " << vdd << " * (i_first * (m2 - t2) + i_second * (t3 - m2) - q_second)"
@@ -248,6 +266,41 @@ std::string failed_point(const JobError &e, const std::vector<TablePoint> &point
   return "at " + point_text(points[last]);
 }
 
+// A kit cell as char needs it, from the kit's own files: the function and pin directions of its
+// Liberty, and the port order of its CDL, where VDD and VSS are the supplies.
+Description kit_description(const LibertyGroup &library, const std::string &lib_file, const Subckt &schematic) {
+  const auto &cell = library.child("cell", schematic.name);
+  Description d;
+  d.name = schematic.name;
+  std::string output;
+  for (const auto &port : schematic.ports) {
+    if (port == "VDD" || port == "VSS") {
+      d.ports.push_back({port, port == "VDD" ? "power" : "ground"});
+      continue;
+    }
+    const auto &pin = cell.child("pin", port);
+    const std::string *direction = pin.value("direction");
+    if (!direction) throw Error(lib_file + ": pin " + port + " of " + d.name + " has no direction");
+    std::string dir = *direction;
+    dir.erase(std::remove(dir.begin(), dir.end(), '"'), dir.end());
+    if (dir != "input" && dir != "output") throw Error(lib_file + ": pin " + port + " of " + d.name + " is " + dir);
+    d.ports.push_back({port, dir});
+    if (dir != "output") continue;
+    if (!output.empty()) throw Error("kit cell " + d.name + " has more than one output, which char does not handle");
+    const std::string *function = pin.value("function");
+    if (!function) throw Error(lib_file + ": output " + port + " of " + d.name + " has no function");
+    output = port;
+    std::string text = *function;
+    text.erase(std::remove(text.begin(), text.end(), '"'), text.end());
+    // Liberty's * and + are our & and |
+    std::replace(text.begin(), text.end(), '*', '&');
+    std::replace(text.begin(), text.end(), '+', '|');
+    d.function = port + " = " + text;
+  }
+  if (output.empty()) throw Error("kit cell " + d.name + " has no output in " + lib_file);
+  return d;
+}
+
 }  // namespace
 
 // Every real number of a record to the digits that the Liberty prints, because the record is a
@@ -278,12 +331,33 @@ int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
   const std::string kit_lib =
       (fs::path(o.kit_root) / "libs.ref" / "sg13g2_stdcell" / "lib" / ("sg13g2_stdcell_" + corner.name + ".lib")).string();
   if (!fs::is_regular_file(kit_lib)) throw Error("the kit has no Liberty for corner " + corner.name + ": " + kit_lib);
-  auto header = kit_header(read_liberty(kit_lib), fs::path(o.out).stem().string());
+  const LibertyGroup kit_library = read_liberty(kit_lib);
+  auto header = kit_header(kit_library, fs::path(o.out).stem().string());
   if (std::fabs(header.voltage - corner.vdd) > 1e-9 || std::fabs(header.temperature - corner.temp) > 1e-9)
     throw Error(kit_lib + " is at " + std::to_string(header.voltage) + " V and " + std::to_string(header.temperature) +
                 " C, corner " + corner.name + " at " + std::to_string(corner.vdd) + " V and " +
                 std::to_string(corner.temp) + " C");
-  if (o.slew_low_pct > 0 || o.slew_high_pct > 0) header = with_slew_thresholds(header, o.slew_low_pct, o.slew_high_pct);
+  // the kit's grid is kept whole, so each of its points can be compared with the kit's tables
+  auto add_points = [](std::vector<double> &index, const std::vector<double> &added, const std::string &what) {
+    for (double v : added) {
+      if (!(v > index.front() && v < index.back()) ||
+          std::find_if(index.begin(), index.end(), [&](double x) { return std::fabs(x - v) < 1e-9; }) != index.end()) {
+        std::ostringstream why;
+        why << "an added " << what << " point, " << v << ", must lie strictly inside the kit's index (" << index.front()
+            << " to " << index.back() << ") and off its points";
+        throw Error(why.str());
+      }
+      index.insert(std::upper_bound(index.begin(), index.end(), v), v);
+    }
+  };
+  add_points(header.index_1, o.add_transitions, "transition");
+  add_points(header.index_2, o.add_loads, "load");
+  const Waveform edge = read_waveform(o.waveform);
+  if (o.slew_low_pct > 0 || o.slew_high_pct > 0)
+    header = with_slew_thresholds(header, o.slew_low_pct, o.slew_high_pct, edge);
+  header.input_edge = "Input edge of every table point: [models] waveform of " + o.waveform + ", " + edge.text() +
+                      " (time, share of the swing), stretched so that it takes the point's input transition from "
+                      "the lower to the upper slew threshold; the falling edge is its mirror.";
   const double slew_low = header_share(header, "slew_lower_threshold_pct_rise");
   const double slew_high = header_share(header, "slew_upper_threshold_pct_rise");
   const double delay_at = header_share(header, "input_threshold_pct_rise");
@@ -300,10 +374,18 @@ int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
 
   // cells and their arcs
   std::vector<CellWork> work;
+  const std::string kit_cdl =
+      (fs::path(o.kit_root) / "libs.ref" / "sg13g2_stdcell" / "cdl" / "sg13g2_stdcell.cdl").string();
   for (const auto &name : o.cells) {
     CellWork w;
     const fs::path source = fs::path(o.cells_dir) / name;
-    w.description = Description::from_toml((source / (name + ".toml")).string());
+    const std::string schematic_file = o.kit_cells ? kit_cdl : (source / (name + ".cdl")).string();
+    // a kit cell's CDL is read for its ports only: its devices are the kit's, not drawn by our rules
+    Subckt schematic;
+    if (o.kit_cells) schematic = {name, subckt_ports(schematic_file, name), {}};
+    else schematic = read_subckt(schematic_file, name);
+    w.description = o.kit_cells ? kit_description(kit_library, kit_lib, schematic)
+                                : Description::from_toml((source / (name + ".toml")).string());
     if (!work.empty() && w.description.ratioed != work[0].description.ratioed)
       throw Error("cells " + work[0].description.name + " and " + name +
                   " differ in kind; ratioed and full-swing cells go into libraries of their own");
@@ -321,7 +403,6 @@ int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
           std::find(w.function.inputs().begin(), w.function.inputs().end(), port.name) == w.function.inputs().end())
         throw Error("cell " + name + ": input " + port.name + " does not appear in its function");
     w.arcs = arcs_of(w.function);
-    auto schematic = read_subckt((source / (name + ".cdl")).string(), name);
     w.netlist = fs::absolute(expand(o.netlist, name)).string();
     check_ports(w.netlist, name, schematic.ports);
     check_values(w.netlist, name, read_device_ranges(o.devices));
@@ -394,6 +475,7 @@ int run_char(const CharOptions &o, std::ostream &out, std::ostream &err) {
     a.slew_low = slew_low;
     a.slew_high = slew_high;
     a.delay_at = delay_at;
+    a.waveform = edge;
     a.vil = band.vil;
     a.vih = band.vih;
     for (const auto &port : w.ports) {

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "cells/function.hpp"
+#include "char/edge.hpp"
 #include "views/liberty.hpp"
 
 namespace hr {
@@ -23,6 +24,10 @@ struct CharOptions {
   // slew thresholds of the library in percent of VDD; 0 takes the kit's, which ratioed cells never reach
   double slew_low_pct = 0, slew_high_pct = 0;
   int jobs = 0;
+  std::string waveform = "signoff/driver_edge.toml";  // the input edge, [models] waveform
+  bool kit_cells = false;
+  // points added to the kit's transition (ns) and load (pF) index, inside its range
+  std::vector<double> add_transitions, add_loads;  // the kit's own cells, described by its Liberty and CDL
   std::string only_pin;    // one related pin, for the benchmark
   bool per_point = false;  // one ngspice process per table point, for the benchmark
 };
@@ -63,6 +68,8 @@ struct ArcDeck {
   bool positive = true;
   double vdd = 0;
   double slew_low = 0.2, slew_high = 0.8, delay_at = 0.5;  // thresholds, shares of vdd
+  // the input edge, stretched so that it takes each point's transition from slew_low to slew_high
+  Waveform waveform = Waveform::ramp();
   double vil = 0, vih = 0;  // the sampling flop's D-input band, V
 };
 // A session that runs each point as one transient with the input rising and then falling, and

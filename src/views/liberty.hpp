@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "cells/description.hpp"
+#include "char/edge.hpp"
 
 namespace hr {
 
@@ -86,6 +87,7 @@ struct LibertyHeader {
   double process = 1, voltage = 0, temperature = 0;
   std::vector<std::pair<std::string, std::string>> kit_attributes;
   std::vector<double> index_1, index_2;
+  std::string input_edge;  // how the tables' input edge was made, written as a comment
 };
 
 // units, thresholds and the 7 by 7 delay template of a kit library
@@ -93,8 +95,10 @@ LibertyHeader kit_header(const LibertyGroup &kit_library, const std::string &nam
 // a threshold of the header as a share of VDD, such as slew_lower_threshold_pct_rise
 double header_share(const LibertyHeader &header, const std::string &key);
 // The header with other slew thresholds, in percent, for both edges. The transition index is
-// scaled with them, so each index point is the same input ramp as before.
-LibertyHeader with_slew_thresholds(const LibertyHeader &header, double lower_pct, double upper_pct);
+// scaled by the time that the input edge takes between them, so each index point is the same
+// input edge as before.
+LibertyHeader with_slew_thresholds(const LibertyHeader &header, double lower_pct, double upper_pct,
+                                   const Waveform &edge = Waveform::ramp());
 // Writes the library; stops naming the cell and corner when a ratioed cell's swing does not hold
 // the slew thresholds and the delay threshold strictly inside it.
 std::string write_liberty(const LibertyHeader &header, const std::vector<LibertyCell> &cells,

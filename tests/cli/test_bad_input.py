@@ -347,7 +347,7 @@ def test_slow_record_renamed_for_the_typical_liberty(hrcells, libs, view_out):
     shutil.copy(libs / f"{SLOW_LIB}.json", libs / f"{TYP_LIB}.json")
     edit_record(libs / f"{TYP_LIB}.json", library=TYP_LIB)
     result = make_view(hrcells, "datasheet", view_out, both_corners(libs))
-    assert_view_refused(result, rf"{TYP_LIB}\.lib:2: library {TYP_LIB} is at 1\.2 V and 25 C, the corner "
+    assert_view_refused(result, rf"{TYP_LIB}\.lib:3: library {TYP_LIB} is at 1\.2 V and 25 C, the corner "
                                 rf"slow_1p08V_125C of its record .*{TYP_LIB}\.json is at 1\.08 V and 125 C", view_out)
 
 
@@ -372,7 +372,7 @@ def test_record_that_contradicts_its_liberty(hrcells, libs, view_out, changes, c
 def test_liberty_at_another_voltage(hrcells, libs, view_out):
     edit_text(libs / f"{TYP_LIB}.lib", r"nom_voltage : 1\.2;", "nom_voltage : 1.3;")
     result = make_view(hrcells, "datasheet", view_out, both_corners(libs))
-    assert_view_refused(result, rf"{TYP_LIB}\.lib:2: library {TYP_LIB} is at 1\.3 V and 25 C", view_out)
+    assert_view_refused(result, rf"{TYP_LIB}\.lib:3: library {TYP_LIB} is at 1\.3 V and 25 C", view_out)
 
 
 def test_corner_given_twice(hrcells, libs, view_out):

@@ -62,17 +62,31 @@ def band(tmp_path_factory):
     return flop_band(folder / "flop", header, VDD)
 
 
+def edge_pwl(rising, transition_ns, lower=0.40, upper=0.55):
+    """PWL points of the input edge of signoff/driver_edge.toml from 0.1 ns, stretched so that it takes
+    transition_ns between the ratioed library's slew thresholds as voltages: shares 0.40 and 0.55 of
+    the rising edge, and 0.45 and 0.60 of the falling one, which is the rising one upside down."""
+    stops = tomllib.loads((REPO / "signoff" / "driver_edge.toml").read_text())["models"]["waveform"]
+    times, shares = np.array([stop[0] for stop in stops]), np.array([stop[1] for stop in stops])
+    a, b = (lower, upper) if rising else (1 - upper, 1 - lower)
+    scale = transition_ns / (np.interp(b, shares, times) - np.interp(a, shares, times))
+    levels = shares if rising else 1 - shares
+    return f"0 {VDD * levels[0]} " + " ".join(f"{0.1 + (t - times[0]) * scale:.6f}n {VDD * v:.6f}"
+                                              for t, v in zip(times, levels))
+
+
 def x1_edge(folder, others, rising):
     """X1 of hr_chk1of4_x1 at the datasheet's point: times of the input's and output's crossings."""
     netlist = REPO / "build" / "extracted" / "hr_chk1of4_x1.spice"
     assert netlist.is_file(), f"{netlist} is missing; run make extract"
-    ramp = 0.0966 / 0.6
-    low, high = (0, VDD) if rising else (VDD, 0)
+    # the datasheet's point is the second of the ratioed library's transition index
+    library = (REPO / "views" / "lib" / "hr_cells_ratioed_typ_1p20V_25C.lib").read_text()
+    transition = float(re.search(r'index_1 \("([^"]+)"\)', library)[1].split(",")[1])
     sources = "".join(f"V{name} {name.lower()} 0 {VDD * value}\n" for name, value in others.items())
     run_ngspice(folder, f"""* hr_chk1of4_x1 one edge on X1
 {HEADER_TEXT}.include "{netlist}"
 Vdd vdd 0 {VDD}
-Vx1 x1 0 PWL(0 {low} 0.1n {low} {0.1 + ramp}n {high})
+Vx1 x1 0 PWL({edge_pwl(rising, transition)})
 {sources}Cload q 0 0.0234p
 Xdut x1 x2 x3 x4 clk q vdd 0 hr_chk1of4_x1
 .control

@@ -10,9 +10,9 @@ module hr_maj3_x1 (A, B, C, Y);
   assign Y = (((A & B) | (A & C)) | (B & C));
 
   specify
-    (A => Y) = (0.1952, 0.2034);
-    (B => Y) = (0.1932, 0.1999);
-    (C => Y) = (0.1841, 0.1929);
+    (A => Y) = (0.2015, 0.2094);
+    (B => Y) = (0.2027, 0.2094);
+    (C => Y) = (0.1919, 0.2007);
   endspecify
 endmodule
 `endcelldefine

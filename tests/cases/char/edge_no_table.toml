@@ -1,0 +1,3 @@
+# test input: a table with no [models] waveform
+[models]
+differs = {hold = "x"}

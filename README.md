@@ -25,7 +25,7 @@ Every W and L in a schematic must lie inside the kit's limits for its model (nmo
 
 `hrcells char --cell CELL --corner CORNER --out FILE` characterises cells on the netlists that `signoff extract` writes (build/extracted/NAME.spice) and writes NLDM Liberty. `make lib` runs it at both corners for the full-swing cells (so far hr_maj3_x1) into build/lib/hr_cells_CORNER.lib, and for the ratioed cells into build/lib/hr_cells_ratioed_CORNER.lib.
 
-The units, thresholds and table index are read from the kit's Liberty of the same corner. Delays are taken at 50% of VDD, slews from 20% to 80%, times in ns and loads in pF. Each delay, transition and energy table is 7 by 7, on the kit's TIMING_DELAY_7x7ds1 index (0.0186 to 2.5074 ns and 0.001 to 0.3 pF). The input is a straight ramp whose 20% to 80% time is the index value, and the load is a capacitor. No index point was added to the kit's seven, because for hr_maj3_x1 the arcs check of `signoff run` at commit 34c3e47 compared one grid point of each table and reported no sharp bend.
+The units, thresholds and table index are read from the kit's Liberty of the same corner. Delays are taken at 50% of VDD, slews from 20% to 80%, times in ns and loads in pF. Each delay, transition and energy table is 7 by 7, on the kit's TIMING_DELAY_7x7ds1 index (0.0186 to 2.5074 ns and 0.001 to 0.3 pF). The input is the edge of a kit inverter (below), stretched so that its 20% to 80% time is the index value, and the load is a capacitor. No index point was added to the kit's seven, because for hr_maj3_x1 the arcs check of `signoff run` at commit 34c3e47 compared one grid point of each table and reported no sharp bend.
 
 | corner | process | VDD | temperature | kit library |
 |---|---|---|---|---|
@@ -46,9 +46,50 @@ The arcs come from the cell's function. For each input, every state of the other
 
 A measurement that ngspice does not return, a failed session or a garbled line stops char with the arc and the table point named, and nothing is written. char prints the sessions, transients and time of each corner, which CI shows in its liberty stage.
 
+### The input edge
+
+Our cells sit in blocks driven by kit cells, so char drives every input with the output edge of a kit inverter rather than a straight ramp. `hrcells edge` (run by `make edge`) simulates, at each corner of the specification, a chain of four sg13g2_inv_1 from the kit's SPICE netlist: a 50 ps ramp drives the first, and the second, which drives the third, gives the edge. It samples that output at 0.1 ps, takes each share of the swing at its last crossing below 50% and its first above (so the kick through the Miller capacitance before the edge is passed over), and normalises time to the edge's own 20%-to-80% time from its 0.2% point, which counts as share 0, to its 99.8% point, which counts as share 1. It writes the table to signoff/driver_edge.toml, which signoff/hrcells.toml and signoff/kitref.toml include as `[models] waveform`, so the arcs check drives the same edge, and every edge it measured to views/driver_edge.json. Both are generated files, committed, and held equal to their rebuilt twins by the rebuilt check. The table is the kit inverter's falling output edge, turned to rise and averaged over the two corners; its 50%-to-99% time is 2.63 of its 20%-to-80% time, where a straight ramp takes 0.83.
+
+| corner | edge | 20% to 80% | 50% to 99% | ratio |
+|---|---|---|---|---|
+| typ_1p20V_25C | rising | 20.80 ps | 65.59 ps | 3.15 |
+| typ_1p20V_25C | falling | 17.63 ps | 46.30 ps | 2.63 |
+| slow_1p08V_125C | rising | 30.86 ps | 99.86 ps | 3.24 |
+| slow_1p08V_125C | falling | 27.47 ps | 72.24 ps | 2.63 |
+
+(`make edge` at commit 3a0c8e6, views/driver_edge.json.) The rising edge's tail is longer. The mean of the rising and falling edges at both corners was tried first, in a run of `make kitref`'s recipe on this change that was not kept: it put 78 slew entries at typ_1p20V_25C and 132 at slow_1p08V_125C of the kit's cells more than 8% over the kit's Liberty, against 12 and 31 with the falling edge alone (doc/kitref.md), so the kit's tables were made with an edge whose tail is shorter than our inverter's rising one. tests/cli/test_edge.py times both edges at typ_1p20V_25C in a second ngspice run with its own step and measure statements, within 2%.
+
+char stretches the edge so that it takes each table point's input transition between the library's slew thresholds, and turns it upside down for the falling input. With the ratioed library's thresholds of 40% and 55% a rising input passes them at shares 0.40 and 0.55 of the edge and a falling one at 0.45 and 0.60, so the two are stretched apart, as signoff's arcs check stretches them (read from its decks in build/signoff/NAME/models/CELL/CORNER/). The Liberty's second comment line gives the table and the rule. A table that is missing, garbled, not increasing in time and share, or does not run from share 0 to 1 stops char with the file named.
+
+The edge costs time: a point's input has 35 PWL points instead of 5, each a breakpoint of the transient, and the edge is 5.3 of its 20%-to-80% times long against 1.7 for a ramp, which lengthens every hold. The liberty stage of .ci/run on two cores took EDGE_STAGE_TIME (see "CI stage times"). With the new edge the ratioed library at slow_1p08V_125C runs 85 sessions and 1055 transients, against 80 and 810 with the ramp, because more side states came out slowest at a screened point and so have their tables run. The arcs check of `signoff run signoff/hrcells.toml` passes 377 of 377 items with the edge against 521 of 521 with the ramp; the difference is in the items at sharp bends of the tables, 84 for each of delay and slew against 156, which signoff picks from the tables' shape.
+
+### The kit's cells against the kit's Liberty
+
+`make kitref` holds char against the kit. It has signoff extract sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_a21oi_1 from the kit's layout with wiring capacitance (`parasitics = "c"`, the netlist that signoff simulates for them), characterises them with `hrcells char --kit-cells` into build/kitref/sg13g2_kitref_CORNER.lib at both corners, and runs `signoff run signoff/kitref.toml` (kind models: logic, liberty, arcs and the reference check, whose median error of delays and slews against the kit's tables must be at most 10%). With `--kit-cells`, char reads each cell's function and pin directions from the kit's Liberty of the corner and its port order from the kit's CDL, at run time, and its area from the kit's LEF; nothing of the kit is copied into the project. The kit's loads jump from 1 fF to 23.4 fF, and the arcs check's point between them was up to 11% off the tables' interpolation, so `--add-load 0.006` adds a load there; the kit's own grid points are all kept. The same recipe characterises the cells with a straight ramp (tests/cases/char/ramp_edge.toml) into build/kitref_ramp/, runs the reference check on those, and scripts/kitref_deviation.py writes doc/kitref.md from signoff's reference tables of both runs.
+
+Deviation of our tables from the kit's, ours less the kit's over the kit's, at the 49 points of the kit's grid in the 8 arcs of the four cells (784 entries a figure), from `make kitref` at commit 3a0c8e6 (doc/kitref.md):
+
+| input edge | corner | figure | median | median of the size | worst | beyond 8% |
+|---|---|---|---|---|---|---|
+| straight ramp | typ_1p20V_25C | delay | -3.85% | 4.33% | -15.4% (sg13g2_nor2_1 A cell_fall, 0.0186 ns, 1 fF) | 139 |
+| straight ramp | typ_1p20V_25C | slew | -2.71% | 3.51% | -18.8% (sg13g2_a21oi_1 B1 fall_transition, 0.174 ns, 39 fF) | 191 |
+| straight ramp | slow_1p08V_125C | delay | -3.75% | 3.99% | -13.9% (sg13g2_nor2_1 A cell_fall, 0.0186 ns, 1 fF) | 134 |
+| straight ramp | slow_1p08V_125C | slew | -1.04% | 1.86% | -19.5% (sg13g2_a21oi_1 B1 fall_transition, 1.263 ns, 180 fF) | 166 |
+| kit inverter's edge | typ_1p20V_25C | delay | -0.54% | 1.54% | +11.7% (sg13g2_nand2_1 A cell_rise, 2.5074 ns, 1 fF) | 14 |
+| kit inverter's edge | typ_1p20V_25C | slew | +0.11% | 1.84% | +18.5% (sg13g2_nand2_1 A rise_transition, 0.0186 ns, 1 fF) | 12 |
+| kit inverter's edge | slow_1p08V_125C | delay | +0.18% | 1.22% | +10.0% (sg13g2_nand2_1 A cell_rise, 0.0186 ns, 1 fF) | 4 |
+| kit inverter's edge | slow_1p08V_125C | slew | +0.68% | 1.55% | +19.6% (sg13g2_nand2_1 A rise_transition, 0.0186 ns, 1 fF) | 31 |
+
+The reference check itself reported medians of 1.88% at typ_1p20V_25C and 1.62% at slow_1p08V_125C over all 1792 entries with the kit inverter's edge, the added load included. Our aim, a median of the size within 2% and no entry beyond 8%, holds for the medians and not for 61 entries, which doc/kitref.md lists. Their causes, read from that list:
+
+- All 26 entries at typ_1p20V_25C and 16 of the 35 at slow_1p08V_125C lie at the least load, 1 fF, where the cell's output edge is as quick as the input's and follows its shape, so the edge's tail, which the kit's driver evidently lacks, moves the delay and slew most. The worst, +18.5% and +19.6%, are rising slews of sg13g2_nand2_1 at the quickest input.
+- The other 19 at slow_1p08V_125C are output slews 8.1% to 9.3% over the kit's on the diagonal of the table where the output's slew is near the input's: rising ones of sg13g2_nand2_1 (12) and sg13g2_inv_1 (6), and one falling one of sg13g2_nor2_1. We have not found what the kit's characterisation does differently there; the same entries at typ_1p20V_25C are within 8%.
+
+With the straight ramp, the error followed the place in the table, negative along the diagonal where the output slew is near the input's, as issue 21 reported for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1. The kit inverter's edge takes the medians from -3.9% and -3.8% to -0.5% and +0.2% for delays.
+
 ### Ratioed cells
 
-The outputs of hr_thr2of3_x1, hr_chk1of4_x1 and hr_chk2of4_x1 never reach 20% or 80% of VDD, so these cells go into a library of their own, build/lib/hr_cells_ratioed_CORNER.lib. Its slew thresholds are 40% and 55% of VDD on both edges, set once in the Makefile (RATIOED_SLEWS) and stated in the file. They lie inside the stated swing of every ratioed cell at both corners: 0.48 and 0.66 V at typ_1p20V_25C and 0.432 and 0.594 V at slow_1p08V_125C, against 0.39 to 0.72 V for the narrowest swing. The Liberty writer stops with the cell and corner named when a swing does not hold them. Delays stay at 50% of VDD, as in the kit. The transition index is the kit's scaled by 0.15/0.6, so each index point is the same input ramp as in the kit's library (0.00465 to 0.627 ns from 40% to 55%).
+The outputs of hr_thr2of3_x1, hr_chk1of4_x1 and hr_chk2of4_x1 never reach 20% or 80% of VDD, so these cells go into a library of their own, build/lib/hr_cells_ratioed_CORNER.lib. Its slew thresholds are 40% and 55% of VDD on both edges, set once in the Makefile (RATIOED_SLEWS) and stated in the file. They lie inside the stated swing of every ratioed cell at both corners: 0.48 and 0.66 V at typ_1p20V_25C and 0.432 and 0.594 V at slow_1p08V_125C, against 0.39 to 0.72 V for the narrowest swing. The Liberty writer stops with the cell and corner named when a swing does not hold them. Delays stay at 50% of VDD, as in the kit. The transition index is the kit's scaled by the time that the input edge takes from 40% to 55% over its time from 20% to 80% (0.2357 for the kit inverter's edge, 0.25 for a ramp), so each index point is the same rising input edge as in the kit's library (0.004384 to 0.5909 ns from 40% to 55%).
 
 A ratioed output can pass 50% before a slow input does, because pm1 starts to conduct before CLK reaches 50%, so some delays of this library are negative. These cells draw up to 0.92 mW of static power at typ_1p20V_25C in some input states. char takes the static power to change where the input crosses 50%, so the internal energy of a ratioed arc, which is what remains, can be negative at the larger input ramps.
 

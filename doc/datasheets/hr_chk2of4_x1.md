@@ -37,10 +37,10 @@ Input capacitance is the mean of rise_capacitance and fall_capacitance in the Li
 | pin | direction | capacitance at typ_1p20V_25C | capacitance at slow_1p08V_125C |
 |---|---|---|---|
 | X1 | input | 1.474 fF | 1.42 fF |
-| X2 | input | 1.461 fF | 1.407 fF |
-| X3 | input | 1.518 fF | 1.464 fF |
+| X2 | input | 1.46 fF | 1.406 fF |
+| X3 | input | 1.517 fF | 1.464 fF |
 | X4 | input | 1.506 fF | 1.453 fF |
-| CLK | input | 2.125 fF | 2.067 fF |
+| CLK | input | 2.124 fF | 2.066 fF |
 | Q | output | | |
 | VDD | power | | |
 | VSS | ground | | |
@@ -55,11 +55,11 @@ Run: `hrcells char` at typ_1p20V_25C on the netlist of `signoff extract`, as wri
 
 | from | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy fJ | fall energy fJ | 50% to VIH ns | 50% to VIL ns |
 |---|---|---|---|---|---|---|---|---|
-| CLK | 0.1018 | -0.01702 | 0.05174 | 0.04938 | -28.61 | -11.71 | 0.0227 | 0.02256 |
-| X1 | 0.01887 | 0.08432 | 0.04747 | 0.03639 | -25.38 | -12.47 | 0.01732 | 0.0172 |
-| X2 | 0.01895 | 0.08436 | 0.04751 | 0.03639 | -25.37 | -12.48 | 0.01735 | 0.01721 |
-| X3 | 0.01896 | 0.08437 | 0.04752 | 0.03639 | -25.36 | -12.48 | 0.01735 | 0.01721 |
-| X4 | 0.01914 | 0.08447 | 0.04764 | 0.03638 | -25.3 | -12.54 | 0.01741 | 0.01721 |
+| CLK | 0.1264 | -0.01461 | 0.08378 | 0.04845 | -30.83 | -11.4 | 0.03629 | 0.02206 |
+| X1 | 0.02105 | 0.09681 | 0.04689 | 0.05579 | -24.99 | -14.75 | 0.01723 | 0.02695 |
+| X2 | 0.02112 | 0.09686 | 0.04694 | 0.05578 | -24.97 | -14.76 | 0.01725 | 0.02695 |
+| X3 | 0.02114 | 0.09687 | 0.04695 | 0.05578 | -24.97 | -14.76 | 0.01725 | 0.02695 |
+| X4 | 0.02132 | 0.09698 | 0.04706 | 0.05576 | -24.91 | -14.82 | 0.01731 | 0.02694 |
 
 Transitions are from 40% to 55% of VDD, the thresholds of build/lib/hr_cells_ratioed_typ_1p20V_25C.lib. sg13g2_dfrbp_1 reads VIL 0.515 V and VIH 0.659 V here.
 
@@ -69,11 +69,11 @@ Run: `hrcells char` at slow_1p08V_125C on the netlist of `signoff extract`, as w
 
 | from | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy fJ | fall energy fJ | 50% to VIH ns | 50% to VIL ns |
 |---|---|---|---|---|---|---|---|---|
-| CLK | 0.1103 | 0.0239 | 0.055 | 0.08287 | -19.09 | -8.243 | 0.02293 | 0.03822 |
-| X1 | 0.02996 | 0.1261 | 0.06074 | 0.07636 | -18.29 | -9.974 | 0.02289 | 0.03554 |
-| X2 | 0.03008 | 0.1262 | 0.06082 | 0.07636 | -18.27 | -9.984 | 0.02293 | 0.03554 |
-| X3 | 0.03011 | 0.1262 | 0.06084 | 0.07636 | -18.27 | -9.987 | 0.02294 | 0.03554 |
-| X4 | 0.03042 | 0.1264 | 0.06106 | 0.07636 | -18.22 | -10.03 | 0.02304 | 0.03554 |
+| CLK | 0.1322 | 0.02581 | 0.07752 | 0.08129 | -20.15 | -8.103 | 0.03069 | 0.0375 |
+| X1 | 0.03236 | 0.1555 | 0.06023 | 0.0989 | -18.04 | -11.85 | 0.02269 | 0.04627 |
+| X2 | 0.03249 | 0.1556 | 0.06031 | 0.09889 | -18.03 | -11.86 | 0.02271 | 0.04627 |
+| X3 | 0.03251 | 0.1556 | 0.06032 | 0.09889 | -18.03 | -11.87 | 0.02272 | 0.04627 |
+| X4 | 0.03283 | 0.1558 | 0.06051 | 0.09886 | -17.98 | -11.92 | 0.02279 | 0.04626 |
 
 Transitions are from 40% to 55% of VDD, the thresholds of build/lib/hr_cells_ratioed_slow_1p08V_125C.lib. sg13g2_dfrbp_1 reads VIL 0.465 V and VIH 0.595 V here.
 

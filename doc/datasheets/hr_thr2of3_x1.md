@@ -35,10 +35,10 @@ Input capacitance is the mean of rise_capacitance and fall_capacitance in the Li
 
 | pin | direction | capacitance at typ_1p20V_25C | capacitance at slow_1p08V_125C |
 |---|---|---|---|
-| A | input | 1.457 fF | 1.402 fF |
-| B | input | 1.453 fF | 1.4 fF |
+| A | input | 1.456 fF | 1.402 fF |
+| B | input | 1.453 fF | 1.399 fF |
 | C | input | 1.517 fF | 1.464 fF |
-| CLK | input | 2.166 fF | 2.109 fF |
+| CLK | input | 2.166 fF | 2.108 fF |
 | Y | output | | |
 | VDD | power | | |
 | VSS | ground | | |
@@ -53,10 +53,10 @@ Run: `hrcells char` at typ_1p20V_25C on the netlist of `signoff extract`, as wri
 
 | from | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy fJ | fall energy fJ | 50% to VIH ns | 50% to VIL ns |
 |---|---|---|---|---|---|---|---|---|
-| CLK | 0.1008 | -0.01756 | 0.05066 | 0.0488 | -28.82 | -11.64 | 0.02216 | 0.02229 |
-| A | 0.0176 | 0.0836 | 0.04656 | 0.03567 | -25.72 | -12.34 | 0.01693 | 0.0168 |
-| B | 0.0177 | 0.08366 | 0.04663 | 0.03567 | -25.69 | -12.36 | 0.01697 | 0.0168 |
-| C | 0.01785 | 0.08375 | 0.04672 | 0.03565 | -25.65 | -12.4 | 0.01702 | 0.0168 |
+| CLK | 0.1251 | -0.01514 | 0.08265 | 0.04787 | -31.03 | -11.32 | 0.03581 | 0.02178 |
+| A | 0.01977 | 0.09576 | 0.04597 | 0.05499 | -25.33 | -14.6 | 0.01684 | 0.02655 |
+| B | 0.01988 | 0.09583 | 0.04603 | 0.05498 | -25.3 | -14.62 | 0.01688 | 0.02655 |
+| C | 0.02003 | 0.09593 | 0.04613 | 0.05497 | -25.26 | -14.66 | 0.01692 | 0.02654 |
 
 Transitions are from 40% to 55% of VDD, the thresholds of build/lib/hr_cells_ratioed_typ_1p20V_25C.lib. sg13g2_dfrbp_1 reads VIL 0.515 V and VIH 0.659 V here.
 
@@ -66,10 +66,10 @@ Run: `hrcells char` at slow_1p08V_125C on the netlist of `signoff extract`, as w
 
 | from | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy fJ | fall energy fJ | 50% to VIH ns | 50% to VIL ns |
 |---|---|---|---|---|---|---|---|---|
-| CLK | 0.109 | 0.02274 | 0.05374 | 0.08148 | -19.3 | -8.159 | 0.02238 | 0.03745 |
-| A | 0.02821 | 0.1244 | 0.05938 | 0.0745 | -18.6 | -9.844 | 0.02232 | 0.03468 |
-| B | 0.02839 | 0.1245 | 0.0595 | 0.0745 | -18.58 | -9.862 | 0.02238 | 0.03468 |
-| C | 0.02866 | 0.1247 | 0.05968 | 0.0745 | -18.54 | -9.895 | 0.02246 | 0.03468 |
+| CLK | 0.1306 | 0.02465 | 0.07618 | 0.07974 | -20.36 | -8.019 | 0.03015 | 0.03675 |
+| A | 0.03062 | 0.1535 | 0.0589 | 0.0973 | -18.36 | -11.71 | 0.02216 | 0.0455 |
+| B | 0.0308 | 0.1536 | 0.05901 | 0.09728 | -18.33 | -11.73 | 0.0222 | 0.0455 |
+| C | 0.03107 | 0.1537 | 0.05917 | 0.09726 | -18.3 | -11.76 | 0.02226 | 0.04549 |
 
 Transitions are from 40% to 55% of VDD, the thresholds of build/lib/hr_cells_ratioed_slow_1p08V_125C.lib. sg13g2_dfrbp_1 reads VIL 0.465 V and VIH 0.595 V here.
 
