@@ -107,6 +107,46 @@ TEST_CASE("a negative state measures the output falling on the input's rise") {
   CHECK_THAT(positive, ContainsSubstring("b_second trig v(out) val=0.6 td=$&t2 fall=1 targ v(out) val=0.5 td=$&t2 fall=1"));
 }
 
+// the input edge in a deck: stretched per edge between the slew thresholds
+
+TEST_CASE("a table session drives the input with the edge, stretched to each transition") {
+  auto a = maj3_arc(true);
+  a.waveform = Waveform{{{0, 0}, {1, 0.2}, {2, 0.8}, {4, 1}}};
+  auto deck = arc_deck(a, {{0.1, 0.01, true}});
+  // 20% to 80% takes 1 of 4 units, so the edge is 4 transitions long, and 50% is at 1.5 of 4
+  CHECK_THAT(deck, ContainsSubstring("let r = transitions[k] * 4\n"));
+  CHECK_THAT(deck, ContainsSubstring("let rf = transitions[k] * 4\n"));
+  CHECK_THAT(deck, ContainsSubstring("let m1 = t1 + r * 0.375e-9\n  let m2 = t2 + rf * 0.375e-9"));
+  CHECK_THAT(deck, ContainsSubstring("Vin in 0 PWL(0 0 '0.1n+ramp*0*1n' 0 '0.1n+ramp*0.25*1n' 0.24 "
+                                     "'0.1n+ramp*0.5*1n' 0.96 '0.1n+ramp*1*1n' 1.2 'half*1n+rampf*0*1n' 1.2 "
+                                     "'half*1n+rampf*0.25*1n' 0.96 'half*1n+rampf*0.5*1n' 0.24 'half*1n+rampf*1*1n' 0)"));
+  // By hand, thresholds of 40% and 55%: the rising input passes them at t = 1.33333 and 1.58333,
+  // 0.25 units apart; the falling one at shares 0.45 and 0.60, t = 1.41667 and 1.66667, also 0.25
+  // apart on this edge. 50% falls at share 0.5 either way.
+  a.slew_low = 0.4;
+  a.slew_high = 0.55;
+  auto ratioed = arc_deck(a, {{0.1, 0.01, true}});
+  CHECK_THAT(ratioed, ContainsSubstring("let r = transitions[k] * 16\n"));
+  CHECK_THAT(ratioed, ContainsSubstring("let rf = transitions[k] * 16\n"));
+  // an edge that is steeper above 50% than below: the falling input's thresholds lie in the steep part
+  a.waveform = Waveform{{{0, 0}, {1, 0.4}, {2, 0.5}, {2.5, 0.6}, {4, 1}}};
+  auto skewed = arc_deck(a, {{0.1, 0.01, true}});
+  // rising: t(0.55) - t(0.40) = 2.25 - 1 = 1.25, length 4 / 1.25 = 3.2; falling: t(0.60) - t(0.45) = 2.5 - 1.5 = 1,
+  // length 4; the second edge's 50% point is at t(0.5) = 2 of 4 either way
+  CHECK_THAT(skewed, ContainsSubstring("let r = transitions[k] * 3.2\n"));
+  CHECK_THAT(skewed, ContainsSubstring("let rf = transitions[k] * 4\n"));
+  CHECK_THAT(skewed, ContainsSubstring("let rm = transitions[k] * 4\n"));
+  a.slew_low = 0.2;
+  a.slew_high = 0.8;
+  // a ramp gives the deck of a straight ramp: 1/0.6 transitions long, 50% half way
+  a.waveform = Waveform::ramp();
+  auto ramp = arc_deck(a, {{0.1, 0.01, true}});
+  CHECK_THAT(ramp, ContainsSubstring("let r = transitions[k] * 1.666666667\n"));
+  CHECK_THAT(ramp, ContainsSubstring("let m1 = t1 + r * 0.5e-9"));
+  a.waveform = Waveform{{{0, 0}, {1, 0.5}, {1, 1}}};
+  CHECK_THROWS_WITH((arc_deck(a, {{0.1, 0.01, true}})), ContainsSubstring("its input edge: the edge is not increasing"));
+}
+
 static std::string write_points(const std::string &name, const std::string &text) {
   auto path = std::filesystem::temp_directory_path() / name;
   std::ofstream(path) << text;

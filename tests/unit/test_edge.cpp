@@ -38,7 +38,7 @@ TEST_CASE("an edge must rise from a share of 0 to 1 in time and share") {
 TEST_CASE("the edge's length follows the time between the slew thresholds") {
   // a ramp takes 0.6 of its length from 20% to 80%
   CHECK(Waveform::ramp().length_over(0.2, 0.8) == Approx(1 / 0.6));
-  // by hand: 20% at t = 1, 80% at t = 1 + (0.8 - 0.7) / 0.3 * 2 = 1.6667, length 3
+  // by hand: 20% at t = 1, 80% at t = 1.5 + (0.8 - 0.7) / 0.3 * 2 = 2.1667, length 3.5 over 1.1667
   Waveform w{{{0, 0}, {0.5, 0.1}, {1, 0.2}, {1.5, 0.7}, {3.5, 1}}};
   CHECK(w.time_at(0.2) == Approx(1.0));
   CHECK(w.time_at(0.8) == Approx(1.5 + 2 * 0.1 / 0.3));
@@ -92,54 +92,7 @@ TEST_CASE("an edge that never passes 50% or never settles is refused") {
   CHECK_THROWS_WITH((measure_edge({}, {}, "the test edge")), ContainsSubstring("no samples"));
 }
 
-// the edge in char's decks and in a ratioed library's index
-
-TEST_CASE("a table session drives the input with the edge, stretched to each transition") {
-  ArcDeck a;
-  a.title = "test arc";
-  a.header = "header.spice";
-  a.netlist = "cell.spice";
-  a.cell = "hr_maj3_x1";
-  a.instance = {"in", "side_B", "side_C", "out", "vdd", "0"};
-  a.side = {{"B", true}, {"C", false}};
-  a.vdd = 1.2;
-  a.vil = 0.5;
-  a.vih = 0.65;
-  a.waveform = Waveform{{{0, 0}, {1, 0.2}, {2, 0.8}, {4, 1}}};
-  auto deck = arc_deck(a, {{0.1, 0.01, true}});
-  // 20% to 80% takes 1 of 4 units, so the edge is 4 transitions long, and 50% is at 1.5 of 4
-  CHECK_THAT(deck, ContainsSubstring("let r = transitions[k] * 4\n"));
-  CHECK_THAT(deck, ContainsSubstring("let rf = transitions[k] * 4\n"));
-  CHECK_THAT(deck, ContainsSubstring("let m1 = t1 + r * 0.375e-9\n  let m2 = t2 + rf * 0.375e-9"));
-  CHECK_THAT(deck, ContainsSubstring("Vin in 0 PWL(0 0 '0.1n+ramp*0*1n' 0 '0.1n+ramp*0.25*1n' 0.24 "
-                                     "'0.1n+ramp*0.5*1n' 0.96 '0.1n+ramp*1*1n' 1.2 'half*1n+rampf*0*1n' 1.2 "
-                                     "'half*1n+rampf*0.25*1n' 0.96 'half*1n+rampf*0.5*1n' 0.24 'half*1n+rampf*1*1n' 0)"));
-  // By hand, thresholds of 40% and 55%: the rising input passes them at t = 1.33333 and 1.58333,
-  // 0.25 units apart; the falling one at shares 0.45 and 0.60, t = 1.41667 and 1.66667, also 0.25
-  // apart on this edge. 50% falls at share 0.5 either way.
-  a.slew_low = 0.4;
-  a.slew_high = 0.55;
-  auto ratioed = arc_deck(a, {{0.1, 0.01, true}});
-  CHECK_THAT(ratioed, ContainsSubstring("let r = transitions[k] * 16\n"));
-  CHECK_THAT(ratioed, ContainsSubstring("let rf = transitions[k] * 16\n"));
-  // an edge that is steeper above 50% than below: the falling input's thresholds lie in the steep part
-  a.waveform = Waveform{{{0, 0}, {1, 0.4}, {2, 0.5}, {2.5, 0.6}, {4, 1}}};
-  auto skewed = arc_deck(a, {{0.1, 0.01, true}});
-  // rising: t(0.55) - t(0.40) = 2.25 - 1 = 1.25, length 4 / 1.25 = 3.2; falling: t(0.60) - t(0.45) = 2.5 - 1.5 = 1,
-  // length 4; the second edge's 50% point is at t(0.5) = 2 of 4 either way
-  CHECK_THAT(skewed, ContainsSubstring("let r = transitions[k] * 3.2\n"));
-  CHECK_THAT(skewed, ContainsSubstring("let rf = transitions[k] * 4\n"));
-  CHECK_THAT(skewed, ContainsSubstring("let rm = transitions[k] * 4\n"));
-  a.slew_low = 0.2;
-  a.slew_high = 0.8;
-  // a ramp gives the deck of a straight ramp: 1/0.6 transitions long, 50% half way
-  a.waveform = Waveform::ramp();
-  auto ramp = arc_deck(a, {{0.1, 0.01, true}});
-  CHECK_THAT(ramp, ContainsSubstring("let r = transitions[k] * 1.666666667\n"));
-  CHECK_THAT(ramp, ContainsSubstring("let m1 = t1 + r * 0.5e-9"));
-  a.waveform = Waveform{{{0, 0}, {1, 0.5}, {1, 1}}};
-  CHECK_THROWS_WITH((arc_deck(a, {{0.1, 0.01, true}})), ContainsSubstring("its input edge: the edge is not increasing"));
-}
+// the edge in a ratioed library's index and in the Liberty
 
 TEST_CASE("a ratioed library's index is scaled by the edge's time between the thresholds") {
   LibertyHeader h;

@@ -57,7 +57,7 @@ Our cells sit in blocks driven by kit cells, so char drives every input with the
 | slow_1p08V_125C | rising | 30.86 ps | 99.86 ps | 3.24 |
 | slow_1p08V_125C | falling | 27.47 ps | 72.24 ps | 2.63 |
 
-(`make edge` at commit 3a0c8e6, views/driver_edge.json.) The rising edge's tail is longer. The mean of the rising and falling edges at both corners was tried first, in a run of `make kitref`'s recipe on this change that was not kept: it put 78 slew entries at typ_1p20V_25C and 132 at slow_1p08V_125C of the kit's cells more than 8% over the kit's Liberty, against 12 and 31 with the falling edge alone (doc/kitref.md), so the kit's tables were made with an edge whose tail is shorter than our inverter's rising one. tests/cli/test_edge.py times both edges at typ_1p20V_25C in a second ngspice run with its own step and measure statements, within 2%.
+(`make edge` at commit ecb06c9, views/driver_edge.json.) The rising edge's tail is longer. The mean of the rising and falling edges at both corners was tried first, in a run of `make kitref`'s recipe on this change that was not kept: it put 78 slew entries at typ_1p20V_25C and 132 at slow_1p08V_125C of the kit's cells more than 8% over the kit's Liberty, against 12 and 31 with the falling edge alone (doc/kitref.md), so the kit's tables were made with an edge whose tail is shorter than our inverter's rising one. tests/cli/test_edge.py times both edges at typ_1p20V_25C in a second ngspice run with its own step and measure statements, within 2%.
 
 char stretches the edge so that it takes each table point's input transition between the library's slew thresholds, and turns it upside down for the falling input. With the ratioed library's thresholds of 40% and 55% a rising input passes them at shares 0.40 and 0.55 of the edge and a falling one at 0.45 and 0.60, so the two are stretched apart, as signoff's arcs check stretches them (read from its decks in build/signoff/NAME/models/CELL/CORNER/). The Liberty's second comment line gives the table and the rule. A table that is missing, garbled, not increasing in time and share, or does not run from share 0 to 1 stops char with the file named.
 
@@ -67,7 +67,7 @@ The edge costs time: a point's input has 35 PWL points instead of 5, each a brea
 
 `make kitref` holds char against the kit. It has signoff extract sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_a21oi_1 from the kit's layout with wiring capacitance (`parasitics = "c"`, the netlist that signoff simulates for them), characterises them with `hrcells char --kit-cells` into build/kitref/sg13g2_kitref_CORNER.lib at both corners, and runs `signoff run signoff/kitref.toml` (kind models: logic, liberty, arcs and the reference check, whose median error of delays and slews against the kit's tables must be at most 10%). With `--kit-cells`, char reads each cell's function and pin directions from the kit's Liberty of the corner and its port order from the kit's CDL, at run time, and its area from the kit's LEF; nothing of the kit is copied into the project. The kit's loads jump from 1 fF to 23.4 fF, and the arcs check's point between them was up to 11% off the tables' interpolation, so `--add-load 0.006` adds a load there; the kit's own grid points are all kept. The same recipe characterises the cells with a straight ramp (tests/cases/char/ramp_edge.toml) into build/kitref_ramp/, runs the reference check on those, and scripts/kitref_deviation.py writes doc/kitref.md from signoff's reference tables of both runs.
 
-Deviation of our tables from the kit's, ours less the kit's over the kit's, at the 49 points of the kit's grid in the 8 arcs of the four cells (784 entries a figure), from `make kitref` at commit 3a0c8e6 (doc/kitref.md):
+Deviation of our tables from the kit's, ours less the kit's over the kit's, at the 49 points of the kit's grid in the 8 arcs of the four cells (784 entries a figure), from `make kitref` at commit ecb06c9 (doc/kitref.md):
 
 | input edge | corner | figure | median | median of the size | worst | beyond 8% |
 |---|---|---|---|---|---|---|
