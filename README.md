@@ -136,14 +136,14 @@ At commit 86cb315 the block has a die of 12,411 um2 and a core of 5,447 um2. Its
 
 A sampled value must settle within half a period, so the period T must exceed 2(td + ts). td is the arrival at a sampler's D input from the launching edge, through the input flops and the X pins and through the CLK pin, and ts is the sampler's setup time. block/sta.tcl (`openroad -no_init -exit block/sta.tcl` with SIGNOFF_CORNER set) reads the routed database, the SPEF and the kit's and our Liberty of the corner, and times every path into a sampler through each input pin of the cell that drives it, on both output edges. A ratioed output is read at the flop's VIH or VIL rather than at 50%, so the time from 50% to that level, looked up in char's record at the path's input transition and load, is added before the worst path is chosen (design review S1). td is the arrival less the sampler's clock latency, so margin_ns = T - 2(td + ts) is twice the least setup slack. hold_slack_ns is the least hold slack into any sampler. Every path goes into build/block/paths_CORNER.csv.
 
-The period is 1.6 ns (block/hr_block.sdc). The least period is T - margin_ns at slow_1p08V_125C, 1.6 - 0.271 = 1.33 ns in `make block` at commit 86cb315, and a guard of 0.25 ns rounded up to the next 0.1 ns gives 1.6 ns. The worst path at slow_1p08V_125C launches input A of hr_thr2of3_x1 from its flop and reaches the falling-edge sampler on a falling output.
+The period is 1.6 ns (block/hr_block.sdc). The least period is T - margin_ns at slow_1p08V_125C, 1.6 - 0.271 = 1.33 ns in `make block` at commit 86cb315, and a guard of 0.25 ns rounded up to the next 0.1 ns gives 1.6 ns. With the kit inverter's input edge, at commit ecb06c9, the least period is 1.6 - 0.233 = 1.37 ns, for which the same guard would ask 1.7 ns; the period stays at 1.6 ns, with a margin of 0.233 ns at slow_1p08V_125C. The worst path at slow_1p08V_125C launches input A of hr_thr2of3_x1 from its flop and reaches the falling-edge sampler on a falling output.
 
 | corner | td | ts | margin_ns | hold_slack_ns |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.273 ns | 0.133 ns | 0.789 | 0.026 |
-| slow_1p08V_125C | 0.422 ns | 0.243 ns | 0.271 | 0.067 |
+| typ_1p20V_25C | 0.282 ns | 0.133 ns | 0.771 | 0.031 |
+| slow_1p08V_125C | 0.438 ns | 0.246 ns | 0.233 | 0.075 |
 
-The figures are from `make block` at commit 86cb315. The SPEF is ORFS's extraction with the platform's single RC rule set, used at both corners. Hold is judged at 50% of VDD, as OpenSTA times it: the ratioed output leaves its old level before it crosses 50%, and that part of its edge is not subtracted (design review W8). tests/cli/test_block_sta.py checks hold_slack_ns at both corners against a second sum: for the worst hold check into each sampler on each D edge, every cell arc is looked up in its Liberty at the slew and load that OpenSTA reports, the sampler's hold time in the kit's hold table, and the wires and clock edges are taken as OpenSTA times them. The least sum must lie within 3 ps of hold_slack_ns.
+The figures are from `make block` at commit ecb06c9, with the Liberty of the kit inverter's input edge; with the straight ramp, at commit 86cb315, td was 0.273 and 0.422 ns, the margin 0.789 and 0.271 ns and the hold slack 0.026 and 0.067 ns. The SPEF is ORFS's extraction with the platform's single RC rule set, used at both corners. Hold is judged at 50% of VDD, as OpenSTA times it: the ratioed output leaves its old level before it crosses 50%, and that part of its edge is not subtracted (design review W8). tests/cli/test_block_sta.py checks hold_slack_ns at both corners against a second sum: for the worst hold check into each sampler on each D edge, every cell arc is looked up in its Liberty at the slew and load that OpenSTA reports, the sampler's hold time in the kit's hold table, and the wires and clock edges are taken as OpenSTA times them. The least sum must lie within 3 ps of hold_slack_ns.
 
 The locked rows block_period_margin and block_hold read these figures from the bench `block`. signoff refuses them because the command reads no cell netlist, so they stand in signoff/pending with a 'tool:' reason, and scripts/block_rows.py, run by `make block`, judges both rows on the STA outputs against the locked limits and fails the build when one is not met.
 
@@ -294,7 +294,7 @@ A new cell needs its two source files in cells/NAME/, a recipe in src/cells/ if 
 
 ## Sign-off
 
-`signoff` is a tool the project needs. It is installed on the machine, and `signoff help` describes it. We configure it in signoff/hrcells.toml, which includes the locked specification signoff/hrcells.limits.toml. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Each planted fault in tests/faults/ is a `[[fault]]` entry that `signoff run` applies to a copy of the project, which must then fail the named check. chk1of4_clk_x1_swap_layout exchanges the CLK and X1 labels of hr_chk1of4_x1 in the layout recipe and must fail lvs, because CLK acts as one more input of weight 1 and the swapped cell still computes the same function. stale_liberty raises one delay of the committed typical Liberty by 10% and must fail rebuilt. It is a patch against views/lib, so it must be made again whenever the committed Liberty changes.
+`signoff` is a tool the project needs. It is installed on the machine, and `signoff help` describes it. We configure it in signoff/hrcells.toml, which includes the locked specification signoff/hrcells.limits.toml and the input edge signoff/driver_edge.toml, and in signoff/kitref.toml for the kit's cells that `make kitref` characterises. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Each planted fault in tests/faults/ is a `[[fault]]` entry that `signoff run` applies to a copy of the project, which must then fail the named check. chk1of4_clk_x1_swap_layout exchanges the CLK and X1 labels of hr_chk1of4_x1 in the layout recipe and must fail lvs, because CLK acts as one more input of weight 1 and the swapped cell still computes the same function. stale_liberty raises one delay of the committed typical Liberty by 10% and must fail rebuilt. It is a patch against views/lib, so it must be made again whenever the committed Liberty changes.
 
 The library is not signed off yet. The last line of `signoff run` in CI at commit 87e8dc0 was SIGNOFF OPEN, with 13 checks passing and spec open at 18 of 33 rows. Its unmet rows are those of the cells not drawn yet (hr_chk2of4d_x1, hr_chk3of6_x1 and hr_tmrdff_x1) and the two block rows that signoff refuses to take from a bench (judged by scripts/block_rows.py instead), each in signoff/pending.
 
@@ -315,7 +315,7 @@ On a fresh machine two commands set everything up:
 
 | command | what it does |
 |---|---|
-| `make` | builds `hrcells`, draws every cell into build/gds/, writes build/lef/, extracts with `signoff extract`, characterises into build/lib/ and build/verilog/, writes the datasheets into build/doc/, routes and times the block in build/block/, and runs `signoff run signoff/hrcells.toml`, with its output kept in build/signoff.log |
+| `make` | builds `hrcells`, draws every cell into build/gds/, writes build/lef/, extracts with `signoff extract`, makes the input edge, characterises into build/lib/ and build/verilog/, writes the datasheets into build/doc/, routes and times the block in build/block/, characterises the kit's cells of signoff/kitref.toml and signs them off (`make kitref`), and runs `signoff run signoff/hrcells.toml`, with its output kept in build/signoff.log |
 | `make test` | builds `hrcells`, draws and extracts the cells, characterises them, routes the block, and runs the unit tests with ctest, then the read-back and command-line tests with pytest |
 
 `make` fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. Both commands start with scripts/install-deps.sh, which installs whatever is missing through apt and pip when run as root. Run as another user, it stops and names the missing packages. PDK_ROOT defaults to /opt/pdk, PYTHON_EXE to /opt/eda/bin/python3 and FLOW_HOME (OpenROAD-flow-scripts) to /opt/orfs/flow.
@@ -334,9 +334,9 @@ On a fresh machine two commands set everything up:
 
 klayout.db and NumPy come with $PYTHON_EXE. gdstk, klayout.db and NumPy are used in tests only.
 
-Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, the datasheets into doc/datasheets/, and the study documents (doc/faults.md, doc/bridging.md, doc/qcrit.md and doc/comparison.md) into doc/, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
+Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, the datasheets into doc/datasheets/, the study documents (doc/faults.md, doc/bridging.md, doc/qcrit.md and doc/comparison.md) and doc/kitref.md into doc/, and the input edge's record into views/driver_edge.json and, when it differs, its table into signoff/driver_edge.toml, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
 
-CI runs .ci/run, which installs the packages, builds the program with `make tool`, runs `make lib verilog`, `make block`, `make study`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
+CI runs .ci/run, which installs the packages, builds the program with `make tool`, runs `make edge lib verilog`, `make kitref`, `make block`, `make study`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
 
 ## Repository
 
@@ -345,7 +345,7 @@ CI runs .ci/run, which installs the packages, builds the program with `make tool
 | src/geom/ | rectangles, layers, rule table, Boost.Polygon helpers, GDS writer |
 | src/netlist/ | CDL reader, subcircuit ports of SPICE netlists |
 | src/cells/ | row template, one layout recipe per topology, cell functions and their arcs |
-| src/char/ | the Liberty characteriser |
+| src/char/ | the Liberty characteriser and the input edge (`hrcells edge`) |
 | src/views/ | LEF, Liberty, Verilog and datasheet writers, and the Liberty reader |
 | src/spice/ | ngspice sessions: corners, decks, run folders, the worker pool |
 | src/sizing/ | KP and Vt, relations (5) to (7), the flop's input band, simulated stage levels |
@@ -365,7 +365,7 @@ CI runs .ci/run, which installs the packages, builds the program with `make tool
 | tests/fixtures/ | files taken from elsewhere |
 | tests/faults/ | planted faults, each a patch that `signoff run` applies to a copy and that a check must catch |
 | doc/ | design_review.rst, sizing.md, datasheets/, faults.md, bridging.md, qcrit.md and comparison.md (generated, committed by make views) |
-| scripts/ | install-deps.sh, render_layout.py, stale_liberty_patch.py, block_rows.py, comparison_plot.py |
+| scripts/ | install-deps.sh, render_layout.py, stale_liberty_patch.py, block_rows.py, comparison_plot.py, kitref_deviation.py |
 | .ci/run | the CI script |
 
 ## Benchmark
