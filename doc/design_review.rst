@@ -206,5 +206,5 @@ These cases were found while building the cells, by simulation or by reading our
    * - K1
      - Issue 21: characterised with a straight ramp, sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1 were up to 18% off the kit's Liberty, low along the diagonal of the table where the output's slew is near the input's, because a ramp reaches 99% of its swing 0.83 of its 20%-to-80% time after 50%, where a kit inverter's edge takes 2.6 to 3.2.
      - high
-     - char and signoff's arcs check drive every input with the kit inverter's falling output edge (signoff/driver_edge.toml, from ``hrcells edge``), stretched per edge between the library's slew thresholds. signoff/kitref.toml characterises four kit cells with it and judges them against the kit's Liberty. Medians of the size are now 1.2% to 1.8% per corner and figure; 61 of 3136 entries are beyond our aim of 8%, listed in doc/kitref.md. sg13g2_inv_1's rising output slew at the middle point is 5.7% over the kit's, a listed miss of tests/cli/test_edge.py.
+     - char and signoff's arcs check drive every input with the kit inverter's falling output edge (signoff/driver_edge.toml, from ``hrcells edge``), stretched per edge between the library's slew thresholds. signoff/kitref.toml characterises four kit cells with it and judges them against the kit's Liberty. Medians of the size are now 1.2% to 1.8% per corner and figure; 63 of 3136 entries are beyond our aim of 8%, listed in doc/kitref.md. sg13g2_inv_1's rising output slew at the middle point is 5.7% over the kit's, a listed miss of tests/cli/test_edge.py.
      - tests/cli/test_edge.py (the edge against a second simulation, the kit inverter at the middle point, bad tables), tests/unit/test_edge.cpp, tests/cli/test_kitref_deviation.py, and the kitref stage of .ci/run.

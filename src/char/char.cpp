@@ -94,6 +94,9 @@ std::string arc_deck(const ArcDeck &a, const std::vector<TablePoint> &points) {
   const double first = a.waveform.stops.front().first, span = a.waveform.stops.back().first - first;
   const double at_delay_rise = (a.waveform.time_at(a.delay_at) - first) / span;
   const double at_delay_fall = (a.waveform.time_at(1 - a.delay_at) - first) / span;
+  // the share of its length at which the edge is within 1% of its end; the output's settling time
+  // is counted from there, since a kit inverter's edge spends a third of its length in its last 1%
+  const double at_99 = (a.waveform.time_at(0.99) - first) / span;
   std::vector<double> slews, loads, starts;
   for (const auto &p : points) {
     slews.push_back(p.transition);
@@ -158,7 +161,10 @@ std::string arc_deck(const ArcDeck &a, const std::vector<TablePoint> &points) {
     << "  let rm = transitions[k] * " << deck_number(std::max(length_rise, length_fall)) << "\n"
     // whole tens of picoseconds keep the second edge's breakpoints off the odd float that once
     // stopped a session with "Timestep too small" at the edge
-    << "  let h = ceil((0.1 + rm + settle) * 100) / 100\n"
+    << "  let h = 0.1 + rm\n"
+    << "  if 0.1 + rm * " << deck_number(at_99) << " + settle > h\n    let h = 0.1 + rm * " << deck_number(at_99)
+    << " + settle\n  end\n"
+    << "  let h = ceil(h * 100) / 100\n"
     << "  let c = loads[k] * 1e-12\n"
     << "  alterparam ramp = $&r\n  alterparam rampf = $&rf\n  alterparam half = $&h\n  alterparam cl = $&c\n  reset\n"
     << "  let t1 = 0.1e-9\n  let t2 = h * 1e-9\n  let t3 = 2 * h * 1e-9\n"

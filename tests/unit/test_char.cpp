@@ -117,6 +117,10 @@ TEST_CASE("a table session drives the input with the edge, stretched to each tra
   CHECK_THAT(deck, ContainsSubstring("let r = transitions[k] * 4\n"));
   CHECK_THAT(deck, ContainsSubstring("let rf = transitions[k] * 4\n"));
   CHECK_THAT(deck, ContainsSubstring("let m1 = t1 + r * 0.375e-9\n  let m2 = t2 + rf * 0.375e-9"));
+  // the output settles from the input's 99% point, at t = 2 + 0.19 / 0.2 * 2 = 3.9 of 4, and the hold
+  // still covers the whole edge
+  CHECK_THAT(deck, ContainsSubstring("  let h = 0.1 + rm\n  if 0.1 + rm * 0.975 + settle > h\n"
+                                     "    let h = 0.1 + rm * 0.975 + settle\n  end\n  let h = ceil(h * 100) / 100\n"));
   CHECK_THAT(deck, ContainsSubstring("Vin in 0 PWL(0 0 '0.1n+ramp*0*1n' 0 '0.1n+ramp*0.25*1n' 0.24 "
                                      "'0.1n+ramp*0.5*1n' 0.96 '0.1n+ramp*1*1n' 1.2 'half*1n+rampf*0*1n' 1.2 "
                                      "'half*1n+rampf*0.25*1n' 0.96 'half*1n+rampf*0.5*1n' 0.24 'half*1n+rampf*1*1n' 0)"));

@@ -10,9 +10,9 @@ module hr_maj3_x1 (A, B, C, Y);
   assign Y = (((A & B) | (A & C)) | (B & C));
 
   specify
-    (A => Y) = (0.2015, 0.2094);
+    (A => Y) = (0.2015, 0.2093);
     (B => Y) = (0.2027, 0.2094);
-    (C => Y) = (0.1919, 0.2007);
+    (C => Y) = (0.1919, 0.2006);
   endspecify
 endmodule
 `endcelldefine

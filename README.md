@@ -57,11 +57,11 @@ Our cells sit in blocks driven by kit cells, so char drives every input with the
 | slow_1p08V_125C | rising | 30.86 ps | 99.86 ps | 3.24 |
 | slow_1p08V_125C | falling | 27.47 ps | 72.24 ps | 2.63 |
 
-(`make edge` at commit ecb06c9, views/driver_edge.json.) The rising edge's tail is longer. The mean of the rising and falling edges at both corners was tried first, in a run of `make kitref`'s recipe on this change that was not kept: it put 78 slew entries at typ_1p20V_25C and 132 at slow_1p08V_125C of the kit's cells more than 8% over the kit's Liberty, against 12 and 31 with the falling edge alone (doc/kitref.md), so the kit's tables were made with an edge whose tail is shorter than our inverter's rising one. tests/cli/test_edge.py times both edges at typ_1p20V_25C in a second ngspice run with its own step and measure statements, within 2%.
+(`make edge` at commit ecb06c9, views/driver_edge.json.) The rising edge's tail is longer. The mean of the rising and falling edges at both corners was tried first, in a run of `make kitref`'s recipe before commit ecb06c9 that was not kept: it put 78 slew entries at typ_1p20V_25C and 132 at slow_1p08V_125C of the kit's cells more than 8% over the kit's Liberty, against 12 and 31 with the falling edge alone (doc/kitref.md), so the kit's tables were made with an edge whose tail is shorter than our inverter's rising one. tests/cli/test_edge.py times both edges at typ_1p20V_25C in a second ngspice run with its own step and measure statements, within 2%.
 
 char stretches the edge so that it takes each table point's input transition between the library's slew thresholds, and turns it upside down for the falling input. With the ratioed library's thresholds of 40% and 55% a rising input passes them at shares 0.40 and 0.55 of the edge and a falling one at 0.45 and 0.60, so the two are stretched apart, as signoff's arcs check stretches them (read from its decks in build/signoff/NAME/models/CELL/CORNER/). The Liberty's second comment line gives the table and the rule. A table that is missing, garbled, not increasing in time and share, or does not run from share 0 to 1 stops char with the file named.
 
-The edge costs time: a point's input has 35 PWL points instead of 5, each a breakpoint of the transient, and the edge is 5.3 of its 20%-to-80% times long against 1.7 for a ramp, which lengthens every hold. The liberty stage of .ci/run on two cores took EDGE_STAGE_TIME (see "CI stage times"). With the new edge the ratioed library at slow_1p08V_125C runs 85 sessions and 1055 transients, against 80 and 810 with the ramp, because more side states came out slowest at a screened point and so have their tables run. The arcs check of `signoff run signoff/hrcells.toml` passes 377 of 377 items with the edge against 521 of 521 with the ramp; the difference is in the items at sharp bends of the tables, 84 for each of delay and slew against 156, which signoff picks from the tables' shape.
+The edge costs time: a point's input has 35 PWL points instead of 5, each a breakpoint of the transient, and the edge is 5.3 of its 20%-to-80% times long against 1.7 for a ramp, which lengthens every hold. A third of that length is the edge's last 1%, so the output's settling time is counted from the input's 99% point, while the hold still covers the whole edge. On two cores, `hrcells char` of hr_maj3_x1 at typ_1p20V_25C took 52.0 s at commit 631ae4b with the ramp, 64.9 s with the edge and the settling time counted from the edge's end, and 60.2 s counted from its 99% point (each run alone on the development machine, held to two cores); a coarser table of 11 stops took 58.1 s, so the breakpoints are not the main cost. The liberty stage of .ci/run on two cores took EDGE_STAGE_TIME (see "CI stage times"). With the new edge the ratioed library at slow_1p08V_125C runs 85 sessions and 1055 transients, against 80 and 810 with the ramp, because more side states came out slowest at a screened point and so have their tables run. The arcs check of `signoff run signoff/hrcells.toml` passes 377 of 377 items with the edge against 521 of 521 with the ramp; the difference is in the items at sharp bends of the tables, 84 for each of delay and slew against 156, which signoff picks from the tables' shape.
 
 ### The kit's cells against the kit's Liberty
 
@@ -75,14 +75,14 @@ Deviation of our tables from the kit's, ours less the kit's over the kit's, at t
 | straight ramp | typ_1p20V_25C | slew | -2.71% | 3.51% | -18.8% (sg13g2_a21oi_1 B1 fall_transition, 0.174 ns, 39 fF) | 191 |
 | straight ramp | slow_1p08V_125C | delay | -3.75% | 3.99% | -13.9% (sg13g2_nor2_1 A cell_fall, 0.0186 ns, 1 fF) | 134 |
 | straight ramp | slow_1p08V_125C | slew | -1.04% | 1.86% | -19.5% (sg13g2_a21oi_1 B1 fall_transition, 1.263 ns, 180 fF) | 166 |
-| kit inverter's edge | typ_1p20V_25C | delay | -0.54% | 1.54% | +11.7% (sg13g2_nand2_1 A cell_rise, 2.5074 ns, 1 fF) | 14 |
-| kit inverter's edge | typ_1p20V_25C | slew | +0.11% | 1.84% | +18.5% (sg13g2_nand2_1 A rise_transition, 0.0186 ns, 1 fF) | 12 |
-| kit inverter's edge | slow_1p08V_125C | delay | +0.18% | 1.22% | +10.0% (sg13g2_nand2_1 A cell_rise, 0.0186 ns, 1 fF) | 4 |
-| kit inverter's edge | slow_1p08V_125C | slew | +0.68% | 1.55% | +19.6% (sg13g2_nand2_1 A rise_transition, 0.0186 ns, 1 fF) | 31 |
+| kit inverter's edge | typ_1p20V_25C | delay | -0.54% | 1.54% | +11.7% (sg13g2_nand2_1 A cell_rise, 2.5074 ns, 1 fF) | 15 |
+| kit inverter's edge | typ_1p20V_25C | slew | +0.12% | 1.84% | +18.5% (sg13g2_nand2_1 A rise_transition, 0.0186 ns, 1 fF) | 12 |
+| kit inverter's edge | slow_1p08V_125C | delay | +0.18% | 1.22% | +10.0% (sg13g2_nand2_1 A cell_rise, 0.0186 ns, 1 fF) | 5 |
+| kit inverter's edge | slow_1p08V_125C | slew | +0.69% | 1.58% | +19.6% (sg13g2_nand2_1 A rise_transition, 0.0186 ns, 1 fF) | 31 |
 
-The reference check itself reported medians of 1.88% at typ_1p20V_25C and 1.62% at slow_1p08V_125C over all 1792 entries with the kit inverter's edge, the added load included. Our aim, a median of the size within 2% and no entry beyond 8%, holds for the medians and not for 61 entries, which doc/kitref.md lists. Their causes, read from that list:
+The reference check itself reported medians of 1.88% at typ_1p20V_25C and 1.62% at slow_1p08V_125C over all 1792 entries with the kit inverter's edge, the added load included. Our aim, a median of the size within 2% and no entry beyond 8%, holds for the medians and not for 63 entries, which doc/kitref.md lists. Their causes, read from that list:
 
-- All 26 entries at typ_1p20V_25C and 16 of the 35 at slow_1p08V_125C lie at the least load, 1 fF, where the cell's output edge is as quick as the input's and follows its shape, so the edge's tail, which the kit's driver evidently lacks, moves the delay and slew most. The worst, +18.5% and +19.6%, are rising slews of sg13g2_nand2_1 at the quickest input.
+- All 27 entries at typ_1p20V_25C and 17 of the 36 at slow_1p08V_125C lie at the least load, 1 fF, where the cell's output edge is as quick as the input's and follows its shape, so the edge's tail, which the kit's driver evidently lacks, moves the delay and slew most. The worst, +18.5% and +19.6%, are rising slews of sg13g2_nand2_1 at the quickest input.
 - The other 19 at slow_1p08V_125C are output slews 8.1% to 9.3% over the kit's on the diagonal of the table where the output's slew is near the input's: rising ones of sg13g2_nand2_1 (12) and sg13g2_inv_1 (6), and one falling one of sg13g2_nor2_1. We have not found what the kit's characterisation does differently there; the same entries at typ_1p20V_25C are within 8%.
 
 With the straight ramp, the error followed the place in the table, negative along the diagonal where the output slew is near the input's, as issue 21 reported for sg13g2_inv_1, sg13g2_nand2_1 and sg13g2_a21oi_1. The kit inverter's edge takes the medians from -3.9% and -3.8% to -0.5% and +0.2% for delays.

@@ -5,10 +5,10 @@ Entries are the delay (cell_rise, cell_fall) and slew (rise_transition, fall_tra
 
 | input edge | corner | figure | entries | median | median of the size | worst | beyond 8% |
 |---|---|---|---|---|---|---|---|
-| kit inverter's edge | typ_1p20V_25C | delay | 784 | -0.54% | 1.54% | +11.7% (sg13g2_nand2_1 A-Y cell_rise at index 6 0) | 14 |
-| kit inverter's edge | typ_1p20V_25C | slew | 784 | +0.11% | 1.84% | +18.5% (sg13g2_nand2_1 A-Y rise_transition at index 0 0) | 12 |
-| kit inverter's edge | slow_1p08V_125C | delay | 784 | +0.18% | 1.22% | +10.0% (sg13g2_nand2_1 A-Y cell_rise at index 0 0) | 4 |
-| kit inverter's edge | slow_1p08V_125C | slew | 784 | +0.68% | 1.55% | +19.6% (sg13g2_nand2_1 A-Y rise_transition at index 0 0) | 31 |
+| kit inverter's edge | typ_1p20V_25C | delay | 784 | -0.54% | 1.54% | +11.7% (sg13g2_nand2_1 A-Y cell_rise at index 6 0) | 15 |
+| kit inverter's edge | typ_1p20V_25C | slew | 784 | +0.12% | 1.84% | +18.5% (sg13g2_nand2_1 A-Y rise_transition at index 0 0) | 12 |
+| kit inverter's edge | slow_1p08V_125C | delay | 784 | +0.18% | 1.22% | +10.0% (sg13g2_nand2_1 A-Y cell_rise at index 0 0) | 5 |
+| kit inverter's edge | slow_1p08V_125C | slew | 784 | +0.69% | 1.58% | +19.6% (sg13g2_nand2_1 A-Y rise_transition at index 0 0) | 31 |
 | straight ramp | typ_1p20V_25C | delay | 784 | -3.85% | 4.33% | -15.4% (sg13g2_nor2_1 A-Y cell_fall at index 0 0) | 139 |
 | straight ramp | typ_1p20V_25C | slew | 784 | -2.71% | 3.51% | -18.8% (sg13g2_a21oi_1 B1-Y fall_transition at index 2 2) | 191 |
 | straight ramp | slow_1p08V_125C | delay | 784 | -3.75% | 3.99% | -13.9% (sg13g2_nor2_1 A-Y cell_fall at index 0 0) | 134 |
@@ -20,18 +20,19 @@ The index counts from 0: i over the input transition, j over the load, in the Li
 
 | corner | cell | arc | table | i | j | ours ps | kit ps | deviation |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | sg13g2_a21oi_1 | A1-Y | cell_rise | 1 | 0 | 66.23 | 72.65 | -8.8% |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A1-Y | cell_rise | 1 | 0 | 66.19 | 72.65 | -8.9% |
 | typ_1p20V_25C | sg13g2_a21oi_1 | A2-Y | cell_fall | 1 | 0 | 66.41 | 72.53 | -8.4% |
 | typ_1p20V_25C | sg13g2_a21oi_1 | A2-Y | cell_rise | 0 | 0 | 50.01 | 54.95 | -9.0% |
-| typ_1p20V_25C | sg13g2_a21oi_1 | A2-Y | cell_rise | 1 | 0 | 74.58 | 83.12 | -10.3% |
-| typ_1p20V_25C | sg13g2_a21oi_1 | A2-Y | cell_rise | 2 | 0 | 90.74 | 100.1 | -9.4% |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A2-Y | cell_rise | 1 | 0 | 74.53 | 83.12 | -10.3% |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A2-Y | cell_rise | 2 | 0 | 90.65 | 100.1 | -9.5% |
+| typ_1p20V_25C | sg13g2_a21oi_1 | A2-Y | cell_rise | 3 | 0 | 112.5 | 122.4 | -8.1% |
 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | cell_fall | 5 | 0 | 155.8 | 142.9 | +9.0% |
 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | cell_fall | 6 | 0 | 210.8 | 191.6 | +10.0% |
 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | cell_rise | 4 | 0 | 88.93 | 82.27 | +8.1% |
 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | cell_rise | 5 | 0 | 106.2 | 96.46 | +10.1% |
 | typ_1p20V_25C | sg13g2_nand2_1 | A-Y | cell_rise | 6 | 0 | 116.8 | 104.5 | +11.7% |
 | typ_1p20V_25C | sg13g2_nand2_1 | B-Y | cell_fall | 6 | 0 | 219 | 202.2 | +8.3% |
-| typ_1p20V_25C | sg13g2_nor2_1 | A-Y | cell_rise | 1 | 0 | 60.22 | 65.61 | -8.2% |
+| typ_1p20V_25C | sg13g2_nor2_1 | A-Y | cell_rise | 1 | 0 | 60.2 | 65.61 | -8.2% |
 | typ_1p20V_25C | sg13g2_nor2_1 | B-Y | cell_fall | 5 | 0 | 117.8 | 109 | +8.0% |
 | typ_1p20V_25C | sg13g2_nor2_1 | B-Y | cell_fall | 6 | 0 | 142.3 | 131.1 | +8.5% |
 | typ_1p20V_25C | sg13g2_a21oi_1 | B1-Y | fall_transition | 0 | 0 | 15.84 | 14.45 | +9.6% |
@@ -46,8 +47,9 @@ The index counts from 0: i over the input transition, j over the load, in the Li
 | typ_1p20V_25C | sg13g2_nor2_1 | B-Y | fall_transition | 0 | 0 | 12.84 | 11.43 | +12.4% |
 | typ_1p20V_25C | sg13g2_nor2_1 | B-Y | fall_transition | 6 | 0 | 238.8 | 219.9 | +8.6% |
 | typ_1p20V_25C | sg13g2_nor2_1 | B-Y | rise_transition | 0 | 0 | 30.51 | 27.39 | +11.4% |
-| slow_1p08V_125C | sg13g2_a21oi_1 | A2-Y | cell_rise | 2 | 0 | 129.9 | 141.6 | -8.3% |
-| slow_1p08V_125C | sg13g2_a21oi_1 | A2-Y | cell_rise | 3 | 0 | 164.9 | 180.4 | -8.5% |
+| slow_1p08V_125C | sg13g2_a21oi_1 | A2-Y | cell_rise | 2 | 0 | 129.7 | 141.6 | -8.4% |
+| slow_1p08V_125C | sg13g2_a21oi_1 | A2-Y | cell_rise | 3 | 0 | 164.6 | 180.4 | -8.7% |
+| slow_1p08V_125C | sg13g2_a21oi_1 | A2-Y | cell_rise | 4 | 0 | 210.8 | 229.3 | -8.0% |
 | slow_1p08V_125C | sg13g2_nand2_1 | A-Y | cell_rise | 0 | 0 | 34.6 | 31.44 | +10.0% |
 | slow_1p08V_125C | sg13g2_nand2_1 | A-Y | cell_rise | 6 | 0 | 205.8 | 188.4 | +9.2% |
 | slow_1p08V_125C | sg13g2_a21oi_1 | B1-Y | fall_transition | 0 | 0 | 23.49 | 20.67 | +13.6% |
@@ -77,7 +79,7 @@ The index counts from 0: i over the input transition, j over the load, in the Li
 | slow_1p08V_125C | sg13g2_nand2_1 | B-Y | rise_transition | 3 | 4 | 481.2 | 443.3 | +8.5% |
 | slow_1p08V_125C | sg13g2_nand2_1 | B-Y | rise_transition | 4 | 5 | 809.4 | 746.6 | +8.4% |
 | slow_1p08V_125C | sg13g2_nand2_1 | B-Y | rise_transition | 5 | 6 | 1379 | 1275 | +8.1% |
-| slow_1p08V_125C | sg13g2_nor2_1 | A-Y | rise_transition | 1 | 0 | 53.54 | 48.71 | +9.9% |
+| slow_1p08V_125C | sg13g2_nor2_1 | A-Y | rise_transition | 1 | 0 | 53.55 | 48.71 | +9.9% |
 | slow_1p08V_125C | sg13g2_nor2_1 | B-Y | fall_transition | 0 | 0 | 19.78 | 16.82 | +17.6% |
 | slow_1p08V_125C | sg13g2_nor2_1 | B-Y | fall_transition | 1 | 2 | 144.2 | 133.4 | +8.1% |
 | slow_1p08V_125C | sg13g2_nor2_1 | B-Y | rise_transition | 0 | 0 | 46.05 | 42.32 | +8.8% |

@@ -38,7 +38,7 @@ Input capacitance is the mean of rise_capacitance and fall_capacitance in the Li
 |---|---|---|---|
 | X1 | input | 1.474 fF | 1.42 fF |
 | X2 | input | 1.46 fF | 1.406 fF |
-| X3 | input | 1.517 fF | 1.464 fF |
+| X3 | input | 1.518 fF | 1.464 fF |
 | X4 | input | 1.506 fF | 1.453 fF |
 | CLK | input | 2.124 fF | 2.066 fF |
 | Q | output | | |

@@ -35,8 +35,8 @@ Input capacitance is the mean of rise_capacitance and fall_capacitance in the Li
 
 | pin | direction | capacitance at typ_1p20V_25C | capacitance at slow_1p08V_125C |
 |---|---|---|---|
-| A | input | 5.957 fF | 5.764 fF |
-| B | input | 5.116 fF | 4.914 fF |
+| A | input | 5.952 fF | 5.757 fF |
+| B | input | 5.114 fF | 4.911 fF |
 | C | input | 3.071 fF | 2.969 fF |
 | Y | output | | |
 | VDD | power | | |
@@ -52,9 +52,9 @@ Run: `hrcells char` at typ_1p20V_25C on the netlist of `signoff extract`, as wri
 
 | from | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy fJ | fall energy fJ | 50% to VIH ns | 50% to VIL ns |
 |---|---|---|---|---|---|---|---|---|
-| A | 0.2015 | 0.2094 | 0.1178 | 0.1034 | 2.705 | 13.83 | 0.009046 | 0.01174 |
-| B | 0.2027 | 0.2094 | 0.1178 | 0.1036 | 3.707 | 12.56 | 0.009047 | 0.01178 |
-| C | 0.1919 | 0.2007 | 0.1173 | 0.1056 | 3.95 | 10.04 | 0.009006 | 0.01191 |
+| A | 0.2015 | 0.2093 | 0.1178 | 0.1034 | 2.696 | 13.81 | 0.009046 | 0.01174 |
+| B | 0.2027 | 0.2094 | 0.1178 | 0.1036 | 3.699 | 12.55 | 0.009047 | 0.01178 |
+| C | 0.1919 | 0.2006 | 0.1173 | 0.1056 | 3.948 | 10.04 | 0.009006 | 0.01191 |
 
 Transitions are from 20% to 80% of VDD, the thresholds of build/lib/hr_cells_typ_1p20V_25C.lib. sg13g2_dfrbp_1 reads VIL 0.515 V and VIH 0.659 V here.
 
@@ -64,9 +64,9 @@ Run: `hrcells char` at slow_1p08V_125C on the netlist of `signoff extract`, as w
 
 | from | cell_rise ns | cell_fall ns | rise_transition ns | fall_transition ns | rise energy fJ | fall energy fJ | 50% to VIH ns | 50% to VIL ns |
 |---|---|---|---|---|---|---|---|---|
-| A | 0.3085 | 0.3226 | 0.1828 | 0.1701 | 2.486 | 11.09 | 0.01464 | 0.01886 |
-| B | 0.3059 | 0.3186 | 0.1829 | 0.1706 | 3.261 | 10.1 | 0.01464 | 0.01893 |
-| C | 0.289 | 0.3067 | 0.1819 | 0.1731 | 3.372 | 8.084 | 0.01457 | 0.01904 |
+| A | 0.3085 | 0.3225 | 0.1828 | 0.1701 | 2.479 | 11.08 | 0.01464 | 0.01886 |
+| B | 0.3059 | 0.3186 | 0.1829 | 0.1706 | 3.255 | 10.09 | 0.01464 | 0.01893 |
+| C | 0.289 | 0.3066 | 0.1819 | 0.1731 | 3.37 | 8.081 | 0.01457 | 0.01904 |
 
 Transitions are from 20% to 80% of VDD, the thresholds of build/lib/hr_cells_slow_1p08V_125C.lib. sg13g2_dfrbp_1 reads VIL 0.465 V and VIH 0.595 V here.
 

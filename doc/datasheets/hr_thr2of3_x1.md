@@ -38,7 +38,7 @@ Input capacitance is the mean of rise_capacitance and fall_capacitance in the Li
 | A | input | 1.456 fF | 1.402 fF |
 | B | input | 1.453 fF | 1.399 fF |
 | C | input | 1.517 fF | 1.464 fF |
-| CLK | input | 2.166 fF | 2.108 fF |
+| CLK | input | 2.166 fF | 2.109 fF |
 | Y | output | | |
 | VDD | power | | |
 | VSS | ground | | |
