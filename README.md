@@ -67,7 +67,7 @@ The edge costs time: a point's input has 35 PWL points instead of 5, each a brea
 
 `make kitref` holds char against the kit. It has signoff extract sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_a21oi_1 from the kit's layout with wiring capacitance (`parasitics = "c"`, the netlist that signoff simulates for them), characterises them with `hrcells char --kit-cells` into build/kitref/sg13g2_kitref_CORNER.lib at both corners, and runs `signoff run signoff/kitref.toml` (kind models: logic, liberty, arcs and the reference check, whose median error of delays and slews against the kit's tables must be at most 10%). With `--kit-cells`, char reads each cell's function and pin directions from the kit's Liberty of the corner and its port order from the kit's CDL, at run time, and its area from the kit's LEF; nothing of the kit is copied into the project. The kit's loads jump from 1 fF to 23.4 fF, and the arcs check's point between them was up to 11% off the tables' interpolation, so `--add-load 0.006` adds a load there; the kit's own grid points are all kept. The same recipe characterises the cells with a straight ramp (tests/cases/char/ramp_edge.toml) into build/kitref_ramp/, runs the reference check on those, and scripts/kitref_deviation.py writes doc/kitref.md from signoff's reference tables of both runs.
 
-Deviation of our tables from the kit's, ours less the kit's over the kit's, at the 49 points of the kit's grid in the 8 arcs of the four cells (784 entries a figure), from `make kitref` at commit ecb06c9 (doc/kitref.md):
+Deviation of our tables from the kit's, ours less the kit's over the kit's, at the 49 points of the kit's grid in the 8 arcs of the four cells (784 entries a figure), from `make kitref` at commit a077812 (doc/kitref.md):
 
 | input edge | corner | figure | median | median of the size | worst | beyond 8% |
 |---|---|---|---|---|---|---|
@@ -136,14 +136,14 @@ At commit 86cb315 the block has a die of 12,411 um2 and a core of 5,447 um2. Its
 
 A sampled value must settle within half a period, so the period T must exceed 2(td + ts). td is the arrival at a sampler's D input from the launching edge, through the input flops and the X pins and through the CLK pin, and ts is the sampler's setup time. block/sta.tcl (`openroad -no_init -exit block/sta.tcl` with SIGNOFF_CORNER set) reads the routed database, the SPEF and the kit's and our Liberty of the corner, and times every path into a sampler through each input pin of the cell that drives it, on both output edges. A ratioed output is read at the flop's VIH or VIL rather than at 50%, so the time from 50% to that level, looked up in char's record at the path's input transition and load, is added before the worst path is chosen (design review S1). td is the arrival less the sampler's clock latency, so margin_ns = T - 2(td + ts) is twice the least setup slack. hold_slack_ns is the least hold slack into any sampler. Every path goes into build/block/paths_CORNER.csv.
 
-The period is 1.6 ns (block/hr_block.sdc). The least period is T - margin_ns at slow_1p08V_125C, 1.6 - 0.271 = 1.33 ns in `make block` at commit 86cb315, and a guard of 0.25 ns rounded up to the next 0.1 ns gives 1.6 ns. With the kit inverter's input edge, at commit ecb06c9, the least period is 1.6 - 0.233 = 1.37 ns, for which the same guard would ask 1.7 ns; the period stays at 1.6 ns, with a margin of 0.233 ns at slow_1p08V_125C. The worst path at slow_1p08V_125C launches input A of hr_thr2of3_x1 from its flop and reaches the falling-edge sampler on a falling output.
+The period is 1.6 ns (block/hr_block.sdc). The least period is T - margin_ns at slow_1p08V_125C, 1.6 - 0.271 = 1.33 ns in `make block` at commit 86cb315, and a guard of 0.25 ns rounded up to the next 0.1 ns gives 1.6 ns. With the kit inverter's input edge, at commit a077812, the least period is 1.6 - 0.233 = 1.37 ns, for which the same guard would ask 1.7 ns; the period stays at 1.6 ns, with a margin of 0.233 ns at slow_1p08V_125C. The worst path at slow_1p08V_125C launches input A of hr_thr2of3_x1 from its flop and reaches the falling-edge sampler on a falling output.
 
 | corner | td | ts | margin_ns | hold_slack_ns |
 |---|---|---|---|---|
 | typ_1p20V_25C | 0.282 ns | 0.133 ns | 0.771 | 0.031 |
 | slow_1p08V_125C | 0.438 ns | 0.246 ns | 0.233 | 0.075 |
 
-The figures are from `make block` at commit ecb06c9, with the Liberty of the kit inverter's input edge; with the straight ramp, at commit 86cb315, td was 0.273 and 0.422 ns, the margin 0.789 and 0.271 ns and the hold slack 0.026 and 0.067 ns. The SPEF is ORFS's extraction with the platform's single RC rule set, used at both corners. Hold is judged at 50% of VDD, as OpenSTA times it: the ratioed output leaves its old level before it crosses 50%, and that part of its edge is not subtracted (design review W8). tests/cli/test_block_sta.py checks hold_slack_ns at both corners against a second sum: for the worst hold check into each sampler on each D edge, every cell arc is looked up in its Liberty at the slew and load that OpenSTA reports, the sampler's hold time in the kit's hold table, and the wires and clock edges are taken as OpenSTA times them. The least sum must lie within 3 ps of hold_slack_ns.
+The figures are from `make block` at commit a077812, with the Liberty of the kit inverter's input edge; with the straight ramp, at commit 86cb315, td was 0.273 and 0.422 ns, the margin 0.789 and 0.271 ns and the hold slack 0.026 and 0.067 ns. The SPEF is ORFS's extraction with the platform's single RC rule set, used at both corners. Hold is judged at 50% of VDD, as OpenSTA times it: the ratioed output leaves its old level before it crosses 50%, and that part of its edge is not subtracted (design review W8). tests/cli/test_block_sta.py checks hold_slack_ns at both corners against a second sum: for the worst hold check into each sampler on each D edge, every cell arc is looked up in its Liberty at the slew and load that OpenSTA reports, the sampler's hold time in the kit's hold table, and the wires and clock edges are taken as OpenSTA times them. The least sum must lie within 3 ps of hold_slack_ns.
 
 The locked rows block_period_margin and block_hold read these figures from the bench `block`. signoff refuses them because the command reads no cell netlist, so they stand in signoff/pending with a 'tool:' reason, and scripts/block_rows.py, run by `make block`, judges both rows on the STA outputs against the locked limits and fails the build when one is not met.
 
