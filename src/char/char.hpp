@@ -55,6 +55,10 @@ std::size_t worst_leakage(const std::vector<LeakageState> &states);
 struct TablePoint {
   double transition = 0, load = 0;  // ns, pF
   bool starts_row = false;           // no earlier point at the same input transition
+  // a row start whose time step follows its own input edge only, not the quickest output of the
+  // last row start: the screen's point at the largest transition and load, whose output is far
+  // slower than that of the point before it
+  bool own_step = false;
 };
 std::vector<TablePoint> table_points(const std::vector<double> &index_1, const std::vector<double> &index_2);
 

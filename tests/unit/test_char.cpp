@@ -132,6 +132,16 @@ TEST_CASE("a table session drives the input with the edge, stretched to each tra
   auto ratioed = arc_deck(a, {{0.1, 0.01, true}});
   CHECK_THAT(ratioed, ContainsSubstring("let r = transitions[k] * 16\n"));
   CHECK_THAT(ratioed, ContainsSubstring("let rf = transitions[k] * 16\n"));
+  // twelve steps across the input's 20%-to-80% time, which is 4 transitions of this edge
+  CHECK_THAT(ratioed, ContainsSubstring("let tmax = transitions[k] * 4e-9 / 12\n"));
+  CHECK_THAT(deck, ContainsSubstring("let tmax = transitions[k] * 1e-9 / 12\n"));
+  // the screen's second point starts a row with a time step of its own input's
+  std::vector<TablePoint> screen = {{0.0186, 0.001, true}, {2.5074, 0.3, true, true}};
+  auto screened = arc_deck(maj3_arc(true), screen);
+  CHECK_THAT(screened, ContainsSubstring("compose starts values 1 2\n"));
+  CHECK_THAT(screened, ContainsSubstring("  if starts[k] > 1.5\n    let tmax = transitions[k] * 1e-9 / 12\n"));
+  std::vector<TablePoint> not_a_start = {{0.0186, 0.001, true}, {2.5074, 0.3, false, true}};
+  CHECK_THROWS_WITH(arc_deck(maj3_arc(true), not_a_start), ContainsSubstring("must start a row"));
   // an edge that is steeper above 50% than below: the falling input's thresholds lie in the steep part
   a.waveform = Waveform{{{0, 0}, {1, 0.4}, {2, 0.5}, {2.5, 0.6}, {4, 1}}};
   auto skewed = arc_deck(a, {{0.1, 0.01, true}});

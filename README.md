@@ -61,7 +61,13 @@ Our cells sit in blocks driven by kit cells, so char drives every input with the
 
 char stretches the edge so that it takes each table point's input transition between the library's slew thresholds, and turns it upside down for the falling input. With the ratioed library's thresholds of 40% and 55% a rising input passes them at shares 0.40 and 0.55 of the edge and a falling one at 0.45 and 0.60, so the two are stretched apart, as signoff's arcs check stretches them (read from its decks in build/signoff/NAME/models/CELL/CORNER/). The Liberty's second comment line gives the table and the rule. A table that is missing, garbled, not increasing in time and share, or does not run from share 0 to 1 stops char with the file named.
 
-The edge costs time: a point's input has 35 PWL points instead of 5, each a breakpoint of the transient, and the edge is 5.3 of its 20%-to-80% times long against 1.7 for a ramp, which lengthens every hold. A third of that length is the edge's last 1%, so the output's settling time is counted from the input's 99% point, while the hold still covers the whole edge. On two cores, `hrcells char` of hr_maj3_x1 at typ_1p20V_25C took 52.0 s at commit 631ae4b with the ramp, 64.9 s with the edge and the settling time counted from the edge's end, and 60.2 s counted from its 99% point (each run alone on the development machine, held to two cores); a coarser table of 11 stops took 58.1 s, so the breakpoints are not the main cost. The liberty stage of .ci/run on two cores took EDGE_STAGE_TIME (see "CI stage times"). With the new edge the ratioed library at slow_1p08V_125C runs 85 sessions and 1055 transients, against 80 and 810 with the ramp, because more side states came out slowest at a screened point and so have their tables run. The arcs check of `signoff run signoff/hrcells.toml` passes 377 of 377 items with the edge against 521 of 521 with the ramp; the difference is in the items at sharp bends of the tables, 84 for each of delay and slew against 156, which signoff picks from the tables' shape.
+The edge costs time: a point's input has 35 PWL points instead of 5, each a breakpoint of the transient, and the edge is 5.3 of its 20%-to-80% times long against 1.7 for a ramp, which lengthens every hold. With no other change, `hrcells char` of hr_maj3_x1 at typ_1p20V_25C took 25% longer on two cores (64.9 s against 52.0 s at commit 631ae4b), and the liberty stage of .ci/run took 532 s on two cores at commit fcee410, over its budget of 8 minutes (393 s with the ramp at commit 1b1d3f1). Three changes brought it back, each compared with the tables it replaced:
+
+- A third of the edge's length is its last 1%, so the output's settling time is counted from the input's 99% point, while the hold still covers the whole edge.
+- The time step resolves the input's 20%-to-80% time in twelve steps. With the ratioed library's thresholds of 40% and 55%, that is 4.2 of its transitions, where twelve steps across the transition itself had been kept; every delay and slew of the ratioed library moved by at most 2.9% (typ_1p20V_25C) and 2.6% (slow_1p08V_125C) of the arcs check's allowance of 5% or 2 ps.
+- The screen's point at the largest transition and load took its time step from the quickest output of the point before it, at the least transition and load, and ran about 39,000 time points in each screen session of the ratioed library at typ_1p20V_25C. It now takes the step of its own input edge. The Liberty of the ratioed cells at typ_1p20V_25C moved by at most 0.02% of the allowance, and the screen delays in char's record by at most 5.1% of it. One state of hr_chk2of4_x1's X1 arc, equal in delay to another by symmetry, changed places with it at the screen, so one more table is run at each corner.
+
+Run side by side on two cores each on the development machine, the ratioed library at typ_1p20V_25C then took 114.4 s against 186.9 s with the ramp at commit 631ae4b, and hr_maj3_x1 57.4 s against 56.3 s. With the new edge the ratioed library at slow_1p08V_125C runs 86 sessions and 1104 transients, against 80 and 810 with the ramp, because more side states came out slowest at a screened point and so have their tables run. The arcs check of `signoff run signoff/hrcells.toml` passes 377 of 377 items with the edge against 521 of 521 with the ramp; the difference is in the items at sharp bends of the tables, 84 for each of delay and slew against 156, which signoff picks from the tables' shape.
 
 ### The kit's cells against the kit's Liberty
 
