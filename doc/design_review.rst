@@ -208,3 +208,8 @@ These cases were found while building the cells, by simulation or by reading our
      - high
      - char and signoff's arcs check drive every input with the kit inverter's falling output edge (signoff/driver_edge.toml, from ``hrcells edge``), stretched per edge between the library's slew thresholds. signoff/kitref.toml characterises four kit cells with it and judges them against the kit's Liberty. Medians of the size are now 1.2% to 1.8% per corner and figure; 63 of 3136 entries are beyond our aim of 8%, listed in doc/kitref.md. sg13g2_inv_1's rising output slew at the middle point is 5.7% over the kit's, a listed miss of tests/cli/test_edge.py.
      - tests/cli/test_edge.py (the edge against a second simulation, the kit inverter at the middle point, bad tables), tests/unit/test_edge.cpp, tests/cli/test_kitref_deviation.py, and the kitref stage of .ci/run.
+   * - K2
+     - With the kit inverter's edge and no other change, the liberty stage of .ci/run took 532 s on two cores at commit fcee410, over its budget of 8 minutes. The screen's point at the largest transition and load took its time step from the quickest output of the point before it, at the least transition and load, over a hold that the longer edge had tripled: about 39,000 time points in each screen session of the ratioed library at typ_1p20V_25C.
+     - medium
+     - That point takes the time step of its own input edge; the output's settling time is counted from the input's 99% point; and the step resolves the input's 20%-to-80% time, which for the ratioed library is 4.2 of its transitions. Each was compared with the tables it replaced: at most 2.9% of the arcs check's allowance for the tables, 5.1% for the screen delays of the record. One of two states of equal delay changed places at a screen, so one more table is run.
+     - The unit tests of the deck in tests/unit/test_char.cpp, the arcs check of ``signoff run`` in the flow stage, and the liberty stage time of .ci/run in the README.

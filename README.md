@@ -302,7 +302,7 @@ A new cell needs its two source files in cells/NAME/, a recipe in src/cells/ if 
 
 `signoff` is a tool the project needs. It is installed on the machine, and `signoff help` describes it. We configure it in signoff/hrcells.toml, which includes the locked specification signoff/hrcells.limits.toml and the input edge signoff/driver_edge.toml, and in signoff/kitref.toml for the kit's cells that `make kitref` characterises. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. Each planted fault in tests/faults/ is a `[[fault]]` entry that `signoff run` applies to a copy of the project, which must then fail the named check. chk1of4_clk_x1_swap_layout exchanges the CLK and X1 labels of hr_chk1of4_x1 in the layout recipe and must fail lvs, because CLK acts as one more input of weight 1 and the swapped cell still computes the same function. stale_liberty raises one delay of the committed typical Liberty by 10% and must fail rebuilt. It is a patch against views/lib, so it must be made again whenever the committed Liberty changes.
 
-The library is not signed off yet. The last line of `signoff run` in CI at commit 87e8dc0 was SIGNOFF OPEN, with 13 checks passing and spec open at 18 of 33 rows. Its unmet rows are those of the cells not drawn yet (hr_chk2of4d_x1, hr_chk3of6_x1 and hr_tmrdff_x1) and the two block rows that signoff refuses to take from a bench (judged by scripts/block_rows.py instead), each in signoff/pending.
+The library is not signed off yet. The last line of `signoff run` in CI at commit 05a5529 was SIGNOFF OPEN, with 13 checks passing and spec open at 18 of 33 rows. `signoff run signoff/kitref.toml` in the same run ended SIGNOFF PASS. Its unmet rows are those of the cells not drawn yet (hr_chk2of4d_x1, hr_chk3of6_x1 and hr_tmrdff_x1) and the two block rows that signoff refuses to take from a bench (judged by scripts/block_rows.py instead), each in signoff/pending.
 
 Each figure of a datasheet is checked by one of these:
 
@@ -389,19 +389,22 @@ The gds and lef figures are whole processes that load the kit's layer map and ru
 
 ## CI stage times
 
-.ci/run on a fresh clone of commit 1b1d3f1, held to two cores with `taskset -c 6,7`, took 1880 s in all:
+.ci/run on a fresh clone of commit 05a5529, held to two cores with `taskset -c 6,7`, took 2484 s in all (1880 s at commit 1b1d3f1, before the kit inverter's edge and the kitref stage):
 
-| stage | time |
-|---|---|
-| packages | 0 s |
-| build (`make tool`) | 83 s |
-| liberty (`make lib verilog`: hr_maj3_x1 in 13 sessions and 257 transients at each corner, and the three ratioed cells in 81 sessions and 859 transients at typ_1p20V_25C and 80 sessions and 810 transients at slow_1p08V_125C) | 393 s |
-| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 83 s |
-| study (`make study`, below) | 759 s |
-| test (unit and pytest tests) | 221 s |
-| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 341 s |
+| stage | time | at 1b1d3f1 |
+|---|---|---|
+| packages | 1 s | 0 s |
+| build (`make tool`) | 109 s | 83 s |
+| liberty (`make edge lib verilog`: the edge; hr_maj3_x1 in 13 sessions and 257 transients at each corner, and the three ratioed cells in 82 sessions and 908 transients at typ_1p20V_25C and 86 sessions and 1104 transients at slow_1p08V_125C) | 373 s | 393 s |
+| kitref (`make kitref`: four kit cells at both corners with the kit inverter's edge and with a ramp, 16 sessions and 454 transients a run, and two signoff runs) | 195 s | none |
+| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 93 s | 83 s |
+| study (`make study`, below) | 914 s | 759 s |
+| test (unit and pytest tests) | 320 s | 221 s |
+| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 479 s | 341 s |
 
-The study stage runs `hrcells faults` on both checkers at both corners (29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1) and `hrcells bridge` on both at both corners (13 sessions a run with 240 transients for hr_chk1of4_x1 and 230 for hr_chk2of4_x1). `hrcells qcrit` then runs on the four cells at both corners, two runs at a time, in 75 s for all eight. It then runs `hrcells compose` on the four cells and `signoff extract` on their kit cells. The 16 measure runs and the 8 critical-charge runs of the compositions follow, two at a time, in 372 s:
+The study stage runs the same code as at 1b1d3f1; its critical-charge runs of our cells took 87 s against 75 s there, so the whole run was about 15% slower on the machine that day, beside the new kitref stage. The liberty stage is inside its budget of 8 minutes on two cores; at commit fcee410, with the edge and none of the stepping changes of "The input edge", it took 532 s.
+
+The study stage runs `hrcells faults` on both checkers at both corners (29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1) and `hrcells bridge` on both at both corners (13 sessions a run with 240 transients for hr_chk1of4_x1 and 230 for hr_chk2of4_x1). `hrcells qcrit` then runs on the four cells at both corners, two runs at a time, in 75 s for all eight. It then runs `hrcells compose` on the four cells and `signoff extract` on their kit cells. The 16 measure runs and the 8 critical-charge runs of the compositions follow, two at a time, in 372 s at commit 1b1d3f1 (452 s at 05a5529):
 
 | runs | strikes, transients | time a run |
 |---|---|---|
