@@ -30,6 +30,25 @@
 using namespace hr;
 namespace fs = std::filesystem;
 
+namespace {
+
+// --jobs of every command: a count below 1 is refused, never read as every core
+const CLI::Validator one_or_more(
+    [](std::string &text) -> std::string {
+      long value = 0;
+      std::size_t used = 0;
+      try {
+        value = std::stol(text, &used);
+      } catch (const std::exception &) {
+        return "must be a count of 1 or more, not " + text;
+      }
+      if (used != text.size() || value < 1) return "must be a count of 1 or more, not " + text;
+      return {};
+    },
+    "COUNT >= 1", "one or more");
+
+}  // namespace
+
 int main(int argc, char **argv) {
   CLI::App app{"hr_cells generator for IHP SG13G2"};
   app.require_subcommand(1);
@@ -74,7 +93,7 @@ int main(int argc, char **argv) {
   size->add_option("--margin-mv", sizing.margin_mv, "VOHMIN above VIH and VOLMAX below VIL, mV")->capture_default_str();
   size->add_option("--label", sizing.label, "name of the records (default mMnN)");
   size->add_option("--out-dir", sizing.out_dir, "folder of the records and runs")->capture_default_str();
-  size->add_option("--jobs", sizing.jobs, "ngspice sessions at once (default: the core count)");
+  size->add_option("--jobs", sizing.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
 
   WindowOptions window;
   auto *bench = app.add_subcommand("window", "read levels of a ratioed cell against the flop's D-input band");
@@ -107,7 +126,7 @@ int main(int argc, char **argv) {
   fault->add_option("--corner", faults.corner, "corner of the specification, in place of --header and --vdd");
   fault->add_option("--spec", faults.spec, "specification with the corners")->capture_default_str();
   fault->add_option("--fixture", faults.fixture, "the paper's fault classes")->capture_default_str();
-  fault->add_option("--jobs", faults.jobs, "ngspice sessions at once (default: the core count)");
+  fault->add_option("--jobs", faults.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
 
   BridgeOptions bridging;
   auto *bridge = app.add_subcommand("bridge", "resistive bridges of an extracted checker, swept from 1 Ohm to 1 MOhm");
@@ -122,7 +141,7 @@ int main(int argc, char **argv) {
   bridge->add_option("--pair", bridging.pair, "NET,NET: this pair alone");
   auto *bridge_ohms = bridge->add_option("--ohms", bridging.ohms, "with --pair: this resistance alone, in place of the sweep");
   bridge->add_flag("--ideal-drivers", bridging.ideal_drivers, "inputs from ideal sources in place of sg13g2_inv_1");
-  bridge->add_option("--jobs", bridging.checker.jobs, "ngspice sessions at once (default: the core count)");
+  bridge->add_option("--jobs", bridging.checker.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
 
   QcritOptions qcrit;
   auto *qcrit_command = app.add_subcommand("qcrit", "critical charge of every diffusion node of an extracted cell");
@@ -140,7 +159,7 @@ int main(int argc, char **argv) {
                                                  "with --node and --state: one transient at this charge, fC");
   qcrit_command->add_option("--composition", qcrit.composition, "composition.json of hrcells compose: strike the composition");
   qcrit_command->add_option("--kit-netlists", qcrit.kit_netlists, "folder of the kit cells signoff extracted")->capture_default_str();
-  qcrit_command->add_option("--jobs", qcrit.jobs, "ngspice sessions at once (default: the core count)");
+  qcrit_command->add_option("--jobs", qcrit.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
 
   MeasureOptions measuring;
   auto *measure_command = app.add_subcommand("measure", "delay, energy, static current and area of a cell or its kit composition");
@@ -155,7 +174,7 @@ int main(int argc, char **argv) {
   measure_command->add_option("--spec", measuring.spec, "specification with the corners")->capture_default_str();
   measure_command->add_option("--transition", measuring.transition_ps, "input transition between the kit's slew thresholds, ps")->capture_default_str();
   measure_command->add_option("--hold", measuring.hold_ns, "each word of the energy sequence and edge of an arc, ns")->capture_default_str();
-  measure_command->add_option("--jobs", measuring.jobs, "ngspice sessions at once (default: the core count)");
+  measure_command->add_option("--jobs", measuring.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
 
   ComposeOptions compose;
   auto *compose_command = app.add_subcommand("compose", "a cell's Liberty function mapped onto the kit's cells by Yosys and ABC");
@@ -204,7 +223,7 @@ int main(int argc, char **argv) {
   chr->add_option("--netlist", characterise.netlist, "extracted netlist, {cell} for the cell's name")->capture_default_str();
   chr->add_option("--lef", characterise.lef, "LEF that gives the area, {cell} for the cell's name")->capture_default_str();
   chr->add_option("--run-dir", characterise.run_dir, "folder of the ngspice sessions")->capture_default_str();
-  chr->add_option("--jobs", characterise.jobs, "ngspice sessions at once (default: the core count)");
+  chr->add_option("--jobs", characterise.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
   chr->add_option("--pin", characterise.only_pin, "benchmark: one related pin, and no Liberty written");
   chr->add_flag("--per-point", characterise.per_point, "benchmark: one ngspice process per table point");
   chr->add_option("--slew-low-pct", characterise.slew_low_pct, "lower slew threshold, % of VDD (default: the kit's)");
@@ -223,7 +242,7 @@ int main(int argc, char **argv) {
   edge_command->add_option("--record", edge.record, "JSON of every edge measured")->required();
   edge_command->add_option("--spec", edge.spec, "specification with the corners")->capture_default_str();
   edge_command->add_option("--run-dir", edge.run_dir, "folder of the ngspice sessions")->capture_default_str();
-  edge_command->add_option("--jobs", edge.jobs, "ngspice sessions at once (default: the core count)");
+  edge_command->add_option("--jobs", edge.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
 
   std::string liberty_file;
   double specify_transition = 0, specify_load = 0;

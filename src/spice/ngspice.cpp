@@ -31,6 +31,40 @@ std::string bench_input(const std::string &given, const char *variable, const ch
   return value;
 }
 
+RunFolder::RunFolder(const std::string &target, bool staged) : staged_(staged) {
+  if (target.empty()) throw Error("a run needs a folder");
+  fs::path clean = fs::path(target).lexically_normal();
+  if (clean.has_filename() == false && clean.has_parent_path()) clean = clean.parent_path();
+  if (clean.empty() || clean == "." || clean == ".." || clean == "/")
+    throw Error("run folder " + target + " names no folder of its own");
+  target_ = clean.string();
+  if (fs::exists(clean) && !fs::is_directory(clean)) throw Error("run folder " + target_ + " is a file");
+  if (!staged_) {
+    fs::create_directories(clean);
+    path_ = target_;
+    return;
+  }
+  path_ = target_ + ".partial";
+  std::error_code error;
+  fs::remove_all(path_, error);
+  if (error) throw Error("cannot clear " + path_ + ", left by an earlier run: " + error.message());
+  fs::create_directories(path_);
+}
+
+void RunFolder::commit() {
+  if (!staged_) return;
+  const std::string old = target_ + ".old";
+  fs::remove_all(old);
+  if (fs::exists(target_)) fs::rename(target_, old);
+  fs::rename(path_, target_);
+  fs::remove_all(old);
+}
+
+RunFolder bench_folder(const std::string &given) {
+  if (!given.empty()) return RunFolder(given, true);
+  return RunFolder(bench_input(given, "SIGNOFF_DIR", "--dir"), false);
+}
+
 std::string deck_number(double value) {
   std::ostringstream s;
   s << std::setprecision(10) << value;

@@ -33,6 +33,26 @@ struct SpiceKit {
 
 // a bench's input: the option when given, else the variable that signoff sets
 std::string bench_input(const std::string &given, const char *variable, const char *option);
+// The run folder of a study command. A folder named by --dir is built whole in DIR.partial and
+// takes DIR's place only at commit(), so a run that fails leaves DIR as it was and its sessions in
+// DIR.partial. A folder from $SIGNOFF_DIR is signoff's, which empties it before each run and keeps
+// its own log there, so the run writes in it directly.
+class RunFolder {
+ public:
+  RunFolder() = default;
+  RunFolder(const std::string &target, bool staged);
+  const std::string &path() const { return path_; }      // where the run writes
+  const std::string &target() const { return target_; }  // where its results end up
+  bool staged() const { return staged_; }
+  void commit();
+
+ private:
+  std::string target_, path_;
+  bool staged_ = false;
+};
+// --dir when given and staged, else $SIGNOFF_DIR in place
+RunFolder bench_folder(const std::string &given);
+
 // a supply voltage as signoff passes it, above 0 and below 5 V
 double parse_vdd(const std::string &text);
 // a number as a deck writes it, with ten significant digits

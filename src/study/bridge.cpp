@@ -205,6 +205,7 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
         << (o.ideal_drivers ? "ideal sources" : "sg13g2_inv_1 drivers") << ": " << class_name(verdict.fault_class)
         << (verdict.pattern.empty() ? "" : " (" + verdict.pattern + ")") << "\n";
     for (const auto &reason : verdict.reasons) err << "  " << reason << "\n";
+    bench.folder.commit();
     return 0;
   }
 
@@ -266,6 +267,7 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
                            {"steps", o.steps},
                            {"pairs", list}};
   write_file_atomic((fs::path(bench.dir) / "bridge.json").string(), record.dump(1) + "\n");
+  bench.folder.commit();
   out << std::fixed << std::setprecision(1) << "pairs = " << swept.size() << "\nsessions = " << sessions
       << "\ntransients = " << transients << "\nseconds = " << seconds << "\n";
   return 0;

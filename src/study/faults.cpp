@@ -156,8 +156,8 @@ CheckerBench prepare_checker(const FaultOptions &o, const std::string &subcomman
   if (!bench.description.ratioed) throw Error("cell " + o.cell + " has no [threshold] table, so it is no checker");
   const Threshold &th = bench.description.threshold;
   if (!(th.m < th.n)) throw Error("cell " + o.cell + " has m = n, so it has no non-code word above the code");
-  bench.dir = bench_input(o.dir, "SIGNOFF_DIR", "--dir");
-  fs::create_directories(bench.dir);
+  bench.folder = bench_folder(o.dir);
+  bench.dir = bench.folder.path();
 
   // header and supply: signoff's, or those of a corner of the specification
   SpiceKit kit{o.kit_root};
@@ -383,6 +383,7 @@ int run_faults(const FaultOptions &o, std::ostream &out, std::ostream &err) {
                                         {"class", class_name(record.expected)}, {"pattern", record.pattern}});
   files.stage((fs::path(dir) / "faults.json").string(), summary.dump(1) + "\n");
   files.commit();
+  bench.folder.commit();
 
   // human table
   err << "faults " << o.cell << " " << bench.corner << ": band VIL " << std::fixed << std::setprecision(4) << band.vil

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "cells/description.hpp"
+#include "spice/ngspice.hpp"
 #include "study/classify.hpp"
 #include "study/roles.hpp"
 
@@ -60,6 +61,7 @@ struct CheckerBench {
   ExtractedCell cell;
   Roles roles;
   std::string corner, header, netlist, stdcell, dir, command;
+  RunFolder folder;  // dir is its path(); commit() once the records are written
   double vdd = 0;
   std::vector<Word> words;  // as applied_words gives them
   BenchTiming timing;

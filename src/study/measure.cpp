@@ -241,15 +241,16 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
 
   Bench b;
   b.corner = find_corner(read_corners(o.spec), o.corner);
-  fs::create_directories(o.dir);
+  RunFolder folder(o.dir, true);
+  const std::string &dir = folder.path();
   SpiceKit kit{o.kit_root};
   kit.require_files();
-  b.header = kit.write_header(b.corner, o.dir);
+  b.header = kit.write_header(b.corner, dir);
   b.stdcell = kit.stdcell_spice();
   const auto ranges = read_device_ranges(o.devices);
   b.subject = o.composition.empty()
                   ? cell_subject(o.cells_dir, o.cell, o.netlist, o.lef, ranges)
-                  : composition_subject(o.cells_dir, o.cell, o.composition, o.kit_netlists, o.dir, ranges);
+                  : composition_subject(o.cells_dir, o.cell, o.composition, o.kit_netlists, dir, ranges);
   const Subject &s = b.subject;
   const std::size_t n = s.inputs.size();
   if (n < 1 || n > 10) throw Error(s.name + " has " + std::to_string(n) + " inputs; measure takes 1 to 10");
@@ -285,7 +286,7 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   };
 
   // levels of every word and the flop's band, with the energy sequence beside them
-  const fs::path runs = fs::path(o.dir) / "runs";
+  const fs::path runs = fs::path(dir) / "runs";
   const int workers = workers_for(o.jobs);
   const auto sequence = gray_sequence(static_cast<int>(n));
   const double t1 = 0.5e-9;
@@ -435,7 +436,8 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
       {"operating_points", operating_points},
       {"seconds", seconds}};
   if (s.description.ratioed) record["band"] = {{"vil", band.vil}, {"vih", band.vih}};
-  write_file_atomic((fs::path(o.dir) / "measure.json").string(), record.dump(1) + "\n");
+  write_file_atomic((fs::path(dir) / "measure.json").string(), record.dump(1) + "\n");
+  folder.commit();
 
   err << "measure " << s.name << " " << b.corner.name << ": input ramp " << fixed(b.ramp_s * 1e12, 1) << " ps rail to rail, load "
       << fixed(b.load_f * 1e15, 3) << " fF\n";

@@ -299,8 +299,8 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
 
   Bench b;
   b.corner = find_corner(read_corners(o.spec), o.corner);
-  b.dir = o.dir;
-  fs::create_directories(b.dir);
+  RunFolder folder(o.dir, true);
+  b.dir = folder.path();
   SpiceKit kit{o.kit_root};
   b.header = kit.write_header(b.corner, b.dir);
   const auto ranges = read_device_ranges(o.devices);
@@ -438,6 +438,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
       out << "upset_" << (c == 0 ? "50" : "band") << " = " << ((c == 0 ? row.upset : upset(p, row.extreme, p.edges[c])) ? 1 : 0)
           << "\n";
     out << "extreme_v = " << row.extreme << "\ndelivered_fc = " << delivered * 1e15 << "\n";
+    folder.commit();
     return 0;
   }
 
@@ -602,6 +603,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   for (const auto &node : b.nodes) record["nodes"].push_back({{"name", node.name}, {"diffusion", node.diffusion}});
   for (const auto &state : b.states) record["states"].push_back({{"name", state.name}, {"text", state.text}});
   write_file_atomic((fs::path(b.dir) / "qcrit.json").string(), record.dump(1) + "\n");
+  folder.commit();
 
   // lines
   err << "qcrit " << o.cell << " " << b.corner.name << ": pulse rise " << b.pulse.rise_s * 1e12 << " ps, fall "

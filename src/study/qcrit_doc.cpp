@@ -124,7 +124,18 @@ std::set<std::string> both_sensitive(const std::map<std::string, std::set<std::s
 std::string qcrit_doc(const std::vector<std::string> &run_folders, const std::vector<std::string> &spacing_files) {
   if (run_folders.empty()) throw Error("qcrit-doc needs at least one --run");
   std::vector<Run> runs;
-  for (const auto &folder : run_folders) runs.push_back(read_run(folder));
+  std::map<std::string, std::string> seen;  // cell, corner and subject of each run, its folder
+  for (const auto &folder : run_folders) {
+    runs.push_back(read_run(folder));
+    const auto &r = runs.back().record;
+    const std::string key = get<std::string>(r, "cell", runs.back().path) + " at " +
+                            get<std::string>(r, "corner", runs.back().path) +
+                            (r.value("subject", "cell") == "composition" ? ", composition" : "");
+    const auto [found, fresh] = seen.emplace(key, folder);
+    if (!fresh)
+      throw Error("qcrit-doc: runs " + found->second + " and " + folder + " are both " + key +
+                  ", so the document would hold that run twice");
+  }
   std::map<std::string, Run> spacing;
   for (const auto &path : spacing_files) {
     Run s{path, read_json_file(path, "spacing record", "no spacing record " + path + "; run hrcells spacing first")};

@@ -119,3 +119,60 @@ TEST_CASE("the worker count is --jobs when given, else the cores this process ma
   CHECK(workers_for(0) == CPU_COUNT(&allowed));
   CHECK(workers_for(-1) == CPU_COUNT(&allowed));
 }
+
+TEST_CASE("a staged run folder replaces its target only at commit") {
+  const fs::path top = fs::temp_directory_path() / "hrcells_run_folder";
+  fs::remove_all(top);
+  fs::create_directories(top / "run");
+  std::ofstream(top / "run" / "old.json") << "{}\n";
+
+  RunFolder folder((top / "run").string() + "/", true);
+  CHECK(folder.target() == (top / "run").string());
+  CHECK(folder.path() == (top / "run.partial").string());
+  std::ofstream(fs::path(folder.path()) / "new.json") << "{}\n";
+  CHECK(fs::exists(top / "run" / "old.json"));
+
+  folder.commit();
+  CHECK(fs::exists(top / "run" / "new.json"));
+  CHECK_FALSE(fs::exists(top / "run" / "old.json"));
+  CHECK_FALSE(fs::exists(top / "run.partial"));
+  CHECK_FALSE(fs::exists(top / "run.old"));
+  fs::remove_all(top);
+}
+
+TEST_CASE("a staged run folder clears what an earlier failed run left") {
+  const fs::path top = fs::temp_directory_path() / "hrcells_run_folder_failed";
+  fs::remove_all(top);
+  fs::create_directories(top / "run.partial" / "runs");
+  RunFolder folder((top / "run").string(), true);
+  CHECK(fs::is_empty(folder.path()));
+  CHECK_FALSE(fs::exists(top / "run"));
+  folder.commit();
+  CHECK(fs::is_directory(top / "run"));
+  fs::remove_all(top);
+}
+
+TEST_CASE("signoff's run folder is written in place") {
+  const fs::path top = fs::temp_directory_path() / "hrcells_run_folder_signoff";
+  fs::remove_all(top);
+  fs::create_directories(top / "bench");
+  std::ofstream(top / "bench" / "run.log") << "signoff's\n";
+  RunFolder folder((top / "bench").string(), false);
+  CHECK(folder.path() == (top / "bench").string());
+  folder.commit();
+  CHECK(fs::exists(top / "bench" / "run.log"));
+  CHECK_FALSE(fs::exists(top / "bench.partial"));
+  fs::remove_all(top);
+}
+
+TEST_CASE("a run folder that names no folder of its own is refused") {
+  const fs::path top = fs::temp_directory_path() / "hrcells_run_folder_bad";
+  fs::remove_all(top);
+  fs::create_directories(top);
+  std::ofstream(top / "file") << "x\n";
+  CHECK_THROWS_WITH(RunFolder((top / "file").string(), true), ContainsSubstring("is a file"));
+  CHECK_THROWS_WITH(RunFolder("", true), ContainsSubstring("needs a folder"));
+  CHECK_THROWS_WITH(RunFolder(".", true), ContainsSubstring("names no folder of its own"));
+  CHECK_THROWS_WITH(RunFolder("/", true), ContainsSubstring("names no folder of its own"));
+  fs::remove_all(top);
+}
