@@ -118,7 +118,8 @@ int main(int argc, char **argv) {
   bridge->add_option("--netlist", bridging.checker.netlist, "extracted netlist of the cell")->required();
   bridge->add_option("--dir", bridging.checker.dir, "run folder")->required();
   bridge->add_option("--spec", bridging.checker.spec, "specification with the corners")->capture_default_str();
-  bridge->add_option("--steps", bridging.steps, "bisection steps inside the bracket")->capture_default_str();
+  bridge->add_option("--steps", bridging.steps, "bisection steps of every edge, from 5 (brackets of 10^(1/32)) to 20")
+      ->capture_default_str();
   bridge->add_option("--pair", bridging.pair, "NET,NET: this pair alone");
   auto *bridge_ohms = bridge->add_option("--ohms", bridging.ohms, "with --pair: this resistance alone, in place of the sweep");
   bridge->add_flag("--ideal-drivers", bridging.ideal_drivers, "inputs from ideal sources in place of sg13g2_inv_1");

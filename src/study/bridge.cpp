@@ -33,7 +33,7 @@ struct Session {
   std::vector<RunPoint> points;       // one run each
 };
 
-// sessions of one step: the points split over the workers by pair, so each deck holds few bridges
+// sessions of one round: the points split over the workers by pair, so each deck holds few bridges
 std::vector<Session> split(const std::vector<RunPoint> &points, int workers) {
   std::vector<std::size_t> pairs;
   for (const auto &p : points)
@@ -46,6 +46,11 @@ std::vector<Session> split(const std::vector<RunPoint> &points, int workers) {
       if (std::find(session.pairs.begin(), session.pairs.end(), p.pair) != session.pairs.end())
         session.points.push_back(p);
   return sessions;
+}
+
+nlohmann::json edge_record(const Edge &edge) {
+  return {{"below", class_name(edge.below)}, {"above", class_name(edge.above)}, {"low_ohms", edge.low_ohms},
+          {"high_ohms", edge.high_ohms}};
 }
 
 }  // namespace
@@ -105,7 +110,10 @@ std::vector<NetPair> bridge_pairs(const CheckerBench &bench) {
 
 int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
   const auto started = std::chrono::steady_clock::now();
-  if (o.steps < 0 || o.steps > 20) throw Error("--steps must lie from 0 to 20, not " + std::to_string(o.steps));
+  if (o.steps < resolution_steps || o.steps > most_steps)
+    throw Error("--steps must lie from " + std::to_string(resolution_steps) + " to " + std::to_string(most_steps) +
+                ", not " + std::to_string(o.steps) + ", because fewer than " + std::to_string(resolution_steps) +
+                " leave the edges coarser than the resolution of " + resolution_text(resolution_steps));
   const bool single = o.ohms_given || o.ohms != 0;
   if (single && !(o.ohms > 0)) throw Error("--ohms must be above 0");
   if (single && o.pair.empty()) throw Error("--ohms needs the --pair it applies to");
@@ -155,7 +163,7 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
                                   [](std::size_t) { return std::string(); }).at(0);
   const Verdict clean_verdict = classify_single(clean, th.m, tests, band);
 
-  // one step: every point simulated, sessions split by pair
+  // one round: every point simulated, sessions split by pair
   std::map<std::size_t, std::vector<SweepPoint>> results;
   std::map<std::pair<std::size_t, double>, Verdict> verdicts;
   int step_index = 0;
@@ -208,20 +216,26 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
     return 0;
   }
 
-  // the grid, then the bisection steps of every pair that has a bracket
+  // the grid, then rounds of bisection of every pair's edges
   std::vector<RunPoint> grid;
   for (auto k : swept)
     for (double ohms : grid_ohms()) grid.push_back({k, ohms});
   simulate(grid);
   std::map<std::size_t, Bisection> searches;
   for (auto k : swept) searches.emplace(k, Bisection(results[k], o.steps));
-  for (int step = 0; step < o.steps; ++step) {
+  // Bisection::next throws past its round limit, so the loop ends
+  while (true) {
     std::vector<RunPoint> next;
     for (auto &[k, search] : searches)
-      if (!search.done()) next.push_back({k, search.next()});
+      for (double ohms : search.next()) next.push_back({k, ohms});
     if (next.empty()) break;
     simulate(next);
-    for (const auto &p : next) searches.at(p.pair).update(results[p.pair].back());
+    for (auto &[k, search] : searches) {
+      std::vector<SweepPoint> round;
+      for (const auto &p : next)
+        if (p.pair == k) round.push_back({p.ohms, verdicts.at({k, p.ohms}).fault_class});
+      if (!round.empty()) search.update(round);
+    }
   }
 
   // records
@@ -242,6 +256,14 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
     entry["monotonic"] = summary.monotonic;
     entry["escape_low_ohms"] = summary.escape_low;
     entry["escape_high_ohms"] = summary.escape_high;
+    entry["edges"] = nlohmann::json::array();
+    for (const auto &edge : summary.edges) entry["edges"].push_back(edge_record(edge));
+    entry["escapes"] = nlohmann::json::array();
+    for (const auto &range : summary.escapes)
+      entry["escapes"].push_back({{"from", range.from ? edge_record(*range.from) : nlohmann::json()},
+                                  {"to", range.to ? edge_record(*range.to) : nlohmann::json()},
+                                  {"low_ohms", range.low_ohms},
+                                  {"high_ohms", range.high_ohms}});
     entry["points"] = nlohmann::json::array();
     for (const auto &point : summary.points) {
       const Verdict &verdict = verdicts.at({k, point.ohms});
@@ -250,11 +272,13 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
     }
     list.push_back(entry);
     out << "bridge " << std::left << std::setw(12) << pair_text(pairs[k]) << " " << summary.outcome;
-    if (summary.outcome == "threshold") out << " " << ohms_text(summary.threshold_ohms) << ", then " << class_name(summary.above);
+    if (summary.outcome == "threshold")
+      out << " " << bracket_text(summary.edges.front().low_ohms, summary.edges.front().high_ohms) << ", then "
+          << class_name(summary.above);
     if (!summary.monotonic) out << ", not monotonic";
-    if (summary.escape_high > 0)
-      out << ", escape from " << ohms_text(summary.escape_low) << " to " << ohms_text(summary.escape_high);
+    for (const auto &range : summary.escapes) out << ", " << escape_text(range);
     out << "\n";
+    for (const auto &edge : summary.edges) out << "  edge " << edge_text(edge) << "\n";
   }
   nlohmann::json record = {{"generator", "hrcells bridge"},
                            {"cell", o.checker.cell},
@@ -264,6 +288,7 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
                            {"band", {{"vil", band.vil}, {"vih", band.vih}}},
                            {"without_bridge", class_name(clean_verdict.fault_class)},
                            {"steps", o.steps},
+                           {"resolution", {{"steps", o.steps}, {"bracket_ratio", bracket_ratio(o.steps)}}},
                            {"pairs", list}};
   write_file_atomic((fs::path(bench.dir) / "bridge.json").string(), record.dump(1) + "\n");
   out << std::fixed << std::setprecision(1) << "pairs = " << swept.size() << "\nsessions = " << sessions

@@ -12,7 +12,7 @@ namespace hr {
 
 struct BridgeOptions {
   FaultOptions checker;  // cell, corner or header and supply, netlist, run folder, jobs
-  int steps = 5;         // bisection steps inside the bracket
+  int steps = resolution_steps;  // bisection steps of every edge
   std::string pair;      // "NET,NET": this pair alone
   double ohms = 0;       // with pair: this resistance alone, in place of the sweep
   bool ohms_given = false;  // --ohms was on the command line, so 0 is refused, not read as absent

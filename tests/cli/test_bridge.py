@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import shutil
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -13,6 +14,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL = "hr_chk1of4_x1"
 CORNER = "typ_1p20V_25C"
 NETLIST = REPO / "build" / "extracted" / f"{CELL}.spice"
+RECORD = REPO / "tests" / "cases" / "bridge" / "bridge.json"
+RESOLUTION = 10 ** (1 / 32)
 SINGLE = re.compile(r"^bridge (\S+) to (\S+) at (\S+) Ohm with (sg13g2_inv_1 drivers|ideal sources): "
                     r"(detected|undetected but code-disjoint|escape)(?: \((\S+)\))?$")
 
@@ -71,13 +74,28 @@ def q_to_vss(hrcells, tmp_path_factory):
     assert len(at) == 1, f"threshold {entry['threshold_ohms']} Ohm is no simulated point"
     above = [point for point in points if point["ohms"] > entry["threshold_ohms"]]
     assert above, "no simulated point above the threshold"
-    return SimpleNamespace(result=result, entry=entry, at=at[0], above=above[0])
+    return SimpleNamespace(result=result, record=record, entry=entry, at=at[0], above=above[0])
 
 
 def test_record_detects_at_the_threshold_and_not_above(q_to_vss):
     assert q_to_vss.at["class"] == "detected"
     assert q_to_vss.above["class"] != "detected"
     assert q_to_vss.entry["above"] == q_to_vss.above["class"]
+
+
+def test_record_gives_every_change_of_class_as_a_bracket_at_the_resolution(q_to_vss):
+    assert q_to_vss.record["resolution"] == {"steps": 5, "bracket_ratio": pytest.approx(RESOLUTION)}
+    points = q_to_vss.entry["points"]
+    changes = [(low, high) for low, high in zip(points, points[1:]) if low["class"] != high["class"]]
+    assert changes, "no change of class along R"
+    assert [(edge["below"], edge["above"], edge["low_ohms"], edge["high_ohms"]) for edge in q_to_vss.entry["edges"]] == \
+        [(low["class"], high["class"], low["ohms"], high["ohms"]) for low, high in changes]
+    for edge in q_to_vss.entry["edges"]:
+        assert edge["high_ohms"] / edge["low_ohms"] <= RESOLUTION * (1 + 1e-9), edge
+    first = q_to_vss.entry["edges"][0]
+    assert (first["below"], first["low_ohms"]) == ("detected", q_to_vss.entry["threshold_ohms"])
+    line = next(line for line in q_to_vss.result.stdout.splitlines() if line.startswith("bridge Q to VSS"))
+    assert f"threshold [{first['low_ohms']:.4g}, {first['high_ohms']:.4g}] Ohm" in line, line
 
 
 @pytest.mark.parametrize("where", ["at", "above"])
@@ -118,13 +136,16 @@ def test_damaged_reads_stop_naming_the_pair_and_resistance(hrcells, tmp_path, da
     (["--ohms", "100"], r"--ohms needs the --pair"),
     (["--pair", "Q,VSS", "--ohms", "0"], r"--ohms must be above 0"),
     (["--pair", "Q,VSS", "--ohms", "-10"], r"--ohms must be above 0"),
-    (["--steps", "-1"], r"--steps must lie from 0 to 20, not -1"),
-    (["--steps", "21"], r"--steps must lie from 0 to 20, not 21"),
+    (["--steps", "0"], r"--steps must lie from 5 to 20, not 0, because fewer than 5 leave the edges coarser than "
+                       r"the resolution of 10\^\(1/32\) \(7\.5%\)"),
+    (["--steps", "4"], r"--steps must lie from 5 to 20, not 4"),
+    (["--steps", "-1"], r"--steps must lie from 5 to 20, not -1"),
+    (["--steps", "21"], r"--steps must lie from 5 to 20, not 21"),
     (["--pair", "X1,X1"], rf"cell {CELL} has no bridge site between X1,X1"),
     (["--pair", "X1,nokit"], rf"cell {CELL} has no bridge site between X1,nokit"),
     (["--pair", "VDD,VSS"], r"VDD to VSS is left out: a short between the supplies"),
     (["--pair", "VSS,VDD"], r"VDD to VSS is left out: a short between the supplies"),
-], ids=["ohms_without_pair", "ohms_0", "ohms_negative", "steps_-1", "steps_21", "pair_x1_x1", "pair_x1_nokit",
+], ids=["ohms_without_pair", "ohms_0", "ohms_negative", "steps_0", "steps_4", "steps_-1", "steps_21", "pair_x1_x1", "pair_x1_nokit",
         "pair_vdd_vss", "pair_vss_vdd"])
 def test_bad_input_is_refused(hrcells, tmp_path, extra, cause):
     result = bridge(hrcells, tmp_path / "run", *extra)
@@ -141,3 +162,47 @@ def test_netlist_without_pm1_stops_naming_the_cell(hrcells, tmp_path):
     result = bridge(hrcells, tmp_path / "run", netlist=netlist)
     assert_stopped(result, rf"cell {CELL} in {re.escape(str(netlist))}: no pm1 \(PMOS with gate CLK between Q and VDD\)",
                    tmp_path / "run")
+
+
+# bridging-doc on copies of one record
+
+def bridging_doc(hrcells, out, *runs):
+    return hrcells("bridging-doc", *[arg for run in runs for arg in ("--run", run)], "--out", out)
+
+
+def copy_run(folder, corner=CORNER):
+    folder.mkdir(parents=True)
+    record = json.loads(RECORD.read_text())
+    record["corner"] = corner
+    (folder / "bridge.json").write_text(json.dumps(record))
+    return folder
+
+
+def test_bridging_doc_states_the_resolution_and_brackets(hrcells, tmp_path):
+    out = tmp_path / "bridging.md"
+    result = bridging_doc(hrcells, out, copy_run(tmp_path / "typ"), copy_run(tmp_path / "slow", "slow_1p08V_125C"))
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "at most 10^(1/32) times the lower one (7.5% above it)" in text
+    assert "| Q to VSS | nm drain-source | 16 kOhm | 3.4 to 3.66 kOhm | escape | 3.4 to 3.66 kOhm | 4.87 to 5.23 kOhm |" \
+        in text
+
+
+@pytest.mark.parametrize("second, cause", [
+    ("same", r"run folder (\S+) is given twice$"),
+    ("dotted", r"run folder \S+/typ/\.\./typ is given twice \(also as \S+/typ\)$"),
+    ("copy", r"runs \S+/typ and \S+/copy are both hr_chk1of4_x1 at typ_1p20V_25C$"),
+])
+def test_bridging_doc_refuses_a_run_given_twice(hrcells, tmp_path, second, cause):
+    typ = copy_run(tmp_path / "typ")
+    other = {"same": typ, "dotted": f"{typ}/../typ", "copy": None}[second]
+    if other is None:
+        other = tmp_path / "copy"
+        shutil.copytree(typ, other)
+    out = tmp_path / "bridging.md"
+    result = bridging_doc(hrcells, out, typ, copy_run(tmp_path / "slow", "slow_1p08V_125C"), other)
+    assert result.returncode == 1, result.stderr
+    assert result.stdout == ""
+    assert result.stderr.startswith("hrcells: error: bridging-doc: "), result.stderr
+    assert re.search(cause, result.stderr.strip()), result.stderr
+    assert not out.exists()

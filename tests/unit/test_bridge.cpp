@@ -1,14 +1,21 @@
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
+#include <cmath>
 #include <cstdlib>
 #include <filesystem>
+#include <fstream>
+#include <functional>
 #include <string>
 #include <vector>
 
+#include "geom/geom.hpp"
 #include "netlist/cdl.hpp"
 #include "study/bridge.hpp"
+#include "study/bridge_doc.hpp"
 #include "study/faults.hpp"
 
 using namespace hr;
+using Catch::Matchers::ContainsSubstring;
 namespace fs = std::filesystem;
 
 static const std::string source = HRCELLS_SOURCE_DIR;
@@ -110,4 +117,137 @@ TEST_CASE("bridge pairs of the extracted hr_chk1of4_x1 are the 23 distinct net p
 
 TEST_CASE("bridge pairs of the extracted hr_chk2of4_x1 are the same 23 net pairs and rows") {
   check_pairs("hr_chk2of4_x1");
+}
+
+// bridging-doc on written records
+
+static const std::string paper_fixture = source + "/tests/fixtures/paper_bridging.toml";
+
+static nlohmann::json edge(const std::string &below, const std::string &above, double low, double high) {
+  return {{"below", below}, {"above", above}, {"low_ohms", low}, {"high_ohms", high}};
+}
+
+// a record as hrcells bridge writes it: Q to VSS detected to 3.4 kOhm, escaping to 5.23 kOhm, then
+// code-disjoint, and the supply short left out
+static nlohmann::json bridge_record(const std::string &corner, int steps) {
+  const double r = std::pow(10.0, std::ldexp(1.0, -steps));
+  const double detected = 3401.6, escape_low = detected * r, escape_high = 4870, disjoint = escape_high * r;
+  nlohmann::json q_vss = {
+      {"a", "Q"},
+      {"b", "VSS"},
+      {"sites", {"nm1 drain-source"}},
+      {"rows", {"nm drain-source"}},
+      {"outcome", "threshold"},
+      {"threshold_ohms", detected},
+      {"above", "escape"},
+      {"monotonic", true},
+      {"escape_low_ohms", escape_low},
+      {"escape_high_ohms", escape_high},
+      {"edges", {edge("detected", "escape", detected, escape_low), edge("escape", "undetected but code-disjoint", escape_high, disjoint)}},
+      {"escapes", {{{"from", edge("detected", "escape", detected, escape_low)},
+                    {"to", edge("escape", "undetected but code-disjoint", escape_high, disjoint)},
+                    {"low_ohms", escape_low},
+                    {"high_ohms", escape_high}}}},
+      {"points", {{{"ohms", detected}, {"class", "detected"}, {"pattern", "0,0"}},
+                  {{"ohms", escape_low}, {"class", "escape"}, {"pattern", ""}},
+                  {{"ohms", escape_high}, {"class", "escape"}, {"pattern", ""}},
+                  {{"ohms", disjoint}, {"class", "undetected but code-disjoint"}, {"pattern", ""}}}}};
+  nlohmann::json supplies = {{"a", "VDD"}, {"b", "VSS"}, {"sites", {"pmm gate-source"}}, {"rows", {"pmm gate-source"}},
+                             {"left_out", "a short between the supplies, which no checker can flag"}};
+  return {{"generator", "hrcells bridge"},
+          {"cell", "hr_chk1of4_x1"},
+          {"corner", corner},
+          {"command", "hrcells bridge --cell hr_chk1of4_x1 --corner " + corner},
+          {"drivers", "sg13g2_inv_1"},
+          {"band", {{"vil", 0.4}, {"vih", 0.8}}},
+          {"without_bridge", "detected"},
+          {"steps", steps},
+          {"resolution", {{"steps", steps}, {"bracket_ratio", std::pow(10.0, std::ldexp(1.0, -steps))}}},
+          {"pairs", {q_vss, supplies}}};
+}
+
+static std::string write_run(const std::string &name, const nlohmann::json &record) {
+  const fs::path folder = fs::temp_directory_path() / "hrcells_bridging_doc" / name;
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  std::ofstream(folder / "bridge.json") << record.dump(1) << "\n";
+  return folder.string();
+}
+
+static std::string refusal(const std::vector<std::string> &runs) {
+  try {
+    bridging_doc(runs, paper_fixture);
+  } catch (const Error &e) {
+    return e.what();
+  }
+  return "accepted";
+}
+
+TEST_CASE("bridging-doc gives every edge as a bracket and states the resolution") {
+  const auto doc = bridging_doc({write_run("typ", bridge_record("typ_1p20V_25C", 5))}, paper_fixture);
+  CHECK_THAT(doc, ContainsSubstring("The bisection stops when the upper end is at most 10^(1/32) times the lower one "
+                                    "(7.5% above it), which takes 5 steps from a decade."));
+  CHECK_THAT(doc, ContainsSubstring("| Q to VSS | nm drain-source | 16 kOhm | 3.4 to 3.66 kOhm | escape | "
+                                    "3.4 to 3.66 kOhm | 4.87 to 5.23 kOhm |"));
+  CHECK_THAT(doc, ContainsSubstring("| VDD to VSS | pmm gate-source | none | left out | | | |"));
+}
+
+TEST_CASE("bridging-doc states the coarsest resolution of runs given in either order") {
+  const auto fine = write_run("fine", bridge_record("slow_1p08V_125C", 6));
+  const auto coarse = write_run("coarse", bridge_record("typ_1p20V_25C", 5));
+  for (const auto &runs : {std::vector<std::string>{fine, coarse}, std::vector<std::string>{coarse, fine}}) {
+    const auto doc = bridging_doc(runs, paper_fixture);
+    CHECK_THAT(doc, ContainsSubstring("at most 10^(1/32) times the lower one (7.5% above it), which takes 5 steps"));
+    CHECK_THAT(doc, ContainsSubstring("## hr_chk1of4_x1 at slow_1p08V_125C"));
+    CHECK_THAT(doc, ContainsSubstring("## hr_chk1of4_x1 at typ_1p20V_25C"));
+  }
+}
+
+TEST_CASE("bridging-doc refuses a run given twice") {
+  const auto typ = write_run("twice_typ", bridge_record("typ_1p20V_25C", 5));
+  const auto copy = write_run("twice_copy", bridge_record("typ_1p20V_25C", 5));
+  const auto slow = write_run("twice_slow", bridge_record("slow_1p08V_125C", 5));
+  CHECK(refusal({typ, slow}) == "accepted");
+  CHECK(refusal({typ, slow, typ}) == "bridging-doc: run folder " + typ + " is given twice");
+  CHECK(refusal({typ, typ + "/../twice_typ/"}) ==
+        "bridging-doc: run folder " + typ + "/../twice_typ/ is given twice (also as " + typ + ")");
+  CHECK(refusal({typ, copy}) ==
+        "bridging-doc: runs " + typ + " and " + copy + " are both hr_chk1of4_x1 at typ_1p20V_25C");
+}
+
+TEST_CASE("bridging-doc refuses a missing or garbled record") {
+  const auto base = bridge_record("typ_1p20V_25C", 5);
+  auto changed = [&](const std::function<void(nlohmann::json &)> &edit) {
+    auto record = base;
+    edit(record);
+    return refusal({write_run("garbled", record)});
+  };
+
+  CHECK_THAT(refusal({(fs::temp_directory_path() / "hrcells_bridging_doc" / "none").string()}),
+             ContainsSubstring("no bridge.json in"));
+  CHECK_THAT(changed([](auto &r) { r.erase("resolution"); }), ContainsSubstring("has no resolution"));
+  CHECK_THAT(changed([](auto &r) { r["resolution"] = {{"steps", 0}, {"bracket_ratio", 10.0}}; }),
+             ContainsSubstring("resolution.steps is 0, outside 5 to 20"));
+  CHECK_THAT(changed([](auto &r) { r["resolution"]["bracket_ratio"] = 1.2; }),
+             ContainsSubstring("resolution.bracket_ratio is not 10^(2^-steps)"));
+  CHECK_THAT(changed([](auto &r) { r["resolution"]["steps"] = "5"; }),
+             ContainsSubstring("resolution.steps is not a whole number"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0].erase("edges"); }), ContainsSubstring("pairs[0] has no edges"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0].erase("escapes"); }), ContainsSubstring("pairs[0] has no escapes"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0]["edges"][0]["low_ohms"] = "3401"; }),
+             ContainsSubstring("edges[0]: low_ohms is not a resistance above 0"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0]["edges"][0]["below"] = "found"; }),
+             ContainsSubstring("edges[0]: below 'found' is no fault class"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0]["edges"][0]["above"] = "detected"; }),
+             ContainsSubstring("edges[0] has the same class on both sides"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0]["edges"][1]["high_ohms"] = 10000; }),
+             ContainsSubstring("is wider than the record's bracket ratio"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0]["escapes"][0]["to"]["high_ohms"] = 1e4; }),
+             ContainsSubstring("escapes[0].to: bracket"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0]["escapes"][0]["from"] = edge("detected", "undetected but code-disjoint", 3401.6, 3500); }),
+             ContainsSubstring("escapes[0]: an end is no edge of an escape range"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0]["outcome"] = "found"; }),
+             ContainsSubstring("outcome 'found' is not one that hrcells bridge writes"));
+  CHECK_THAT(changed([](auto &r) { r["pairs"][0]["monotonic"] = "yes"; }),
+             ContainsSubstring("monotonic is not true or false"));
 }
