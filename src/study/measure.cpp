@@ -3,7 +3,9 @@
 #include <algorithm>
 #include <chrono>
 #include <cmath>
+#include <cstdint>
 #include <filesystem>
+#include <fstream>
 #include <iomanip>
 #include <map>
 #include <nlohmann/json.hpp>
@@ -38,6 +40,22 @@ int worst_arc(const std::vector<ArcFigure> &arcs, bool band) {
   return worst;
 }
 
+int least_arc(const std::vector<ArcFigure> &arcs, bool band) {
+  int least = -1;
+  for (std::size_t k = 0; k < arcs.size(); ++k) {
+    const double value = band ? arcs[k].band_s : arcs[k].delay_s;
+    if (least < 0 || value < (band ? arcs[least].band_s : arcs[least].delay_s)) least = static_cast<int>(k);
+  }
+  return least;
+}
+
+int implausible_arc(const std::vector<ArcFigure> &arcs, bool band, double floor_s) {
+  const int least = least_arc(arcs, band);
+  if (least < 0) return -1;
+  const double value = band ? arcs[least].band_s : arcs[least].delay_s;
+  return value > floor_s ? -1 : least;
+}
+
 double EnergyFigures::per_transition() const {
   if (transitions < 1) throw Error("an energy per transition needs at least one transition");
   return (supply_j - static_j - load_j) / transitions;
@@ -62,6 +80,106 @@ EnergyFigures energy_figures(double supply_j, const std::vector<double> &static_
     if (rise > 0) e.load_j += load_f * vdd * rise;
   }
   return e;
+}
+
+std::string energy_fault(const EnergyFigures &e, bool full_swing) {
+  std::ostringstream why;
+  why << std::fixed << std::setprecision(3);
+  // adding 0 prints the supply's -0 from a zero charge as 0
+  if (!(e.supply_j > 0))
+    why << "the supply delivers " << e.supply_j * 1e15 + 0.0 << " fJ over the sequence, where a cell can only draw energy";
+  else if (full_swing && !(e.per_transition() > 0))
+    why << "the energy per transition is " << e.per_transition() * 1e15
+        << " fJ, where a full-swing output dissipates energy on every transition";
+  return why.str();
+}
+
+// SHA-256 as FIPS 180-4 gives it
+std::string sha256_hex(const std::string &bytes) {
+  static const std::uint32_t round_constants[64] = {
+      0x428a2f98, 0x71374491, 0xb5c0fbcf, 0xe9b5dba5, 0x3956c25b, 0x59f111f1, 0x923f82a4, 0xab1c5ed5,
+      0xd807aa98, 0x12835b01, 0x243185be, 0x550c7dc3, 0x72be5d74, 0x80deb1fe, 0x9bdc06a7, 0xc19bf174,
+      0xe49b69c1, 0xefbe4786, 0x0fc19dc6, 0x240ca1cc, 0x2de92c6f, 0x4a7484aa, 0x5cb0a9dc, 0x76f988da,
+      0x983e5152, 0xa831c66d, 0xb00327c8, 0xbf597fc7, 0xc6e00bf3, 0xd5a79147, 0x06ca6351, 0x14292967,
+      0x27b70a85, 0x2e1b2138, 0x4d2c6dfc, 0x53380d13, 0x650a7354, 0x766a0abb, 0x81c2c92e, 0x92722c85,
+      0xa2bfe8a1, 0xa81a664b, 0xc24b8b70, 0xc76c51a3, 0xd192e819, 0xd6990624, 0xf40e3585, 0x106aa070,
+      0x19a4c116, 0x1e376c08, 0x2748774c, 0x34b0bcb5, 0x391c0cb3, 0x4ed8aa4a, 0x5b9cca4f, 0x682e6ff3,
+      0x748f82ee, 0x78a5636f, 0x84c87814, 0x8cc70208, 0x90befffa, 0xa4506ceb, 0xbef9a3f7, 0xc67178f2};
+  std::uint32_t state[8] = {0x6a09e667, 0xbb67ae85, 0x3c6ef372, 0xa54ff53a,
+                            0x510e527f, 0x9b05688c, 0x1f83d9ab, 0x5be0cd19};
+  auto rotate = [](std::uint32_t x, int n) { return (x >> n) | (x << (32 - n)); };
+
+  // padding: a one bit, zeros, then the length in bits as 64 bits big-endian
+  std::string message = bytes;
+  const std::uint64_t bits = static_cast<std::uint64_t>(bytes.size()) * 8;
+  message.push_back(static_cast<char>(0x80));
+  while (message.size() % 64 != 56) message.push_back('\0');
+  for (int shift = 56; shift >= 0; shift -= 8) message.push_back(static_cast<char>((bits >> shift) & 0xff));
+
+  for (std::size_t block = 0; block < message.size(); block += 64) {
+    std::uint32_t w[64];
+    for (int t = 0; t < 16; ++t) {
+      w[t] = 0;
+      for (int i = 0; i < 4; ++i) w[t] = (w[t] << 8) | static_cast<unsigned char>(message[block + 4 * t + i]);
+    }
+    for (int t = 16; t < 64; ++t) {
+      const std::uint32_t s0 = rotate(w[t - 15], 7) ^ rotate(w[t - 15], 18) ^ (w[t - 15] >> 3);
+      const std::uint32_t s1 = rotate(w[t - 2], 17) ^ rotate(w[t - 2], 19) ^ (w[t - 2] >> 10);
+      w[t] = w[t - 16] + s0 + w[t - 7] + s1;
+    }
+    std::uint32_t a = state[0], b = state[1], c = state[2], d = state[3], e = state[4], f = state[5], g = state[6],
+                  h = state[7];
+    for (int t = 0; t < 64; ++t) {
+      const std::uint32_t t1 = h + (rotate(e, 6) ^ rotate(e, 11) ^ rotate(e, 25)) + ((e & f) ^ (~e & g)) +
+                               round_constants[t] + w[t];
+      const std::uint32_t t2 = (rotate(a, 2) ^ rotate(a, 13) ^ rotate(a, 22)) + ((a & b) ^ (a & c) ^ (b & c));
+      h = g;
+      g = f;
+      f = e;
+      e = d + t1;
+      d = c;
+      c = b;
+      b = a;
+      a = t1 + t2;
+    }
+    state[0] += a;
+    state[1] += b;
+    state[2] += c;
+    state[3] += d;
+    state[4] += e;
+    state[5] += f;
+    state[6] += g;
+    state[7] += h;
+  }
+
+  std::ostringstream hex;
+  hex << std::hex << std::setfill('0');
+  for (auto word : state) hex << std::setw(8) << word;
+  return hex.str();
+}
+
+CompositionTag composition_tag(const std::string &composition_json) {
+  std::ifstream in(composition_json, std::ios::binary);
+  if (!in) throw Error("no composition record " + composition_json + "; run hrcells compose first");
+  std::ostringstream bytes;
+  bytes << in.rdbuf();
+  if (in.bad()) throw Error("cannot read " + composition_json);
+  CompositionTag tag;
+  tag.file = composition_json;
+  tag.sha256 = sha256_hex(bytes.str());
+  nlohmann::json record;
+  try {
+    record = nlohmann::json::parse(bytes.str());
+  } catch (const nlohmann::json::exception &e) {
+    throw Error("composition record " + composition_json + " is not valid JSON: " + e.what());
+  }
+  if (!record.is_object() || !record.contains("cells") || !record["cells"].is_array() || record["cells"].empty())
+    throw Error(composition_json + ": cells is not a list of kit cells");
+  for (const auto &cell : record["cells"]) {
+    if (!cell.is_string()) throw Error(composition_json + ": cells holds an entry that is not a string");
+    tag.cells.push_back(cell.get<std::string>());
+  }
+  return tag;
 }
 
 namespace {
@@ -247,10 +365,15 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   b.header = kit.write_header(b.corner, o.dir);
   b.stdcell = kit.stdcell_spice();
   const auto ranges = read_device_ranges(o.devices);
+  CompositionTag tag;
+  if (!o.composition.empty()) tag = composition_tag(o.composition);
   b.subject = o.composition.empty()
                   ? cell_subject(o.cells_dir, o.cell, o.netlist, o.lef, ranges)
                   : composition_subject(o.cells_dir, o.cell, o.composition, o.kit_netlists, o.dir, ranges);
+  if (!o.composition.empty() && composition_tag(o.composition).sha256 != tag.sha256)
+    throw Error(o.composition + " changed while measure read it");
   const Subject &s = b.subject;
+  const bool full_swing = !s.description.ratioed || s.composition;
   const std::size_t n = s.inputs.size();
   if (n < 1 || n > 10) throw Error(s.name + " has " + std::to_string(n) + " inputs; measure takes 1 to 10");
   const double hold_ns = o.hold_ns;
@@ -365,6 +488,17 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   auto arc_text = [&](const ArcFigure &a) {
     return a.pin + " " + a.input_edge + " to " + s.output + " " + a.output_edge + " in " + a.state;
   };
+  // no arc may cross before it can
+  const double floor_s = full_swing ? 0 : -b.ramp_s / 2;
+  for (bool band : {false, true}) {
+    if (band && !s.description.ratioed) continue;
+    const int least = implausible_arc(arcs, band, floor_s);
+    if (least < 0) continue;
+    const double value = band ? arcs[least].band_s : arcs[least].delay_s;
+    throw Error("measure " + s.name + " " + b.corner.name + ": the " + (band ? "band time" : "delay") + " of " +
+                arc_text(arcs[least]) + " is " + fixed(value * 1e12, 2) + " ps, not above " + fixed(floor_s * 1e12, 2) +
+                " ps" + (full_swing ? "" : ", where the input starts to move"));
+  }
   const int worst = worst_arc(arcs, false);
   const int worst_band = s.description.ratioed ? worst_arc(arcs, true) : -1;
 
@@ -384,6 +518,8 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   }
   const double supply_j = -supply_charge * b.corner.vdd;
   const auto energy = energy_figures(supply_j, sequence_static, sequence_output, hold_s, b.load_f, b.corner.vdd);
+  if (const auto why = energy_fault(energy, full_swing); !why.empty())
+    throw Error("measure " + s.name + " " + b.corner.name + ": " + why);
   const double period_s = o.period_ns * 1e-9;
 
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
@@ -435,6 +571,7 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
       {"operating_points", operating_points},
       {"seconds", seconds}};
   if (s.description.ratioed) record["band"] = {{"vil", band.vil}, {"vih", band.vih}};
+  if (s.composition) record["composition"] = {{"file", tag.file}, {"cells", tag.cells}, {"sha256", tag.sha256}};
   write_file_atomic((fs::path(o.dir) / "measure.json").string(), record.dump(1) + "\n");
 
   err << "measure " << s.name << " " << b.corner.name << ": input ramp " << fixed(b.ramp_s * 1e12, 1) << " ps rail to rail, load "

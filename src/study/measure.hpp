@@ -37,6 +37,13 @@ struct ArcFigure {
 };
 // the arc of greatest delay (band: of greatest band time); -1 for none
 int worst_arc(const std::vector<ArcFigure> &arcs, bool band);
+// the arc of least delay (band: of least band time); -1 for none
+int least_arc(const std::vector<ArcFigure> &arcs, bool band);
+// The least arc when its delay (band: band time) lies at or below floor_s, else -1. A full-swing
+// output must cross after its input, so floor_s is 0 there. A ratioed output can pass 50%, and
+// nearly the far edge of the band, before a slow input reaches 50%, because pm1 conducts early. It
+// cannot move before the input starts, so floor_s is minus half a ramp there.
+int implausible_arc(const std::vector<ArcFigure> &arcs, bool band, double floor_s);
 
 // Energy per input transition: the supply energy less the static current's over the held words and
 // less the energy that charged the load on each rise of the output, over the transitions.
@@ -50,6 +57,24 @@ struct EnergyFigures {
 // static_a and output_v of every word of the sequence in its order; load_f charged from vdd
 EnergyFigures energy_figures(double supply_j, const std::vector<double> &static_a,
                              const std::vector<double> &output_v, double hold_s, double load_f, double vdd);
+
+// Empty when the figures can be right, else why not. The supply must deliver energy over the
+// sequence. A full-swing subject's energy per transition must lie above 0 too. A ratioed cell's
+// switching energy is smaller than the error of taking its static current out, so its energy per
+// transition can be negative and is not held to that.
+std::string energy_fault(const EnergyFigures &energy, bool full_swing);
+
+// SHA-256 of bytes, as 64 lowercase hex digits
+std::string sha256_hex(const std::string &bytes);
+
+// The composition a record ran, as measure and qcrit write it and report reads it back
+struct CompositionTag {
+  std::string file;                // composition.json as given
+  std::vector<std::string> cells;  // its kit cells, sorted
+  std::string sha256;              // of its bytes
+};
+// the tag of composition_json, whose cells field names the kit cells
+CompositionTag composition_tag(const std::string &composition_json);
 
 int run_measure(const MeasureOptions &options, std::ostream &out, std::ostream &err);
 

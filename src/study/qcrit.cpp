@@ -18,6 +18,7 @@
 #include "netlist/spice.hpp"
 #include "sizing/sizing.hpp"
 #include "spice/ngspice.hpp"
+#include "study/measure.hpp"
 #include "study/roles.hpp"
 #include "study/subject.hpp"
 
@@ -53,6 +54,21 @@ std::vector<CellState> cell_states(const std::vector<std::string> &inputs, int r
     states.push_back(s);
   }
   return states;
+}
+
+OutputSwing full_swing(double vdd) { return {0.1 * vdd, 0.9 * vdd, "full swing"}; }
+
+OutputSwing stated_swing(const Threshold &threshold) {
+  return {threshold.swing_low, threshold.swing_high, "the stated swing"};
+}
+
+std::string level_fault(double level, bool value, const OutputSwing &swing) {
+  if (value ? level >= swing.high : level <= swing.low) return "";
+  std::ostringstream why;
+  why << std::fixed << std::setprecision(3) << level << " V, where the function gives " << (value ? 1 : 0) << " and "
+      << swing.name << " puts it " << (value ? "at or above " : "at or below ") << (value ? swing.high : swing.low)
+      << " V";
+  return why.str();
 }
 
 int least_strike(const std::vector<StrikeResult> &strikes, std::size_t criterion) {
@@ -293,6 +309,10 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   const auto started = std::chrono::steady_clock::now();
   if (o.steps < 0 || o.steps > 30) throw Error("--steps must lie from 0 to 30, not " + std::to_string(o.steps));
   if (!(o.floor_fc > 0) || !(o.ceiling_fc > o.floor_fc)) throw Error("the charge floor must lie above 0 and below the ceiling");
+  if (const int needed = steps_for_resolution(o.floor_fc * 1e-15, o.ceiling_fc * 1e-15); !o.charge_given && o.steps < needed)
+    throw Error("--steps " + std::to_string(o.steps) + " cannot bring a critical charge between " +
+                charge_text(o.floor_fc * 1e-15) + " and " + charge_text(o.ceiling_fc * 1e-15) + " within the stated " +
+                resolution_text() + " resolution; it takes " + std::to_string(needed) + " steps or more");
   if (o.charge_given && !(o.charge_fc > 0)) throw Error("--charge must be above 0 fC");
   if (o.charge_given && (o.node.empty() || o.state.empty())) throw Error("--charge needs the --node and --state it applies to");
   if (o.dir.empty()) throw Error("qcrit needs a run folder (--dir)");
@@ -304,10 +324,14 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   SpiceKit kit{o.kit_root};
   b.header = kit.write_header(b.corner, b.dir);
   const auto ranges = read_device_ranges(o.devices);
+  CompositionTag tag;
+  if (!o.composition.empty()) tag = composition_tag(o.composition);
   const Subject subject =
       o.composition.empty()
           ? cell_subject(o.cells_dir, o.cell, o.netlist, "", ranges)
           : composition_subject(o.cells_dir, o.cell, o.composition, o.kit_netlists, b.dir, ranges);
+  if (!o.composition.empty() && composition_tag(o.composition).sha256 != tag.sha256)
+    throw Error(o.composition + " changed while qcrit read it");
   b.description = subject.description;
   b.netlist = subject.netlist;
   b.cell.name = subject.subckt;
@@ -364,6 +388,24 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
     band = read_flop_band(done[1].folder);
     if (!(band.vil < b.corner.vdd / 2 && b.corner.vdd / 2 < band.vih))
       throw Error("qcrit " + o.cell + ": 50% of VDD lies outside the flop's band");
+  }
+
+  // the function in every state, at the output's swing and past the flop's band
+  std::vector<OutputSwing> swings;
+  if (far_band) {
+    swings.push_back(stated_swing(b.description.threshold));
+    swings.push_back({band.vil, band.vih, "the flop's band"});
+  } else {
+    swings.push_back(full_swing(b.corner.vdd));
+  }
+  for (std::size_t s = 0; s < b.states.size(); ++s) {
+    std::map<std::string, bool> word;
+    for (std::size_t i = 0; i < b.inputs.size(); ++i) word[b.inputs[i]] = b.states[s].levels[i];
+    const bool value = subject.function.eval(word);
+    for (const auto &swing : swings)
+      if (const auto why = level_fault(levels[s][0], value, swing); !why.empty())
+        throw Error("qcrit " + o.cell + " " + b.corner.name + ": output " + b.output + " of " + subject.name +
+                    " is " + why + ", in state " + b.states[s].text + " (" + b.states[s].name + ")");
   }
 
   // R16: a node of a composition is struck only in words where flipping the net of its kit cell
@@ -594,6 +636,7 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
                            {"transients", transients}};
   if (far_band) record["band"] = {{"vil", band.vil}, {"vih", band.vih}};
   if (subject.composition) {
+    record["composition"] = {{"file", tag.file}, {"cells", tag.cells}, {"sha256", tag.sha256}};
     record["words_observable"] = words_observable;
     record["strikes_unpruned"] = node_set.size() * state_set.size();
     record["strikes_above_least"] = above_least;

@@ -5,6 +5,7 @@
 #include <string>
 #include <vector>
 
+#include "cells/description.hpp"
 #include "study/strike.hpp"
 
 namespace hr {
@@ -39,6 +40,18 @@ struct CellState {
 // every input word of a static cell; a ratioed cell's states by weight and CLK, since its stage
 // is symmetric in its inputs
 std::vector<CellState> cell_states(const std::vector<std::string> &inputs, int ratioed_inputs);
+
+// The output levels that give a value: a 0 at or below low and a 1 at or above high
+struct OutputSwing {
+  double low = 0, high = 0;
+  std::string name;
+};
+// a static cell or a composition, within 10% of VDD of the rail
+OutputSwing full_swing(double vdd);
+// our ratioed cell, its stated highest 0 and lowest 1
+OutputSwing stated_swing(const Threshold &threshold);
+// empty when level gives value inside swing, else why not
+std::string level_fault(double level, bool value, const OutputSwing &swing);
 
 // the result of one criterion of one strike
 struct StrikeCriterion {

@@ -16,6 +16,7 @@
 #include "geom/rules.hpp"
 #include "study/bridge_doc.hpp"
 #include "study/faults_doc.hpp"
+#include "study/measure.hpp"
 #include "study/qcrit_doc.hpp"
 #include "study/strike.hpp"
 #include "study/sweep.hpp"
@@ -160,6 +161,7 @@ std::string corners_phrase(const std::vector<std::string> &corners) {
 // records
 
 struct Measure {
+  nlohmann::json record;
   std::string path, command, load, worst_arc, band_arc, worst_state;
   bool ratioed = false;
   bool has_band = false;  // the output drives the flop, so the bench timed it to the band too
@@ -173,7 +175,8 @@ Measure read_measure(const fs::path &study, const std::string &cell, const std::
                      const std::string &corner) {
   Measure m;
   m.path = need_file(study / "measure" / (cell + "_" + subject + "_" + corner) / "measure.json", "hrcells measure");
-  const auto r = read_json_file(m.path, "measure record", "cannot read " + m.path);
+  m.record = read_json_file(m.path, "measure record", "cannot read " + m.path);
+  const auto &r = m.record;
   const auto &p = m.path;
   expect_text(r, "generator", "hrcells measure", p);
   expect_text(r, "cell", cell, p);
@@ -211,7 +214,7 @@ Measure read_measure(const fs::path &study, const std::string &cell, const std::
 }
 
 struct Composed {
-  std::string path, command, chosen;
+  std::string path, command, chosen, sha256;
   std::size_t instances = 0;
   std::vector<std::string> cells;
 };
@@ -219,7 +222,10 @@ struct Composed {
 Composed read_composed(const fs::path &study, const std::string &cell) {
   Composed c;
   c.path = need_file(study / "compose" / cell / "composition.json", "hrcells compose");
+  const auto tag = composition_tag(c.path);
+  c.sha256 = tag.sha256;
   const auto r = read_json_file(c.path, "composition record", "cannot read " + c.path);
+  if (composition_tag(c.path).sha256 != c.sha256) throw Error(c.path + " changed while the report read it");
   expect_text(r, "generator", "hrcells compose", c.path);
   expect_text(r, "cell", cell, c.path);
   c.command = text_field(r, "command", c.path);
@@ -235,7 +241,32 @@ Composed read_composed(const fs::path &study, const std::string &cell) {
   return c;
 }
 
+std::string cells_text(const std::vector<std::string> &cells) {
+  std::string text;
+  for (const auto &cell : cells) text += (text.empty() ? "" : ", ") + cell;
+  return text;
+}
+
+// a record of a composition must have run the composition.json that the report reads
+void expect_composition(const nlohmann::json &record, const std::string &path, const Composed &composed) {
+  const std::string digest = text_field(record, "composition.sha256", path);
+  const bool hex = digest.size() == 64 && std::all_of(digest.begin(), digest.end(), [](char c) {
+                     return (c >= '0' && c <= '9') || (c >= 'a' && c <= 'f');
+                   });
+  if (!hex) throw Error(path + ": composition.sha256 '" + digest + "' is not 64 lowercase hex digits");
+  std::vector<std::string> cells;
+  for (const auto &name : array_field(record, "composition.cells", path)) {
+    if (!name.is_string()) throw Error(path + ": composition.cells holds an entry that is not a string");
+    cells.push_back(name.get<std::string>());
+  }
+  if (digest != composed.sha256 || cells != composed.cells)
+    throw Error(path + " ran the composition of sha256 " + digest + " (" + cells_text(cells) + "), but " +
+                composed.path + " has sha256 " + composed.sha256 + " (" + cells_text(composed.cells) +
+                "); run it again on that composition");
+}
+
 struct Charge {
+  nlohmann::json record;
   std::string path, command, text, figure;  // text names the node and state
   ChargeRange range;
   bool exact = false;
@@ -247,7 +278,8 @@ Charge read_charge(const fs::path &study, const std::string &cell, const std::st
   const fs::path folder = study / "qcrit" / (cell + (composition ? "_composition_" : "_") + corner);
   Charge c;
   c.path = need_file(folder / "qcrit.json", composition ? "hrcells qcrit --composition" : "hrcells qcrit");
-  const auto r = read_qcrit_record(folder.string());
+  c.record = read_qcrit_record(folder.string());
+  const auto &r = c.record;
   const auto &p = c.path;
   expect_text(r, "cell", cell, p);
   expect_text(r, "corner", corner, p);
@@ -610,6 +642,8 @@ std::string comparison_report(const ReportOptions &options) {
       Column c{cell, corner, {}, {}, &composed[cell]};
       c.ours = {read_measure(study, cell, "cell", corner), read_charge(study, cell, corner, false)};
       c.kit = {read_measure(study, cell, "composition", corner), read_charge(study, cell, corner, true)};
+      expect_composition(c.kit.measure.record, c.kit.measure.path, composed[cell]);
+      expect_composition(c.kit.charge.record, c.kit.charge.path, composed[cell]);
       if (c.kit.measure.instances != static_cast<double>(composed[cell].instances))
         throw Error(c.kit.measure.path + ": instances is " + format("%.0f", c.kit.measure.instances) + ", but " +
                     composed[cell].path + " has " + std::to_string(composed[cell].instances));

@@ -27,6 +27,20 @@ std::string strike_alter(const std::string &name, const std::string &amplitude, 
   return s.str();
 }
 
+bool within_resolution(double safe_c, double upset_c) {
+  if (!(safe_c > 0) || !(upset_c >= safe_c) || std::isinf(upset_c)) return false;
+  return std::round((upset_c / safe_c - 1) * 1000) <= resolution_pct * 10;
+}
+
+int steps_for_resolution(double floor_c, double ceiling_c) {
+  if (!(floor_c > 0) || !(ceiling_c > floor_c) || std::isinf(ceiling_c))
+    throw Error("charge search: the floor must lie above 0 and below a finite ceiling");
+  const double span = std::log(ceiling_c / floor_c);
+  for (int steps = 0; steps <= 60; ++steps)
+    if (within_resolution(floor_c, floor_c * std::exp(std::ldexp(span, -steps)))) return steps;
+  throw Error("charge search: no count of steps reaches the resolution");
+}
+
 ChargeSearch::ChargeSearch(double floor_c, double ceiling_c, int steps, double known_safe_c, Upset ceiling)
     : floor_(floor_c), ceiling_(ceiling_c), safe_(floor_c), upset_(ceiling_c), steps_left_(steps),
       ceiling_state_(ceiling) {
@@ -89,6 +103,9 @@ ChargeSearch::Outcome ChargeSearch::outcome() const {
 double ChargeSearch::critical() const {
   if (outcome() != Outcome::critical)
     throw Error("charge search: the outcome is " + outcome_name(outcome()) + ", which has no critical charge");
+  if (!within_resolution(safe_, upset_))
+    throw Error("charge search: the critical charge lies between " + charge_text(safe_) + " and " +
+                charge_text(upset_) + ", wider than the stated " + resolution_text() + " resolution");
   return upset_;
 }
 
@@ -102,6 +119,12 @@ std::string outcome_name(ChargeSearch::Outcome outcome) {
     case ChargeSearch::Outcome::at_floor: return "upset at the floor";
   }
   return "";
+}
+
+std::string resolution_text() {
+  char text[16];
+  std::snprintf(text, sizeof text, "%.1f%%", resolution_pct);
+  return text;
 }
 
 std::string charge_text(double charge_c) {

@@ -26,6 +26,14 @@ std::string strike_alter(const std::string &name, const std::string &amplitude, 
 
 enum class Upset { unknown, no, yes };
 
+// A critical charge is stated to 0.9%, which is the least charge seen to upset over the largest seen
+// not to, less one, as a percentage to one decimal. Ten steps from 0.1 fC to 1000 fC leave 0.9035%,
+// which rounds to it. Eleven would be needed for 0.9% to the last digit.
+constexpr double resolution_pct = 0.9;
+bool within_resolution(double safe_c, double upset_c);
+// the fewest bisection steps that bring every search between floor and ceiling within it
+int steps_for_resolution(double floor_c, double ceiling_c);
+
 // Geometric bisection of the charge between a floor and a ceiling with a fixed count of steps.
 // The ceiling is tried first and a cell it does not upset is "not upset". After the steps the
 // floor is tried when no charge below the upper bound has been seen to leave the cell alone. A
@@ -40,7 +48,9 @@ class ChargeSearch {
 
   enum class Outcome { not_upset, critical, at_floor };
   Outcome outcome() const;   // throws until done
-  double critical() const;   // the least charge seen to upset; throws unless the outcome is critical
+  // the least charge seen to upset; throws unless the outcome is critical and the bracket below it
+  // is within the resolution
+  double critical() const;
   double safe() const { return safe_; }  // the largest charge seen not to upset, or the floor
   bool safe_seen() const { return seen_; }
   int runs() const { return runs_; }
@@ -60,5 +70,7 @@ extern const char *const above_least_outcome;
 extern const char *const not_struck_outcome;
 // a charge in lines and tables: four significant digits in fC, "12.34 fC"
 std::string charge_text(double charge_c);
+// "0.9%"
+std::string resolution_text();
 
 }  // namespace hr

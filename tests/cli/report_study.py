@@ -1,6 +1,7 @@
 # A synthetic study folder for hrcells report and scripts/comparison_plot.py, from the records in tests/cases/report
 
 import copy
+import hashlib
 import json
 from pathlib import Path
 
@@ -138,6 +139,13 @@ def composition_record(cell):
     return record
 
 
+def composition_tag(path):
+    """The composition that measure and qcrit name in their records: its kit cells and the SHA-256
+    of its bytes."""
+    record = json.loads(path.read_text())
+    return {"file": str(path), "cells": record["cells"], "sha256": hashlib.sha256(path.read_bytes()).hexdigest()}
+
+
 def checker_record(name, cell, corner):
     record = read(name)
     record["cell"], record["corner"] = cell, corner
@@ -152,11 +160,15 @@ def build_study(root, overrides=None):
     root = Path(root)
     overrides = overrides or {}
     for cell in CELLS:
-        write(root / "compose" / cell / "composition.json", composition_record(cell))
+        composition = composition_record(cell)
+        write(root / "compose" / cell / "composition.json", composition)
+        tag = composition_tag(root / "compose" / cell / "composition.json")
         for corner in CORNERS:
             for subject in ("cell", "composition"):
                 measure = measure_record(cell, subject, corner)
                 qcrit = qcrit_record(cell, subject, corner)
+                if subject == "composition":
+                    measure["composition"], qcrit["composition"] = copy.deepcopy(tag), copy.deepcopy(tag)
                 for key, value in overrides.get((cell, subject, corner), {}).items():
                     if key.startswith("qcrit:"):
                         set_key(qcrit, key[len("qcrit:"):], value)

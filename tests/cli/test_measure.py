@@ -1,6 +1,7 @@
 # hrcells measure on hr_maj3_x1 and its kit composition: the truth table, delays against hand sums of
 # Liberty arcs, static current against the kit's leakage, energy against a second simulation, bad input
 
+import hashlib
 import json
 import os
 import re
@@ -11,6 +12,7 @@ import numpy as np
 import pytest
 
 import liberty_tree as lt
+from bench_output import assert_stopped as stopped
 
 REPO = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -248,6 +250,49 @@ def test_a_damaged_arc_row_stops_the_bench(hrcells, tmp_path, damaged_ngspice, c
     result = measure(hrcells, tmp_path / "run")
     assert result.returncode != 0
     assert re.search(r"measure arcs of hr_maj3_x1.*arcs\.txt", result.stderr), result.stderr
+
+
+# sessions whose delays or energies come back as 0: a full-swing cell is held to delays and an energy
+# per transition above 0, a ratioed cell to a supply energy above 0 alone
+
+@pytest.mark.parametrize("cell, sessions, files, cause", [
+    ("hr_maj3_x1", "arcs energy", "arcs.txt energy.txt settled.txt",
+     r"^hrcells: error: measure hr_maj3_x1 typ_1p20V_25C: the delay of A (rise|fall) to Y (rise|fall) in "
+     r"B=[01] C=[01] is 0\.00 ps, not above 0\.00 ps$"),
+    ("hr_maj3_x1", "energy", "energy.txt",
+     r"^hrcells: error: measure hr_maj3_x1 typ_1p20V_25C: the supply delivers 0\.000 fJ over the sequence, "
+     r"where a cell can only draw energy$"),
+    ("hr_thr2of3_x1", "energy", "energy.txt",
+     r"^hrcells: error: measure hr_thr2of3_x1 typ_1p20V_25C: the supply delivers 0\.000 fJ over the sequence, "
+     r"where a cell can only draw energy$"),
+], ids=["maj3_delays_and_energies", "maj3_energy", "thr2of3_energy"])
+def test_a_session_of_zero_figures_is_refused_naming_the_figure(hrcells, tmp_path, damaged_ngspice, cell, sessions,
+                                                               files, cause):
+    damaged_ngspice(sessions, "zero", files)
+    result = hrcells("--pdk-root", PDK_ROOT, "measure", "--cell", cell, "--corner", CORNER, "--period", PERIOD_NS,
+                     "--jobs", 2, "--dir", tmp_path / "run")
+    stopped(result, cause, tmp_path / "run" / "measure.json")
+
+
+def test_a_ratioed_cell_passes_50_percent_before_its_input_and_is_measured(hrcells, tmp_path):
+    result = hrcells("--pdk-root", PDK_ROOT, "measure", "--cell", "hr_thr2of3_x1", "--corner", CORNER,
+                     "--period", PERIOD_NS, "--jobs", 2, "--dir", tmp_path)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "measure.json").read_text())
+    delays = [arc["delay_ps"] for arc in record["delay"]["arcs"]]
+    assert min(delays) < 0, delays
+    assert min(arc["band_ps"] for arc in record["delay"]["arcs"]) > 0
+    assert record["energy"]["supply_fj"] > 0
+
+
+def test_the_composition_records_name_the_composition_they_ran(hrcells, tmp_path, composed):
+    composition = composed["top"] / "compose" / "composition.json"
+    digest = hashlib.sha256(composition.read_bytes()).hexdigest()
+    charge = composition_qcrit(hrcells, composed, tmp_path / "qcrit", "--node", "u2.net1", "--state", "101")
+    for record in (composed["composition_record"], charge):
+        assert record["composition"] == {"file": str(composition), "cells": composed["composition"]["cells"],
+                                         "sha256": digest}, record["composition"]
+    assert "composition" not in composed["cell_record"]
 
 
 @pytest.mark.parametrize("extra, cause", [

@@ -136,13 +136,18 @@ def test_a_missing_netlist_stops_naming_the_cell(hrcells, tmp_path):
     (["--node", "yb", "--state", "100", "--charge", "-5"], r"--charge must be above 0 fC"),
     (["--steps", "-1"], r"--steps must lie from 0 to 30, not -1"),
     (["--steps", "31"], r"--steps must lie from 0 to 30, not 31"),
+    (["--steps", "0"], r"--steps 0 cannot bring a critical charge between 0\.1 fC and 1000 fC within the stated "
+                       r"0\.9% resolution; it takes 10 steps or more"),
+    (["--steps", "9"], r"--steps 9 cannot bring a critical charge between 0\.1 fC and 1000 fC within the stated "
+                       r"0\.9% resolution; it takes 10 steps or more"),
     (["--floor", "0"], r"the charge floor must lie above 0 and below the ceiling"),
     (["--floor", "10", "--ceiling", "10"], r"the charge floor must lie above 0 and below the ceiling"),
     (["--node", "nokit"], r"cell hr_maj3_x1 has no diffusion node nokit"),
     (["--node", "A"], r"cell hr_maj3_x1 has no diffusion node A"),
     (["--state", "1000"], r"cell hr_maj3_x1 has no state 1000; its states are 000 001"),
-], ids=["charge_alone", "charge_zero", "charge_negative", "steps_low", "steps_high", "floor_zero", "floor_at_ceiling",
-        "unknown_node", "input_node", "unknown_state"])
+], ids=["charge_alone", "charge_zero", "charge_negative", "steps_low", "steps_high", "steps_zero",
+        "steps_one_below_the_resolution", "floor_zero", "floor_at_ceiling", "unknown_node", "input_node",
+        "unknown_state"])
 def test_bad_options_are_refused(hrcells, tmp_path, extra, cause):
     result = qcrit(hrcells, "hr_maj3_x1", tmp_path / "run", *extra)
     assert_stopped(result, cause, tmp_path / "run")
@@ -152,3 +157,56 @@ def test_an_unknown_corner_is_refused(hrcells, tmp_path):
     result = hrcells("--pdk-root", PDK_ROOT, "qcrit", "--cell", "hr_maj3_x1", "--corner", "nokit_1p20V_25C",
                      "--dir", tmp_path / "run")
     assert_stopped(result, r"nokit_1p20V_25C", tmp_path / "run")
+
+
+# Ten steps from 0.1 fC to 1000 fC leave a bracket of 0.9035%, the stated 0.9% to its digit, and nine
+# leave 1.8%.
+def test_the_least_steps_that_reach_the_resolution_are_accepted(hrcells, tmp_path):
+    result = qcrit(hrcells, "hr_maj3_x1", tmp_path, "--node", "yb", "--state", "100", "--steps", 10)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "qcrit.json").read_text())
+    assert record["steps"] == 10
+    [half] = record["strikes"][0]["criteria"]
+    assert half["outcome"] == "critical", half
+    safe = max(p["charge_fc"] for p in half["points"] if p["charge_fc"] < half["critical_fc"])
+    assert half["critical_fc"] / safe - 1 == pytest.approx(10000 ** (1 / 1024) - 1, rel=1e-3)
+
+
+# a circuit that does not compute the function, or not at the output's swing
+
+def pull_up_off(folder):
+    """hr_maj3_x1 with the gate of its output pull-up (the PMOS from VDD to Y, gated by yb) tied to VDD,
+    so Y is left to leakage in the words where it should be 1."""
+    source = REPO / "build" / "extracted" / "hr_maj3_x1.spice"
+    assert source.is_file(), f"{source} is missing (run make extract)"
+    lines = source.read_text().splitlines()
+    pull_up = [k for k, line in enumerate(lines)
+               if re.match(r"^X\S+ VDD yb Y VDD sg13_lv_pmos ", line)]
+    assert len(pull_up) == 1, "no single output pull-up in the extracted hr_maj3_x1"
+    words = lines[pull_up[0]].split()
+    words[2] = "VDD"
+    lines[pull_up[0]] = " ".join(words)
+    damaged = folder / "hr_maj3_x1_pull_up_off.spice"
+    damaged.write_text("\n".join(lines) + "\n")
+    return damaged
+
+
+def test_a_cell_whose_output_pull_up_is_off_is_refused_before_any_strike(hrcells, tmp_path):
+    netlist = pull_up_off(tmp_path)
+    result = qcrit(hrcells, "hr_maj3_x1", tmp_path / "run", "--netlist", netlist)
+    assert_stopped(result, r"^hrcells: error: qcrit hr_maj3_x1 typ_1p20V_25C: output Y of hr_maj3_x1 is 0\.\d+ V, "
+                           r"where the function gives 1 and full swing puts it at or above 1\.080 V, in state "
+                           r"A=0 B=1 C=1 \(011\)$", tmp_path / "run")
+    assert not (tmp_path / "run" / "runs" / "strikes").exists()
+
+
+@pytest.mark.parametrize("cell, cause", [
+    ("hr_maj3_x1", r"output Y of hr_maj3_x1 is 0\.000 V, where the function gives 1 and full swing puts it at or "
+                   r"above 1\.080 V, in state A=0 B=1 C=1 \(011\)$"),
+    ("hr_chk1of4_x1", r"output Q of hr_chk1of4_x1 is 0\.000 V, where the function gives 1 and the stated swing puts "
+                      r"it at or above 0\.810 V, in state W=0 CLK=0 \(w0_clk0\)$"),
+])
+def test_a_levels_session_of_0_v_in_every_state_is_refused(hrcells, tmp_path, damaged_ngspice, cell, cause):
+    damaged_ngspice("levels", "zero", "levels.txt")
+    result = qcrit(hrcells, cell, tmp_path / "run")
+    assert_stopped(result, rf"^hrcells: error: qcrit {cell} typ_1p20V_25C: {cause}", tmp_path / "run")

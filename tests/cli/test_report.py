@@ -1,6 +1,7 @@
 # hrcells report on a synthetic study: the whole document, missing and garbled records, and the better
 # of two cells named in both orders
 
+import hashlib
 import json
 import shutil
 from pathlib import Path
@@ -186,6 +187,57 @@ def test_a_record_of_another_corner_is_refused(hrcells, tmp_path):
     study = build_study(tmp_path / "study", {("hr_maj3_x1", "composition", TYP): {"corner": SLOW}})
     error = refused(hrcells, study, tmp_path / "comparison.md")
     assert f"corner is {SLOW}, not {TYP}" in error, error
+
+
+# the composition that measure and qcrit ran against the composition.json that the report reads
+
+def recomposed(study, cell):
+    """composition.json of cell rewritten after measure and qcrit ran, with one more kit cell."""
+    path = study / "compose" / cell / "composition.json"
+    record = json.loads(path.read_text())
+    record["instances"][-1]["cell"] = "sg13g2_and3_1"
+    record["cells"] = sorted(set(instance["cell"] for instance in record["instances"]))
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path, record["cells"]
+
+
+def test_a_composition_changed_after_its_runs_is_refused_naming_both(hrcells, tmp_path):
+    study = build_study(tmp_path / "study")
+    measure = study / "measure" / f"hr_maj3_x1_composition_{TYP}" / "measure.json"
+    ran = json.loads(measure.read_text())["composition"]
+    path, cells = recomposed(study, "hr_maj3_x1")
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    error = refused(hrcells, study, tmp_path / "comparison.md")
+    assert (f"{measure} ran the composition of sha256 {ran['sha256']} ({', '.join(ran['cells'])}), but {path} has "
+            f"sha256 {digest} ({', '.join(cells)}); run it again on that composition") in error, error
+
+
+def test_a_composition_whose_bytes_alone_changed_is_refused(hrcells, tmp_path):
+    study = build_study(tmp_path / "study")
+    path = study / "compose" / "hr_chk2of4_x1" / "composition.json"
+    path.write_text(json.dumps(json.loads(path.read_text())) + "\n")
+    error = refused(hrcells, study, tmp_path / "comparison.md")
+    assert f"{study / 'measure' / f'hr_chk2of4_x1_composition_{TYP}' / 'measure.json'} ran the composition" in error
+    assert f"but {path} has sha256" in error, error
+
+
+@pytest.mark.parametrize("key, value, complaint", [
+    ("composition.sha256", "not a digest", ": composition.sha256 'not a digest' is not 64 lowercase hex digits"),
+    ("composition.sha256", "A" * 64, f": composition.sha256 '{'A' * 64}' is not 64 lowercase hex digits"),
+    ("composition.sha256", "0" * 63, f": composition.sha256 '{'0' * 63}' is not 64 lowercase hex digits"),
+    ("composition.sha256", 12, ": composition.sha256 is not a string"),
+    ("composition", None, ": composition.sha256 is missing"),
+    ("qcrit:composition.sha256", "g" * 64, f": composition.sha256 '{'g' * 64}' is not 64 lowercase hex digits"),
+    ("qcrit:composition", None, ": composition.sha256 is missing"),
+], ids=["text", "upper_case", "short", "number", "measure_missing", "qcrit_not_hex", "qcrit_missing"])
+def test_a_garbled_composition_digest_is_refused(hrcells, tmp_path, key, value, complaint):
+    study = build_study(tmp_path / "study", {("hr_thr2of3_x1", "composition", TYP): {key: value}})
+    if key.startswith("qcrit:"):
+        path = study / "qcrit" / f"hr_thr2of3_x1_composition_{TYP}" / "qcrit.json"
+    else:
+        path = study / "measure" / f"hr_thr2of3_x1_composition_{TYP}" / "measure.json"
+    error = refused(hrcells, study, tmp_path / "comparison.md")
+    assert f"{path}{complaint}" in error, error
 
 
 def test_an_unknown_cell_is_named(hrcells, tmp_path):

@@ -113,6 +113,55 @@ TEST_CASE("a search refuses a result for a charge it did not ask for, and a run 
   CHECK_THROWS(ChargeSearch(floor_c, ceiling_c, -1));
 }
 
+TEST_CASE("ten steps from 0.1 fC to 1000 fC reach the stated 0.9% and nine do not") {
+  const double ratio = ceiling_c / floor_c;
+  CHECK(steps_for_resolution(floor_c, ceiling_c) == 10);
+  CHECK(within_resolution(floor_c, floor_c * std::pow(ratio, 1.0 / 1024)));
+  CHECK_FALSE(within_resolution(floor_c, floor_c * std::pow(ratio, 1.0 / 512)));
+  // a narrower span needs fewer steps: 150 fC to 1000 fC in eight
+  CHECK(steps_for_resolution(150e-15, ceiling_c) == 8);
+  CHECK(within_resolution(67e-15, 67e-15 * 1.0094));
+  CHECK_FALSE(within_resolution(67e-15, 67e-15 * 1.0096));
+  CHECK_FALSE(within_resolution(67e-15, 66e-15));
+  CHECK_FALSE(within_resolution(0, 1e-15));
+  CHECK(resolution_text() == "0.9%");
+}
+
+TEST_CASE("a search of too few steps gives no critical charge, and none from the ceiling at zero steps") {
+  auto nine = search([](double q) { return q >= 67e-15; }, 9);
+  REQUIRE(nine.outcome() == ChargeSearch::Outcome::critical);
+  CHECK_THROWS_WITH(nine.critical(), ContainsSubstring("wider than the stated 0.9% resolution"));
+  auto none = search([](double q) { return q >= 67e-15; }, 0);
+  REQUIRE(none.outcome() == ChargeSearch::Outcome::critical);
+  CHECK_THROWS_WITH(none.critical(), ContainsSubstring("between 0.1 fC and 1000 fC"));
+  auto ten = search([](double q) { return q >= 67e-15; }, 10);
+  CHECK(ten.critical() >= 67e-15);
+}
+
+TEST_CASE("an output level gives its value only at full swing or inside the stated swing") {
+  const auto full = full_swing(1.2);
+  CHECK(full.low == Approx(0.12));
+  CHECK(full.high == Approx(1.08));
+  CHECK(level_fault(1.2, true, full).empty());
+  CHECK(level_fault(0.0, false, full).empty());
+  CHECK(level_fault(0.843, true, full) ==
+        "0.843 V, where the function gives 1 and full swing puts it at or above 1.080 V");
+  CHECK(level_fault(0.0, true, full) == "0.000 V, where the function gives 1 and full swing puts it at or above 1.080 V");
+  CHECK(level_fault(0.2, false, full) == "0.200 V, where the function gives 0 and full swing puts it at or below 0.120 V");
+  CHECK_FALSE(level_fault(std::nan(""), false, full).empty());
+
+  Threshold threshold;
+  threshold.swing_low = 0.31;
+  threshold.swing_high = 0.81;
+  const auto stated = stated_swing(threshold);
+  CHECK(level_fault(0.305, false, stated).empty());
+  CHECK(level_fault(0.855, true, stated).empty());
+  CHECK(level_fault(0.35, false, stated) ==
+        "0.350 V, where the function gives 0 and the stated swing puts it at or below 0.310 V");
+  CHECK_FALSE(level_fault(0.80, true, stated).empty());
+  CHECK_FALSE(level_fault(0.0, true, stated).empty());
+}
+
 static StrikeResult strike(const std::string &node, ChargeSearch::Outcome outcome, double critical_fc) {
   return {node, "000", {{"50%", 0.6, outcome, critical_fc * 1e-15, 11}}};
 }

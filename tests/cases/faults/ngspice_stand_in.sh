@@ -1,4 +1,4 @@
-# Test stand-in for ngspice: runs the real ngspice, then damages reads.txt (or STAND_IN_FILE) of one session.
+# Test stand-in for ngspice: runs the real ngspice, then damages reads.txt (or STAND_IN_FILE) of the sessions named.
 # There is no shebang, so that the line above comes first. The shell that hrcells starts runs a
 # file without one as a script of its own.
 
@@ -6,10 +6,28 @@ set -e
 : "${STAND_IN_NGSPICE:?names the real ngspice}" "${STAND_IN_SESSION:?names the session to damage}"
 "$STAND_IN_NGSPICE" "$@"
 
-case "$PWD" in
-  *"$STAND_IN_SESSION"*) ;;
-  *) exit 0 ;;
-esac
+# STAND_IN_SESSION may name several sessions, each matched against the session's own folder name,
+# because the test's folder above it can hold any of the words
+folder="${PWD##*/}"
+hit=no
+for session in $STAND_IN_SESSION; do
+  case "$folder" in
+    *"$session"*) hit=yes ;;
+  esac
+done
+[ "$hit" = yes ] || exit 0
+
+# zero: every figure of every row after its first field, in each of the files named that this
+# session wrote
+if [ "$STAND_IN_DAMAGE" = zero ]; then
+  for file in ${STAND_IN_FILE:-reads.txt}; do
+    [ -e "$file" ] || continue
+    [ -s "$file" ]
+    awk '{ for (i = 2; i <= NF; i++) $i = "0"; print }' "$file" > "$file.zero"
+    mv "$file.zero" "$file"
+  done
+  exit 0
+fi
 
 # strikes.txt: its fourth row, the third run of the first search (garble replaces its last field)
 if [ "${STAND_IN_FILE:-reads.txt}" = strikes.txt ]; then
