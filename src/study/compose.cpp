@@ -4,6 +4,7 @@
 
 #include <algorithm>
 #include <cctype>
+#include <chrono>
 #include <cmath>
 #include <cstdlib>
 #include <cstring>
@@ -468,6 +469,12 @@ Function function_field(const nlohmann::json &record, const std::string &key, co
   }
 }
 
+std::string number_text(double value) {
+  std::ostringstream text;
+  text << std::setprecision(10) << value;
+  return text.str();
+}
+
 }  // namespace
 
 Composition read_composition(const std::string &path) {
@@ -485,17 +492,41 @@ Composition read_composition(const std::string &path) {
   for (const char *key : {"liberty", "lef", "command", "chosen"}) text_field(record, key, path);
   const auto cells = texts_field(record, "cells", path);
 
-  bool chosen = false;
+  // every script, and the chosen one of the least area
   const auto &scripts = field(record, "scripts", path);
   if (!scripts.is_array() || scripts.empty()) throw Error(path + ": scripts is not a list of scripts");
+  std::set<std::string> names;
+  const nlohmann::json *chosen = nullptr;
+  std::string least_name;
+  double least = 0;
   for (const auto &script : scripts) {
-    chosen = chosen || text_field(script, "name", path) == record.at("chosen");
+    const std::string name = text_field(script, "name", path);
+    if (!names.insert(name).second) throw Error(path + ": script " + name + " is listed twice");
+    const std::string source = text_field(script, "source", path);
+    if (source != "function" && source != "count")
+      throw Error(path + ": source of script " + name + " is " + source + ", not function or count");
+    text_field(script, "synth", path);
     if (!field(script, "abc", path).is_string()) throw Error(path + ": abc of a script is not text");
-    area_field(script, "area_um2", path);
+    const double area = area_field(script, "area_um2", path);
     const auto &count = field(script, "instances", path);
     if (!count.is_number_integer() || count.get<int>() < 1) throw Error(path + ": instances of a script is not a count");
+    const auto &seconds = field(script, "seconds", path);
+    if (!seconds.is_number() || !(seconds.get<double>() >= 0))
+      throw Error(path + ": seconds of script " + name + " is not a time");
+    if (name == record.at("chosen")) chosen = &script;
+    if (least_name.empty() || area < least) {
+      least_name = name;
+      least = area;
+    }
   }
   if (!chosen) throw Error(path + ": chosen names no script of scripts");
+  const double chosen_area = chosen->at("area_um2").get<double>();
+  if (std::abs(chosen_area - composition.area_um2) > 1e-6)
+    throw Error(path + ": area_um2 " + number_text(composition.area_um2) + " is not the area of the chosen script " +
+                chosen->at("name").get<std::string>() + ", " + number_text(chosen_area));
+  if (composition.area_um2 > least + 1e-6)
+    throw Error(path + ": area_um2 " + number_text(composition.area_um2) + " is above the least of its scripts, " +
+                number_text(least) + " of " + least_name);
 
   const auto &instances = field(record, "instances", path);
   if (!instances.is_array()) throw Error(path + ": instances is not a list");
@@ -522,6 +553,10 @@ Composition read_composition(const std::string &path) {
   if (std::vector<std::string>(distinct.begin(), distinct.end()) != cells)
     throw Error(path + ": cells is not the sorted list of the instances' cells");
   if (std::abs(area - composition.area_um2) > 1e-4) throw Error(path + ": area_um2 is not the sum of the instances' areas");
+  if (chosen->at("instances").get<std::size_t>() != composition.instances.size())
+    throw Error(path + ": the chosen script " + chosen->at("name").get<std::string>() + " gives " +
+                std::to_string(chosen->at("instances").get<std::size_t>()) + " instances, the record holds " +
+                std::to_string(composition.instances.size()));
 
   check_structure(composition, path);
   check_function(composition, function, path);
@@ -544,13 +579,58 @@ std::string area_text(double um2) {
   return text.str();
 }
 
+// ABC scripts, each run on every description and both Yosys front ends. &deepsyn stops after a
+// count of steps without a smaller AIG (-J), because its default runs 100000 steps, and never on
+// time (-T), so that a run gives the same mapping on any machine.
 const std::vector<Script> &scripts() {
   static const std::vector<Script> list = {
       {"yosys default", "default", ""},
       {"dch map", "dch_map", "+strash;dch;map,-a;topo"},
       {"resyn2 dch map", "resyn2_dch_map",
        "+strash;balance;rewrite;refactor;balance;rewrite;rewrite,-z;balance;refactor,-z;rewrite,-z;balance;dch;map,-a"},
+      {"sop fx dch map", "sop_fx_dch_map", "+strash;collapse;sop;fx;strash;dch,-f;map,-a"},
+      {"dc2 dch map", "dc2_dch_map", "+strash;dc2;dch,-f;map,-a"},
+      {"dch nf", "dch_nf", "+strash;&get,-n;&dch,-f;&nf,-R,1000;&put"},
+      {"dch amap", "dch_amap", "+strash;dch,-f;amap"},
+      {"deepsyn 1 dch map", "deepsyn_1_dch_map", "+strash;&get,-n;&deepsyn,-I,1,-J,100,-S,1;&put;dch,-f;map,-a"},
+      {"deepsyn 2 dch map", "deepsyn_2_dch_map", "+strash;&get,-n;&deepsyn,-I,1,-J,100,-S,2;&put;dch,-f;map,-a"},
+      {"deepsyn 3 dch map", "deepsyn_3_dch_map", "+strash;&get,-n;&deepsyn,-I,1,-J,100,-S,3;&put;dch,-f;map,-a"},
   };
+  return list;
+}
+
+// Yosys's synth runs abc -fast of its own unless told -noabc, and the two give ABC different
+// starting networks, so both are tried
+struct FrontEnd {
+  std::string name, folder, options;
+};
+
+const std::vector<FrontEnd> &front_ends() {
+  static const std::vector<FrontEnd> list = {
+      {"", "", " -flatten"},
+      {", synth -noabc", "_noabc", " -flatten -noabc"},
+  };
+  return list;
+}
+
+// one description of the function, as a Verilog module
+struct Source {
+  std::string kind;  // function, count
+  std::string name, folder;
+  std::string text;
+};
+
+struct Run {
+  std::string name, folder, source, synth, abc;
+};
+
+std::vector<Run> runs(const std::vector<Source> &sources, const std::string &cell) {
+  std::vector<Run> list;
+  for (const auto &source : sources)
+    for (const auto &front : front_ends())
+      for (const auto &script : scripts())
+        list.push_back({script.name + source.name + front.name, script.folder + source.folder + front.folder,
+                        source.kind, "synth -top " + cell + front.options, script.abc});
   return list;
 }
 
@@ -771,7 +851,7 @@ std::string log_tail(const std::string &path, std::size_t count) {
 }
 
 // one Yosys run in its own folder; returns the mapped Verilog
-std::string run_yosys(const ComposeOptions &options, const Script &script, const std::string &module_text,
+std::string run_yosys(const ComposeOptions &options, const Run &script, const std::string &module_text,
                       const std::string &liberty) {
   const fs::path folder = fs::path(options.dir) / "yosys" / script.folder;
   fs::remove_all(folder);
@@ -780,7 +860,7 @@ std::string run_yosys(const ComposeOptions &options, const Script &script, const
   {
     const std::string lib = script_path(liberty);
     std::ofstream ys(folder / "script.ys");
-    ys << "read_verilog function.v\nsynth -top " << options.cell << " -flatten\nabc -liberty " << lib;
+    ys << "read_verilog function.v\n" << script.synth << "\nabc -liberty " << lib;
     if (!script.abc.empty()) ys << " -script \"" << script.abc << "\"";
     ys << "\nopt_clean\nwrite_verilog -noattr mapped.v\ntee -o stat.txt stat -liberty " << lib << "\n";
   }
@@ -808,11 +888,54 @@ void require_file(const std::string &path, const std::string &what) {
 }
 
 struct Trial {
-  const Script *script = nullptr;
+  const Run *script = nullptr;
+  double seconds = 0;
   std::string mapped;
   Composition composition;
   std::vector<std::string> function_texts;
 };
+
+// The m/(m+1) stage of a ratioed cell as a count of its inputs at 1, over the ports of base. It
+// throws in the first word where the count and the cell's Liberty function differ.
+std::string count_module(const Description &description, const Function &function, const Composition &base) {
+  const auto &threshold = description.threshold;
+  const std::string owner = "the count description of " + description.name;
+  if (threshold.m < 1 || threshold.inputs.empty() || threshold.clock.empty())
+    throw Error(owner + " needs m of 1 or more, inputs and a clock");
+  if (threshold.output != base.output) throw Error(owner + ": output " + threshold.output + ", the function's is " + base.output);
+  auto counted = threshold.inputs;
+  counted.push_back(threshold.clock);
+  std::sort(counted.begin(), counted.end());
+  auto inputs = base.inputs;
+  std::sort(inputs.begin(), inputs.end());
+  if (counted != inputs) throw Error(owner + ": its inputs and clock are not the inputs of the function");
+
+  const int m = threshold.m;
+  for (std::size_t word = 0; word < (std::size_t(1) << base.inputs.size()); ++word) {
+    const auto values = word_values(base.inputs, word);
+    int count = 0;
+    for (const auto &input : threshold.inputs) count += values.at(input);
+    const bool counted_value = !((values.at(threshold.clock) && count >= m) || count >= m + 1);
+    if (counted_value != function.eval(values))
+      throw Error(owner + " (m = " + std::to_string(m) + ") gives " + base.output + "=" + (counted_value ? "1" : "0") +
+                  " in " + word_text(base.inputs, values) + ", where its Liberty function gives " +
+                  (counted_value ? "0" : "1"));
+  }
+
+  int width = 1;
+  while ((std::size_t(1) << width) <= threshold.inputs.size()) ++width;
+  std::ostringstream text;
+  text << "// hrcells compose: the function of " << description.name << " as a count of its inputs at 1, m = " << m
+       << "\nmodule " << description.name << "(";
+  for (const auto &input : base.inputs) text << input << ", ";
+  text << base.output << ");\n";
+  for (const auto &input : base.inputs) text << "  input " << input << ";\n";
+  text << "  output " << base.output << ";\n  wire [" << width - 1 << ":0] count = ";
+  for (std::size_t k = 0; k < threshold.inputs.size(); ++k) text << (k ? " + " : "") << threshold.inputs[k];
+  text << ";\n  assign " << base.output << " = !((" << threshold.clock << " && count >= " << m << ") || count >= " << m + 1
+       << ");\nendmodule\n";
+  return text.str();
+}
 
 }  // namespace
 
@@ -855,23 +978,34 @@ int run_compose(const ComposeOptions &options, std::ostream &out, std::ostream &
   module_text << "  output " << base.output << ";\n  assign " << base.output << " = " << function.verilog()
               << ";\nendmodule\n";
 
+  std::vector<Source> sources = {{"function", "", "", module_text.str()}};
+  if (description.ratioed)
+    sources.push_back({"count", ", from the count", "_count", count_module(description, function, base)});
+
   // stale records would pass for this run's when it stops
   const fs::path dir(options.dir);
   fs::create_directories(dir);
   for (const char *name : {"mapped.v", "cells.txt", "composition.json"}) fs::remove(dir / name);
+  fs::remove_all(dir / "yosys");
 
   KitLibrary kit(liberty, lef);
+  const auto list = runs(sources, options.cell);
   std::vector<Trial> trials;
-  for (const auto &script : scripts()) {
+  for (const auto &script : list) {
+    const auto &source = *std::find_if(sources.begin(), sources.end(), [&](const Source &s) { return s.kind == script.source; });
     Trial trial;
     trial.script = &script;
-    trial.mapped = run_yosys(options, script, module_text.str(), liberty);
+    const auto start = std::chrono::steady_clock::now();
+    trial.mapped = run_yosys(options, script, source.text, liberty);
+    trial.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     const std::string mapped_path = (dir / "yosys" / script.folder / "mapped.v").string();
     const std::string owner = "the " + script.name + " mapping of " + options.cell + " (" + mapped_path + ")";
     trial.composition = composed(read_mapped_verilog(trial.mapped, mapped_path), base, kit, owner, trial.function_texts);
     check_function(trial.composition, function, owner);
     trials.push_back(trial);
   }
+
+  // the first of the least area
   const Trial *best = &trials[0];
   for (const auto &trial : trials)
     if (trial.composition.area_um2 < best->composition.area_um2 - 1e-6) best = &trial;
@@ -881,9 +1015,12 @@ int run_compose(const ComposeOptions &options, std::ostream &out, std::ostream &
   nlohmann::ordered_json script_list = nlohmann::ordered_json::array();
   for (const auto &trial : trials)
     script_list.push_back({{"name", trial.script->name},
+                           {"source", trial.script->source},
+                           {"synth", trial.script->synth},
                            {"abc", trial.script->abc},
                            {"area_um2", trial.composition.area_um2},
-                           {"instances", trial.composition.instances.size()}});
+                           {"instances", trial.composition.instances.size()},
+                           {"seconds", std::round(trial.seconds * 100) / 100}});
   nlohmann::ordered_json instance_list = nlohmann::ordered_json::array();
   std::set<std::string> cells;
   for (std::size_t k = 0; k < chosen.instances.size(); ++k) {
@@ -931,9 +1068,14 @@ int run_compose(const ComposeOptions &options, std::ostream &out, std::ostream &
     for (const auto &[pin, net] : instance.pins) out << " " << pin << "=" << net;
     out << "\n";
   }
-  for (const auto &trial : trials)
+  double seconds = 0;
+  for (const auto &trial : trials) {
     out << "script " << trial.script->name << ": " << area_text(trial.composition.area_um2) << ", "
-        << trial.composition.instances.size() << " kit cells\n";
+        << trial.composition.instances.size() << " kit cells, " << std::fixed << std::setprecision(2) << trial.seconds
+        << " s\n";
+    seconds += trial.seconds;
+  }
+  out << trials.size() << " scripts in " << std::fixed << std::setprecision(1) << seconds << " s\n";
   return 0;
 }
 

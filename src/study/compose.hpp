@@ -19,7 +19,7 @@ struct ComposeOptions {
   std::string from;
   std::string liberty;  // default: the kit's sg13g2_stdcell Liberty at typ_1p20V_25C
   std::string lef;      // default: the kit's sg13g2_stdcell LEF
-  std::string dir;      // mapped.v, cells.txt and composition.json
+  std::string dir;      // mapped.v, cells.txt, composition.json and each script's run under yosys/
   std::string yosys = "yosys";
 };
 

@@ -76,6 +76,11 @@ def test_the_maj3_record_names_its_nets_instances_and_areas(maj3):
     assert [s["abc"] for s in record["scripts"]][:3] == [
         "", "+strash;dch;map,-a;topo",
         "+strash;balance;rewrite;refactor;balance;rewrite;rewrite,-z;balance;refactor,-z;rewrite,-z;balance;dch;map,-a"]
+    assert {s["source"] for s in record["scripts"]} == {"function"}
+    assert {s["synth"] for s in record["scripts"]} == {"synth -top hr_maj3_x1 -flatten",
+                                                       "synth -top hr_maj3_x1 -flatten -noabc"}
+    assert all("-T" not in s["abc"].split(",") for s in record["scripts"])
+    assert all(s["seconds"] >= 0 for s in record["scripts"])
     mapped = (folder / "mapped.v").read_text()
     assert all(re.search(rf"^\s*{c} ", mapped, re.M) for c in record["cells"])
     assert result.stdout.startswith(f"compose hr_maj3_x1: {record['chosen']}, {len(instances)} kit cells, "
@@ -94,6 +99,74 @@ def test_a_ratioed_cell_is_composed_with_clk_as_an_input(hrcells, tmp_path, cell
     assert record["inputs"] == inputs and record["output"] == output
     for word in words(inputs):
         assert composed_output(record, word) == value(record["function"], word), word
+    assert {s["source"] for s in record["scripts"]} == {"function", "count"}
+    assert record["area_um2"] == min(s["area_um2"] for s in record["scripts"])
+    counted = (tmp_path / "yosys" / "default_count" / "function.v").read_text()
+    assert re.search(r"^  wire \[\d:0\] count = \w+ \+ \w+ \+ \w+( \+ \w+)?;$", counted, re.M), counted
+
+
+def test_the_chk1of4_composition_is_no_larger_than_the_review_found(hrcells, tmp_path):
+    # 56.21 um2 is what a &deepsyn script bounded by time reached for this function
+    result = compose(hrcells, "hr_chk1of4_x1", tmp_path)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "composition.json").read_text())
+    assert record["area_um2"] <= 56.21, record["chosen"]
+
+
+# A stand-in Yosys maps hr_maj3_x1 to three kit cells (23.59 um2) in the runs whose script.ys
+# holds the given text and to four (30.84 um2) in the others.
+SMALL_MAJ3 = """module hr_maj3_x1(A, B, C, Y);
+  input A;
+  input B;
+  input C;
+  output Y;
+  wire _0_;
+  wire _1_;
+  sg13g2_nand2_1 _2_ (.A(A), .B(B), .Y(_0_));
+  sg13g2_o21ai_1 _3_ (.A1(A), .A2(B), .B1(C), .Y(_1_));
+  sg13g2_nand2_1 _4_ (.A(_0_), .B(_1_), .Y(Y));
+endmodule
+"""
+LARGE_MAJ3 = """module hr_maj3_x1(A, B, C, Y);
+  input A;
+  input B;
+  input C;
+  output Y;
+  wire _0_;
+  wire _1_;
+  wire _2_;
+  sg13g2_nand2_1 _3_ (.A(A), .B(B), .Y(_0_));
+  sg13g2_nand2_1 _4_ (.A(A), .B(C), .Y(_1_));
+  sg13g2_nand2_1 _5_ (.A(B), .B(C), .Y(_2_));
+  sg13g2_nand3_1 _6_ (.A(_0_), .B(_1_), .C(_2_), .Y(Y));
+endmodule
+"""
+
+
+def stand_in_yosys(folder, small_when):
+    (folder / "small.v").write_text(SMALL_MAJ3)
+    (folder / "large.v").write_text(LARGE_MAJ3)
+    stand_in = folder / "yosys"
+    stand_in.write_text(f"#!/bin/sh\nif grep -q -e '{small_when}' script.ys; then cp {folder}/small.v mapped.v; "
+                        f"else cp {folder}/large.v mapped.v; fi\n")
+    stand_in.chmod(0o755)
+    return stand_in
+
+
+@pytest.mark.parametrize("small_when, chosen", [
+    ("-flatten$", "yosys default"),
+    ("-noabc", "yosys default, synth -noabc"),
+], ids=["least_first", "least_later"])
+def test_the_script_of_least_area_is_chosen_in_either_order(hrcells, tmp_path, small_when, chosen):
+    result = compose(hrcells, "hr_maj3_x1", tmp_path / "run", "--yosys", stand_in_yosys(tmp_path, small_when))
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "run" / "composition.json").read_text())
+    areas = {s["name"]: s["area_um2"] for s in record["scripts"]}
+    assert sorted({round(area, 4) for area in areas.values()}) == [23.5872, 30.8448]
+    assert areas["yosys default"] != areas["dch map, synth -noabc"]
+    assert record["chosen"] == chosen and record["area_um2"] == min(areas.values())
+    assert [i["cell"] for i in record["instances"]] == ["sg13g2_nand2_1", "sg13g2_o21ai_1", "sg13g2_nand2_1"]
+    assert result.stdout.startswith(f"compose hr_maj3_x1: {chosen}, 3 kit cells, 23.59 um2\n"), result.stdout
 
 
 # our own cells and bad input

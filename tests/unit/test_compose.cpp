@@ -111,7 +111,8 @@ static nlohmann::json nand_nand_record() {
   return {{"generator", "hrcells compose"}, {"cell", "hr_test_x1"}, {"function", "((A&B)|!(C))"},
           {"inputs", {"A", "B", "C"}}, {"output", "Y"}, {"liberty", "kit.lib"}, {"lef", "kit.lef"},
           {"command", "hrcells compose --cell hr_test_x1 --dir run"},
-          {"scripts", {{{"name", "yosys default"}, {"abc", ""}, {"area_um2", 14.5152}, {"instances", 2}}}},
+          {"scripts", {{{"name", "yosys default"}, {"source", "function"}, {"synth", "synth -top hr_test_x1 -flatten"},
+                        {"abc", ""}, {"area_um2", 14.5152}, {"instances", 2}, {"seconds", 0.2}}}},
           {"chosen", "yosys default"}, {"instances", instances}, {"area_um2", 14.5152}, {"cells", {"sg13g2_nand2_1"}}};
 }
 
@@ -163,4 +164,58 @@ TEST_CASE("a missing, incomplete or garbled composition record throws naming its
   record["instances"][1]["function"] = "Y = A&B";
   const auto wrong = written("wrong", record.dump());
   CHECK_THROWS_WITH(read_composition(wrong), ContainsSubstring(wrong + " gives Y=0 in A=0 B=0 C=0"));
+}
+
+// a second script beside the chosen one
+static nlohmann::json with_script(nlohmann::json record, const std::string &name, double area) {
+  auto script = record["scripts"][0];
+  script["name"] = name;
+  script["area_um2"] = area;
+  record["scripts"].push_back(script);
+  return record;
+}
+
+TEST_CASE("a record whose chosen script is not of the least area is refused") {
+  CHECK_NOTHROW(read_composition(written("larger_second", with_script(nand_nand_record(), "dch map", 16.3296).dump())));
+
+  const auto smaller = written("smaller_second", with_script(nand_nand_record(), "dch map", 12.7008).dump());
+  CHECK_THROWS_WITH(read_composition(smaller),
+                    ContainsSubstring(smaller + ": area_um2 14.5152 is above the least of its scripts, 12.7008 of dch map"));
+
+  auto record = nand_nand_record();
+  record["scripts"][0]["area_um2"] = 16.3296;
+  const auto other = written("chosen_area", record.dump());
+  CHECK_THROWS_WITH(read_composition(other),
+                    ContainsSubstring(other + ": area_um2 14.5152 is not the area of the chosen script yosys default, 16.3296"));
+
+  record = with_script(nand_nand_record(), "yosys default", 16.3296);
+  const auto twice = written("twice", record.dump());
+  CHECK_THROWS_WITH(read_composition(twice), ContainsSubstring("script yosys default is listed twice"));
+}
+
+TEST_CASE("a garbled or missing area or time of a script is refused") {
+  auto record = nand_nand_record();
+  record["scripts"][0]["area_um2"] = "14.5x";
+  const auto garbled = written("script_area", record.dump());
+  CHECK_THROWS_WITH(read_composition(garbled), ContainsSubstring(garbled + ": area_um2 is not an area above 0"));
+
+  record = with_script(nand_nand_record(), "dch map", 16.3296);
+  record["scripts"][1].erase("area_um2");
+  const auto missing = written("script_no_area", record.dump());
+  CHECK_THROWS_WITH(read_composition(missing), ContainsSubstring(missing + " has no area_um2"));
+
+  record = nand_nand_record();
+  record.erase("area_um2");
+  const auto no_area = written("no_area", record.dump());
+  CHECK_THROWS_WITH(read_composition(no_area), ContainsSubstring(no_area + " has no area_um2"));
+
+  record = nand_nand_record();
+  record["scripts"][0]["seconds"] = "0.2 s";
+  const auto time = written("script_time", record.dump());
+  CHECK_THROWS_WITH(read_composition(time), ContainsSubstring("seconds of script yosys default is not a time"));
+
+  record = nand_nand_record();
+  record["scripts"][0]["source"] = "truth table";
+  const auto source = written("script_source", record.dump());
+  CHECK_THROWS_WITH(read_composition(source), ContainsSubstring("source of script yosys default is truth table"));
 }
