@@ -70,6 +70,36 @@ std::string kit_netlist(const std::string &folder, const std::string &cell) {
 
 }  // namespace
 
+void check_instance_ports(const std::string &instance, const std::string &cell, const std::string &netlist,
+                          const std::vector<std::string> &ports, const std::vector<std::string> &pins,
+                          const std::vector<std::string> &supplies) {
+  const std::string subckt = "subcircuit " + cell + " in " + netlist;
+  auto listed = [](const std::vector<std::string> &names, const std::string &name) {
+    return std::count_if(names.begin(), names.end(), [&](const std::string &n) { return same(n, name); });
+  };
+  std::string port_list;
+  for (const auto &port : ports) port_list += (port_list.empty() ? "" : " ") + port;
+  if (port_list.empty()) port_list = "none";
+
+  for (const auto &port : ports) {
+    if (listed(ports, port) > 1) throw Error(subckt + " lists port " + port + " twice");
+    if (listed(pins, port) + listed(supplies, port) == 0)
+      throw Error(instance + " (" + cell + ") leaves port " + port + " of " + subckt +
+                  " open: it is no pin of the instance and no supply");
+  }
+  for (const auto &pin : pins) {
+    if (listed(pins, pin) > 1) throw Error(instance + " (" + cell + ") connects pin " + pin + " twice");
+    if (listed(supplies, pin)) throw Error(instance + " (" + cell + ") connects supply " + pin + " as a pin");
+    if (!listed(ports, pin))
+      throw Error(instance + " (" + cell + ") connects pin " + pin + ", which is missing from the ports of " + subckt +
+                  " (" + port_list + ")");
+  }
+  for (const auto &supply : supplies)
+    if (!listed(ports, supply))
+      throw Error(instance + " (" + cell + ") needs supply " + supply + ", which is missing from the ports of " + subckt +
+                  " (" + port_list + ")");
+}
+
 Subject cell_subject(const std::string &cells_dir, const std::string &cell, const std::string &netlist,
                      const std::string &lef, const DeviceRanges &ranges) {
   Subject s;
@@ -136,23 +166,22 @@ Subject composition_subject(const std::string &cells_dir, const std::string &cel
   d << "\n.subckt " << s.subckt;
   for (const auto &port : s.ports) d << " " << port;
   d << "\n";
+  std::vector<std::string> supplies;
+  for (const auto &port : s.description.ports)
+    if (port.direction == "power" || port.direction == "ground") supplies.push_back(port.name);
   for (const auto &instance : s.parts.instances) {
     const auto &kit = kit_cells.at(instance.cell);
+    std::vector<std::string> pins;
+    for (const auto &pin : instance.pins) pins.push_back(pin.first);
+    check_instance_ports("instance " + instance.name + " of " + composition_json, instance.cell, kit.netlist, kit.ports,
+                         pins, supplies);
     s.transistors += kit.transistors.size();
     d << "X" << instance.name;
     for (const auto &port : kit.ports) {
-      auto pin = std::find_if(instance.pins.begin(), instance.pins.end(),
-                              [&](const auto &p) { return same(p.first, port); });
-      if (pin != instance.pins.end()) {
-        d << " " << pin->second;
-        continue;
-      }
-      const PortInfo *ours = nullptr;
-      for (const auto &p : s.description.ports)
-        if (same(p.name, port) && (p.direction == "power" || p.direction == "ground")) ours = &p;
-      if (!ours) throw Error("kit cell " + instance.cell + " has port " + port + ", which instance " + instance.name +
-                             " of " + composition_json + " does not connect");
-      d << " " << ours->name;
+      const auto pin = std::find_if(instance.pins.begin(), instance.pins.end(),
+                                    [&](const auto &p) { return same(p.first, port); });
+      const auto supply = std::find_if(supplies.begin(), supplies.end(), [&](const auto &p) { return same(p, port); });
+      d << " " << (pin != instance.pins.end() ? pin->second : *supply);
     }
     d << " " << instance.cell << "_extracted\n";
   }

@@ -39,6 +39,12 @@ Subject cell_subject(const std::string &cells_dir, const std::string &cell, cons
 Subject composition_subject(const std::string &cells_dir, const std::string &cell, const std::string &composition_json,
                             const std::string &kit_netlists, const std::string &dir, const DeviceRanges &ranges);
 
+// Throws unless the ports of a subcircuit read from netlist are exactly the instance's pins and the
+// supplies, in any order and of any case, naming the instance, the cell and the port
+void check_instance_ports(const std::string &instance, const std::string &cell, const std::string &netlist,
+                          const std::vector<std::string> &ports, const std::vector<std::string> &pins,
+                          const std::vector<std::string> &supplies);
+
 // a node of a subject that owns a diffusion, as a bench inside instance Xcell reaches it
 struct DiffusionNode {
   std::string name;      // Y, n1, or u2.net1 inside a composition's kit cell

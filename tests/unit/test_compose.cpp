@@ -2,10 +2,14 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <filesystem>
 #include <fstream>
+#include <cstdlib>
 #include <nlohmann/json.hpp>
+#include <sstream>
 
 #include "geom/geom.hpp"
+#include "netlist/cdl.hpp"
 #include "study/compose.hpp"
+#include "study/subject.hpp"
 
 using namespace hr;
 using Catch::Matchers::ContainsSubstring;
@@ -218,4 +222,57 @@ TEST_CASE("a garbled or missing area or time of a script is refused") {
   record["scripts"][0]["source"] = "truth table";
   const auto source = written("script_source", record.dump());
   CHECK_THROWS_WITH(read_composition(source), ContainsSubstring("source of script yosys default is truth table"));
+}
+
+// composition subjects over the hand-written kit netlists of tests/cases/compose
+
+static const std::string compose_cases = std::string(HRCELLS_SOURCE_DIR) + "/tests/cases/compose/";
+
+static DeviceRanges kit_ranges() {
+  const char *pdk = std::getenv("PDK_ROOT");
+  return read_device_ranges(kit_device_table((fs::path(pdk && *pdk ? pdk : "/opt/pdk") / "ihp-sg13g2").string()));
+}
+
+// a folder of kit netlists with nand2 taken from the named case
+static std::string kit_folder(const std::string &name, const std::string &nand2) {
+  const auto folder = fs::temp_directory_path() / ("hrcells_compose_kit_" + name);
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  fs::copy_file(compose_cases + nand2, folder / "sg13g2_nand2_1.spice");
+  fs::copy_file(compose_cases + "sg13g2_o21ai_1.spice", folder / "sg13g2_o21ai_1.spice");
+  return folder.string();
+}
+
+static Subject maj3_subject(const std::string &kit) {
+  return composition_subject(std::string(HRCELLS_SOURCE_DIR) + "/cells", "hr_maj3_x1",
+                             compose_cases + "hr_maj3_x1_composition.json", kit, kit + "/run", kit_ranges());
+}
+
+TEST_CASE("a composition subject calls each kit cell with its pins and supplies in the kit's port order") {
+  const auto kit = kit_folder("good", "sg13g2_nand2_1.spice");
+  const auto s = maj3_subject(kit);
+  CHECK(s.instances == 3);
+  CHECK(s.transistors == 14);
+  std::ifstream in(s.netlist);
+  std::stringstream text;
+  text << in.rdbuf();
+  CHECK_THAT(text.str(), ContainsSubstring("\nXu0 n0 A B VDD VSS sg13g2_nand2_1_extracted\n"));
+  CHECK_THAT(text.str(), ContainsSubstring("\nXu1 n1 A B C VDD VSS sg13g2_o21ai_1_extracted\n"));
+  CHECK_THAT(text.str(), ContainsSubstring("\nXu2 Y n0 n1 VDD VSS sg13g2_nand2_1_extracted\n"));
+}
+
+TEST_CASE("a kit subcircuit without a pin or a supply of its instance, or with a port too many, is refused") {
+  const auto no_b = kit_folder("no_b", "sg13g2_nand2_1_no_b.spice");
+  CHECK_THROWS_WITH(maj3_subject(no_b),
+                    ContainsSubstring("instance u0 of " + compose_cases + "hr_maj3_x1_composition.json (sg13g2_nand2_1) "
+                                      "connects pin B, which is missing from the ports of subcircuit sg13g2_nand2_1 in " +
+                                      no_b + "/sg13g2_nand2_1.spice (Y A VDD VSS)"));
+
+  const auto no_vss = kit_folder("no_vss", "sg13g2_nand2_1_no_vss.spice");
+  CHECK_THROWS_WITH(maj3_subject(no_vss), ContainsSubstring("(sg13g2_nand2_1) needs supply VSS, which is missing from the "
+                                                            "ports of subcircuit sg13g2_nand2_1"));
+
+  const auto extra = kit_folder("extra", "sg13g2_nand2_1_extra.spice");
+  CHECK_THROWS_WITH(maj3_subject(extra), ContainsSubstring("(sg13g2_nand2_1) leaves port VNW of subcircuit sg13g2_nand2_1 in " +
+                                                           extra + "/sg13g2_nand2_1.spice open"));
 }
