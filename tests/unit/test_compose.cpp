@@ -2,10 +2,14 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 #include <filesystem>
 #include <fstream>
+#include <cstdlib>
 #include <nlohmann/json.hpp>
+#include <sstream>
 
 #include "geom/geom.hpp"
+#include "netlist/cdl.hpp"
 #include "study/compose.hpp"
+#include "study/subject.hpp"
 
 using namespace hr;
 using Catch::Matchers::ContainsSubstring;
@@ -111,7 +115,8 @@ static nlohmann::json nand_nand_record() {
   return {{"generator", "hrcells compose"}, {"cell", "hr_test_x1"}, {"function", "((A&B)|!(C))"},
           {"inputs", {"A", "B", "C"}}, {"output", "Y"}, {"liberty", "kit.lib"}, {"lef", "kit.lef"},
           {"command", "hrcells compose --cell hr_test_x1 --dir run"},
-          {"scripts", {{{"name", "yosys default"}, {"abc", ""}, {"area_um2", 14.5152}, {"instances", 2}}}},
+          {"scripts", {{{"name", "yosys default"}, {"source", "function"}, {"synth", "synth -top hr_test_x1 -flatten"},
+                        {"abc", ""}, {"area_um2", 14.5152}, {"instances", 2}, {"seconds", 0.2}}}},
           {"chosen", "yosys default"}, {"instances", instances}, {"area_um2", 14.5152}, {"cells", {"sg13g2_nand2_1"}}};
 }
 
@@ -163,4 +168,111 @@ TEST_CASE("a missing, incomplete or garbled composition record throws naming its
   record["instances"][1]["function"] = "Y = A&B";
   const auto wrong = written("wrong", record.dump());
   CHECK_THROWS_WITH(read_composition(wrong), ContainsSubstring(wrong + " gives Y=0 in A=0 B=0 C=0"));
+}
+
+// a second script beside the chosen one
+static nlohmann::json with_script(nlohmann::json record, const std::string &name, double area) {
+  auto script = record["scripts"][0];
+  script["name"] = name;
+  script["area_um2"] = area;
+  record["scripts"].push_back(script);
+  return record;
+}
+
+TEST_CASE("a record whose chosen script is not of the least area is refused") {
+  CHECK_NOTHROW(read_composition(written("larger_second", with_script(nand_nand_record(), "dch map", 16.3296).dump())));
+
+  const auto smaller = written("smaller_second", with_script(nand_nand_record(), "dch map", 12.7008).dump());
+  CHECK_THROWS_WITH(read_composition(smaller),
+                    ContainsSubstring(smaller + ": area_um2 14.5152 is above the least of its scripts, 12.7008 of dch map"));
+
+  auto record = nand_nand_record();
+  record["scripts"][0]["area_um2"] = 16.3296;
+  const auto other = written("chosen_area", record.dump());
+  CHECK_THROWS_WITH(read_composition(other),
+                    ContainsSubstring(other + ": area_um2 14.5152 is not the area of the chosen script yosys default, 16.3296"));
+
+  record = with_script(nand_nand_record(), "yosys default", 16.3296);
+  const auto twice = written("twice", record.dump());
+  CHECK_THROWS_WITH(read_composition(twice), ContainsSubstring("script yosys default is listed twice"));
+}
+
+TEST_CASE("a garbled or missing area or time of a script is refused") {
+  auto record = nand_nand_record();
+  record["scripts"][0]["area_um2"] = "14.5x";
+  const auto garbled = written("script_area", record.dump());
+  CHECK_THROWS_WITH(read_composition(garbled), ContainsSubstring(garbled + ": area_um2 is not an area above 0"));
+
+  record = with_script(nand_nand_record(), "dch map", 16.3296);
+  record["scripts"][1].erase("area_um2");
+  const auto missing = written("script_no_area", record.dump());
+  CHECK_THROWS_WITH(read_composition(missing), ContainsSubstring(missing + " has no area_um2"));
+
+  record = nand_nand_record();
+  record.erase("area_um2");
+  const auto no_area = written("no_area", record.dump());
+  CHECK_THROWS_WITH(read_composition(no_area), ContainsSubstring(no_area + " has no area_um2"));
+
+  record = nand_nand_record();
+  record["scripts"][0]["seconds"] = "0.2 s";
+  const auto time = written("script_time", record.dump());
+  CHECK_THROWS_WITH(read_composition(time), ContainsSubstring("seconds of script yosys default is not a time"));
+
+  record = nand_nand_record();
+  record["scripts"][0]["source"] = "truth table";
+  const auto source = written("script_source", record.dump());
+  CHECK_THROWS_WITH(read_composition(source), ContainsSubstring("source of script yosys default is truth table"));
+}
+
+// composition subjects over the hand-written kit netlists of tests/cases/compose
+
+static const std::string compose_cases = std::string(HRCELLS_SOURCE_DIR) + "/tests/cases/compose/";
+
+static DeviceRanges kit_ranges() {
+  const char *pdk = std::getenv("PDK_ROOT");
+  return read_device_ranges(kit_device_table((fs::path(pdk && *pdk ? pdk : "/opt/pdk") / "ihp-sg13g2").string()));
+}
+
+// a folder of kit netlists with nand2 taken from the named case
+static std::string kit_folder(const std::string &name, const std::string &nand2) {
+  const auto folder = fs::temp_directory_path() / ("hrcells_compose_kit_" + name);
+  fs::remove_all(folder);
+  fs::create_directories(folder);
+  fs::copy_file(compose_cases + nand2, folder / "sg13g2_nand2_1.spice");
+  fs::copy_file(compose_cases + "sg13g2_o21ai_1.spice", folder / "sg13g2_o21ai_1.spice");
+  return folder.string();
+}
+
+static Subject maj3_subject(const std::string &kit) {
+  return composition_subject(std::string(HRCELLS_SOURCE_DIR) + "/cells", "hr_maj3_x1",
+                             compose_cases + "hr_maj3_x1_composition.json", kit, kit + "/run", kit_ranges());
+}
+
+TEST_CASE("a composition subject calls each kit cell with its pins and supplies in the kit's port order") {
+  const auto kit = kit_folder("good", "sg13g2_nand2_1.spice");
+  const auto s = maj3_subject(kit);
+  CHECK(s.instances == 3);
+  CHECK(s.transistors == 14);
+  std::ifstream in(s.netlist);
+  std::stringstream text;
+  text << in.rdbuf();
+  CHECK_THAT(text.str(), ContainsSubstring("\nXu0 n0 A B VDD VSS sg13g2_nand2_1_extracted\n"));
+  CHECK_THAT(text.str(), ContainsSubstring("\nXu1 n1 A B C VDD VSS sg13g2_o21ai_1_extracted\n"));
+  CHECK_THAT(text.str(), ContainsSubstring("\nXu2 Y n0 n1 VDD VSS sg13g2_nand2_1_extracted\n"));
+}
+
+TEST_CASE("a kit subcircuit without a pin or a supply of its instance, or with a port too many, is refused") {
+  const auto no_b = kit_folder("no_b", "sg13g2_nand2_1_no_b.spice");
+  CHECK_THROWS_WITH(maj3_subject(no_b),
+                    ContainsSubstring("instance u0 of " + compose_cases + "hr_maj3_x1_composition.json (sg13g2_nand2_1) "
+                                      "connects pin B, which is missing from the ports of subcircuit sg13g2_nand2_1 in " +
+                                      no_b + "/sg13g2_nand2_1.spice (Y A VDD VSS)"));
+
+  const auto no_vss = kit_folder("no_vss", "sg13g2_nand2_1_no_vss.spice");
+  CHECK_THROWS_WITH(maj3_subject(no_vss), ContainsSubstring("(sg13g2_nand2_1) needs supply VSS, which is missing from the "
+                                                            "ports of subcircuit sg13g2_nand2_1"));
+
+  const auto extra = kit_folder("extra", "sg13g2_nand2_1_extra.spice");
+  CHECK_THROWS_WITH(maj3_subject(extra), ContainsSubstring("(sg13g2_nand2_1) leaves port VNW of subcircuit sg13g2_nand2_1 in " +
+                                                           extra + "/sg13g2_nand2_1.spice open"));
 }
