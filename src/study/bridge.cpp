@@ -255,8 +255,6 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
     entry["threshold_ohms"] = summary.threshold_ohms;
     entry["above"] = class_name(summary.above);
     entry["monotonic"] = summary.monotonic;
-    entry["escape_low_ohms"] = summary.escape_low;
-    entry["escape_high_ohms"] = summary.escape_high;
     entry["edges"] = nlohmann::json::array();
     for (const auto &edge : summary.edges) entry["edges"].push_back(edge_record(edge));
     entry["escapes"] = nlohmann::json::array();

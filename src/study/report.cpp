@@ -338,7 +338,7 @@ FaultSummary read_fault_summary(const fs::path &study, const std::string &cell, 
 
 struct BridgeSummary {
   std::string path, command, least_pair;
-  double least_ohms = 0;
+  double least_ohms = 0, least_above_ohms = 0;  // the least threshold's bracket
   int swept = 0, left_out = 0, thresholds = 0, not_at_one = 0, to_the_top = 0, escaping = 0, not_monotonic = 0;
 };
 
@@ -365,8 +365,17 @@ BridgeSummary read_bridge_summary(const fs::path &study, const std::string &cell
     const auto outcome = text_field(pair, "outcome", where);
     if (outcome == "threshold") {
       const double ohms = positive_field(pair, "threshold_ohms", where);
+      double above = 0;
+      for (const auto &edge : array_field(pair, "edges", where))
+        if (text_field(edge, "below", where + " edges") == "detected" &&
+            positive_field(edge, "low_ohms", where + " edges") == ohms) {
+          above = positive_field(edge, "high_ohms", where + " edges");
+          break;
+        }
+      if (!(above > ohms)) throw Error(where + ": no edge from detected starts at the threshold " + ohms_text(ohms));
       if (b.thresholds == 0 || ohms < b.least_ohms) {
         b.least_ohms = ohms;
+        b.least_above_ohms = above;
         b.least_pair = name;
       }
       ++b.thresholds;
@@ -377,7 +386,7 @@ BridgeSummary read_bridge_summary(const fs::path &study, const std::string &cell
     } else {
       throw Error(where + ": outcome '" + outcome + "' is not one that hrcells bridge writes");
     }
-    if (record_figure(pair, "escape_high_ohms", where) > 0) ++b.escaping;
+    if (!array_field(pair, "escapes", where).empty()) ++b.escaping;
     if (!flag_field(pair, "monotonic", where)) ++b.not_monotonic;
   }
   return b;
@@ -802,9 +811,9 @@ std::string comparison_report(const ReportOptions &options) {
 
     d << "\n## Resistive bridging of the checkers\n\n"
       << "Each distinct net pair of a checker is bridged and swept from 1 Ohm to 1 MOhm with the inputs driven "
-         "through sg13g2_inv_1 (doc/bridging.md). A pair's threshold is the largest resistance at which its bridge "
-         "is still detected, so the least threshold names the pair whose bridges are lost first as the resistance "
-         "rises.\n\n"
+         "through sg13g2_inv_1 (doc/bridging.md). A pair's threshold is the bracket where its bridge stops being "
+         "detected, from the last resistance detected to the first one that is not, so the least threshold names the "
+         "pair whose bridges are lost first as the resistance rises.\n\n"
       << "| checker | corner | net pairs swept | least threshold | not detected at 1 Ohm | detected up to 1 MOhm | "
          "with an escape range | not monotonic | left out |\n"
       << "|---|---|---|---|---|---|---|---|---|\n";
@@ -812,7 +821,8 @@ std::string comparison_report(const ReportOptions &options) {
       for (const auto &corner : corners) {
         const auto &b = bridges.at({cell, corner});
         d << "| " << cell << " | " << corner << " | " << b.swept << " | "
-          << (b.thresholds ? ohms_text(b.least_ohms) + ", " + b.least_pair : std::string("none")) << " | "
+          << (b.thresholds ? ohms_text(b.least_ohms) + " to " + ohms_text(b.least_above_ohms) + ", " + b.least_pair
+                         : std::string("none")) << " | "
           << b.not_at_one << " | " << b.to_the_top << " | " << b.escaping << " | " << b.not_monotonic << " | "
           << b.left_out << " |\n";
       }

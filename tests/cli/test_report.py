@@ -28,6 +28,12 @@ def written(hrcells, tmp_path, overrides=None, *extra):
     return out.read_text()
 
 
+def written_from(hrcells, study, out):
+    result = report(hrcells, study, out)
+    assert result.returncode == 0, result.stderr
+    return out.read_text()
+
+
 def answer(document):
     return document[document.index("## Answer"):]
 
@@ -59,7 +65,7 @@ def test_the_whole_study_gives_one_document_with_every_run_named(hrcells, tmp_pa
     assert "| delay to the flop's band | no flop in its load | no flop in its load |  | 55.0 ps | 120.5 ps |  |" in document
     assert "| least critical charge, 50% | 55 fC, Y in w2_clk0 | 19 fC, n3 in 1101 | 2.89 |" in document
     assert "| hr_chk1of4_x1 | typ_1p20V_25C | 23 of 24, 95.8% | 0 | yes | 0 | 0 |" in document
-    assert "| hr_chk1of4_x1 | typ_1p20V_25C | 3 | 3162 Ohm, Q to VDD | 1 | 0 | 3 | 0 | 1 |" in document
+    assert "| hr_chk1of4_x1 | typ_1p20V_25C | 3 | 3162 Ohm to 3398 Ohm, Q to VDD | 1 | 0 | 3 | 0 | 1 |" in document
     assert "| single-output 1-out-of-8 | 67% | 45%* | 74% |" in document
     assert "| double-output 1-out-of-16 | 35% | 66% | 42% |" in document
 
@@ -181,6 +187,28 @@ def test_a_garbled_checker_record_is_named(hrcells, tmp_path, section, key, valu
     path.write_text(json.dumps(record))
     error = refused(hrcells, study, tmp_path / "comparison.md")
     assert f"{path}: {key} " in error, error
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_the_least_threshold_is_given_with_its_bracket_in_either_order(hrcells, tmp_path, order):
+    study = build_study(tmp_path / "study")
+    path = study / "bridge" / f"hr_chk1of4_x1_{TYP}" / "bridge.json"
+    record = json.loads(path.read_text())
+    if order == "reversed":
+        record["pairs"].reverse()
+        path.write_text(json.dumps(record))
+    document = written_from(hrcells, study, tmp_path / "comparison.md")
+    assert "| hr_chk1of4_x1 | typ_1p20V_25C | 3 | 3162 Ohm to 3398 Ohm, Q to VDD |" in document
+
+
+def test_a_threshold_without_its_edge_is_refused(hrcells, tmp_path):
+    study = build_study(tmp_path / "study")
+    path = study / "bridge" / f"hr_chk1of4_x1_{TYP}" / "bridge.json"
+    record = json.loads(path.read_text())
+    record["pairs"][1]["edges"] = record["pairs"][1]["edges"][1:]
+    path.write_text(json.dumps(record))
+    error = refused(hrcells, study, tmp_path / "comparison.md")
+    assert f"{path} pairs[1]: no edge from detected starts at the threshold 3162 Ohm" in error, error
 
 
 def test_a_record_of_another_corner_is_refused(hrcells, tmp_path):

@@ -141,8 +141,6 @@ static nlohmann::json bridge_record(const std::string &corner, int steps) {
       {"threshold_ohms", detected},
       {"above", "escape"},
       {"monotonic", true},
-      {"escape_low_ohms", escape_low},
-      {"escape_high_ohms", escape_high},
       {"edges", {edge("detected", "escape", detected, escape_low), edge("escape", "undetected but code-disjoint", escape_high, disjoint)}},
       {"escapes", {{{"from", edge("detected", "escape", detected, escape_low)},
                     {"to", edge("escape", "undetected but code-disjoint", escape_high, disjoint)},
