@@ -19,6 +19,7 @@
 #include <sstream>
 
 #include "cells/description.hpp"
+#include "spice/ngspice.hpp"
 #include "geom/gds.hpp"
 #include "geom/geom.hpp"
 #include "geom/rules.hpp"
@@ -982,11 +983,10 @@ int run_compose(const ComposeOptions &options, std::ostream &out, std::ostream &
   if (description.ratioed)
     sources.push_back({"count", ", from the count", "_count", count_module(description, function, base)});
 
-  // stale records would pass for this run's when it stops
-  const fs::path dir(options.dir);
-  fs::create_directories(dir);
-  for (const char *name : {"mapped.v", "cells.txt", "composition.json"}) fs::remove(dir / name);
-  fs::remove_all(dir / "yosys");
+  RunFolder run_folder(options.dir, true);
+  ComposeOptions staged = options;
+  staged.dir = run_folder.path();
+  const fs::path dir(staged.dir);
 
   KitLibrary kit(liberty, lef);
   const auto list = runs(sources, options.cell);
@@ -996,7 +996,7 @@ int run_compose(const ComposeOptions &options, std::ostream &out, std::ostream &
     Trial trial;
     trial.script = &script;
     const auto start = std::chrono::steady_clock::now();
-    trial.mapped = run_yosys(options, script, source.text, liberty);
+    trial.mapped = run_yosys(staged, script, source.text, liberty);
     trial.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
     const std::string mapped_path = (dir / "yosys" / script.folder / "mapped.v").string();
     const std::string owner = "the " + script.name + " mapping of " + options.cell + " (" + mapped_path + ")";
@@ -1059,6 +1059,7 @@ int run_compose(const ComposeOptions &options, std::ostream &out, std::ostream &
   files.stage((dir / "cells.txt").string(), cell_lines);
   files.stage((dir / "composition.json").string(), record.dump(1) + "\n");
   files.commit();
+  run_folder.commit();
 
   // summary
   out << "compose " << options.cell << ": " << best->script->name << ", " << chosen.instances.size() << " kit cells, "

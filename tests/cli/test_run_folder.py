@@ -120,3 +120,16 @@ def test_a_file_in_place_of_the_folder_is_refused(hrcells, tmp_path):
     assert result.returncode == 1, result.stdout
     assert f"run folder {folder} is a file" in result.stderr, result.stderr
     assert folder.read_text() == "not a folder\n"
+
+
+def test_a_failed_compose_leaves_the_folder_as_it_was(hrcells, tmp_path):
+    folder = tmp_path / "compose"
+    folder.mkdir()
+    (folder / "composition.json").write_text('{"cell": "hr_maj3_x1"}\n')
+    before = snapshot(folder)
+
+    result = hrcells("--pdk-root", PDK_ROOT, "compose", "--cell", "hr_maj3_x1", "--from",
+                     REPO / "views" / "lib" / "hr_cells_typ_1p20V_25C.lib", "--yosys", "false", "--dir", folder)
+    assert result.returncode == 1, result.stdout
+    assert "yosys run" in result.stderr and "exited with code 1" in result.stderr, result.stderr
+    assert snapshot(folder) == before
