@@ -340,7 +340,7 @@ On a fresh machine two commands set everything up:
 
 klayout.db and NumPy come with $PYTHON_EXE. gdstk, klayout.db and NumPy are used in tests only.
 
-Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, the datasheets into doc/datasheets/, the study documents (doc/faults.md, doc/bridging.md, doc/qcrit.md and doc/comparison.md) and doc/kitref.md into doc/, and the input edge's record into views/driver_edge.json and, when it differs, its table into signoff/driver_edge.toml, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. The study commands (faults, bridge, qcrit and measure) build a run folder named by `--dir` whole as DIR.partial and put it in DIR's place only when the run succeeds, so a failed run leaves DIR as it was and its sessions in DIR.partial for their logs. The decks of a finished run still name DIR.partial, where they ran. Under `signoff run` the folder is signoff's $SIGNOFF_DIR, which signoff empties before each run, and the run writes in it directly. `--jobs` takes a count of 1 or more. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
+Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, the datasheets into doc/datasheets/, the study documents (doc/faults.md, doc/bridging.md, doc/qcrit.md and doc/comparison.md) and doc/kitref.md into doc/, and the input edge's record into views/driver_edge.json and, when it differs, its table into signoff/driver_edge.toml, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. The study commands (faults, bridge, qcrit, measure and compose) build a run folder named by `--dir` whole as DIR.partial and put it in DIR's place only when the run succeeds, so a failed run leaves DIR as it was and its sessions in DIR.partial for their logs. The decks of a finished run still name DIR.partial, where they ran. Under `signoff run` the folder is signoff's $SIGNOFF_DIR, which signoff empties before each run, and the run writes in it directly. `--jobs` takes a count of 1 or more. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
 
 CI runs .ci/run, which installs the packages, builds the program with `make tool`, runs `make edge lib verilog`, `make kitref`, `make block`, `make study`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
 
