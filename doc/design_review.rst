@@ -213,3 +213,33 @@ These cases were found while building the cells, by simulation or by reading our
      - medium
      - That point takes the time step of its own input edge; the output's settling time is counted from the input's 99% point; and the step resolves the input's 20%-to-80% time, which for the ratioed library is 4.2 of its transitions. Each was compared with the tables it replaced: at most 2.9% of the arcs check's allowance for the tables, 5.1% for the screen delays of the record. One of two states of equal delay changed places at a screen, so one more table is run.
      - The unit tests of the deck in tests/unit/test_char.cpp, the arcs check of ``signoff run`` in the flow stage, and the liberty stage time of .ci/run in the README.
+   * - U1
+     - Issue 26: ``hrcells qcrit`` on hr_maj3_x1's netlist with the gate of its output pull-up tied to VDD gave a least charge of 5.935 fC at Y with exit 0, against 66.71 fC for the real cell, and a levels session that read 0 V in every state was accepted with every strike "upset at the floor".
+     - high
+     - Before any strike, the output must give the function's value in every state: within 10% of VDD of its rail for a static cell or a composition, and inside the stated swing and past the flop's VIL or VIH for a ratioed output. Otherwise qcrit stops with the state and output named and writes no record.
+     - tests/cli/test_qcrit.py: a cell whose output pull-up is off, and a levels session of 0 V, both refused; the least charges of the four cells at both corners unchanged.
+   * - U2
+     - Issue 26: given a kit netlist of sg13g2_nand2_1 without port B, ``qcrit --composition`` wrote the instance as ``Xu0 n0 B VDD VSS`` with B dropped and gave 49.69 fC (63.78 fC with the real netlist), and ``report`` printed ours/kit 1.34 where the ratio is 1.05.
+     - high
+     - Every instance of a composition is checked against the ports of the kit subcircuit it calls: exactly the instance's pins and the supplies, with the missing or extra port named.
+     - tests/cli/test_compose.py and tests/unit/test_compose.cpp: nand2 without B and without VSS refused, a good composition's lines kept.
+   * - U3
+     - Issue 26: ``qcrit --steps 0`` reported every strike as critical at the 1000 fC ceiling, and ``bridge --steps 0 --pair X1,VSS`` reported a threshold of 1000 Ohm while an escape window near 7.5 kOhm stayed hidden.
+     - high
+     - A search must reach its stated resolution: qcrit needs 10 steps for 0.9% from 0.1 fC to 1000 fC, and bridge 5 steps for 10^(1/32) from a decade. Fewer are refused, and no value is given from a bracket wider than the resolution.
+     - tests/cli/test_qcrit.py (9 steps refused, 10 accepted), tests/cli/test_bridge.py and tests/unit/test_sweep.cpp (4 steps refused, 5 accepted).
+   * - U4
+     - Issue 26: the bridging sweep bisected only where detection first stopped, so the far edge of each escape range was the last escaping point simulated. doc/bridging.md gave hr_chk1of4_x1's Q to VSS at typ_1p20V_25C an escape range of 3.65 to 4.22 kOhm, where a second simulation at review found the bridge still escaping at 5.1 kOhm and code-disjoint only from about 5.2 kOhm.
+     - high
+     - Every change of class between neighbouring resistances is bisected to the same resolution, and every edge is given as a bracket. The sweep of one checker at one corner grew from 240 to 284 to 305 transients.
+     - tests/unit/test_sweep.cpp (a synthetic escape range, both edges within one step), tests/cli/test_bridge.py (Q to VSS within 5% of the second simulation at both edges).
+   * - U5
+     - Issue 26: ``hrcells compose`` kept the least of three ABC scripts, 63.50 um2 for hr_chk1of4_x1, while Yosys and ABC reach 56.21 um2 with &deepsyn. Every ratio of doc/comparison.md is taken against the composition, so a large one flatters our cells.
+     - high
+     - compose runs ten ABC scripts (&deepsyn by counts and seeds), after synth with and without ABC, on the Liberty function and on a counting description of a threshold function, and keeps the least area. Every script's area is in composition.json. hr_chk1of4_x1's composition is now 54.43 um2.
+     - tests/cli/test_compose.py: the chk1of4 composition at most 56.21 um2, the script of least area chosen in either order.
+   * - U6
+     - Issue 26: measure took a session of delays and energies of 0.0 as ``delay_ps = 0.00`` and a negative energy for hr_maj3_x1; report kept the old area of a composition.json rewritten after measure and qcrit ran; the document writers wrote a run given twice; ``--jobs 0`` meant every core; and a failed run at another corner into a used ``--dir`` left the old record beside the new sessions.
+     - medium
+     - A delay at or below 0 of a full-swing subject, or below minus half a ramp of a ratioed one, and a supply energy at or below 0 stop measure with the arc named. measure and qcrit records carry the composition's cells and SHA-256, which report compares with the composition it reads. faults-doc, bridging-doc and qcrit-doc refuse two runs of one cell and corner. ``--jobs`` takes 1 or more. Every study command builds its ``--dir`` as DIR.partial and puts it in place only on success.
+     - tests/cli/test_measure.py, test_report.py, test_study_docs.py, test_bridge.py and test_run_folder.py, and the unit test of the run folder in tests/unit/test_spice.cpp.

@@ -98,6 +98,17 @@ def test_record_gives_every_change_of_class_as_a_bracket_at_the_resolution(q_to_
     assert f"threshold [{first['low_ohms']:.4g}, {first['high_ohms']:.4g}] Ohm" in line, line
 
 
+# A second simulation at review, with its own deck, found the detection edge of Q to VSS at
+# typ_1p20V_25C near 3.57 kOhm and the escape range ending near 5.2 kOhm.
+def test_the_escape_range_agrees_with_a_second_simulation(q_to_vss):
+    edges = q_to_vss.entry["edges"]
+    assert [(edge["below"], edge["above"]) for edge in edges] == [("detected", "escape"),
+                                                                  ("escape", "undetected but code-disjoint")]
+    for edge, second in zip(edges, (3570.0, 5200.0)):
+        middle = (edge["low_ohms"] * edge["high_ohms"]) ** 0.5
+        assert middle == pytest.approx(second, rel=0.05), edge
+
+
 @pytest.mark.parametrize("where", ["at", "above"])
 def test_single_run_matches_the_record(hrcells, tmp_path, q_to_vss, where):
     point = getattr(q_to_vss, where)

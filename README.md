@@ -204,6 +204,8 @@ doc/bridging.md gives the thresholds. At typ_1p20V_25C most bridges of hr_chk1of
 
 One ngspice session finds the levels of every state, one more measures the flop's band, and every search of the cell and corner then runs in a single session, with the bisection written in ngspice's control language. hrcells replays each search from the rows that the session prints, each with ngspice's own verdict against the edge because the printed extreme has only six digits, and stops if a charge differs from the one it would have chosen or a row cannot be read. `--node` and `--state` limit a run to one strike, and `--charge FC` with them runs one plain transient and prints whether it upsets the output and the charge that the source delivered.
 
+No strike runs until the levels session shows the circuit computing its function. In every state the output must lie within 10% of VDD of the rail the function gives for a static cell or a composition, and inside the cell's stated swing and past the flop's VIL or VIH for a ratioed output. A cell that fails (hr_maj3_x1 with its output pull-up held off reads 0.843 V where the function gives 1) stops qcrit with the state named. `--steps` must reach the stated resolution of 0.9%, which takes 10 steps from 0.1 fC to 1000 fC, so fewer are refused. measure applies the same kind of guard: a delay at or below 0 of a full-swing cell or composition, or a supply energy at or below 0, stops it with the arc named. The ratioed cells may cross 50% before their input does, so their delays are held only above minus half the input ramp. The records of a composition carry its kit cells and the SHA-256 of its composition.json, and `hrcells report` refuses a record whose composition differs from the one it reads.
+
 `hrcells spacing --cell CELL --out FILE` measures the least edge-to-edge distance between the diffusions of every pair of nets of the drawn cell. The recipes draw each diffusion strip as one Activ piece per region, which carries its net, and one piece without a net under each gate, so the spacing needs no read-back of the GDS. tests/readback/test_spacing_gds.py compares the distances with klayout.db on the GDS.
 
 `make study` runs both on the four cells at both corners, into build/study/qcrit/CELL_CORNER/ and build/study/spacing/, and writes doc/qcrit.md from the records (`hrcells qcrit-doc`), which also lists for each pair of nets the states in which both are sensitive. The least charges, from `make study` in .ci/run on a fresh clone of commit 03b4178, where the rebuilt check held doc/qcrit.md equal to the committed one:
@@ -219,7 +221,20 @@ The ratioed cells have a single struck node, their output, so no pair of nodes c
 
 ## Comparison with the kit
 
-Each cell is set beside the composition of sg13g2_stdcell cells that computes its Liberty function. `hrcells compose --cell CELL --dir DIR` writes the function as a Verilog module and maps it with Yosys and ABC onto the kit's typ_1p20V_25C Liberty with three ABC scripts (Yosys's default, "dch; map -a" and resyn2 followed by "dch; map -a"), and keeps the one of least area from the kit's LEF. CLK of a ratioed cell is an ordinary input of its function. A mapping that uses any cell other than a combinational sg13g2_ cell of the kit, one of ours among them, is refused. The composition is checked against the function in every input word before it is written to DIR/composition.json, with the mapped netlist and its list of kit cells. `make study` extracts those kit cells with `signoff extract` into build/study/compose/kit/, and the benches assemble each composition from the extracted netlists under the same ports as our cell.
+Each cell is set beside the composition of sg13g2_stdcell cells that computes its Liberty function. `hrcells compose --cell CELL --dir DIR` writes the function as a Verilog module and maps it with Yosys and ABC onto the kit's typ_1p20V_25C Liberty, and keeps the mapping of least area from the kit's LEF. Ten ABC scripts are tried, each after Yosys's `synth -flatten` and again after `synth -flatten -noabc`, since the two hand ABC different networks:
+
+| script | ABC commands |
+|---|---|
+| yosys default | Yosys's own |
+| dch map | strash; dch; map -a; topo |
+| resyn2 dch map | strash; resyn2; dch; map -a |
+| sop fx dch map | strash; collapse; sop; fx; strash; dch -f; map -a |
+| dc2 dch map | strash; dc2; dch -f; map -a |
+| dch nf | strash; &get -n; &dch -f; &nf -R 1000; &put |
+| dch amap | strash; dch -f; amap |
+| deepsyn 1, 2 and 3 dch map | strash; &get -n; &deepsyn -I 1 -J 100 -S 1 (2, 3); &put; dch -f; map -a |
+
+&deepsyn is bounded by counts (one iteration, stopped after 100 steps without a gain) and a fixed seed, never by seconds, so two runs give the same mapping. For a ratioed cell every script also runs on a counting description of its threshold function (the inputs at 1 are summed and compared with m), checked against the Liberty function in every word first. The scripts take about 10 s for a ratioed cell. composition.json lists the area, cells and time of every script. CLK of a ratioed cell is an ordinary input of its function. A mapping that uses any cell other than a combinational sg13g2_ cell of the kit, one of ours among them, is refused. The composition is checked against the function in every input word before it is written to DIR/composition.json, with the mapped netlist and its list of kit cells. `make study` extracts those kit cells with `signoff extract` into build/study/compose/kit/, and the benches assemble each composition from the extracted netlists under the same ports as our cell.
 
 | cell | composition (`make study` at commit 0706b47) | area |
 |---|---|---|
