@@ -196,7 +196,7 @@ The planted fault chk1of4_pmm_wide gives pmm of hr_chk1of4_x1 three fingers in p
 
 The inputs and CLK reach the cell through kit sg13g2_inv_1 cells, each fed by an ideal source. An ideal source would hold an input against any bridge to it, so X1 to VSS at 1 Ohm reads as fault-free with `--ideal-drivers` and is detected with the inverters (design review R14). The sites are the three terminal pairs of every role and every pair of inputs, reduced to the distinct net pairs they stand for: 22 for a checker with four inputs, plus VDD to VSS (pmm gate-source), which is left out as a supply short. Every bridge of one step runs in the same few ngspice sessions, one bridge switched in at a time with `alter`, so a sweep of one checker at one corner takes 284 to 305 transients in 13 sessions with `--jobs 2`: one for the band and the bridge-free reads, then one per job in each of the six rounds (the grid and five rounds of bisection). More jobs make more, shorter sessions. `--pair NET,NET` sweeps one pair, and `--ohms R` with it simulates one resistance.
 
-doc/bridging.md gives the thresholds. At typ_1p20V_25C most bridges of hr_chk1of4_x1 are detected up to 3 to 7 kOhm, below the 16 to 18 kOhm of Table II, and just above each threshold there is a range of resistances that escapes, where a read sits inside the flop's band. CLK to Q is not detected at any resistance up to 1 kOhm and escapes there, the case of design review R15, because Q follows CLK and reads the code pair (0,1) on every word. The test set of hr_chk2of4_x1 (1100 and 0011) never drives X1 against X2 or X3 against X4, so those bridges are not detected at 1 Ohm and escape on non-code words. A bridge from an input to CLK is not detected either, but the cell stays code-disjoint.
+doc/bridging.md gives the thresholds. At typ_1p20V_25C most bridges of hr_chk1of4_x1 are detected up to 3 to 7 kOhm, below the 16 to 18 kOhm of Table II, and just above each threshold there is a range of resistances that escapes, where a read sits inside the flop's band. CLK to Q escapes from 1 Ohm to 1.33 to 1.43 kOhm at typ_1p20V_25C (2.37 to 2.55 kOhm at slow_1p08V_125C), the case of design review R15, because Q follows CLK and reads the code pair (0,1) on every word. At typ_1p20V_25C it is then detected again between 2.74 to 2.94 kOhm and 4.53 to 4.87 kOhm, the one sweep that is not monotonic. The test set of hr_chk2of4_x1 (1100 and 0011) never drives X1 against X2 or X3 against X4, so those bridges are not detected at 1 Ohm and escape on non-code words. A bridge from an input to CLK is not detected either, but the cell stays code-disjoint.
 
 ## Critical charge and spacing
 
@@ -236,11 +236,11 @@ Each cell is set beside the composition of sg13g2_stdcell cells that computes it
 
 &deepsyn is bounded by counts (one iteration, stopped after 100 steps without a gain) and a fixed seed, never by seconds, so two runs give the same mapping. For a ratioed cell every script also runs on a counting description of its threshold function (the inputs at 1 are summed and compared with m), checked against the Liberty function in every word first. The scripts take about 10 s for a ratioed cell. composition.json lists the area, cells and time of every script. CLK of a ratioed cell is an ordinary input of its function. A mapping that uses any cell other than a combinational sg13g2_ cell of the kit, one of ours among them, is refused. The composition is checked against the function in every input word before it is written to DIR/composition.json, with the mapped netlist and its list of kit cells. `make study` extracts those kit cells with `signoff extract` into build/study/compose/kit/, and the benches assemble each composition from the extracted netlists under the same ports as our cell.
 
-| cell | composition (`make study` at commit 0706b47) | area |
+| cell | composition (`make study` at commit 15dfa79) | area |
 |---|---|---|
 | hr_maj3_x1 | 2 sg13g2_nand2_1, sg13g2_o21ai_1 | 23.59 um2 |
 | hr_thr2of3_x1 | sg13g2_nor2_1, 2 sg13g2_nand2_1, 2 sg13g2_o21ai_1 | 39.92 um2 |
-| hr_chk1of4_x1 | sg13g2_or2_2, sg13g2_nor2_1, sg13g2_nand2b_1, sg13g2_nor2b_1, sg13g2_a21o_1, sg13g2_a221oi_1 | 63.50 um2 |
+| hr_chk1of4_x1 | sg13g2_inv_1, sg13g2_nor3_1, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1, sg13g2_a221oi_1 | 54.43 um2 |
 | hr_chk2of4_x1 | sg13g2_a22oi_1, 2 sg13g2_nor2_1, sg13g2_o21ai_1, sg13g2_nor3_1, sg13g2_a21oi_1 | 52.62 um2 |
 
 `hrcells measure --cell CELL --corner CORNER --period NS --dir DIR` runs the same bench on our extracted cell or, with `--composition DIR/composition.json`, on its composition. The inputs are ideal ramps of 0.1 ns between the kit's slew thresholds (20% and 80%), and the output drives four sg13g2_inv_1 inputs and, for a ratioed cell's function, the D input of sg13g2_dfrbp_1, all on a supply of their own. The bench gives:
@@ -255,7 +255,7 @@ Each cell is set beside the composition of sg13g2_stdcell cells that computes it
 
 The critical charge of a composition comes from `hrcells qcrit --composition`, with the pulse, search and load of our cells. A node is struck only in the input words in which flipping the net of its kit cell changes the output, found by evaluating the mapped netlist with the kit's Liberty functions, and of those in the first word of each state of that kit cell's pins (design review R16). The composition swings rail to rail, so it is searched to 50% of VDD alone. The states of one node are taken in word order, and each state after the first is run once at the least charge found so far at that node. A state that this leaves alone is recorded as above the node's least, and one that it upsets is searched between the floor and that charge, so the least of each node and of the composition are exact to the resolution of a full search or finer (design review W14).
 
-`hrcells report` reads these records and those of the fault, bridging and critical-charge studies and writes doc/comparison.md, which `make views` copies. In `make study` in .ci/run at commit 1b1d3f1, whose rebuilt check held doc/comparison.md equal to the committed one, each ratioed cell was 3.1 to 4.4 times smaller than its composition and 2.6 to 4.7 times faster to 50%, with a 4% to 42% larger least critical charge. It drew 5e4 to 1e6 times the composition's static current, so at the block's period of 1.6 ns it spent 41 to 116 times its energy per operation. hr_maj3_x1 beats its composition on every figure by smaller factors. `scripts/comparison_plot.py` draws build/doc/comparison.png (delay and static power against area) with matplotlib; the picture is not committed.
+`hrcells report` reads these records and those of the fault, bridging and critical-charge studies and writes doc/comparison.md, which `make views` copies. In `make study` at commit 15dfa79, after the compositions were searched with the ten scripts, each ratioed cell was 3.1 to 3.7 times smaller than its composition and 2.6 to 4.1 times faster to 50%, with a 4% to 53% larger least critical charge. It drew 7e4 to 1e6 times the composition's static current, so at the block's period of 1.6 ns it spent 55 to 116 times its energy per operation. The smaller composition of hr_chk1of4_x1 (54.43 um2 against 63.50 um2 before) moved its ratios most: area 0.27 against 0.23, delay 0.28 against 0.24 at typ_1p20V_25C. hr_maj3_x1 beats its composition on every figure by smaller factors. `scripts/comparison_plot.py` draws build/doc/comparison.png (delay and static power against area) with matplotlib; the picture is not committed.
 
 ## Using the cells in an ORFS design
 

@@ -65,42 +65,42 @@ hr_chk1of4_x1 is the single-output checker of the 1-out-of-4 code, and CLK is an
 
 | figure | hr_chk1of4_x1 | kit composition | ours / kit |
 |---|---|---|---|
-| delay, worst 50% to 50% | 102.5 ps | 422.4 ps | 0.24 |
-| delay to the flop's band | 117.6 ps | 446.0 ps |  |
-| energy per transition | -8.1 fJ | 7.9 fJ |  |
-| energy per operation at 1.6 ns | 508.2 fJ | 7.9 fJ | 64.4 |
-| static current, mean | 269 uA | 547 pA | 4.9e5 |
-| static current, worst | 469 uA | 780 pA | 6.0e5 |
-| area | 14.52 um2 | 63.50 um2 | 0.23 |
-| transistors | 7 | 42 | 0.17 |
+| delay, worst 50% to 50% | 102.5 ps | 365.2 ps | 0.28 |
+| delay to the flop's band | 117.6 ps | 390.2 ps |  |
+| energy per transition | -8.1 fJ | 5.8 fJ |  |
+| energy per operation at 1.6 ns | 508.2 fJ | 5.8 fJ | 87.3 |
+| static current, mean | 269 uA | 366 pA | 7.3e5 |
+| static current, worst | 469 uA | 590 pA | 8.0e5 |
+| area | 14.52 um2 | 54.43 um2 | 0.27 |
+| transistors | 7 | 34 | 0.21 |
 | kit cells | none | 6 instances of 6 cells | |
-| least critical charge, 50% | 82.79 fC, Q in w1_clk0 | 58.29 fC, u0.net2 in 00001 | 1.42 |
+| least critical charge, 50% | 82.79 fC, Q in w1_clk0 | 54.25 fC, n1 in 00001 | 1.53 |
 
 Runs at typ_1p20V_25C:
 
 - hr_chk1of4_x1: `hrcells measure --cell hr_chk1of4_x1 --corner typ_1p20V_25C` (21 transients and 32 operating points in 4 sessions) and `hrcells qcrit --cell hr_chk1of4_x1 --corner typ_1p20V_25C --netlist build/extracted/hr_chk1of4_x1.spice`. The worst arc is X4 rise to Q fall in X1=0 X2=0 X3=0 CLK=1, and to the band X4 rise to Q fall in X1=0 X2=0 X3=0 CLK=1. The most static current is drawn in X1=1 X2=1 X3=1 X4=1 CLK=0.
-- Kit composition of hr_chk1of4_x1: `hrcells compose --cell hr_chk1of4_x1 --from build/lib/hr_cells_ratioed_typ_1p20V_25C.lib --dir build/study/compose/hr_chk1of4_x1` chose the script "resyn2 dch map", 6 instances of sg13g2_a21o_1, sg13g2_a221oi_1, sg13g2_nand2b_1, sg13g2_nor2_1, sg13g2_nor2b_1 and sg13g2_or2_2. It is measured by `hrcells measure --cell hr_chk1of4_x1 --corner typ_1p20V_25C --composition build/study/compose/hr_chk1of4_x1/composition.json` (21 transients and 32 operating points in 4 sessions) and `hrcells qcrit --cell hr_chk1of4_x1 --corner typ_1p20V_25C --composition build/study/compose/hr_chk1of4_x1/composition.json`. The worst arc is X2 fall to Q rise in X1=0 X3=0 X4=0 CLK=1. The most static current is drawn in X1=0 X2=0 X3=0 X4=0 CLK=0.
+- Kit composition of hr_chk1of4_x1: `hrcells compose --cell hr_chk1of4_x1 --from build/lib/hr_cells_ratioed_typ_1p20V_25C.lib --dir build/study/compose/hr_chk1of4_x1` chose the script "yosys default, synth -noabc", 6 instances of sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_o21ai_1. It is measured by `hrcells measure --cell hr_chk1of4_x1 --corner typ_1p20V_25C --composition build/study/compose/hr_chk1of4_x1/composition.json` (21 transients and 32 operating points in 4 sessions) and `hrcells qcrit --cell hr_chk1of4_x1 --corner typ_1p20V_25C --composition build/study/compose/hr_chk1of4_x1/composition.json`. The worst arc is X2 fall to Q rise in X1=0 X3=0 X4=0 CLK=1. The most static current is drawn in X1=0 X2=0 X3=0 X4=0 CLK=0.
 - Both drive four sg13g2_inv_1 inputs and one sg13g2_dfrbp_1 D input (13 fF) from inputs of 100.0 ps transition.
 
 ### slow_1p08V_125C
 
 | figure | hr_chk1of4_x1 | kit composition | ours / kit |
 |---|---|---|---|
-| delay, worst 50% to 50% | 137.0 ps | 647.7 ps | 0.21 |
-| delay to the flop's band | 160.7 ps | 679.5 ps |  |
-| energy per transition | -4.5 fJ | 6.4 fJ |  |
-| energy per operation at 1.6 ns | 261.8 fJ | 6.4 fJ | 41.0 |
-| static current, mean | 154 uA | 3.11 nA | 5.0e4 |
-| static current, worst | 272 uA | 4.03 nA | 6.7e4 |
-| area | 14.52 um2 | 63.50 um2 | 0.23 |
-| transistors | 7 | 42 | 0.17 |
+| delay, worst 50% to 50% | 137.0 ps | 562.5 ps | 0.24 |
+| delay to the flop's band | 160.7 ps | 595.8 ps |  |
+| energy per transition | -4.5 fJ | 4.7 fJ |  |
+| energy per operation at 1.6 ns | 261.8 fJ | 4.7 fJ | 55.4 |
+| static current, mean | 154 uA | 2.11 nA | 7.3e4 |
+| static current, worst | 272 uA | 3.24 nA | 8.4e4 |
+| area | 14.52 um2 | 54.43 um2 | 0.27 |
+| transistors | 7 | 34 | 0.21 |
 | kit cells | none | 6 instances of 6 cells | |
-| least critical charge, 50% | 53.28 fC, Q in w2_clk0 | 38.2 fC, u0.net2 in 00001 | 1.39 |
+| least critical charge, 50% | 53.28 fC, Q in w2_clk0 | 36.19 fC, n1 in 00001 | 1.47 |
 
 Runs at slow_1p08V_125C:
 
 - hr_chk1of4_x1: `hrcells measure --cell hr_chk1of4_x1 --corner slow_1p08V_125C` (21 transients and 32 operating points in 4 sessions) and `hrcells qcrit --cell hr_chk1of4_x1 --corner slow_1p08V_125C --netlist build/extracted/hr_chk1of4_x1.spice`. The worst arc is X4 rise to Q fall in X1=0 X2=0 X3=0 CLK=1, and to the band X4 rise to Q fall in X1=0 X2=0 X3=0 CLK=1. The most static current is drawn in X1=1 X2=1 X3=1 X4=1 CLK=0.
-- Kit composition of hr_chk1of4_x1: `hrcells compose --cell hr_chk1of4_x1 --from build/lib/hr_cells_ratioed_typ_1p20V_25C.lib --dir build/study/compose/hr_chk1of4_x1` chose the script "resyn2 dch map", 6 instances of sg13g2_a21o_1, sg13g2_a221oi_1, sg13g2_nand2b_1, sg13g2_nor2_1, sg13g2_nor2b_1 and sg13g2_or2_2. It is measured by `hrcells measure --cell hr_chk1of4_x1 --corner slow_1p08V_125C --composition build/study/compose/hr_chk1of4_x1/composition.json` (21 transients and 32 operating points in 4 sessions) and `hrcells qcrit --cell hr_chk1of4_x1 --corner slow_1p08V_125C --composition build/study/compose/hr_chk1of4_x1/composition.json`. The worst arc is X2 fall to Q rise in X1=0 X3=0 X4=0 CLK=1. The most static current is drawn in X1=0 X2=0 X3=0 X4=1 CLK=1.
+- Kit composition of hr_chk1of4_x1: `hrcells compose --cell hr_chk1of4_x1 --from build/lib/hr_cells_ratioed_typ_1p20V_25C.lib --dir build/study/compose/hr_chk1of4_x1` chose the script "yosys default, synth -noabc", 6 instances of sg13g2_a21oi_1, sg13g2_a221oi_1, sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor3_1 and sg13g2_o21ai_1. It is measured by `hrcells measure --cell hr_chk1of4_x1 --corner slow_1p08V_125C --composition build/study/compose/hr_chk1of4_x1/composition.json` (21 transients and 32 operating points in 4 sessions) and `hrcells qcrit --cell hr_chk1of4_x1 --corner slow_1p08V_125C --composition build/study/compose/hr_chk1of4_x1/composition.json`. The worst arc is X3 fall to Q rise in X1=0 X2=0 X4=0 CLK=1. The most static current is drawn in X1=0 X2=0 X3=1 X4=0 CLK=1.
 - Both drive four sg13g2_inv_1 inputs and one sg13g2_dfrbp_1 D input (12.3 fF) from inputs of 100.0 ps transition.
 
 ## 2-out-of-4 checker
@@ -169,14 +169,14 @@ Runs:
 
 ## Resistive bridging of the checkers
 
-Each distinct net pair of a checker is bridged and swept from 1 Ohm to 1 MOhm with the inputs driven through sg13g2_inv_1 (doc/bridging.md). A pair's threshold is the largest resistance at which its bridge is still detected, so the least threshold names the pair whose bridges are lost first as the resistance rises.
+Each distinct net pair of a checker is bridged and swept from 1 Ohm to 1 MOhm with the inputs driven through sg13g2_inv_1 (doc/bridging.md). A pair's threshold is the bracket where its bridge stops being detected, from the last resistance detected to the first one that is not, so the least threshold names the pair whose bridges are lost first as the resistance rises.
 
 | checker | corner | net pairs swept | least threshold | not detected at 1 Ohm | detected up to 1 MOhm | with an escape range | not monotonic | left out |
 |---|---|---|---|---|---|---|---|---|
-| hr_chk1of4_x1 | typ_1p20V_25C | 22 | 3162 Ohm, Q to VDD | 5 | 0 | 17 | 0 | 1 |
-| hr_chk1of4_x1 | slow_1p08V_125C | 22 | 4870 Ohm, Q to VSS | 5 | 0 | 17 | 0 | 1 |
-| hr_chk2of4_x1 | typ_1p20V_25C | 22 | 2738 Ohm, Q to VDD | 7 | 0 | 17 | 0 | 1 |
-| hr_chk2of4_x1 | slow_1p08V_125C | 22 | 4217 Ohm, Q to VSS | 7 | 0 | 17 | 0 | 1 |
+| hr_chk1of4_x1 | typ_1p20V_25C | 22 | 3162 Ohm to 3398 Ohm, Q to VDD | 5 | 0 | 17 | 1 | 1 |
+| hr_chk1of4_x1 | slow_1p08V_125C | 22 | 4870 Ohm to 5233 Ohm, Q to VSS | 5 | 0 | 17 | 0 | 1 |
+| hr_chk2of4_x1 | typ_1p20V_25C | 22 | 2738 Ohm to 2943 Ohm, Q to VDD | 7 | 0 | 17 | 0 | 1 |
+| hr_chk2of4_x1 | slow_1p08V_125C | 22 | 4217 Ohm to 4532 Ohm, Q to VSS | 7 | 0 | 17 | 0 | 1 |
 
 Runs:
 
@@ -195,8 +195,8 @@ Every node of our cell is struck in every state. A composition's node is struck 
 | hr_maj3_x1 | slow_1p08V_125C | 42.94 fC, n2 in 010 | 42.17 fC, u1.net1 in 100 | ours | 48 | 34 (of 56) | 338 and 164 |
 | hr_thr2of3_x1 | typ_1p20V_25C | 68.54 fC, Y in w2_clk0 | 65.77 fC, u3.net1 in 0111 | ours | 8 | 62 (of 192) | 168 and 332 |
 | hr_thr2of3_x1 | slow_1p08V_125C | 49.58 fC, Y in w3_clk0 | 43.21 fC, u3.net1 in 0111 | ours | 8 | 62 (of 192) | 168 and 342 |
-| hr_chk1of4_x1 | typ_1p20V_25C | 82.79 fC, Q in w1_clk0 | 58.29 fC, u0.net2 in 00001 | ours | 10 | 143 (of 640) | 210 and 543 |
-| hr_chk1of4_x1 | slow_1p08V_125C | 53.28 fC, Q in w2_clk0 | 38.2 fC, u0.net2 in 00001 | ours | 10 | 143 (of 640) | 210 and 543 |
+| hr_chk1of4_x1 | typ_1p20V_25C | 82.79 fC, Q in w1_clk0 | 54.25 fC, n1 in 00001 | ours | 10 | 149 (of 544) | 210 and 489 |
+| hr_chk1of4_x1 | slow_1p08V_125C | 53.28 fC, Q in w2_clk0 | 36.19 fC, n1 in 00001 | ours | 10 | 149 (of 544) | 210 and 489 |
 | hr_chk2of4_x1 | typ_1p20V_25C | 69.16 fC, Q in w2_clk0 | 54.74 fC, n4 in 01110 | ours | 10 | 137 (of 544) | 210 and 607 |
 | hr_chk2of4_x1 | slow_1p08V_125C | 49.58 fC, Q in w3_clk0 | 36.03 fC, n4 in 01110 | ours | 10 | 137 (of 544) | 210 and 617 |
 
@@ -228,7 +228,7 @@ Table III of "TSC checkers for m-out-of-n codes under a realistic fault model" (
 
 Each figure here is taken from the table of its function and corner above, which names the run that made it. Our cells are compared on area, worst 50% to 50% delay, mean static current and least critical charge.
 
-We compare our ratioed cells hr_thr2of3_x1, hr_chk1of4_x1 and hr_chk2of4_x1 with their kit compositions at both corners, 6 pairs in all. Ours is the smaller in 6 (the composition in 0), is the faster in 6 (the composition in 0), draws less static current in 0 (the composition in 6) and has the larger least critical charge in 6 (the composition in 0). Our mean static current is between 5.0e4 and 1.0e6 times the composition's.
+We compare our ratioed cells hr_thr2of3_x1, hr_chk1of4_x1 and hr_chk2of4_x1 with their kit compositions at both corners, 6 pairs in all. Ours is the smaller in 6 (the composition in 0), is the faster in 6 (the composition in 0), draws less static current in 0 (the composition in 6) and has the larger least critical charge in 6 (the composition in 0). Our mean static current is between 7.3e4 and 1.0e6 times the composition's.
 
 ### As a voter
 
@@ -244,6 +244,6 @@ We also set hr_thr2of3_x1 beside our static hr_maj3_x1, which votes without a cl
 
 A checker must flag every fault of its list before it can be trusted, so the fault study comes first and the figures of the comparison second.
 
-hr_chk1of4_x1 agrees with the paper's fault classes for 95.8% of the records at typ_1p20V_25C and 95.8% at slow_1p08V_125C, with 0 escapes in all, and pmm stuck-on is undetected but code-disjoint at both corners. hr_chk1of4_x1 is smaller than its kit composition at both corners (14.52 um2 against 63.50 um2, 77% less). hr_chk1of4_x1 is faster than its kit composition at both corners (102.5 ps against 422.4 ps, 76% less at typ_1p20V_25C and 137.0 ps against 647.7 ps, 79% less at slow_1p08V_125C). Its kit composition draws less static current than hr_chk1of4_x1 at both corners (547 pA against 269 uA mean, a factor of 4.9e5 at typ_1p20V_25C and 3.11 nA against 154 uA mean, a factor of 5.0e4 at slow_1p08V_125C). hr_chk1of4_x1 has a larger least critical charge than its kit composition at both corners (82.79 fC against 58.29 fC at typ_1p20V_25C and 53.28 fC against 38.2 fC at slow_1p08V_125C). Counted to the flop's band for both, hr_chk1of4_x1 is faster than its kit composition at both corners (117.6 ps against 446.0 ps at typ_1p20V_25C and 160.7 ps against 679.5 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_chk1of4_x1 at both corners (7.9 fJ against 508.2 fJ at typ_1p20V_25C and 6.4 fJ against 261.8 fJ at slow_1p08V_125C). So hr_chk1of4_x1 is the better checker where area, delay and least critical charge count for more than static current.
+hr_chk1of4_x1 agrees with the paper's fault classes for 95.8% of the records at typ_1p20V_25C and 95.8% at slow_1p08V_125C, with 0 escapes in all, and pmm stuck-on is undetected but code-disjoint at both corners. hr_chk1of4_x1 is smaller than its kit composition at both corners (14.52 um2 against 54.43 um2, 73% less). hr_chk1of4_x1 is faster than its kit composition at both corners (102.5 ps against 365.2 ps, 72% less at typ_1p20V_25C and 137.0 ps against 562.5 ps, 76% less at slow_1p08V_125C). Its kit composition draws less static current than hr_chk1of4_x1 at both corners (366 pA against 269 uA mean, a factor of 7.3e5 at typ_1p20V_25C and 2.11 nA against 154 uA mean, a factor of 7.3e4 at slow_1p08V_125C). hr_chk1of4_x1 has a larger least critical charge than its kit composition at both corners (82.79 fC against 54.25 fC at typ_1p20V_25C and 53.28 fC against 36.19 fC at slow_1p08V_125C). Counted to the flop's band for both, hr_chk1of4_x1 is faster than its kit composition at both corners (117.6 ps against 390.2 ps at typ_1p20V_25C and 160.7 ps against 595.8 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_chk1of4_x1 at both corners (5.8 fJ against 508.2 fJ at typ_1p20V_25C and 4.7 fJ against 261.8 fJ at slow_1p08V_125C). So hr_chk1of4_x1 is the better checker where area, delay and least critical charge count for more than static current.
 
 hr_chk2of4_x1 agrees with the paper's fault classes for 100.0% of the records at typ_1p20V_25C and 100.0% at slow_1p08V_125C, with 0 escapes in all, and pmm stuck-on is undetected but code-disjoint at both corners. hr_chk2of4_x1 is smaller than its kit composition at both corners (14.52 um2 against 52.62 um2, 72% less). hr_chk2of4_x1 is faster than its kit composition at both corners (90.1 ps against 277.5 ps, 68% less at typ_1p20V_25C and 101.2 ps against 419.3 ps, 76% less at slow_1p08V_125C). Its kit composition draws less static current than hr_chk2of4_x1 at both corners (447 pA against 461 uA mean, a factor of 1.0e6 at typ_1p20V_25C and 2.46 nA against 260 uA mean, a factor of 1.1e5 at slow_1p08V_125C). hr_chk2of4_x1 has a larger least critical charge than its kit composition at both corners (69.16 fC against 54.74 fC at typ_1p20V_25C and 49.58 fC against 36.03 fC at slow_1p08V_125C). Counted to the flop's band for both, hr_chk2of4_x1 is faster than its kit composition at both corners (119.4 ps against 292.3 ps at typ_1p20V_25C and 137.3 ps against 439.7 ps at slow_1p08V_125C). Its kit composition spends less energy per operation at the block's period than hr_chk2of4_x1 at both corners (7.6 fJ against 878.2 fJ at typ_1p20V_25C and 6.1 fJ against 444.9 fJ at slow_1p08V_125C). So hr_chk2of4_x1 is the better checker where area, delay and least critical charge count for more than static current.
