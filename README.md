@@ -243,6 +243,21 @@ Each cell is set beside the composition of sg13g2_stdcell cells that computes it
 | hr_chk1of4_x1 | sg13g2_inv_1, sg13g2_nor3_1, sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_a21oi_1, sg13g2_a221oi_1 | 54.43 um2 |
 | hr_chk2of4_x1 | sg13g2_a22oi_1, 2 sg13g2_nor2_1, sg13g2_o21ai_1, sg13g2_nor3_1, sg13g2_a21oi_1 | 52.62 um2 |
 
+The area of each script in the same run, in um2, the least over the two synth front ends and, for a ratioed cell, both descriptions:
+
+| script | hr_maj3_x1 | hr_thr2of3_x1 | hr_chk1of4_x1 | hr_chk2of4_x1 |
+|---|---|---|---|---|
+| yosys default | 23.59 | 39.92 | 54.43 | 59.88 |
+| dch map | 23.59 | 43.55 | 61.69 | 56.25 |
+| resyn2 dch map | 23.59 | 39.92 | 61.69 | 52.62 |
+| sop fx dch map | 23.59 | 50.80 | 59.88 | 70.76 |
+| dc2 dch map | 23.59 | 54.43 | 54.43 | 56.25 |
+| dch nf | 23.59 | 43.55 | 54.43 | 59.88 |
+| dch amap | 23.59 | 39.92 | 58.06 | 58.06 |
+| deepsyn 1 dch map | 23.59 | 45.36 | 63.50 | 52.62 |
+| deepsyn 2 dch map | 23.59 | 61.69 | 61.69 | 56.25 |
+| deepsyn 3 dch map | 23.59 | 39.92 | 61.69 | 52.62 |
+
 `hrcells measure --cell CELL --corner CORNER --period NS --dir DIR` runs the same bench on our extracted cell or, with `--composition DIR/composition.json`, on its composition. The inputs are ideal ramps of 0.1 ns between the kit's slew thresholds (20% and 80%), and the output drives four sg13g2_inv_1 inputs and, for a ratioed cell's function, the D input of sg13g2_dfrbp_1, all on a supply of their own. The bench gives:
 
 | figure | how |
