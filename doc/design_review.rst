@@ -241,5 +241,5 @@ These cases were found while building the cells, by simulation or by reading our
    * - U6
      - Issue 26: measure took a session of delays and energies of 0.0 as ``delay_ps = 0.00`` and a negative energy for hr_maj3_x1; report kept the old area of a composition.json rewritten after measure and qcrit ran; the document writers wrote a run given twice; ``--jobs 0`` meant every core; and a failed run at another corner into a used ``--dir`` left the old record beside the new sessions.
      - medium
-     - A delay at or below 0 of a full-swing subject, or below minus half a ramp of a ratioed one, and a supply energy at or below 0 stop measure with the arc named. measure and qcrit records carry the composition's cells and SHA-256, which report compares with the composition it reads. faults-doc, bridging-doc and qcrit-doc refuse two runs of one cell and corner. ``--jobs`` takes 1 or more. Every study command builds its ``--dir`` as DIR.partial and puts it in place only on success.
-     - tests/cli/test_measure.py, test_report.py, test_study_docs.py, test_bridge.py and test_run_folder.py, and the unit test of the run folder in tests/unit/test_spice.cpp.
+     - measure holds the output of every word to the levels qcrit requires. A delay at or below 0 of a full-swing subject, or below minus half a ramp of a ratioed one, and a supply energy at or below 0 stop measure with the arc named. measure and qcrit records carry the composition's cells and SHA-256, which report compares with the composition it reads. faults-doc, bridging-doc and qcrit-doc refuse two runs of one cell and corner. ``--jobs`` takes 1 or more. Every study command builds its ``--dir`` as DIR.partial and puts it in place only on success.
+     - tests/cli/test_measure.py (zero figures, and hr_maj3_x1 with its output pull-up held off), test_report.py, test_study_docs.py, test_bridge.py and test_run_folder.py, and the unit test of the run folder in tests/unit/test_spice.cpp.

@@ -17,6 +17,7 @@
 #include "netlist/cdl.hpp"
 #include "sizing/sizing.hpp"
 #include "spice/ngspice.hpp"
+#include "study/qcrit.hpp"
 #include "study/subject.hpp"
 #include "views/liberty.hpp"
 
@@ -438,6 +439,7 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   }
 
   // static current, and the function read in every word
+  const OutputSwing swing = full_swing ? hr::full_swing(b.corner.vdd) : stated_swing(s.description.threshold);
   nlohmann::ordered_json states = nlohmann::ordered_json::array();
   double sum_a = 0, worst_a = 0;
   unsigned worst_word = 0;
@@ -447,6 +449,12 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
     if (high != expected(w))
       throw Error("measure " + s.name + " " + b.corner.name + ": the output is " + fixed(output, 3) + " V in " +
                   state_text(w, n) + ", where the function gives " + (expected(w) ? "1" : "0"));
+    if (const auto why = level_fault(output, expected(w), swing); !why.empty())
+      throw Error("measure " + s.name + " " + b.corner.name + ": the output is " + why + ", in " + state_text(w, n));
+    if (!full_swing && (expected(w) ? output <= band.vih : output >= band.vil))
+      throw Error("measure " + s.name + " " + b.corner.name + ": the output is " + fixed(output, 3) + " V in " +
+                  state_text(w, n) + ", inside the flop's band from " + fixed(band.vil, 3) + " V to " +
+                  fixed(band.vih, 3) + " V");
     sum_a += current;
     if (w == 0 || current > worst_a) {
       worst_a = current;
