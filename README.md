@@ -419,33 +419,33 @@ The gds and lef figures are whole processes that load the kit's layer map and ru
 
 ## CI stage times
 
-.ci/run on a fresh clone of commit 05a5529, held to two cores with `taskset -c 6,7`, took 2484 s in all (1880 s at commit 1b1d3f1, before the kit inverter's edge and the kitref stage):
+.ci/run on a fresh clone of commit c24debd, held to two cores with `taskset -c 6,7`, took 2464 s in all (2484 s at commit 05a5529, and 1880 s at commit 1b1d3f1, before the kit inverter's edge and the kitref stage):
 
-| stage | time | at 1b1d3f1 |
+| stage | time | at 05a5529 |
 |---|---|---|
-| packages | 1 s | 0 s |
-| build (`make tool`) | 109 s | 83 s |
-| liberty (`make edge lib verilog`: the edge; hr_maj3_x1 in 13 sessions and 257 transients at each corner, and the three ratioed cells in 82 sessions and 908 transients at typ_1p20V_25C and 86 sessions and 1104 transients at slow_1p08V_125C) | 373 s | 393 s |
-| kitref (`make kitref`: four kit cells at both corners with the kit inverter's edge and with a ramp, 16 sessions and 454 transients a run, and two signoff runs) | 195 s | none |
-| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 93 s | 83 s |
-| study (`make study`, below) | 914 s | 759 s |
-| test (unit and pytest tests) | 320 s | 221 s |
-| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 479 s | 341 s |
+| packages | 1 s | 1 s |
+| build (`make tool`) | 97 s | 109 s |
+| liberty (`make edge lib verilog`: the edge; hr_maj3_x1 in 13 sessions and 257 transients at each corner, and the three ratioed cells in 82 sessions and 908 transients at typ_1p20V_25C and 86 sessions and 1104 transients at slow_1p08V_125C) | 314 s | 373 s |
+| kitref (`make kitref`: four kit cells at both corners with the kit inverter's edge and with a ramp, 16 sessions and 454 transients a run, and two signoff runs) | 166 s | 195 s |
+| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 79 s | 93 s |
+| study (`make study`, below) | 1008 s | 914 s |
+| test (unit and pytest tests) | 367 s | 320 s |
+| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 432 s | 479 s |
 
-The study stage runs the same code as at 1b1d3f1; its critical-charge runs of our cells took 87 s against 75 s there, so the whole run was about 15% slower on the machine that day, beside the new kitref stage. The liberty stage is inside its budget of 8 minutes on two cores; at commit fcee410, with the edge and none of the stepping changes of "The input edge", it took 532 s.
+The study stage grew by 94 s: the four bridging sweeps, which now bisect every edge of an outcome, took 408 s against about 300 s, and the measure and composition critical-charge runs 427 s against 452 s. The liberty stage is inside its budget of 8 minutes on two cores; at commit fcee410, with the edge and none of the stepping changes of "The input edge", it took 532 s.
 
-The study stage runs `hrcells faults` on both checkers at both corners (29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1) and `hrcells bridge` on both at both corners (13 sessions a run with 288 or 297 transients for hr_chk1of4_x1 and 284 or 305 for hr_chk2of4_x1). `hrcells qcrit` then runs on the four cells at both corners, two runs at a time, in 75 s for all eight. It then runs `hrcells compose` on the four cells and `signoff extract` on their kit cells. The 16 measure runs and the 8 critical-charge runs of the compositions follow, two at a time, in 372 s at commit 1b1d3f1 (452 s at 05a5529):
+The study stage runs `hrcells faults` on both checkers at both corners (29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1) and `hrcells bridge` on both at both corners (13 sessions a run with 288 or 297 transients for hr_chk1of4_x1 and 284 or 305 for hr_chk2of4_x1). `hrcells qcrit` then runs on the four cells at both corners, two runs at a time, in 91 s for all eight. It then runs `hrcells compose` on the four cells (20 or 40 scripts, 5 s to 12 s a cell) and `signoff extract` on their kit cells. The 16 measure runs and the 8 critical-charge runs of the compositions follow, two at a time, in 427 s at commit c24debd:
 
 | runs | strikes, transients | time a run |
 |---|---|---|
-| measure, our cells | 7 to 31 arcs | 1.4 s to 11.6 s |
-| measure, compositions | 7 to 31 arcs | 1.3 s to 18.6 s |
-| qcrit, composition of hr_maj3_x1 | 34 strikes, 164 or 184 transients | 8 s |
-| qcrit, composition of hr_thr2of3_x1 | 62 strikes, 332 or 342 transients | 55 s |
-| qcrit, composition of hr_chk1of4_x1 | 143 strikes, 543 transients | 116 s to 124 s |
-| qcrit, composition of hr_chk2of4_x1 | 137 strikes, 607 or 617 transients | 110 s to 112 s |
+| measure, our cells | 7 to 31 arcs | 1.9 s to 14.6 s |
+| measure, compositions | 7 to 31 arcs | 2.1 s to 24.7 s |
+| qcrit, composition of hr_maj3_x1 | 34 strikes, 164 or 184 transients | 9 s to 10 s |
+| qcrit, composition of hr_thr2of3_x1 | 62 strikes, 332 or 342 transients | 67 s to 68 s |
+| qcrit, composition of hr_chk1of4_x1 | 149 strikes, 489 transients | 108 s to 111 s |
+| qcrit, composition of hr_chk2of4_x1 | 137 strikes, 607 or 617 transients | 146 s |
 
-The study stage is over its budget of 10 minutes, and signoff/pending holds the row ci:study-budget until it is back inside it. A transient of a checker's composition takes about 0.25 s, twice one of our own checkers, because the six kit cells hold 42 transistors against our 7 or 9, beside the 34 of the sampling flop. The stage took 437 s at commit 0af1641, before the compositions. The same stages vary by about 10% from run to run on this machine.
+The study stage is over its budget of 10 minutes, and signoff/pending holds the row ci:study-budget until it is back inside it. A transient of a checker's composition takes about 0.25 s, twice one of our own checkers, because the six kit cells hold 34 or 42 transistors against our 7 or 9, beside the 34 of the sampling flop. The stage took 437 s at commit 0af1641, before the compositions. The same stages vary by about 10% from run to run on this machine.
 
 ## Pending
 
