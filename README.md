@@ -445,7 +445,7 @@ The study stage runs `hrcells faults` on both checkers at both corners (29 sessi
 | qcrit, composition of hr_chk1of4_x1 | 149 strikes, 489 transients | 108 s to 111 s |
 | qcrit, composition of hr_chk2of4_x1 | 137 strikes, 607 or 617 transients | 146 s |
 
-The study stage is over its budget of 10 minutes, and signoff/pending holds the row ci:study-budget until it is back inside it. A transient of a checker's composition takes about 0.25 s, twice one of our own checkers, because the six kit cells hold 34 or 42 transistors against our 7 or 9, beside the 34 of the sampling flop. The stage took 437 s at commit 0af1641, before the compositions. The same stages vary by about 10% from run to run on this machine.
+The study stage is over its budget of 10 minutes, and signoff/pending holds the row ci:study-budget until it is back inside it. A transient of a checker's composition takes about 0.25 s, twice one of our own checkers, because the six kit cells hold 34 transistors against our 7 or 9, beside the 34 of the sampling flop. The stage took 437 s at commit 0af1641, before the compositions. The same stages vary by about 10% from run to run on this machine.
 
 ## Pending
 
