@@ -221,8 +221,8 @@ These cases were found while building the cells, by simulation or by reading our
    * - U2
      - Issue 26: given a kit netlist of sg13g2_nand2_1 without port B, ``qcrit --composition`` wrote the instance as ``Xu0 n0 B VDD VSS`` with B dropped and gave 49.69 fC (63.78 fC with the real netlist), and ``report`` printed ours/kit 1.34 where the ratio is 1.05.
      - high
-     - Every instance of a composition is checked against the ports of the kit subcircuit it calls: exactly the instance's pins and the supplies, with the missing or extra port named.
-     - tests/cli/test_compose.py and tests/unit/test_compose.cpp: nand2 without B and without VSS refused, a good composition's lines kept.
+     - Every instance of a composition is checked against the ports of the kit subcircuit it calls: exactly the instance's pins and the supplies, with the missing or extra port named. The benches' own sg13g2_inv_1 and sg13g2_dfrbp_1 lines, which connect by position, are checked against the first netlist that defines each cell.
+     - tests/cli/test_compose.py and tests/unit/test_compose.cpp: nand2 without B and without VSS refused, a good composition's lines kept. tests/unit/test_spice.cpp and tests/cli/test_qcrit.py: a load inverter with its ports swapped refused.
    * - U3
      - Issue 26: ``qcrit --steps 0`` reported every strike as critical at the 1000 fC ceiling, and ``bridge --steps 0 --pair X1,VSS`` reported a threshold of 1000 Ohm while an escape window near 7.5 kOhm stayed hidden.
      - high

@@ -184,6 +184,39 @@ void check_values(const std::string &netlist, const std::string &name, const Dev
   check_device_sizes(mos, ranges);
 }
 
+void check_bench_ports(const std::vector<std::string> &files, const std::string &name,
+                       const std::vector<std::string> &ports) {
+  auto join = [](const std::vector<std::string> &list) {
+    std::string s;
+    for (const auto &p : list) s += (s.empty() ? "" : " ") + p;
+    return s;
+  };
+  std::vector<std::string> read;
+  for (const auto &file : files) {
+    if (file.empty()) continue;
+    read.push_back(file);
+    if (!defines_subckt(file, name)) continue;
+    const auto found = subckt_ports(file, name);
+    bool same = found.size() == ports.size();
+    for (std::size_t i = 0; same && i < ports.size(); ++i) same = lowercase(found[i]) == lowercase(ports[i]);
+    if (!same)
+      throw Error("subcircuit " + name + " in " + file + " has ports (" + join(found) + "), where the bench connects (" +
+                  join(ports) + ") by position");
+    return;
+  }
+  throw Error("the bench instantiates " + name + ", which none of its netlists defines (" + join(read) + ")");
+}
+
+const std::vector<std::string> &inverter_ports() {
+  static const std::vector<std::string> ports = {"Y", "A", "VDD", "VSS"};
+  return ports;
+}
+
+const std::vector<std::string> &flop_ports() {
+  static const std::vector<std::string> ports = {"Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"};
+  return ports;
+}
+
 bool defines_subckt(const std::string &path, const std::string &name) {
   static const std::regex card(R"(^\s*\.subckt\s+(\S+))", std::regex::icase);
   std::ifstream in(path);

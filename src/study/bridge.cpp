@@ -12,6 +12,7 @@
 
 #include "geom/gds.hpp"
 #include "geom/geom.hpp"
+#include "netlist/spice.hpp"
 #include "spice/ngspice.hpp"
 
 namespace fs = std::filesystem;
@@ -119,6 +120,8 @@ int run_bridge(const BridgeOptions &o, std::ostream &out, std::ostream &err) {
   if (single && o.pair.empty()) throw Error("--ohms needs the --pair it applies to");
   CheckerBench bench = prepare_checker(o.checker, "bridge");
   bench.inverter_drivers = !o.ideal_drivers;
+  if (bench.inverter_drivers)
+    check_bench_ports({bench.header, bench.netlist, bench.stdcell}, "sg13g2_inv_1", inverter_ports());
   const Threshold &th = bench.description.threshold;
   const auto tests = test_set(th.n, th.m);
   SpiceKit kit{o.checker.kit_root};

@@ -191,6 +191,7 @@ CheckerBench prepare_checker(const FaultOptions &o, const std::string &subcomman
   bench.words = applied_words(th.n, th.m);
   if (!defines_subckt(bench.header, "sg13g2_dfrbp_1") && !defines_subckt(bench.netlist, "sg13g2_dfrbp_1"))
     bench.stdcell = kit.stdcell_spice();
+  check_bench_ports({bench.header, bench.netlist, bench.stdcell}, "sg13g2_dfrbp_1", flop_ports());
   return bench;
 }
 

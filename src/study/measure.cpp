@@ -15,6 +15,7 @@
 #include "geom/gds.hpp"
 #include "geom/geom.hpp"
 #include "netlist/cdl.hpp"
+#include "netlist/spice.hpp"
 #include "sizing/sizing.hpp"
 #include "spice/ngspice.hpp"
 #include "study/qcrit.hpp"
@@ -366,6 +367,8 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   kit.require_files();
   b.header = kit.write_header(b.corner, dir);
   b.stdcell = kit.stdcell_spice();
+  for (const auto &[cell, ports] : {std::pair{"sg13g2_inv_1", inverter_ports()}, std::pair{"sg13g2_dfrbp_1", flop_ports()}})
+    check_bench_ports({b.header, b.stdcell}, cell, ports);
   const auto ranges = read_device_ranges(o.devices);
   CompositionTag tag;
   if (!o.composition.empty()) tag = composition_tag(o.composition);

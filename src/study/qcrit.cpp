@@ -339,6 +339,8 @@ int run_qcrit(const QcritOptions &o, std::ostream &out, std::ostream &err) {
   b.command = "hrcells qcrit --cell " + o.cell + " --corner " + o.corner +
               (subject.composition ? " --composition " + o.composition : " --netlist " + o.netlist);
   b.stdcell = kit.stdcell_spice();
+  for (const auto &[cell, ports] : {std::pair{"sg13g2_inv_1", inverter_ports()}, std::pair{"sg13g2_dfrbp_1", flop_ports()}})
+    check_bench_ports({b.header, b.netlist, b.stdcell}, cell, ports);
   b.inputs = subject.inputs;
   b.output = subject.output;
 

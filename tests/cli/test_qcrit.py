@@ -210,3 +210,13 @@ def test_a_levels_session_of_0_v_in_every_state_is_refused(hrcells, tmp_path, da
     damaged_ngspice("levels", "zero", "levels.txt")
     result = qcrit(hrcells, cell, tmp_path / "run")
     assert_stopped(result, rf"^hrcells: error: qcrit {cell} typ_1p20V_25C: {cause}", tmp_path / "run")
+
+
+def test_a_load_inverter_with_other_ports_is_refused(hrcells, tmp_path):
+    source = REPO / "build" / "extracted" / "hr_maj3_x1.spice"
+    netlist = tmp_path / "hr_maj3_x1.spice"
+    netlist.write_text(source.read_text() + ".subckt sg13g2_inv_1 A Y VDD VSS\n"
+                       "MN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends sg13g2_inv_1\n")
+    result = qcrit(hrcells, "hr_maj3_x1", tmp_path / "run", "--netlist", netlist)
+    assert_stopped(result, rf"^hrcells: error: subcircuit sg13g2_inv_1 in {re.escape(str(netlist))} has ports "
+                           r"\(A Y VDD VSS\), where the bench connects \(Y A VDD VSS\) by position$", tmp_path / "run")

@@ -176,3 +176,26 @@ TEST_CASE("a run folder that names no folder of its own is refused") {
   CHECK_THROWS_WITH(RunFolder("/", true), ContainsSubstring("names no folder of its own"));
   fs::remove_all(top);
 }
+
+TEST_CASE("a kit cell connected by position must have the bench's port order") {
+  const auto right = write_netlist("bench_inv_right.spice", ".subckt sg13g2_inv_1 Y A VDD VSS\nMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends sg13g2_inv_1\n");
+  const auto swapped = write_netlist("bench_inv_swapped.spice", ".subckt sg13g2_inv_1 A Y VDD VSS\nMN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends sg13g2_inv_1\n");
+  const auto other = write_netlist("bench_inv_none.spice", ".subckt sg13g2_buf_1 A X VDD VSS\n.ends sg13g2_buf_1\n");
+
+  CHECK_NOTHROW(check_bench_ports({"", other, right}, "sg13g2_inv_1", inverter_ports()));
+  CHECK_THROWS_WITH(check_bench_ports({other, swapped}, "sg13g2_inv_1", inverter_ports()),
+                    "subcircuit sg13g2_inv_1 in " + swapped + " has ports (A Y VDD VSS), where the bench connects "
+                    "(Y A VDD VSS) by position");
+  // the first file that defines the cell is the one ngspice is given first
+  CHECK_THROWS_WITH(check_bench_ports({swapped, right}, "sg13g2_inv_1", inverter_ports()), ContainsSubstring(swapped));
+  CHECK_NOTHROW(check_bench_ports({right, swapped}, "sg13g2_inv_1", inverter_ports()));
+  CHECK_THROWS_WITH(check_bench_ports({other}, "sg13g2_inv_1", inverter_ports()),
+                    "the bench instantiates sg13g2_inv_1, which none of its netlists defines (" + other + ")");
+  CHECK_THROWS_WITH(check_bench_ports({other}, "sg13g2_dfrbp_1", flop_ports()), ContainsSubstring("none of its netlists"));
+}
+
+TEST_CASE("the kit's own sg13g2_inv_1 and sg13g2_dfrbp_1 have the benches' port orders") {
+  const std::string stdcell = test_paths().pdk_root + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+  CHECK_NOTHROW(check_bench_ports({stdcell}, "sg13g2_inv_1", inverter_ports()));
+  CHECK_NOTHROW(check_bench_ports({stdcell}, "sg13g2_dfrbp_1", flop_ports()));
+}

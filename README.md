@@ -204,7 +204,7 @@ doc/bridging.md gives the thresholds. At typ_1p20V_25C most bridges of hr_chk1of
 
 One ngspice session finds the levels of every state, one more measures the flop's band, and every search of the cell and corner then runs in a single session, with the bisection written in ngspice's control language. hrcells replays each search from the rows that the session prints, each with ngspice's own verdict against the edge because the printed extreme has only six digits, and stops if a charge differs from the one it would have chosen or a row cannot be read. `--node` and `--state` limit a run to one strike, and `--charge FC` with them runs one plain transient and prints whether it upsets the output and the charge that the source delivered.
 
-No strike runs until the levels session shows the circuit computing its function. In every state the output must lie within 10% of VDD of the rail the function gives for a static cell or a composition, and inside the cell's stated swing and past the flop's VIL or VIH for a ratioed output. A cell that fails (hr_maj3_x1 with its output pull-up held off reads 0.843 V where the function gives 1) stops qcrit with the state named. `--steps` must reach the stated resolution of 0.9%, which takes 10 steps from 0.1 fC to 1000 fC, so fewer are refused. measure holds the output of every word at its operating point to the same levels, and a delay at or below 0 of a full-swing cell or composition, or a supply energy at or below 0, stops it with the arc named. The ratioed cells may cross 50% before their input does, so their delays are held only above minus half the input ramp. The records of a composition carry its kit cells and the SHA-256 of its composition.json, and `hrcells report` refuses a record whose composition differs from the one it reads.
+No strike runs until the levels session shows the circuit computing its function. In every state the output must lie within 10% of VDD of the rail the function gives for a static cell or a composition, and inside the cell's stated swing and past the flop's VIL or VIH for a ratioed output. A cell that fails (hr_maj3_x1 with its output pull-up held off reads 0.843 V where the function gives 1) stops qcrit with the state named. `--steps` must reach the stated resolution of 0.9%, which takes 10 steps from 0.1 fC to 1000 fC, so fewer are refused. measure holds the output of every word at its operating point to the same levels, and a delay at or below 0 of a full-swing cell or composition, or a supply energy at or below 0, stops it with the arc named. The ratioed cells may cross 50% before their input does, so their delays are held only above minus half the input ramp. The benches connect the kit's sg13g2_inv_1 and sg13g2_dfrbp_1 by position, so each run first checks their port order in the first netlist that defines them. The records of a composition carry its kit cells and the SHA-256 of its composition.json, and `hrcells report` refuses a record whose composition differs from the one it reads.
 
 `hrcells spacing --cell CELL --out FILE` measures the least edge-to-edge distance between the diffusions of every pair of nets of the drawn cell. The recipes draw each diffusion strip as one Activ piece per region, which carries its net, and one piece without a net under each gate, so the spacing needs no read-back of the GDS. tests/readback/test_spacing_gds.py compares the distances with klayout.db on the GDS.
 
