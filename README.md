@@ -194,7 +194,7 @@ The planted fault chk1of4_pmm_wide gives pmm of hr_chk1of4_x1 three fingers in p
 
 `hrcells bridge --cell CELL --corner CORNER --netlist build/extracted/CELL.spice --dir DIR` places a resistor between two nets of a single-output checker and sweeps it from 1 Ohm to 1 MOhm, one point per decade. Each resistance runs the fault bench of `hrcells faults` and is classified the same way. Wherever the class changes between two neighbouring resistances, the interval is bisected at its geometric midpoint until its ends are at most 10^(1/32) apart (7.5%), five steps from a decade, and a midpoint of a third class splits the interval in two. Every edge is reported as a bracket, the last resistance of the class below and the first of the class above. The threshold is the bracket where detection first stops, and an escape range is given by the brackets where it starts and ends. A sweep that is not detected at 1 Ohm says so, and one whose detection changes more than once along R is reported as not monotonic with every edge listed. `--steps` takes 5 to 20, since fewer would leave the edges coarser than the stated resolution. `make study` runs it for both checkers at both corners into build/study/bridge/ and writes doc/bridging.md beside Table II of the paper (tests/fixtures/paper_bridging.toml, labelled by reading Table II and the text below it). The figures gate nothing.
 
-The inputs and CLK reach the cell through kit sg13g2_inv_1 cells, each fed by an ideal source. An ideal source would hold an input against any bridge to it, so X1 to VSS at 1 Ohm reads as fault-free with `--ideal-drivers` and is detected with the inverters (design review R14). The sites are the three terminal pairs of every role and every pair of inputs, reduced to the distinct net pairs they stand for: 22 for a checker with four inputs, plus VDD to VSS (pmm gate-source), which is left out as a supply short. Every bridge of one step runs in the same few ngspice sessions, one bridge switched in at a time with `alter`, so a sweep of one checker at one corner takes 284 to 305 transients in 13 sessions with `--jobs 2`: one for the band and the bridge-free reads, then one per job in each of the six rounds (the grid and five rounds of bisection). More jobs make more, shorter sessions. `--pair NET,NET` sweeps one pair, and `--ohms R` with it simulates one resistance.
+The inputs and CLK reach the cell through kit sg13g2_inv_1 cells, each fed by an ideal source. An ideal source would hold an input against any bridge to it, so X1 to VSS at 1 Ohm reads as fault-free with `--ideal-drivers` and is detected with the inverters (design review R14). The sites are the three terminal pairs of every role and every pair of inputs, reduced to the distinct net pairs they stand for: 22 for a checker with four inputs, plus VDD to VSS (pmm gate-source), which is left out as a supply short. Every bridge of one step runs in the same few ngspice sessions, one bridge switched in at a time with `alter`, so a sweep of one checker at one corner takes 284 to 305 transients in 13 sessions with `--jobs 2` (`make study` in .ci/run at commit c9f2bb9): one for the band and the bridge-free reads, then one per job in each of the six rounds (the grid and five rounds of bisection). More jobs make more, shorter sessions. `--pair NET,NET` sweeps one pair, and `--ohms R` with it simulates one resistance.
 
 doc/bridging.md gives the thresholds. At typ_1p20V_25C most bridges of hr_chk1of4_x1 are detected up to 3 to 7 kOhm, below the 16 to 18 kOhm of Table II, and just above each threshold there is a range of resistances that escapes, where a read sits inside the flop's band. CLK to Q escapes from 1 Ohm to 1.33 to 1.43 kOhm at typ_1p20V_25C (2.37 to 2.55 kOhm at slow_1p08V_125C), the case of design review R15, because Q follows CLK and reads the code pair (0,1) on every word. At typ_1p20V_25C it is then detected again between 2.74 to 2.94 kOhm and 4.53 to 4.87 kOhm, the one sweep that is not monotonic. The test set of hr_chk2of4_x1 (1100 and 0011) never drives X1 against X2 or X3 against X4, so those bridges are not detected at 1 Ohm and escape on non-code words. A bridge from an input to CLK is not detected either, but the cell stays code-disjoint.
 
