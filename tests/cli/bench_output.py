@@ -38,3 +38,20 @@ def assert_stopped(result, cause, record):
     assert result.stderr.startswith("hrcells: error: "), result.stderr
     assert re.search(cause, result.stderr), f"stderr does not name {cause}: {result.stderr!r}"
     assert not record.exists()
+
+
+def pull_up_off(folder):
+    """hr_maj3_x1 with the gate of its output pull-up (the PMOS from VDD to Y, gated by yb) tied to VDD,
+    so Y is left to leakage in the words where it should be 1."""
+    source = REPO / "build" / "extracted" / "hr_maj3_x1.spice"
+    assert source.is_file(), f"{source} is missing (run make extract)"
+    lines = source.read_text().splitlines()
+    pull_up = [k for k, line in enumerate(lines)
+               if re.match(r"^X\S+ VDD yb Y VDD sg13_lv_pmos ", line)]
+    assert len(pull_up) == 1, "no single output pull-up in the extracted hr_maj3_x1"
+    words = lines[pull_up[0]].split()
+    words[2] = "VDD"
+    lines[pull_up[0]] = " ".join(words)
+    damaged = folder / "hr_maj3_x1_pull_up_off.spice"
+    damaged.write_text("\n".join(lines) + "\n")
+    return damaged

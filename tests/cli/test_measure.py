@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import bench_output
 import liberty_tree as lt
 from bench_output import assert_stopped as stopped
 
@@ -275,14 +276,7 @@ def test_a_session_of_zero_figures_is_refused_naming_the_figure(hrcells, tmp_pat
 
 
 def test_a_cell_whose_output_pull_up_is_off_is_refused_before_any_arc(hrcells, tmp_path):
-    lines = (REPO / "build" / "extracted" / f"{CELL}.spice").read_text().splitlines()
-    pull_up = [k for k, line in enumerate(lines) if re.match(r"^X\S+ VDD yb Y VDD sg13_lv_pmos ", line)]
-    assert len(pull_up) == 1, "no single output pull-up in the extracted hr_maj3_x1"
-    words = lines[pull_up[0]].split()
-    words[2] = "VDD"
-    lines[pull_up[0]] = " ".join(words)
-    netlist = tmp_path / "hr_maj3_x1_pull_up_off.spice"
-    netlist.write_text("\n".join(lines) + "\n")
+    netlist = bench_output.pull_up_off(tmp_path)
     result = measure(hrcells, tmp_path / "run", "--netlist", netlist)
     stopped(result, r"^hrcells: error: measure hr_maj3_x1 typ_1p20V_25C: the output is 0\.\d+ V, where the function "
                     r"gives 1 and full swing puts it at or above 1\.080 V, in A=0 B=1 C=1$", tmp_path / "run" / "measure.json")

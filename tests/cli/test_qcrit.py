@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from bench_output import assert_stopped as stopped
+from bench_output import pull_up_off
 
 REPO = Path(__file__).resolve().parents[2]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -173,23 +174,6 @@ def test_the_least_steps_that_reach_the_resolution_are_accepted(hrcells, tmp_pat
 
 
 # a circuit that does not compute the function, or not at the output's swing
-
-def pull_up_off(folder):
-    """hr_maj3_x1 with the gate of its output pull-up (the PMOS from VDD to Y, gated by yb) tied to VDD,
-    so Y is left to leakage in the words where it should be 1."""
-    source = REPO / "build" / "extracted" / "hr_maj3_x1.spice"
-    assert source.is_file(), f"{source} is missing (run make extract)"
-    lines = source.read_text().splitlines()
-    pull_up = [k for k, line in enumerate(lines)
-               if re.match(r"^X\S+ VDD yb Y VDD sg13_lv_pmos ", line)]
-    assert len(pull_up) == 1, "no single output pull-up in the extracted hr_maj3_x1"
-    words = lines[pull_up[0]].split()
-    words[2] = "VDD"
-    lines[pull_up[0]] = " ".join(words)
-    damaged = folder / "hr_maj3_x1_pull_up_off.spice"
-    damaged.write_text("\n".join(lines) + "\n")
-    return damaged
-
 
 def test_a_cell_whose_output_pull_up_is_off_is_refused_before_any_strike(hrcells, tmp_path):
     netlist = pull_up_off(tmp_path)
