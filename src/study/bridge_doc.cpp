@@ -10,6 +10,7 @@
 
 #include "geom/geom.hpp"
 #include "geom/rules.hpp"
+#include "study/doc_runs.hpp"
 #include "study/sweep.hpp"
 
 namespace fs = std::filesystem;
@@ -163,25 +164,16 @@ std::map<std::string, double> paper_rmax(const std::string &fixture) {
 std::string bridging_doc(const std::vector<std::string> &runs, const std::string &fixture) {
   if (runs.empty()) throw Error("bridging-doc needs at least one --run");
 
-  // each run folder once, and each cell and corner once
-  std::map<std::string, std::string> folders;
-  for (const auto &run : runs) {
-    const std::string normal = fs::weakly_canonical(fs::absolute(run)).string();
-    auto [found, added] = folders.emplace(normal, run);
-    if (!added)
-      throw Error("bridging-doc: run folder " + run + " is given twice" +
-                  (found->second == run ? std::string() : " (also as " + found->second + ")"));
-  }
+  DocRuns taken("bridging-doc");
+  for (const auto &run : runs) taken.add_folder(run);
   std::vector<nlohmann::json> records;
-  std::map<std::string, std::string> subjects;
   Resolution coarsest;
   for (const auto &run : runs) {
     records.push_back(read_bridge_record(run));
     const std::string where = (fs::path(run) / "bridge.json").string();
     const std::string subject =
         text_field(records.back(), "cell", where) + " at " + text_field(records.back(), "corner", where);
-    auto [found, added] = subjects.emplace(subject, run);
-    if (!added) throw Error("bridging-doc: runs " + found->second + " and " + run + " are both " + subject);
+    taken.add_subject(subject, run);
     const Resolution resolution = resolution_field(records.back(), where);
     if (resolution.ratio > coarsest.ratio) coarsest = resolution;
   }

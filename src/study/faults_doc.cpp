@@ -9,6 +9,7 @@
 #include "geom/gds.hpp"
 #include "geom/geom.hpp"
 #include "geom/rules.hpp"
+#include "study/doc_runs.hpp"
 
 namespace fs = std::filesystem;
 
@@ -65,14 +66,11 @@ std::string faults_doc(const std::vector<std::string> &runs) {
        "A role drawn as several fingers takes each of the paper's transistor faults on every finger at once. "
        "Faults of a single finger are our own records, listed after the paper's and left out of the agreement.\n";
 
-  std::map<std::string, std::string> seen;  // cell and corner of each run, its folder
+  DocRuns taken("faults-doc");
+  for (const auto &run : runs) taken.add_folder(run);
   for (const auto &run : runs) {
     const auto s = read_faults_summary(run);
-    const std::string key = s.at("cell").get<std::string>() + " at " + s.at("corner").get<std::string>();
-    const auto [found, fresh] = seen.emplace(key, run);
-    if (!fresh)
-      throw Error("faults-doc: runs " + found->second + " and " + run + " are both " + key +
-                  ", so the document would hold that run twice");
+    taken.add_subject(s.at("cell").get<std::string>() + " at " + s.at("corner").get<std::string>(), run);
     const auto &figures = s.at("figures");
     const auto &agreed = s.at("agreement");
     d << "\n## " << s.at("cell").get<std::string>() << " at " << s.at("corner").get<std::string>() << "\n\n"

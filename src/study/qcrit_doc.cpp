@@ -8,6 +8,7 @@
 
 #include "geom/geom.hpp"
 #include "geom/rules.hpp"
+#include "study/doc_runs.hpp"
 #include "study/strike.hpp"
 
 namespace fs = std::filesystem;
@@ -124,17 +125,15 @@ std::set<std::string> both_sensitive(const std::map<std::string, std::set<std::s
 std::string qcrit_doc(const std::vector<std::string> &run_folders, const std::vector<std::string> &spacing_files) {
   if (run_folders.empty()) throw Error("qcrit-doc needs at least one --run");
   std::vector<Run> runs;
-  std::map<std::string, std::string> seen;  // cell, corner and subject of each run, its folder
+  DocRuns taken("qcrit-doc");
+  for (const auto &folder : run_folders) taken.add_folder(folder);
   for (const auto &folder : run_folders) {
     runs.push_back(read_run(folder));
     const auto &r = runs.back().record;
-    const std::string key = get<std::string>(r, "cell", runs.back().path) + " at " +
-                            get<std::string>(r, "corner", runs.back().path) +
-                            (r.value("subject", "cell") == "composition" ? ", composition" : "");
-    const auto [found, fresh] = seen.emplace(key, folder);
-    if (!fresh)
-      throw Error("qcrit-doc: runs " + found->second + " and " + folder + " are both " + key +
-                  ", so the document would hold that run twice");
+    taken.add_subject(get<std::string>(r, "cell", runs.back().path) + " at " +
+                          get<std::string>(r, "corner", runs.back().path) +
+                          (r.value("subject", "cell") == "composition" ? ", composition" : ""),
+                      folder);
   }
   std::map<std::string, Run> spacing;
   for (const auto &path : spacing_files) {

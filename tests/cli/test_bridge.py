@@ -202,7 +202,8 @@ def test_bridging_doc_states_the_resolution_and_brackets(hrcells, tmp_path):
 @pytest.mark.parametrize("second, cause", [
     ("same", r"run folder (\S+) is given twice$"),
     ("dotted", r"run folder \S+/typ/\.\./typ is given twice \(also as \S+/typ\)$"),
-    ("copy", r"runs \S+/typ and \S+/copy are both hr_chk1of4_x1 at typ_1p20V_25C$"),
+    ("copy", r"runs \S+/typ and \S+/copy are both hr_chk1of4_x1 at typ_1p20V_25C, so the document would hold that "
+             r"run twice$"),
 ])
 def test_bridging_doc_refuses_a_run_given_twice(hrcells, tmp_path, second, cause):
     typ = copy_run(tmp_path / "typ")

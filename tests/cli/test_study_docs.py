@@ -28,7 +28,9 @@ def test_faults_doc_refuses_a_run_given_twice(hrcells, study, tmp_path, second):
         (other / "faults.json").write_bytes((run / "faults.json").read_bytes())
     result = hrcells("faults-doc", "--run", run, "--run", other, "--out", tmp_path / "faults.md")
     assert result.returncode == 1, result.stdout
-    assert "are both hr_chk1of4_x1 at typ_1p20V_25C, so the document would hold that run twice" in result.stderr
+    cause = {"same": f"run folder {run} is given twice", "slash": f"run folder {other} is given twice (also as {run})",
+             "copy": "are both hr_chk1of4_x1 at typ_1p20V_25C, so the document would hold that run twice"}[second]
+    assert cause in result.stderr, result.stderr
     assert not (tmp_path / "faults.md").exists()
 
 
@@ -38,7 +40,7 @@ def test_qcrit_doc_refuses_a_run_given_twice(hrcells, study, tmp_path, subject):
     result = hrcells("qcrit-doc", "--run", run, "--run", run, "--spacing", tmp_path / "spacing.json",
                      "--out", tmp_path / "qcrit.md")
     assert result.returncode == 1, result.stdout
-    assert "so the document would hold that run twice" in result.stderr, result.stderr
+    assert f"qcrit-doc: run folder {run} is given twice" in result.stderr, result.stderr
     assert not (tmp_path / "qcrit.md").exists()
 
 

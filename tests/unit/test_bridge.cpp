@@ -210,7 +210,7 @@ TEST_CASE("bridging-doc refuses a run given twice") {
   CHECK(refusal({typ, typ + "/../twice_typ/"}) ==
         "bridging-doc: run folder " + typ + "/../twice_typ/ is given twice (also as " + typ + ")");
   CHECK(refusal({typ, copy}) ==
-        "bridging-doc: runs " + typ + " and " + copy + " are both hr_chk1of4_x1 at typ_1p20V_25C");
+        "bridging-doc: runs " + typ + " and " + copy + " are both hr_chk1of4_x1 at typ_1p20V_25C, so the document would hold that run twice");
 }
 
 TEST_CASE("bridging-doc refuses a missing or garbled record") {
