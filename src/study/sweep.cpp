@@ -69,26 +69,25 @@ Bisection::Bisection(const std::vector<SweepPoint> &grid, int steps) {
   round_limit_ = static_cast<int>(std::ceil(std::log2(widest / closed_decades_) - 1e-9));
 }
 
-std::vector<double> Bisection::next() const {
+std::vector<double> Bisection::open_midpoints() const {
   std::vector<double> midpoints;
   for (std::size_t i = 1; i < points_.size(); ++i) {
     const SweepPoint &low = points_[i - 1], &high = points_[i];
     if (low.fault_class != high.fault_class && std::log10(high.ohms / low.ohms) > closed_decades_ * (1 + 1e-9))
       midpoints.push_back(std::sqrt(low.ohms * high.ohms));
   }
+  return midpoints;
+}
+
+std::vector<double> Bisection::next() const {
+  const auto midpoints = open_midpoints();
   if (!midpoints.empty() && rounds_ >= round_limit_)
     throw Error("bridge sweep: " + std::to_string(midpoints.size()) + " brackets are still open after " +
                 std::to_string(rounds_) + " rounds, the limit");
   return midpoints;
 }
 
-bool Bisection::done() const {
-  for (std::size_t i = 1; i < points_.size(); ++i)
-    if (points_[i - 1].fault_class != points_[i].fault_class &&
-        std::log10(points_[i].ohms / points_[i - 1].ohms) > closed_decades_ * (1 + 1e-9))
-      return false;
-  return true;
-}
+bool Bisection::done() const { return open_midpoints().empty(); }
 
 void Bisection::update(const std::vector<SweepPoint> &results) {
   const auto asked = next();
@@ -144,8 +143,6 @@ SweepSummary summarize(std::vector<SweepPoint> points) {
     if (last + 1 < sorted.size())
       range.to = Edge{FaultClass::escape, sorted[last + 1].fault_class, sorted[last].ohms, sorted[last + 1].ohms};
     summary.escapes.push_back(range);
-    if (summary.escape_low == 0) summary.escape_low = range.low_ohms;
-    summary.escape_high = range.high_ohms;
     i = last;
   }
   return summary;

@@ -51,6 +51,7 @@ class Bisection {
   std::vector<SweepPoint> points_;  // lowest resistance first
   double closed_decades_ = 0;       // log10 of the bracket ratio that closes a bracket
   int rounds_ = 0, round_limit_ = 0;
+  std::vector<double> open_midpoints() const;  // of every bracket not yet closed
 };
 
 // A change of class between neighbouring points. low_ohms is the last point of the class below,
@@ -75,7 +76,6 @@ struct SweepSummary {
   bool monotonic = true;          // at most one change between detected and not detected
   std::vector<Edge> edges;        // every change of class, lowest first
   std::vector<EscapeRange> escapes;  // lowest first
-  double escape_low = 0, escape_high = 0;  // the least and largest resistance that escaped; 0 when none did
   std::vector<SweepPoint> points;  // every point, lowest resistance first
 };
 

@@ -95,7 +95,8 @@ TEST_CASE("an escape range between a detected and a code-disjoint region has bot
   CHECK(s.outcome == "threshold");
   CHECK(s.threshold_ohms == s.edges[0].low_ohms);
   CHECK(s.above == FaultClass::escape);
-  CHECK(s.escape_high == s.edges[1].low_ohms);
+  REQUIRE(s.escapes.size() == 1);
+  CHECK(s.escapes[0].high_ohms == s.edges[1].low_ohms);
   CHECK(s.monotonic);
 }
 
@@ -125,8 +126,6 @@ TEST_CASE("a bridge detected below 3.3 kOhm has its threshold within one bisecti
   CHECK(s.monotonic);
   CHECK(s.above == FaultClass::code_disjoint);
   CHECK(s.escapes.empty());
-  CHECK(s.escape_low == 0);
-  CHECK(s.escape_high == 0);
   REQUIRE(s.points.size() == 12);
   for (std::size_t i = 1; i < s.points.size(); ++i) CHECK(s.points[i - 1].ohms < s.points[i].ohms);
 }
@@ -203,8 +202,8 @@ TEST_CASE("the summary picks the least and largest escape in either order of the
     auto s = summarize(points);
     CHECK(s.threshold_ohms == 1);
     CHECK(s.above == FaultClass::escape);
-    CHECK(s.escape_low == 10);
-    CHECK(s.escape_high == 1e3);
+    CHECK(s.escapes.front().low_ohms == 10);
+    CHECK(s.escapes.back().high_ohms == 1e3);
     CHECK_FALSE(s.monotonic);
     REQUIRE(s.edges.size() == 4);
     CHECK(s.edges[1].below == FaultClass::escape);
@@ -222,9 +221,9 @@ TEST_CASE("the summary picks the least and largest escape in either order of the
   for (const auto &points : {std::vector<SweepPoint>{point(30, FaultClass::escape), point(700, FaultClass::escape)},
                              std::vector<SweepPoint>{point(700, FaultClass::escape), point(30, FaultClass::escape)}}) {
     auto s = summarize(points);
-    CHECK(s.escape_low == 30);
-    CHECK(s.escape_high == 700);
     REQUIRE(s.escapes.size() == 1);
+    CHECK(s.escapes[0].low_ohms == 30);
+    CHECK(s.escapes[0].high_ohms == 700);
     CHECK_FALSE(s.escapes[0].from);
     CHECK_FALSE(s.escapes[0].to);
     CHECK(s.outcome == "not detected at 1 Ohm");
