@@ -1,14 +1,33 @@
-# Instances of the ratioed cells named in HR_RATIOED_CELLS, for the flow hooks of any design
+# Instances of the ratioed cells, for the flow hooks of any design. block/hr_cells.mk exports
+# HR_RATIOED_MASTERS, every ratioed cell of the library, and HR_RATIOED_CELLS, those that the design
+# lists; an instance of a ratioed cell that the design did not list stops the flow.
 proc hr_ratioed_instances {} {
-  if {![info exists ::env(HR_RATIOED_CELLS)] || [llength $::env(HR_RATIOED_CELLS)] == 0} {
-    error "HR_RATIOED_CELLS is not set: list the ratioed hr_cells masters of the design"
+  foreach name {HR_RATIOED_MASTERS HR_RATIOED_CELLS} {
+    if {![info exists ::env($name)]} {
+      error "$name is not set: include block/hr_cells.mk in the design's config.mk"
+    }
+  }
+  if {[llength $::env(HR_RATIOED_MASTERS)] == 0} {
+    error "HR_RATIOED_MASTERS is empty: the ratioed Liberty of hr_cells holds no cell"
+  }
+  foreach master $::env(HR_RATIOED_CELLS) {
+    if {[lsearch -exact $::env(HR_RATIOED_MASTERS) $master] < 0} {
+      error "HR_RATIOED_CELLS names $master, which is not a ratioed cell of hr_cells"
+    }
   }
   set instances {}
-  foreach master $::env(HR_RATIOED_CELLS) {
+  foreach master $::env(HR_RATIOED_MASTERS) {
+    set found [get_cells -quiet -hierarchical -filter "ref_name == $master" *]
+    if {[lsearch -exact $::env(HR_RATIOED_CELLS) $master] < 0} {
+      if {[llength $found] > 0} {
+        error "the design holds [llength $found] instances of $master, which HR_RATIOED_CELLS does not list"
+      }
+      continue
+    }
     if {[get_lib_cells -quiet */$master] eq ""} {
       error "HR_RATIOED_CELLS names $master, which no loaded Liberty holds"
     }
-    foreach cell [get_cells -quiet -hierarchical -filter "ref_name == $master" *] {
+    foreach cell $found {
       lappend instances $cell
     }
   }

@@ -243,3 +243,28 @@ These cases were found while building the cells, by simulation or by reading our
      - medium
      - measure holds the output of every word to the levels qcrit requires. A delay at or below 0 of a full-swing subject, or below minus half a ramp of a ratioed one, and a supply energy at or below 0 stop measure with the arc named. measure and qcrit records carry the composition's cells and SHA-256, which report compares with the composition it reads. faults-doc, bridging-doc and qcrit-doc refuse two runs of one cell and corner. ``--jobs`` takes 1 or more. Every study command builds its ``--dir`` as DIR.partial and puts it in place only on success.
      - tests/cli/test_measure.py (zero figures, and hr_maj3_x1 with its output pull-up held off), test_report.py, test_study_docs.py, test_bridge.py and test_run_folder.py, and the unit test of the run folder in tests/unit/test_spice.cpp.
+   * - E1
+     - Issue 27: the README's recipe made hr_maj3_x1 dont_use, so a design written in RTL never got it, and HR_RATIOED_CELLS both listed the ratioed cells for the hooks and kept them from mapping, so a design with none of them and an empty list stopped at floorplan while its ratioed cells became mappable. A missing GDS failed the flow only at the final merge, after every step had run.
+     - high
+     - block/hr_cells.mk, included by the recipe and by block/config.mk, takes every cell by its LEF and the typical and slow Liberty, leaves the full-swing cells to synthesis and makes every cell of the ratioed Liberty dont_use. It stops make before synthesis when HR_ROOT is unset, a view or a layout is missing, or the list names a cell that is not ratioed, and the hooks stop the flow at floorplan when the design holds a ratioed cell that the list leaves out. ``make example`` runs ORFS's gcd with the recipe cut from the README; at the commit of issue 27 it mapped 13 hr_maj3_x1.
+     - tests/cli/test_example.py (the cell mapped and its layout in the final GDS, no router or DRC violation, block/hr_cells.mk on every input that must stop it), tests/cli/test_ratioed_hooks.py, and the block stage of .ci/run.
+   * - E2
+     - The kit's sg13g2_decap_4, placed by ORFS after detailed routing, drew its Metal1 plate to the edge it shares with sg13g2_and2_1, 0.035 um from the Metal1 of a Via1 that the router had put beside the then empty site: M1.b in gcd as installed, with none of our cells.
+     - medium
+     - The recipe keeps FILL_CELLS to sg13g2_fill_1 and sg13g2_fill_2, whose Metal1 is on the rails only, and the README gives the pair and the rule. signoff's abutment check lays our cells against both decap cells (library.abuts) and finds no violation.
+     - The abutment check of ``signoff run signoff/hrcells.toml`` and signoff's drc of the example in ``make example``.
+   * - E3
+     - Mapped into gcd, hr_maj3_x1 lengthened the worst setup path by 0.111 ns at typ_1p20V_25C. Two hr_maj3_x1 (0.1600 and 0.1942 ns) took the place of an xnor2 and an o21ai (0.1487 and 0.1179 ns) of the kit's mapping.
+     - low
+     - None in the cell. hr_maj3_x1 is faster than its kit composition at the path's transition and load in both Liberty and ngspice, but it is two stages where the kit's mapping carried the logic through single inverting gates. The README explains the arc, and a design that needs the speed makes the cell dont_use for that path.
+     - The README's table from block/example_sta.tcl, and the section "On a mapped path" of doc/comparison.md.
+   * - E4
+     - signoff's block lvs compares each cell that is not the kit's on its own, where the bodies of our tapless hr_maj3_x1 are the substrate and an untied n-well, so it reports the cell as different from its schematic in gcd.
+     - low
+     - None in the design: the cell is tapless by plan and passes LVS in hr_block under signoff's routed check, which compares each transistor's body. The item stands open with a 'tool:' reason.
+     - signoff/pending row example:lvs, and the equality of the cell's layers in gcd's final GDS with build/gds/hr_maj3_x1.gds in tests/cli/test_example.py.
+   * - E5
+     - The example and hr_block fail the kit's global density rules (AFil.g, GFil.g, M1.j to M5.j, and TM1.c and TM2.c in hr_block), and ORFS's own final report gives a setup slack of 0.408 ns for the example where a fresh OpenSTA session with the same SPEF gives 0.3325 ns.
+     - low
+     - None. The density rules are met at chip level, where the kit's filler fills inside the seal ring; the README says what a design adds. The difference in slack is not explained, and the README's figures are from the fresh session, which reads the files as block/sta.tcl does.
+     - None: both are listed in the README, and neither is gated.

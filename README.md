@@ -124,17 +124,17 @@ block/hr_block.v shows that the cells place and route in a real block. It holds 
 | thr_rise, chk1_rise, chk2_rise | 2 each | ratioed outputs sampled on the rising edge (the CLK-low value) |
 | thr_fall, chk1_fall, chk2_fall | 2 each | ratioed outputs sampled on the falling edge (the CLK-high value) |
 
-`make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with block/config.mk into build/block/orfs/, copies 6_final.odb, .gds, .spef, .v and .sdc to build/block/, and times the block at both corners. `[routed]` in signoff/hrcells.toml names the final database and GDS, and signoff's routed check runs the kit's DRC and LVS on them. The block reads build/ rather than views/, so that it always routes the cells as now drawn. The settings it needs are the ones that any design needs, and are given below under "Using the cells in an ORFS design".
+`make block` runs OpenROAD-flow-scripts on the ihp-sg13g2 platform with block/config.mk into build/block/orfs/, copies 6_final.odb, .gds, .spef, .v and .sdc to build/block/, and times the block at both corners. `[routed]` in signoff/hrcells.toml names the final database and GDS, and signoff's routed check runs the kit's DRC and LVS on them. block/config.mk takes the cells by the recipe that any design uses, given below under "Using the cells in an ORFS design", with HR_VIEWS set to build/ rather than views/, so that the block always routes the cells as now drawn.
 
-We use the platform as installed. Its tapcell.tcl only cuts the rows and places no tap cell, so the wells are tied by the kit cells and by the sg13g2_fill_1 and sg13g2_fill_2 cells that fill every gap (FILL_CELLS holds fill cells only, because the kit's decap cells break rule M1.b). Its make_tracks.tcl has the Metal1 and Metal2 pitches of the tech LEF exchanged: it lays Metal1 tracks 0.48 um apart and Metal2 tracks 0.42 um apart, where sg13g2_tech.lef gives 0.42 um for Metal1 (horizontal) and 0.48 um for Metal2 (vertical). The router reaches our Metal1 pins from the tracks as installed, and the routed block passes the kit's DRC and LVS in signoff's routed check.
+We use the platform as installed. Its tapcell.tcl only cuts the rows and places no tap cell, so the wells are tied by the kit cells and by the sg13g2_fill_1 and sg13g2_fill_2 cells that fill every gap (FILL_CELLS holds fill cells only, because a kit decap cell placed after routing can break rule M1.b; see "The decap cells"). Its make_tracks.tcl has the Metal1 and Metal2 pitches of the tech LEF exchanged: it lays Metal1 tracks 0.48 um apart and Metal2 tracks 0.42 um apart, where sg13g2_tech.lef gives 0.42 um for Metal1 (horizontal) and 0.48 um for Metal2 (vertical). The router reaches our Metal1 pins from the tracks as installed, and the routed block passes the kit's DRC and LVS in signoff's routed check.
 
-Three settings keep the flow off the ratioed outputs:
+Three settings of block/hr_cells.mk keep the flow off the ratioed outputs:
 
 - The ratioed output nets are dont_touch (block/keep_ratioed.tcl), because a buffer on them would read a level that only the flop's D input was sized for.
 - The CLK to output arcs of the ratioed cells are disabled while the clock tree is built (block/cts_stop.tcl and block/cts_restore.tcl). Otherwise CTS takes the outputs for clock nets and buffers them.
 - CTS runs with -no_insertion_delay.
 
-The two hooks find the ratioed instances by their masters, listed in HR_RATIOED_CELLS, and stop the flow with a message when the variable is unset or names a cell that no loaded Liberty holds (block/ratioed_cells.tcl). In a trial route before commit 86cb315, not committed, with the default CTS took the cells' CLK pins for macro sinks and left them 0.2 ns ahead of the flops, which failed hold at the rising-edge samplers by 0.13 ns at slow_1p08V_125C (design review W7).
+The hooks find the ratioed instances by their masters, listed in HR_RATIOED_CELLS, and stop the flow with a message when the variable or HR_RATIOED_MASTERS (every ratioed cell of the library, which block/hr_cells.mk exports) is unset, when the list names a cell that is not ratioed or that no loaded Liberty holds, and when the design holds a ratioed cell that the list leaves out (block/ratioed_cells.tcl). In a trial route before commit 86cb315, not committed, with the default CTS took the cells' CLK pins for macro sinks and left them 0.2 ns ahead of the flops, which failed hold at the rising-edge samplers by 0.13 ns at slow_1p08V_125C (design review W7).
 
 At commit 86cb315 the block has a die of 12,411 um2 and a core of 5,447 um2. Its 156 cells (the 8 cells under test, 42 sg13g2_dfrbp_1, 42 sg13g2_tiehi on the reset pins, 58 buffers on the ports and in the clock tree, and 6 clock inverters) cover 3,146 um2, a utilisation of 57.8%, and 660 fill cells fill the rest of the rows. On two cores `make block` took 76 s in the CI run below.
 
@@ -274,38 +274,58 @@ The critical charge of a composition comes from `hrcells qcrit --composition`, w
 
 ## Using the cells in an ORFS design
 
-A design on the ihp-sg13g2 platform of OpenROAD-flow-scripts takes the cells with the lines below in its config.mk. HR_ROOT is the folder of this project. The LEF and Liberty are the committed views, and the GDS must first be drawn with `make gds` because it is not committed.
+A design on the ihp-sg13g2 platform of OpenROAD-flow-scripts takes the cells with the lines below in its config.mk. HR_ROOT is the folder of this project. block/hr_cells.mk adds the committed LEF and Liberty of views/ at both corners and the GDS of build/gds/, which must first be drawn with `make gds` because it is not committed.
 
 ```make
 export HR_ROOT ?= /path/to/hr_cells
 
-# LEF, GDS and Liberty of both corners; the platform builds its corner lists from the
-# TYP and SLOW variables, so ADDITIONAL_LIBS alone would only blackbox the cells in synthesis
-export ADDITIONAL_LEFS      += $(wildcard $(HR_ROOT)/views/lef/hr_*.lef)
-export ADDITIONAL_GDS       += $(wildcard $(HR_ROOT)/build/gds/hr_*.gds)
-export ADDITIONAL_LIBS      += $(HR_ROOT)/views/lib/hr_cells_typ_1p20V_25C.lib \
-                               $(HR_ROOT)/views/lib/hr_cells_ratioed_typ_1p20V_25C.lib
-export ADDITIONAL_TYP_LIBS  += $(HR_ROOT)/views/lib/hr_cells_typ_1p20V_25C.lib \
-                               $(HR_ROOT)/views/lib/hr_cells_ratioed_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS += $(HR_ROOT)/views/lib/hr_cells_slow_1p08V_125C.lib \
-                               $(HR_ROOT)/views/lib/hr_cells_ratioed_slow_1p08V_125C.lib
+# the ratioed cells that the design instantiates, for the flow hooks; empty when it has none
+export HR_RATIOED_CELLS =
+include $(HR_ROOT)/block/hr_cells.mk
 
-# The cells are instantiated, never mapped; the ratioed ones keep their outputs unbuffered
-# and their CLK arcs out of the clock tree
-export HR_RATIOED_CELLS  = hr_thr2of3_x1 hr_chk1of4_x1 hr_chk2of4_x1
-export DONT_USE_CELLS   += $(HR_RATIOED_CELLS) hr_maj3_x1
-export PRE_FLOORPLAN_TCL = $(HR_ROOT)/block/keep_ratioed.tcl
-export PRE_CTS_TCL       = $(HR_ROOT)/block/cts_stop.tcl
-export POST_CTS_TCL      = $(HR_ROOT)/block/cts_restore.tcl
-export CTS_ARGS          = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
-
-# fill cells only, because the kit's decap cells break rule M1.b beside ours
+# fill cells only: the kit's sg13g2_decap_4 breaks rule M1.b beside the kit's sg13g2_and2_1
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 ```
 
-HR_RATIOED_CELLS lists the ratioed masters that the design uses, and the hooks act on every instance of them, whatever its name. A design that already has its own PRE_FLOORPLAN_TCL, PRE_CTS_TCL or POST_CTS_TCL must source ours from it. The cells have no Liberty at the fast corner yet (signoff/pending), so a design that times fast_1p32V_m40C leaves them out of that corner.
+Synthesis maps the full-swing cells (hr_maj3_x1) like any kit cell. The ratioed cells, every cell of the ratioed Liberty, are always dont_use: a design instantiates them and lists them in HR_RATIOED_CELLS. The file stops make before synthesis, with the cause, when HR_ROOT is unset, a view is missing, a cell has no layout in build/gds/ or HR_RATIOED_CELLS names a cell that is not ratioed. It installs the hooks of the ratioed cells (PRE_FLOORPLAN_TCL, PRE_CTS_TCL and POST_CTS_TCL), which act on every instance of a master in HR_RATIOED_CELLS, whatever its name, and stop the flow at floorplan when the design holds a ratioed cell that the list leaves out. A design that has hooks of its own sets them before the include and sources ours from them, and the include stops when one does not. With ratioed cells it sets CTS_ARGS to run with -no_insertion_delay, and stops when a design's own CTS_ARGS lack it. The cells have no Liberty at the fast corner yet (signoff/pending), so a design that times fast_1p32V_m40C leaves them out of that corner.
 
 Every ratioed output must go straight to the D input of a kit flop such as sg13g2_dfrbp_1, with nothing else on the net. A single-output checker is read by two flops, one on each clock edge, and the period must exceed 2(td + ts), as in hr_block. The time from a ratioed output's 50% crossing to the flop's VIH or VIL is in the record beside each ratioed Liberty (views/lib/hr_cells_ratioed_CORNER.json), and block/sta.tcl shows how we add it to the arrival.
+
+### The example: gcd
+
+`make example` runs gcd, the design that OpenROAD-flow-scripts installs for ihp-sg13g2, into build/example/ with the recipe above appended unchanged to a copy of its config.mk (build/example/config.mk, which the Makefile cuts from this README). HR_RATIOED_CELLS is empty, since gcd has no sampling flop that a ratioed output could drive. block/example_sta.tcl then reads the final database, SDC and SPEF with the typical Liberty of the kit and ours, and prints how many of our cells the final netlist holds, the router's violations after its last iteration and its antenna nets (from ORFS's 5_2_route.json), and the setup and hold slack at typ_1p20V_25C; it writes the worst setup path to build/example/worst_path.txt. `signoff run signoff/example.toml --only drc,lvs` runs the kit's DRC deck, density aside, and LVS on the routed GDS. tests/cli/test_example.py holds that at least one hr_maj3_x1 is mapped, that every layer of hr_maj3_x1 in the final GDS equals build/gds/hr_maj3_x1.gds, that the router and signoff's drc leave no violation and that both slacks are positive, and it tries block/hr_cells.mk on each input that must stop it.
+
+| figure | gcd as installed | gcd with the recipe |
+|---|---|---|
+| hr_maj3_x1 in the final netlist | 0 | 13 |
+| router violations, antenna nets | 0, 0 | 0, 0 |
+| setup slack at typ_1p20V_25C | 0.4098 ns | 0.3325 ns |
+| hold slack at typ_1p20V_25C | 0.2947 ns | 0.2988 ns |
+| kit DRC deck, local rules (signoff's drc) | 1 M1.b | none |
+| detailed route, CPU time | 53 s on 4 threads | 345 s on 8 threads |
+
+Both columns are from runs of 2026-12-24 on an 8-core machine: gcd as installed by `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$FLOW_HOME/designs/ihp-sg13g2/gcd/config.mk NUM_CORES=4` with a WORK_HOME outside the project, read by block/example_sta.tcl and by signoff's drc with the files of signoff/example.toml pointed at its results; gcd with the recipe by `make example` on the tree of commit EXAMPLE_COMMIT. ORFS's own final report gives other slacks for the same files (0.541 and 0.408 ns of setup slack), which we have not explained; block/example_sta.tcl reads the SPEF in a fresh session, as block/sta.tcl does for hr_block. The router needed its stubborn-tiles iteration for one violation left after the third, which the design as installed cleared in the third.
+
+signoff's lvs of the example compares the top level (5008 instances, 433 nets and 56 ports), opens, shorts and ports, and all pass. It also compares hr_maj3_x1 on its own, where the cell's NMOS bodies are the substrate and its PMOS bodies an n-well that only the neighbouring cells tie, and finds them different from the schematic's VSS and VDD; that item stands open in signoff/pending under a 'tool:' reason, and the test's equality of the cell's layout with build/gds/hr_maj3_x1.gds stands in.
+
+#### The timing of hr_maj3_x1 on the mapped path
+
+The worst setup path of the example runs from the flop dpath.b_reg.out[0] to the port resp_msg[15] and passes three hr_maj3_x1. In gcd as installed the same path takes 1.7961 ns and with the recipe 1.9075 ns, 0.111 ns more (block/example_sta.tcl's session with report_checks to resp_msg[15]). The kit cells in the middle of the path (a21o, a221oi and o21ai) take 0.7026 and 0.7051 ns. The difference lies in two places:
+
+| stretch | gcd as installed | with the recipe |
+|---|---|---|
+| after the first xor2 | xnor2 B rise to Y rise 0.1487 ns, o21ai A2 rise to Y fall 0.1179 ns | hr_maj3_x1 C fall to Y fall 0.1600 ns, hr_maj3_x1 B fall to Y fall 0.1942 ns |
+| after the last o21ai | a21oi 0.1210 ns, xor2 0.1312 ns | hr_maj3_x1 B fall to Y fall 0.1748 ns, xnor2 0.0919 ns |
+
+The arc that made most of the loss is hr_maj3_x1 B fall to Y fall at an input transition of 68.8 ps and a load of 22.6 fF, 0.1942 ns in our Liberty, where the kit's mapping passed one inverting o21ai (0.1179 ns). Liberty and doc/comparison.md do not disagree: at that point our Liberty gives hr_maj3_x1 0.1954 ns on that arc and the kit's Liberty gives its composition (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1) 0.2551 ns, both by OpenSTA with that input transition and load on a netlist of the two (a run outside make, not committed), and doc/comparison.md's "On a mapped path" measures both at the same transition and load in ngspice. hr_maj3_x1 is faster than the three kit cells that compute the same function, but it is two stages, the mirror and its output inverter, and ABC put it where the kit's mapping had carried the same logic through single inverting gates. A design that needs the speed of such a path makes hr_maj3_x1 dont_use for it or sets a tighter clock for synthesis.
+
+#### The decap cells
+
+The platform's FILL_CELLS holds sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and sg13g2_decap_8, and ORFS places them after detailed routing. In gcd as installed, with none of our cells, signoff's drc finds one M1.b marker (Metal1 space 0.18 um) at (102.67, 64.80) um: a sg13g2_decap_4 placed at x 100.80 to 102.72 um draws its Metal1 plate (100.80, 64.04 to 102.72, 66.065) up to the edge that it shares with a sg13g2_and2_1, where the router had put the Metal1 of a Via1 at x 102.755 um while the site beside it was still empty, 0.035 um away. So the kit's cells alone break M1.b: a decap cell placed into a gap after routing meets the wires that the router ran at the gap's edge. A fill cell has Metal1 only on its rails and does not. Our cells against the decap cells are clean: signoff's abutment check lays every edge of our four cells against every edge of ours and of sg13g2_nand2_1, sg13g2_dfrbpq_1, sg13g2_fill_1, sg13g2_decap_4 and sg13g2_decap_8 (library.abuts in signoff/hrcells.toml), 116 junctions in every flip, and finds no violation. The recipe keeps FILL_CELLS to the fill cells, which is what is legal after routing beside any cell.
+
+#### Density
+
+The kit's global density rules, AFil.g (Activ), GFil.g (GatPoly) and M1.j to M5.j (Metal1 to Metal5), are judged over the whole layout, and a design meets them at chip level. The example's GDS fails all seven under run_drc.py --density_only, with the metal fill that USE_FILL=1 of gcd's config.mk adds from Metal2 to TopMetal2, and hr_block's, which has no fill, fails them and TM1.c and TM2.c too (both run on 2026-12-24 at commit EXAMPLE_COMMIT). The kit's filler (libs.tech/klayout/tech/scripts/filler.py) fills Activ, GatPoly and every metal, but only inside the seal ring (the holes of layer EdgeSeal), so on a block it adds nothing. In a trial outside make, not committed, a 2 um ring on EdgeSeal drawn around gcd's die of 185.48 um and filler.py met GFil.g and M5.j, and AFil.g and M1.j to M4.j still failed. A design therefore adds the seal ring and the kit's fill to the chip and checks density there; neither make example nor make block does, and signoff's drc of both leaves density out.
 
 ## Changing a cell
 
@@ -325,7 +345,7 @@ A new cell needs its two source files in cells/NAME/, a recipe in src/cells/ if 
 | Makefile | the cell in CELLS, and in FULL_SWING or RATIOED |
 | signoff/hrcells.toml | the cell in `[library] cells`; for a ratioed cell a `[[cell]]` entry with its `levels`, equal to swing_v of its description, and a window bench |
 | block/hr_block.v | an instance between kit flops, so that the routed block uses every row cell |
-| block/config.mk and the README recipe above | a ratioed cell in HR_RATIOED_CELLS |
+| block/config.mk | a ratioed cell in HR_RATIOED_CELLS, since hr_block instantiates it (block/hr_cells.mk finds every cell by its LEF and Liberty) |
 | signoff/pending | the rows that the cell closes come out, and any that it cannot meet yet go in with their reason |
 
 ## Sign-off
@@ -351,8 +371,8 @@ On a fresh machine two commands set everything up:
 
 | command | what it does |
 |---|---|
-| `make` | builds `hrcells`, draws every cell into build/gds/, writes build/lef/, extracts with `signoff extract`, makes the input edge, characterises into build/lib/ and build/verilog/, writes the datasheets into build/doc/, routes and times the block in build/block/, characterises the kit's cells of signoff/kitref.toml and signs them off (`make kitref`), and runs `signoff run signoff/hrcells.toml`, with its output kept in build/signoff.log |
-| `make test` | builds `hrcells`, draws and extracts the cells, characterises them, routes the block, and runs the unit tests with ctest, then the read-back and command-line tests with pytest |
+| `make` | builds `hrcells`, draws every cell into build/gds/, writes build/lef/, extracts with `signoff extract`, makes the input edge, characterises into build/lib/ and build/verilog/, writes the datasheets into build/doc/, routes and times the block in build/block/, runs gcd with the recipe of "Using the cells in an ORFS design" in build/example/ (`make example`), characterises the kit's cells of signoff/kitref.toml and signs them off (`make kitref`), and runs `signoff run signoff/hrcells.toml`, with its output kept in build/signoff.log |
+| `make test` | builds `hrcells`, draws and extracts the cells, characterises them, routes the block and the example, and runs the unit tests with ctest, then the read-back and command-line tests with pytest |
 
 `make` fails when the verdict is SIGNOFF FAIL or SIGNOFF ERROR. Both commands start with scripts/install-deps.sh, which installs whatever is missing through apt and pip when run as root. Run as another user, it stops and names the missing packages. PDK_ROOT defaults to /opt/pdk, PYTHON_EXE to /opt/eda/bin/python3 and FLOW_HOME (OpenROAD-flow-scripts) to /opt/orfs/flow.
 
@@ -372,7 +392,7 @@ klayout.db and NumPy come with $PYTHON_EXE. gdstk, klayout.db and NumPy are used
 
 Every generator writes under build/. `make views` is the only step that writes views/: it copies the built LEF, Liberty and Verilog files into views/lef/, views/lib/ and views/verilog/, char's records beside the Liberty into views/lib/, the datasheets into doc/datasheets/, the study documents (doc/faults.md, doc/bridging.md, doc/qcrit.md and doc/comparison.md) and doc/kitref.md into doc/, and the input edge's record into views/driver_edge.json and, when it differs, its table into signoff/driver_edge.toml, for a commit. `hrcells datasheet` runs on views/ as it does on build/, because each record lies beside its Liberty. Every subcommand writes its outputs whole or not at all: each file is written as NAME.partial and renamed only when all of the run's outputs are ready, and a failed run removes its .partial files and leaves any older output as it was. The study commands (faults, bridge, qcrit, measure and compose) build a run folder named by `--dir` whole as DIR.partial and put it in DIR's place only when the run succeeds, so a failed run leaves DIR as it was and its sessions in DIR.partial for their logs. The decks of a finished run still name DIR.partial, where they ran. Under `signoff run` the folder is signoff's $SIGNOFF_DIR, which signoff empties before each run, and the run writes in it directly. `--jobs` takes a count of 1 or more. `signoff run` compares each committed view with its rebuilt twin, so run `make views` and commit views/ after any change that moves a view. The command-line tests compare the committed Liberty with second simulations of the extracted cell.
 
-CI runs .ci/run, which installs the packages, builds the program with `make tool`, runs `make edge lib verilog`, `make kitref`, `make block`, `make study`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
+CI runs .ci/run, which installs the packages, builds the program with `make tool`, runs `make edge lib verilog`, `make kitref`, `make block example`, `make study`, `make test` and `make`, prints signoff/pending and the time of each stage, and fails when any stage fails.
 
 ## Repository
 
@@ -391,9 +411,9 @@ CI runs .ci/run, which installs the packages, builds the program with `make tool
 | src/hrcells.cpp | command line |
 | cells/NAME/ | NAME.cdl (the schematic) and NAME.toml (ports and Liberty function) |
 | tech/ | sg13g2_row.toml, the row template |
-| block/ | hr_block.v, hr_block.sdc, config.mk and the flow hooks for ORFS, sta.tcl |
+| block/ | hr_cells.mk (the recipe's make file for any ORFS design) and the flow hooks; hr_block.v, hr_block.sdc, config.mk and sta.tcl; example.json and example_sta.tcl of make example |
 | views/ | committed LEF, Liberty and Verilog, written by `make views` |
-| signoff/ | hrcells.toml, hrcells.limits.toml (locked), pending |
+| signoff/ | hrcells.toml, hrcells.limits.toml (locked), example.toml (the example's decks), pending |
 | tests/unit/ | Catch2 unit tests |
 | tests/readback/ | pytest tests that read our GDS back with klayout.db and gdstk |
 | tests/cli/ | pytest tests of the `hrcells` command line |
