@@ -174,6 +174,9 @@ int main(int argc, char **argv) {
   measure_command->add_option("--kit-netlists", measuring.kit_netlists, "folder of the kit cells signoff extracted")->capture_default_str();
   measure_command->add_option("--spec", measuring.spec, "specification with the corners")->capture_default_str();
   measure_command->add_option("--transition", measuring.transition_ps, "input transition between the kit's slew thresholds, ps")->capture_default_str();
+  double measure_load = 0;
+  auto *measure_load_option = measure_command->add_option(
+      "--load-ff", measure_load, "total load on the output, fF: a capacitor adds what the bench's pins leave");
   measure_command->add_option("--hold", measuring.hold_ns, "each word of the energy sequence and edge of an arc, ns")->capture_default_str();
   measure_command->add_option("--jobs", measuring.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
 
@@ -321,6 +324,7 @@ int main(int argc, char **argv) {
       place_kit(measuring);
       if (!measure_netlist->count()) measuring.netlist = "build/extracted/" + measuring.cell + ".spice";
       if (!measure_lef->count()) measuring.lef = "build/lef/" + measuring.cell + ".lef";
+      if (measure_load_option->count()) measuring.load_ff = measure_load;
       return run_measure(measuring, std::cout, std::cerr);
     }
     if (compose_command->parsed()) {

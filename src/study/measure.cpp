@@ -191,7 +191,8 @@ struct Bench {
   Corner corner;
   std::string header, stdcell;
   double ramp_s = 0;   // rail to rail
-  double load_f = 0;
+  double load_f = 0;   // total, pins and capacitor
+  double capacitor_f = 0;
   std::vector<std::string> state_text;  // of every word
 };
 
@@ -223,6 +224,7 @@ std::string circuit(const Bench &b, const std::vector<std::string> &sources) {
   d << " " << b.subject.subckt << "\n";
   for (int k = 1; k <= 4; ++k) d << "Xload_" << k << " load_" << k << " out vddl 0 sg13g2_inv_1\n";
   if (b.subject.description.ratioed) d << sampler_lines("flop", "out", b.corner.vdd, "vddl");
+  if (b.capacitor_f > 0) d << "Cload out 0 " << deck_number(b.capacitor_f) << "\n";
   return d.str();
 }
 
@@ -350,6 +352,19 @@ std::string fixed(double value, int digits) {
   return s.str();
 }
 
+std::string format_general(double value, int digits) {
+  std::ostringstream s;
+  s << std::setprecision(digits) << value;
+  return s.str();
+}
+
+std::string joined_parts(const std::vector<std::string> &parts) {
+  std::string text;
+  for (std::size_t i = 0; i < parts.size(); ++i)
+    text += (i == 0 ? "" : i + 1 == parts.size() ? " and " : ", ") + parts[i];
+  return text;
+}
+
 }  // namespace
 
 int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
@@ -358,6 +373,8 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   if (!(o.period_ns > 0)) throw Error("measure needs the block's period above 0 ns (--period)");
   if (!(o.transition_ps > 0)) throw Error("--transition must be above 0 ps");
   if (!(o.hold_ns > 0)) throw Error("--hold must be above 0 ns");
+  if (o.load_ff && !(std::isfinite(*o.load_ff) && *o.load_ff > 0))
+    throw Error("--load-ff must be a finite number above 0 fF, not " + deck_number(*o.load_ff));
 
   Bench b;
   b.corner = find_corner(read_corners(o.spec), o.corner);
@@ -399,6 +416,24 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   if (!(2 * b.ramp_s < hold_s)) throw Error("--hold must be more than two input ramps");
   b.load_f = 4 * pin_capacitance_f(library, "sg13g2_inv_1", "A", kit_lib);
   if (s.description.ratioed) b.load_f += pin_capacitance_f(library, "sg13g2_dfrbp_1", "D", kit_lib);
+  std::vector<std::string> load_parts{"four sg13g2_inv_1 inputs"};
+  if (s.description.ratioed) load_parts.push_back("one sg13g2_dfrbp_1 D input");
+  double load_ff = b.load_f * 1e15;
+
+  // The capacitor makes up the rest of --load-ff. A load within a part in a billion of the pins'
+  // own is taken as theirs, so that rounding alone never refuses it or adds a vanishing capacitor.
+  if (o.load_ff) {
+    const double pins_ff = load_ff, extra_ff = *o.load_ff - pins_ff;
+    if (extra_ff < -1e-9 * pins_ff)
+      throw Error("--load-ff " + deck_number(*o.load_ff) + " fF is below the " + fixed(pins_ff, 3) + " fF of the " +
+                  joined_parts(load_parts) + " that the bench already puts on the output");
+    if (extra_ff > 1e-9 * pins_ff) {
+      b.capacitor_f = extra_ff * 1e-15;
+      b.load_f = *o.load_ff * 1e-15;
+      load_ff = *o.load_ff;
+      load_parts.push_back("a capacitor of " + format_general(extra_ff, 3) + " fF");
+    }
+  }
 
   auto state_text = [&](unsigned word, std::size_t skip) {
     std::string text;
@@ -537,6 +572,8 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
   const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   std::string command = "hrcells measure --cell " + o.cell + " --corner " + o.corner;
   if (!o.composition.empty()) command += " --composition " + o.composition;
+  if (o.transition_ps != MeasureOptions{}.transition_ps) command += " --transition " + deck_number(o.transition_ps);
+  if (o.load_ff) command += " --load-ff " + deck_number(*o.load_ff);
   nlohmann::ordered_json arc_list = nlohmann::ordered_json::array();
   for (const auto &a : arcs) {
     nlohmann::ordered_json entry = {{"pin", a.pin}, {"state", a.state}, {"input_edge", a.input_edge},
@@ -563,8 +600,8 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
       {"transistors", s.transistors},
       {"instances", s.instances},
       {"input_transition_ps", o.transition_ps},
-      {"load", s.description.ratioed ? "four sg13g2_inv_1 inputs and one sg13g2_dfrbp_1 D input" : "four sg13g2_inv_1 inputs"},
-      {"load_ff", b.load_f * 1e15},
+      {"load", joined_parts(load_parts)},
+      {"load_ff", load_ff},
       {"delay", delay},
       {"energy",
        {{"words", sequence.size()},

@@ -2,6 +2,7 @@
 // or of its kit composition, by the same benches at one corner
 #pragma once
 #include <iosfwd>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -21,6 +22,8 @@ struct MeasureOptions {
   std::string kit_netlists = "build/study/compose/kit";
   double period_ns = 0;  // the block's clock period, for the energy per operation
   double transition_ps = 100;
+  // total load on the output, fF: a capacitor to ground makes up what the bench's pins leave
+  std::optional<double> load_ff;
   // Each word of the energy sequence and each edge of an arc. At slow_1p08V_125C the composition
   // of hr_chk1of4_x1 still draws 0.35 uA, a hundred times its static current, 1.6 ns after an edge.
   double hold_ns = 2.5;

@@ -318,6 +318,128 @@ def test_bad_options_are_refused(hrcells, tmp_path, extra, cause):
     assert re.search(cause, result.stderr), result.stderr
 
 
+# --load-ff: the bench's pins and a capacitor for the rest of the load
+
+PATH_TRANSITION_PS = 68.8
+PATH_LOAD_FF = 22.6
+
+
+def pin_load_ff(ratioed=False):
+    """The load that the bench's own pins put on the output, by the kit's Liberty."""
+    library = lt.library(KIT_LIB)
+    load_pf = 4 * float(library.only("cell", "sg13g2_inv_1").only("pin", "A").attrs["capacitance"])
+    if ratioed:
+        load_pf += float(library.only("cell", "sg13g2_dfrbp_1").only("pin", "D").attrs["capacitance"])
+    return load_pf * 1e3
+
+
+@pytest.fixture(scope="module")
+def on_path(hrcells, tmp_path_factory):
+    """hr_maj3_x1 at the input transition of the path, with the bench's own load and with 22.6 fF."""
+    top = tmp_path_factory.mktemp("on_path")
+    runs = {"pins": [], "path": ["--load-ff", PATH_LOAD_FF]}
+    records = {}
+    for name, extra in runs.items():
+        result = measure(hrcells, top / name, "--transition", PATH_TRANSITION_PS, *extra)
+        assert result.returncode == 0, result.stderr
+        records[name] = json.loads((top / name / "measure.json").read_text())
+    return {"top": top, **records}
+
+
+def decks(folder):
+    return sorted((folder / "runs").glob("*/deck.sp"))
+
+
+def test_the_load_is_the_option_with_a_capacitor_for_the_rest(on_path):
+    record, pins = on_path["path"], pin_load_ff()
+    assert record["load_ff"] == PATH_LOAD_FF
+    assert record["load"] == f"four sg13g2_inv_1 inputs and a capacitor of {PATH_LOAD_FF - pins:.3g} fF"
+    assert record["input_transition_ps"] == PATH_TRANSITION_PS
+    assert record["command"] == (f"hrcells measure --cell {CELL} --corner {CORNER} --transition 68.8 --load-ff 22.6")
+    assert len(decks(on_path["top"] / "path")) == 3
+    for deck in decks(on_path["top"] / "path"):
+        [line] = [line for line in deck.read_text().splitlines() if line.startswith("Cload ")]
+        name, plus, minus, value = line.split()
+        assert (plus, minus) == ("out", "0")
+        assert float(value) == pytest.approx((PATH_LOAD_FF - pins) * 1e-15, rel=1e-9)
+
+    # without --load-ff the bench has its pins alone
+    plain = on_path["pins"]
+    assert plain["load"] == "four sg13g2_inv_1 inputs"
+    assert plain["load_ff"] == pytest.approx(pins, rel=1e-12)
+    assert plain["command"] == f"hrcells measure --cell {CELL} --corner {CORNER} --transition 68.8"
+    for deck in decks(on_path["top"] / "pins"):
+        assert "Cload" not in deck.read_text()
+
+
+def test_the_load_energy_is_the_total_load_charged_on_each_rise(on_path):
+    record = on_path["path"]
+    output = {}
+    for entry in record["static"]["states"]:
+        word = word_of(entry["state"], ["A", "B", "C"])
+        output[word["A"] * 4 + word["B"] * 2 + word["C"]] = entry["output_v"]
+    gray = [k ^ (k >> 1) for k in range(8)]
+    rises = sum(max(0.0, output[gray[k % 8]] - output[gray[k - 1]]) for k in range(1, 9))
+    expected_fj = PATH_LOAD_FF * record["vdd"] * rises
+    assert rises > 0
+    assert record["energy"]["load_fj"] == pytest.approx(expected_fj, rel=1e-3)
+
+
+def b_fall_arcs(record):
+    return {arc["state"]: arc for arc in record["delay"]["arcs"] if arc["pin"] == "B" and arc["input_edge"] == "fall"}
+
+
+def test_the_b_fall_arc_slows_with_the_load_and_agrees_with_our_liberty(on_path):
+    loaded, plain = b_fall_arcs(on_path["path"]), b_fall_arcs(on_path["pins"])
+    assert loaded.keys() == plain.keys() and len(loaded) == 2
+    for state in loaded:
+        assert loaded[state]["delay_ps"] > plain[state]["delay_ps"], state
+
+    library = lt.library(OUR_LIB)
+    group = lt.timing(library, CELL, "Y", "B")
+    worst = max(loaded.values(), key=lambda arc: arc["delay_ps"])
+    expected = lt.lookup(library, group, f"cell_{worst['output_edge']}", input_net_transition=PATH_TRANSITION_PS * 1e-3,
+                         total_output_net_capacitance=PATH_LOAD_FF * 1e-3)
+    assert worst["delay_ps"] * 1e-3 == pytest.approx(expected, rel=0.15), (worst, expected)
+
+
+@pytest.mark.parametrize("cell, ratioed, pins", [
+    (CELL, False, "four sg13g2_inv_1 inputs"),
+    ("hr_thr2of3_x1", True, "four sg13g2_inv_1 inputs and one sg13g2_dfrbp_1 D input"),
+], ids=["full_swing", "ratioed"])
+def test_a_load_just_below_the_pins_is_refused_naming_both(hrcells, tmp_path, cell, ratioed, pins):
+    own = pin_load_ff(ratioed)
+    below = round(own - 0.01, 4)
+    result = hrcells("--pdk-root", PDK_ROOT, "measure", "--cell", cell, "--corner", CORNER, "--period", PERIOD_NS,
+                     "--dir", tmp_path / "run", "--load-ff", below)
+    stopped(result, rf"^hrcells: error: --load-ff {below:g} fF is below the {own:.3f} fF of the {pins} that the "
+                    rf"bench already puts on the output$", tmp_path / "run" / "measure.json")
+
+
+def test_a_load_just_above_the_pins_is_measured(hrcells, tmp_path):
+    above = round(pin_load_ff() + 0.01, 4)
+    result = measure(hrcells, tmp_path / "run", "--load-ff", above)
+    assert result.returncode == 0, result.stderr
+    record = json.loads((tmp_path / "run" / "measure.json").read_text())
+    assert record["load_ff"] == above
+    assert record["load"].startswith("four sg13g2_inv_1 inputs and a capacitor of ")
+    assert record["command"].endswith(f" --load-ff {above:g}")
+
+
+@pytest.mark.parametrize("value, cause", [
+    ("pF", r"--load-ff"),
+    ("0", r"--load-ff must be a finite number above 0 fF, not 0$"),
+    ("-3", r"--load-ff must be a finite number above 0 fF, not -3$"),
+    ("nan", r"--load-ff must be a finite number above 0 fF, not nan$"),
+    ("inf", r"--load-ff must be a finite number above 0 fF, not inf$"),
+], ids=["not_a_number", "zero", "negative", "nan", "inf"])
+def test_a_load_that_is_not_a_number_above_0_is_refused(hrcells, tmp_path, value, cause):
+    result = measure(hrcells, tmp_path / "run", "--load-ff", value)
+    assert result.returncode != 0
+    assert re.search(cause, result.stderr.strip()), result.stderr
+    assert not (tmp_path / "run" / "measure.json").exists()
+
+
 def test_a_missing_kit_netlist_is_named(hrcells, tmp_path, composed):
     empty = tmp_path / "kit"
     empty.mkdir()
