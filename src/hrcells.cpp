@@ -205,6 +205,10 @@ int main(int argc, char **argv) {
   report_command->add_option("--table3", report.table3, "Table III of the paper")->capture_default_str();
   report_command->add_option("--picture", report.picture, "the picture, relative to the document")->capture_default_str();
   report_command->add_option("--out", report.out, "Markdown file to write")->required();
+  report_command->add_option("--path-cell", report.path_cell, "cell on a block's path, measured under STUDY/path");
+  report_command->add_option("--path-corner", report.path_corner, "corner of the path");
+  report_command->add_option("--path-pin", report.path_pin, "input pin of the path's arc");
+  report_command->add_option("--path-edge", report.path_edge, "edge of that pin on the path, rise or fall");
 
   std::vector<std::string> bridge_runs;
   std::string bridge_fixture = "tests/fixtures/paper_bridging.toml";

@@ -171,10 +171,11 @@ struct Measure {
   double mean_ua = 0, worst_ua = 0;
 };
 
-Measure read_measure(const fs::path &study, const std::string &cell, const std::string &subject,
-                     const std::string &corner) {
+// the record of STUDY/FOLDER/CELL_SUBJECT_CORNER, where FOLDER is measure or path
+Measure read_measure(const fs::path &study, const std::string &folder, const std::string &cell,
+                     const std::string &subject, const std::string &corner) {
   Measure m;
-  m.path = need_file(study / "measure" / (cell + "_" + subject + "_" + corner) / "measure.json", "hrcells measure");
+  m.path = need_file(study / folder / (cell + "_" + subject + "_" + corner) / "measure.json", "hrcells measure");
   m.record = read_json_file(m.path, "measure record", "cannot read " + m.path);
   const auto &r = m.record;
   const auto &p = m.path;
@@ -211,6 +212,26 @@ Measure read_measure(const fs::path &study, const std::string &cell, const std::
   m.transients = count_field(r, "transients", p);
   m.operating_points = count_field(r, "operating_points", p);
   return m;
+}
+
+// the slowest arc of one input pin and edge, whichever way the output goes
+struct PinArc {
+  std::string state, output_edge;
+  double delay_ps = 0;
+};
+
+PinArc slowest_pin_arc(const Measure &m, const std::string &pin, const std::string &edge) {
+  const auto &arcs = array_field(m.record, "delay.arcs", m.path);
+  std::optional<PinArc> slowest;
+  for (std::size_t k = 0; k < arcs.size(); ++k) {
+    const std::string where = m.path + " delay.arcs[" + std::to_string(k) + "]";
+    if (text_field(arcs[k], "pin", where) != pin || text_field(arcs[k], "input_edge", where) != edge) continue;
+    PinArc arc{text_field(arcs[k], "state", where), text_field(arcs[k], "output_edge", where),
+               record_figure(arcs[k], "delay_ps", where)};
+    if (!slowest || arc.delay_ps > slowest->delay_ps) slowest = arc;
+  }
+  if (!slowest) throw Error(m.path + ": delay.arcs has no arc from pin " + pin + " " + edge);
+  return *slowest;
 }
 
 struct Composed {
@@ -639,6 +660,16 @@ std::string comparison_report(const ReportOptions &options) {
   for (std::size_t i = 0; i < corners.size(); ++i)
     for (std::size_t j = 0; j < i; ++j)
       if (corners[i] == corners[j]) throw Error("corner " + corners[i] + " is given twice");
+  const bool on_path = !options.path_cell.empty();
+  if (!on_path && !(options.path_corner + options.path_pin + options.path_edge).empty())
+    throw Error("--path-corner, --path-pin and --path-edge need --path-cell");
+  if (on_path) {
+    if (options.path_corner.empty() || options.path_pin.empty() || options.path_edge.empty())
+      throw Error("--path-cell needs --path-corner, --path-pin and --path-edge");
+    if (!role.count(options.path_cell)) throw Error("--path-cell " + options.path_cell + " is not a cell of the report");
+    if (options.path_edge != "rise" && options.path_edge != "fall")
+      throw Error("--path-edge is " + options.path_edge + ", not rise or fall");
+  }
 
   // every record, before a line is written
   std::map<std::string, Composed> composed;
@@ -649,8 +680,8 @@ std::string comparison_report(const ReportOptions &options) {
     composed[cell] = read_composed(study, cell);
     for (const auto &corner : corners) {
       Column c{cell, corner, {}, {}, &composed[cell]};
-      c.ours = {read_measure(study, cell, "cell", corner), read_charge(study, cell, corner, false)};
-      c.kit = {read_measure(study, cell, "composition", corner), read_charge(study, cell, corner, true)};
+      c.ours = {read_measure(study, "measure", cell, "cell", corner), read_charge(study, cell, corner, false)};
+      c.kit = {read_measure(study, "measure", cell, "composition", corner), read_charge(study, cell, corner, true)};
       expect_composition(c.kit.measure.record, c.kit.measure.path, composed[cell]);
       expect_composition(c.kit.charge.record, c.kit.charge.path, composed[cell]);
       if (c.kit.measure.instances != static_cast<double>(composed[cell].instances))
@@ -665,6 +696,31 @@ std::string comparison_report(const ReportOptions &options) {
         bridges[{cell, corner}] = read_bridge_summary(study, cell, corner);
       }
     }
+  }
+
+  // both subjects at the point of the block's path
+  Measure path_ours, path_kit;
+  PinArc arc_ours, arc_kit;
+  std::string path_output;
+  if (on_path) {
+    const auto &cell = options.path_cell, &corner = options.path_corner;
+    const auto &kit_composition = composed.at(cell);
+    path_ours = read_measure(study, "path", cell, "cell", corner);
+    path_kit = read_measure(study, "path", cell, "composition", corner);
+    expect_composition(path_kit.record, path_kit.path, kit_composition);
+    if (path_kit.instances != static_cast<double>(kit_composition.instances))
+      throw Error(path_kit.path + ": instances is " + format("%.0f", path_kit.instances) + ", but " +
+                  kit_composition.path + " has " + std::to_string(kit_composition.instances));
+    if (path_kit.transition_ps != path_ours.transition_ps)
+      throw Error(path_kit.path + ": input_transition_ps is " + format("%.10g", path_kit.transition_ps) + ", but " +
+                  path_ours.path + " has " + format("%.10g", path_ours.transition_ps) + "; both must run at the path's point");
+    if (path_kit.load_ff != path_ours.load_ff)
+      throw Error(path_kit.path + ": load_ff is " + format("%.10g", path_kit.load_ff) + ", but " + path_ours.path +
+                  " has " + format("%.10g", path_ours.load_ff) + "; both must run at the path's point");
+    arc_ours = slowest_pin_arc(path_ours, options.path_pin, options.path_edge);
+    arc_kit = slowest_pin_arc(path_kit, options.path_pin, options.path_edge);
+    path_output = text_field(read_json_file(kit_composition.path, "composition record", "cannot read " + kit_composition.path),
+                             "output", kit_composition.path);
   }
   const auto paper = read_table3(options.table3);
   auto column = [&](const std::string &cell, const std::string &corner) -> const Column & {
@@ -782,6 +838,37 @@ std::string comparison_report(const ReportOptions &options) {
             << ps(o.transition_ps) << " transition, its composition " << k.load << " ("
             << format("%.3g fF", k.load_ff) << ") from inputs of " << ps(k.transition_ps) << ".\n";
       }
+    }
+
+    // the arc of the block's path
+    if (on_path && std::find(names.begin(), names.end(), options.path_cell) != names.end()) {
+      const auto &cell = options.path_cell;
+      const auto &o = path_ours, &k = path_kit;
+      const std::string arc = options.path_pin + " " + options.path_edge + " to " + path_output;
+      d << "\n### On a mapped path\n\n"
+        << "`make example` maps " << cell << " into the gcd design of ORFS, and the worst setup path of the routed "
+        << "design at " << options.path_corner << " passes the arc " << arc << " of " << cell << " at an input transition of "
+        << ps(o.transition_ps) << " and a load of " << format("%.3g fF", o.load_ff) << ". We measure " << cell
+        << " and its kit composition again at that point, with a capacitor added to the bench's load. The delay of "
+           "the arc is the worst over the states of the other inputs, and the state is named beside it.\n\n"
+        << "| figure | " << cell << " | kit composition | ours / kit |\n|---|---|---|---|\n"
+        << "| delay, " << arc << " | " << ps(arc_ours.delay_ps) << ", " << path_output << " " << arc_ours.output_edge
+        << " in " << arc_ours.state << " | " << ps(arc_kit.delay_ps) << ", " << path_output << " "
+        << arc_kit.output_edge << " in " << arc_kit.state << " | "
+        << ratio_cell(ratio(arc_ours.delay_ps, arc_kit.delay_ps)) << " |\n"
+        << "| delay, worst over every arc | " << ps(o.delay_ps) << ", " << o.worst_arc << " | " << ps(k.delay_ps) << ", "
+        << k.worst_arc << " | " << ratio_cell(ratio(o.delay_ps, k.delay_ps)) << " |\n"
+        << "| load | " << format("%.3g fF", o.load_ff) << " | " << format("%.3g fF", k.load_ff) << " | "
+        << ratio_cell(ratio(o.load_ff, k.load_ff)) << " |\n"
+        << "| input transition | " << ps(o.transition_ps) << " | " << ps(k.transition_ps) << " | "
+        << ratio_cell(ratio(o.transition_ps, k.transition_ps)) << " |\n\n";
+      if (o.load == k.load)
+        d << "Both drive " << o.load << ".\n";
+      else
+        d << cell << " drives " << o.load << ", its composition " << k.load << ".\n";
+      d << "\nRuns at " << options.path_corner << ":\n\n"
+        << "- " << cell << ": `" << o.command << "`.\n"
+        << "- Kit composition of " << cell << ": `" << k.command << "`.\n";
     }
   }
 

@@ -14,6 +14,9 @@ struct ReportOptions {
   std::string table3 = "tests/fixtures/paper_table3.toml";
   std::string picture = "../build/doc/comparison.png";
   std::string out;
+  // One arc of a cell at the input transition and load where a block's path passes it, from the
+  // records under STUDY/path. Empty: no such section.
+  std::string path_cell, path_corner, path_pin, path_edge;
 };
 
 // the finite number at a dotted key ("delay.worst_ps"); throws naming the record and the key

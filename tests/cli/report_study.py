@@ -183,5 +183,28 @@ def build_study(root, overrides=None):
     return root
 
 
+PATH_CELL, PATH_CORNER = "hr_maj3_x1", "typ_1p20V_25C"
+
+
+def path_record_file(root, subject):
+    return Path(root) / "path" / f"{PATH_CELL}_{subject}_{PATH_CORNER}" / "measure.json"
+
+
+def build_path(root, overrides=None):
+    """Writes the records of hr_maj3_x1 and its composition at the point of the block's path into a
+    study that build_study wrote. overrides maps the subject to {dotted key: value}."""
+    root = Path(root)
+    composition = root / "compose" / PATH_CELL / "composition.json"
+    for subject in ("cell", "composition"):
+        record = read(f"path_{subject}.json")
+        if subject == "composition":
+            record["composition"] = composition_tag(composition)
+            record["instances"] = len(json.loads(composition.read_text())["instances"])
+        for key, value in (overrides or {}).get(subject, {}).items():
+            set_key(record, key, value)
+        write(path_record_file(root, subject), record)
+    return root
+
+
 def measure_records(root):
     return sorted(Path(root).glob("measure/*/measure.json"))

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from report_study import CASES, CELLS, CHECKERS, CORNERS, build_study, set_key
+from report_study import CASES, CELLS, CHECKERS, CORNERS, build_path, build_study, path_record_file, set_key
 
 TYP, SLOW = CORNERS
 HEADINGS = ["## Majority of three", "## 1-out-of-4 checker", "## 2-out-of-4 checker",
@@ -368,3 +368,132 @@ def test_a_cell_given_twice_is_refused(hrcells, tmp_path):
     study = build_study(tmp_path / "study")
     error = refused(hrcells, study, tmp_path / "comparison.md", "--cell", "hr_maj3_x1", "--cell", "hr_maj3_x1")
     assert "cell hr_maj3_x1 is given twice" in error, error
+
+
+# the section on hr_maj3_x1's arc at the point of the block's path
+
+PATH_OPTIONS = ["--path-cell", "hr_maj3_x1", "--path-corner", TYP, "--path-pin", "B", "--path-edge", "fall"]
+
+
+def path_study(tmp_path, overrides=None):
+    return build_path(build_study(tmp_path / "study"), overrides)
+
+
+def edit_arcs(path, change):
+    """Rewrites the arcs of a record through change(arcs)."""
+    record = json.loads(path.read_text())
+    change(record["delay"]["arcs"])
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
+def test_the_path_section_gives_the_arc_and_the_worst_arc_of_both_records(hrcells, tmp_path):
+    study = path_study(tmp_path)
+    document = written_from_options(hrcells, study, tmp_path / "comparison.md", *PATH_OPTIONS)
+    section = document[document.index("### On a mapped path\n"):document.index("## 1-out-of-4 checker")]
+    assert document.index("## Majority of three") < document.index("### On a mapped path")
+    assert ("`make example` maps hr_maj3_x1 into the gcd design of ORFS, and the worst setup path of the routed design "
+            "at typ_1p20V_25C passes the arc B fall to Y of hr_maj3_x1 at an input transition of 68.8 ps and a load of "
+            "22.6 fF.") in section
+    assert "| figure | hr_maj3_x1 | kit composition | ours / kit |" in section
+    assert ("| delay, B fall to Y | 186.1 ps, Y fall in A=0 C=1 | 229.8 ps, Y fall in A=1 C=0 | 0.81 |") in section
+    assert ("| delay, worst over every arc | 191.0 ps, A fall to Y fall in B=1 C=0 | 229.8 ps, B fall to Y fall in A=1 C=0 "
+            "| 0.83 |") in section
+    assert "| load | 22.6 fF | 22.6 fF | 1.00 |" in section
+    assert "| input transition | 68.8 ps | 68.8 ps | 1.00 |" in section
+    assert "Both drive four sg13g2_inv_1 inputs and a capacitor of 11.1 fF." in section
+    for subject in ("cell", "composition"):
+        command = json.loads(path_record_file(study, subject).read_text())["command"]
+        assert command.endswith(" --transition 68.8 --load-ff 22.6")
+        assert f"`{command}`" in section
+
+
+def written_from_options(hrcells, study, out, *extra):
+    result = report(hrcells, study, out, *extra)
+    assert result.returncode == 0, result.stderr
+    return out.read_text()
+
+
+def test_without_the_path_options_the_document_is_the_same(hrcells, tmp_path):
+    plain = written(hrcells, tmp_path / "plain")
+    study = path_study(tmp_path)
+    document = written_from_options(hrcells, study, tmp_path / "comparison.md")
+    assert document == plain
+    assert "On a mapped path" not in document
+
+
+@pytest.mark.parametrize("order", ["worst_first", "worst_last"])
+def test_the_arc_is_the_worst_over_the_other_inputs_in_either_order(hrcells, tmp_path, order):
+    study = path_study(tmp_path)
+    slow, quick = (150.0, 120.0) if order == "worst_first" else (120.0, 150.0)
+    for subject, (first, second) in (("cell", (slow, quick)), ("composition", (quick, slow))):
+        def change(arcs):
+            falls = [arc for arc in arcs if arc["pin"] == "B" and arc["input_edge"] == "fall"]
+            assert [arc["state"] for arc in falls] == ["A=0 C=1", "A=1 C=0"]
+            falls[0]["delay_ps"], falls[1]["delay_ps"] = first, second
+        edit_arcs(path_record_file(study, subject), change)
+    document = written_from_options(hrcells, study, tmp_path / "comparison.md", *PATH_OPTIONS)
+    ours = "A=0 C=1" if order == "worst_first" else "A=1 C=0"
+    kit = "A=1 C=0" if order == "worst_first" else "A=0 C=1"
+    assert f"| delay, B fall to Y | 150.0 ps, Y fall in {ours} | 150.0 ps, Y fall in {kit} | 1.00 |" in document
+
+
+@pytest.mark.parametrize("subject", ["cell", "composition"])
+def test_a_missing_path_record_is_named(hrcells, tmp_path, subject):
+    study = path_study(tmp_path)
+    path_record_file(study, subject).unlink()
+    error = refused(hrcells, study, tmp_path / "comparison.md", *PATH_OPTIONS)
+    assert f"missing record {path_record_file(study, subject)}" in error, error
+
+
+@pytest.mark.parametrize("subject, key, value, complaint", [
+    ("cell", "cell", "hr_thr2of3_x1", "cell is hr_thr2of3_x1, not hr_maj3_x1"),
+    ("composition", "corner", SLOW, f"corner is {SLOW}, not {TYP}"),
+    ("cell", "subject", "composition", "subject is composition, not cell"),
+    ("composition", "subject", "cell", "subject is cell, not composition"),
+], ids=["cell", "corner", "subject_of_ours", "subject_of_the_kit"])
+def test_a_path_record_of_another_run_is_refused(hrcells, tmp_path, subject, key, value, complaint):
+    study = path_study(tmp_path, {subject: {key: value}})
+    error = refused(hrcells, study, tmp_path / "comparison.md", *PATH_OPTIONS)
+    assert f"{path_record_file(study, subject)}: {complaint}" in error, error
+
+
+@pytest.mark.parametrize("key, value", [("input_transition_ps", 70.0), ("load_ff", 22.5)])
+def test_path_records_at_different_points_are_refused(hrcells, tmp_path, key, value):
+    study = path_study(tmp_path, {"composition": {key: value}})
+    ours = json.loads(path_record_file(study, "cell").read_text())[key]
+    error = refused(hrcells, study, tmp_path / "comparison.md", *PATH_OPTIONS)
+    assert (f"{path_record_file(study, 'composition')}: {key} is {value:g}, but {path_record_file(study, 'cell')} "
+            f"has {ours:g}") in error, error
+
+
+def test_a_pin_that_no_arc_has_is_refused(hrcells, tmp_path):
+    study = path_study(tmp_path)
+    options = PATH_OPTIONS[:-3] + ["D", "--path-edge", "fall"]
+    error = refused(hrcells, study, tmp_path / "comparison.md", *options)
+    assert f"{path_record_file(study, 'cell')}: delay.arcs has no arc from pin D fall" in error, error
+
+
+def test_an_edge_that_no_arc_of_the_kit_has_is_refused(hrcells, tmp_path):
+    study = path_study(tmp_path)
+    edit_arcs(path_record_file(study, "composition"),
+              lambda arcs: arcs.__setitem__(slice(None), [a for a in arcs if a["input_edge"] != "fall"]))
+    error = refused(hrcells, study, tmp_path / "comparison.md", *PATH_OPTIONS)
+    assert f"{path_record_file(study, 'composition')}: delay.arcs has no arc from pin B fall" in error, error
+
+
+@pytest.mark.parametrize("options, complaint", [
+    (["--path-cell", "hr_maj3_x1", "--path-corner", TYP, "--path-pin", "B"], "--path-cell needs --path-corner"),
+    (["--path-pin", "B"], "--path-corner, --path-pin and --path-edge need --path-cell"),
+    (PATH_OPTIONS[:-1] + ["sideways"], "--path-edge is sideways, not rise or fall"),
+    (["--cell", "hr_chk1of4_x1"] + PATH_OPTIONS, "--path-cell hr_maj3_x1 is not a cell of the report"),
+], ids=["no_edge", "no_cell", "bad_edge", "cell_not_reported"])
+def test_incomplete_path_options_are_refused(hrcells, tmp_path, options, complaint):
+    study = path_study(tmp_path)
+    error = refused(hrcells, study, tmp_path / "comparison.md", *options)
+    assert complaint in error, error
+
+
+def test_a_path_record_of_another_composition_is_refused(hrcells, tmp_path):
+    study = path_study(tmp_path, {"composition": {"composition.sha256": "0" * 64}})
+    error = refused(hrcells, study, tmp_path / "comparison.md", *PATH_OPTIONS)
+    assert f"{path_record_file(study, 'composition')} ran the composition of sha256 {'0' * 64}" in error, error
