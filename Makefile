@@ -289,19 +289,34 @@ $(KIT_NETLISTS)/extracted.txt: $(COMPOSITIONS)
 	for cell in $$(cat $(KIT_NETLISTS)/cells.txt); do test -s $(KIT_NETLISTS)/$$cell.spice; done
 	cp $(KIT_NETLISTS)/cells.txt $@
 
+# cell, subject, corner, folder under build/study, and options of the bench's point
 define measure_run
-build/study/measure/$(1)_$(2)_$(3)/measure.json: build/extracted/$(1).spice build/lef/$(1).lef cells/$(1)/$(1).toml \
+build/study/$(4)/$(1)_$(2)_$(3)/measure.json: build/extracted/$(1).spice build/lef/$(1).lef cells/$(1)/$(1).toml \
         cells/$(1)/$(1).cdl block/hr_block.sdc signoff/hrcells.limits.toml $(HRCELLS) \
         $(if $(filter composition,$(2)),build/study/compose/$(1)/composition.json $(KIT_NETLISTS)/extracted.txt)
-	rm -rf build/study/measure/$(1)_$(2)_$(3)
-	mkdir -p build/study/measure
-	$(HRCELLS) measure --cell $(1) --corner $(3) --period $(BLOCK_PERIOD) --jobs 1 --dir build/study/measure/$(1)_$(2)_$(3) \
-	    $(if $(filter composition,$(2)),--composition build/study/compose/$(1)/composition.json --kit-netlists $(KIT_NETLISTS)) \
-	    > build/study/measure_$(1)_$(2)_$(3).txt 2> build/study/measure_$(1)_$(2)_$(3).log || \
-	    { cat build/study/measure_$(1)_$(2)_$(3).log; exit 1; }
-	sed 's/^/hrcells measure $(1) $(2) $(3): /' build/study/measure_$(1)_$(2)_$(3).txt
+	rm -rf build/study/$(4)/$(1)_$(2)_$(3)
+	mkdir -p build/study/$(4)
+	$(HRCELLS) measure --cell $(1) --corner $(3) --period $(BLOCK_PERIOD) --jobs 1 --dir build/study/$(4)/$(1)_$(2)_$(3) \
+	    $(if $(filter composition,$(2)),--composition build/study/compose/$(1)/composition.json --kit-netlists $(KIT_NETLISTS)) $(5) \
+	    > build/study/$(4)_$(1)_$(2)_$(3).txt 2> build/study/$(4)_$(1)_$(2)_$(3).log || \
+	    { cat build/study/$(4)_$(1)_$(2)_$(3).log; exit 1; }
+	sed 's/^/hrcells measure $(1) $(2) $(3)$(if $(5), $(5)): /' build/study/$(4)_$(1)_$(2)_$(3).txt
 endef
-$(foreach cell,$(CELLS),$(foreach subject,$(SUBJECTS),$(foreach corner,$(CORNERS),$(eval $(call measure_run,$(cell),$(subject),$(corner))))))
+$(foreach cell,$(CELLS),$(foreach subject,$(SUBJECTS),$(foreach corner,$(CORNERS),$(eval $(call measure_run,$(cell),$(subject),$(corner),measure)))))
+
+# The point of hr_maj3_x1's B fall to Y fall arc on the worst setup path of gcd in `make example`,
+# from OpenSTA on the routed design and its SPEF. The cell and its composition are measured there
+# too, for the arc's own section of the comparison. The figures are copied from that timing report
+# by hand, so they must be read again whenever the example or the cell changes.
+PATH_CELL := hr_maj3_x1
+PATH_CORNER := typ_1p20V_25C
+PATH_PIN := B
+PATH_EDGE := fall
+PATH_TRANSITION_PS := 68.8
+PATH_LOAD_FF := 22.6
+PATH_OPTIONS := --transition $(PATH_TRANSITION_PS) --load-ff $(PATH_LOAD_FF)
+PATH_RECORDS := $(SUBJECTS:%=build/study/path/$(PATH_CELL)_%_$(PATH_CORNER)/measure.json)
+$(foreach subject,$(SUBJECTS),$(eval $(call measure_run,$(PATH_CELL),$(subject),$(PATH_CORNER),path,$(PATH_OPTIONS))))
 
 define composition_qcrit_run
 build/study/qcrit/$(1)_composition_$(2)/qcrit.json: build/study/compose/$(1)/composition.json $(KIT_NETLISTS)/extracted.txt \
@@ -319,9 +334,10 @@ $(foreach cell,$(CELLS),$(foreach corner,$(CORNERS),$(eval $(call composition_qc
 # The benches run side by side, one session per core; the report reads their records only.
 build/doc/comparison.md: $(COMPOSITIONS) build/doc/qcrit.md build/doc/faults.md build/doc/bridging.md \
         tests/fixtures/paper_table3.toml $(HRCELLS)
-	start=$$SECONDS; $(MAKE) --no-print-directory -j$$(nproc) $(MEASURE_RECORDS) $(COMPOSITION_QCRIT); \
-	    echo "hrcells measure and composition qcrit: $(words $(MEASURE_RECORDS) $(COMPOSITION_QCRIT)) runs in $$((SECONDS - start)) s on $$(nproc) cores"
-	$(HRCELLS) report $(CELLS:%=--cell %) $(CORNERS:%=--corner %) --study build/study --out $@
+	start=$$SECONDS; $(MAKE) --no-print-directory -j$$(nproc) $(MEASURE_RECORDS) $(PATH_RECORDS) $(COMPOSITION_QCRIT); \
+	    echo "hrcells measure and composition qcrit: $(words $(MEASURE_RECORDS) $(PATH_RECORDS) $(COMPOSITION_QCRIT)) runs in $$((SECONDS - start)) s on $$(nproc) cores"
+	$(HRCELLS) report $(CELLS:%=--cell %) $(CORNERS:%=--corner %) --study build/study \
+	    --path-cell $(PATH_CELL) --path-corner $(PATH_CORNER) --path-pin $(PATH_PIN) --path-edge $(PATH_EDGE) --out $@
 
 build/doc/comparison.png: build/doc/comparison.md scripts/comparison_plot.py
 	$(PYTHON_EXE) scripts/comparison_plot.py --out $@ $(MEASURE_RECORDS)
