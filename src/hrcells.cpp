@@ -174,6 +174,9 @@ int main(int argc, char **argv) {
   measure_command->add_option("--kit-netlists", measuring.kit_netlists, "folder of the kit cells signoff extracted")->capture_default_str();
   measure_command->add_option("--spec", measuring.spec, "specification with the corners")->capture_default_str();
   measure_command->add_option("--transition", measuring.transition_ps, "input transition between the kit's slew thresholds, ps")->capture_default_str();
+  double measure_load = 0;
+  auto *measure_load_option = measure_command->add_option(
+      "--load-ff", measure_load, "total load on the output, fF: a capacitor adds what the bench's pins leave");
   measure_command->add_option("--hold", measuring.hold_ns, "each word of the energy sequence and edge of an arc, ns")->capture_default_str();
   measure_command->add_option("--jobs", measuring.jobs, "ngspice sessions at once (default: the core count)")->check(one_or_more);
 
@@ -202,6 +205,10 @@ int main(int argc, char **argv) {
   report_command->add_option("--table3", report.table3, "Table III of the paper")->capture_default_str();
   report_command->add_option("--picture", report.picture, "the picture, relative to the document")->capture_default_str();
   report_command->add_option("--out", report.out, "Markdown file to write")->required();
+  report_command->add_option("--path-cell", report.path_cell, "cell on a block's path, measured under STUDY/path");
+  report_command->add_option("--path-corner", report.path_corner, "corner of the path");
+  report_command->add_option("--path-pin", report.path_pin, "input pin of the path's arc");
+  report_command->add_option("--path-edge", report.path_edge, "edge of that pin on the path, rise or fall");
 
   std::vector<std::string> bridge_runs;
   std::string bridge_fixture = "tests/fixtures/paper_bridging.toml";
@@ -321,6 +328,7 @@ int main(int argc, char **argv) {
       place_kit(measuring);
       if (!measure_netlist->count()) measuring.netlist = "build/extracted/" + measuring.cell + ".spice";
       if (!measure_lef->count()) measuring.lef = "build/lef/" + measuring.cell + ".lef";
+      if (measure_load_option->count()) measuring.load_ff = measure_load;
       return run_measure(measuring, std::cout, std::cerr);
     }
     if (compose_command->parsed()) {
