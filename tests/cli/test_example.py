@@ -214,3 +214,46 @@ def test_cts_args_without_no_insertion_delay_stop_a_design_with_ratioed_cells(tm
     result, _ = include(tmp_path, "export CTS_ARGS = -sink_clustering_enable", HR_ROOT=REPO,
                         HR_RATIOED_CELLS="hr_chk1of4_x1")
     stopped(result, r"hr_cells: CTS_ARGS must hold -no_insertion_delay when the design has ratioed cells")
+
+
+def makefile_figure(name):
+    found = re.search(rf"^{name} := (\S+)$", (REPO / "Makefile").read_text(), re.M)
+    assert found, f"the Makefile sets no {name}"
+    return found.group(1)
+
+
+def maj3_stages(path_text):
+    """(input pin, input edge, input slew ns, load pF, delay ns) of every hr_maj3_x1 on the path."""
+    stages, pending = [], None
+    for line in path_text.splitlines():
+        pin = re.match(r"^\s+([\d.]+)\s+[\d.]+\s+[\d.]+ ([v^]) \S+/(\w+) \(hr_maj3_x1\)$", line)
+        out = re.match(r"^\s+\d+\s+([\d.]+)\s+[\d.]+\s+([\d.]+)\s+[\d.]+ [v^] \S+/Y \(hr_maj3_x1\)$", line)
+        if pin:
+            pending = (pin.group(3), "fall" if pin.group(2) == "v" else "rise", float(pin.group(1)))
+        elif out and pending:
+            stages.append((*pending, float(out.group(1)), float(out.group(2))))
+            pending = None
+    return stages
+
+
+def test_the_study_measures_the_slowest_arc_of_hr_maj3_x1_at_its_point_on_the_path():
+    # the Makefile's figures were read off this path; a new path must be read again
+    stages = maj3_stages(need(EXAMPLE / "worst_path.txt").read_text())
+    assert stages, "the worst setup path of the example passes no hr_maj3_x1"
+    pin, edge, slew_ns, load_pf, _ = max(stages, key=lambda stage: stage[4])
+    assert makefile_figure("PATH_CELL") == "hr_maj3_x1"
+    assert (pin, edge) == (makefile_figure("PATH_PIN"), makefile_figure("PATH_EDGE"))
+    assert slew_ns * 1e3 == pytest.approx(float(makefile_figure("PATH_TRANSITION_PS")), abs=0.1)
+    assert load_pf * 1e3 == pytest.approx(float(makefile_figure("PATH_LOAD_FF")), abs=0.1)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_slowest_stage_is_picked_in_either_order(order):
+    rows = ["                    0.0820    0.0005    0.4834 v u1/C (hr_maj3_x1)",
+            "     2    0.0134    0.0688    0.1600    0.6434 v u1/Y (hr_maj3_x1)",
+            "                    0.0688    0.0010    0.6444 v u2/B (hr_maj3_x1)",
+            "     4    0.0226    0.1039    0.1942    0.8386 v u2/Y (hr_maj3_x1)"]
+    text = "\n".join(rows if order == 0 else rows[2:] + rows[:2])
+    stages = maj3_stages(text)
+    assert len(stages) == 2
+    assert max(stages, key=lambda stage: stage[4])[:2] == ("B", "fall")

@@ -268,6 +268,8 @@ The area of each script in the same run, in um2, the least over the two synth fr
 | energy per operation | the energy per transition with the mean static current drawn for one period of the block (1.6 ns, from block/hr_block.sdc) |
 | area and transistors | our cell's LEF SIZE, or the sum of the kit LEF SIZE of the composition's cells, and the transistors of the extracted netlists |
 
+`--transition PS` sets the input transition and `--load-ff FF` the total load on the output, which the bench makes up with a capacitor beside its own pins and refuses when below them. `make study` runs both subjects of hr_maj3_x1 once more at typ_1p20V_25C at the point of its slowest arc on the worst setup path of the example (PATH_TRANSITION_PS and PATH_LOAD_FF in the Makefile, read off build/example/worst_path.txt, which tests/cli/test_example.py holds them to), and `hrcells report --path-cell CELL --path-corner CORNER --path-pin PIN --path-edge EDGE` adds that arc's section to doc/comparison.md.
+
 The critical charge of a composition comes from `hrcells qcrit --composition`, with the pulse, search and load of our cells. A node is struck only in the input words in which flipping the net of its kit cell changes the output, found by evaluating the mapped netlist with the kit's Liberty functions, and of those in the first word of each state of that kit cell's pins (design review R16). The composition swings rail to rail, so it is searched to 50% of VDD alone. The states of one node are taken in word order, and each state after the first is run once at the least charge found so far at that node. A state that this leaves alone is recorded as above the node's least, and one that it upsets is searched between the floor and that charge, so the least of each node and of the composition are exact to the resolution of a full search or finer (design review W14).
 
 `hrcells report` reads these records and those of the fault, bridging and critical-charge studies and writes doc/comparison.md, which `make views` copies. In `make study` at commit 15dfa79, after the compositions were searched with the ten scripts, each ratioed cell was 3.1 to 3.7 times smaller than its composition and 2.6 to 4.1 times faster to 50%, with a 4% to 53% larger least critical charge. It drew 7e4 to 1e6 times the composition's static current, so at the block's period of 1.6 ns it spent 55 to 116 times its energy per operation. The smaller composition of hr_chk1of4_x1 (54.43 um2 against 63.50 um2 before) moved its ratios most: area 0.27 against 0.23, delay 0.28 against 0.24 at typ_1p20V_25C. hr_maj3_x1 beats its composition on every figure by smaller factors. `scripts/comparison_plot.py` draws build/doc/comparison.png (delay and static power against area) with matplotlib; the picture is not committed.
@@ -304,20 +306,20 @@ Every ratioed output must go straight to the D input of a kit flop such as sg13g
 | kit DRC deck, local rules (signoff's drc) | 1 M1.b | none |
 | detailed route, CPU time | 53 s on 4 threads | 345 s on 8 threads |
 
-Both columns are from runs of 2026-12-24 on an 8-core machine: gcd as installed by `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$FLOW_HOME/designs/ihp-sg13g2/gcd/config.mk NUM_CORES=4` with a WORK_HOME outside the project, read by block/example_sta.tcl and by signoff's drc with the files of signoff/example.toml pointed at its results; gcd with the recipe by `make example` on the tree of commit EXAMPLE_COMMIT. ORFS's own final report gives other slacks for the same files (0.541 and 0.408 ns of setup slack), which we have not explained; block/example_sta.tcl reads the SPEF in a fresh session, as block/sta.tcl does for hr_block. The router needed its stubborn-tiles iteration for one violation left after the third, which the design as installed cleared in the third.
+Both columns are from runs of 2026-12-24 on an 8-core machine: gcd as installed by `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$FLOW_HOME/designs/ihp-sg13g2/gcd/config.mk NUM_CORES=4` with a WORK_HOME outside the project, read by block/example_sta.tcl and by signoff's drc with the files of signoff/example.toml pointed at its results; gcd with the recipe by `make example` on the tree of commit ec1ab8b. ORFS's own final report gives other slacks for the same files (0.541 and 0.408 ns of setup slack), which we have not explained; block/example_sta.tcl reads the SPEF in a fresh session, as block/sta.tcl does for hr_block. The router needed its stubborn-tiles iteration for one violation left after the third, which the design as installed cleared in the third.
 
 signoff's lvs of the example compares the top level (5008 instances, 433 nets and 56 ports), opens, shorts and ports, and all pass. It also compares hr_maj3_x1 on its own, where the cell's NMOS bodies are the substrate and its PMOS bodies an n-well that only the neighbouring cells tie, and finds them different from the schematic's VSS and VDD; that item stands open in signoff/pending under a 'tool:' reason, and the test's equality of the cell's layout with build/gds/hr_maj3_x1.gds stands in.
 
 #### The timing of hr_maj3_x1 on the mapped path
 
-The worst setup path of the example runs from the flop dpath.b_reg.out[0] to the port resp_msg[15] and passes three hr_maj3_x1. In gcd as installed the same path takes 1.7961 ns and with the recipe 1.9075 ns, 0.111 ns more (block/example_sta.tcl's session with report_checks to resp_msg[15]). The kit cells in the middle of the path (a21o, a221oi and o21ai) take 0.7026 and 0.7051 ns. The difference lies in two places:
+The worst setup path of the example runs from the flop dpath.b_reg.out[0] to the port resp_msg[15] and passes three hr_maj3_x1. In gcd as installed the same path arrives at 1.7961 ns and with the recipe at 1.9075 ns, 0.111 ns later (the session of block/example_sta.tcl with report_checks to resp_msg[15]). The kit cells in the middle of the path (a21o, a221oi and o21ai) take 0.7026 and 0.7051 ns. The difference lies in two places:
 
 | stretch | gcd as installed | with the recipe |
 |---|---|---|
 | after the first xor2 | xnor2 B rise to Y rise 0.1487 ns, o21ai A2 rise to Y fall 0.1179 ns | hr_maj3_x1 C fall to Y fall 0.1600 ns, hr_maj3_x1 B fall to Y fall 0.1942 ns |
 | after the last o21ai | a21oi 0.1210 ns, xor2 0.1312 ns | hr_maj3_x1 B fall to Y fall 0.1748 ns, xnor2 0.0919 ns |
 
-The arc that made most of the loss is hr_maj3_x1 B fall to Y fall at an input transition of 68.8 ps and a load of 22.6 fF, 0.1942 ns in our Liberty, where the kit's mapping passed one inverting o21ai (0.1179 ns). Liberty and doc/comparison.md do not disagree: at that point our Liberty gives hr_maj3_x1 0.1954 ns on that arc and the kit's Liberty gives its composition (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1) 0.2551 ns, both by OpenSTA with that input transition and load on a netlist of the two (a run outside make, not committed), and doc/comparison.md's "On a mapped path" measures both at the same transition and load in ngspice. hr_maj3_x1 is faster than the three kit cells that compute the same function, but it is two stages, the mirror and its output inverter, and ABC put it where the kit's mapping had carried the same logic through single inverting gates. A design that needs the speed of such a path makes hr_maj3_x1 dont_use for it or sets a tighter clock for synthesis.
+The arc that made most of the loss is hr_maj3_x1 B fall to Y fall at an input transition of 68.8 ps and a load of 22.6 fF, 0.1942 ns in our Liberty, where the kit's mapping passed one inverting o21ai (0.1179 ns). Liberty and doc/comparison.md do not disagree: at that point our Liberty gives hr_maj3_x1 0.1954 ns on that arc and the kit's Liberty gives its composition (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1) 0.2551 ns, both by OpenSTA with that input transition and load on a netlist of the two (a run outside make, not committed), and doc/comparison.md's "On a mapped path" measures both at the same transition and load in ngspice: 186.1 ps for hr_maj3_x1 (worst in A=0 C=1) and 229.8 ps for the composition (worst in A=1 C=0), a ratio of 0.81 (`make study` at commit ec1ab8b). hr_maj3_x1 is faster than the three kit cells that compute the same function, but it is two stages, the mirror and its output inverter, and ABC put it where the kit's mapping of the same adder went through single inverting gates. A design that needs the speed of such a path makes hr_maj3_x1 dont_use for it or sets a tighter clock for synthesis.
 
 #### The decap cells
 
@@ -325,7 +327,7 @@ The platform's FILL_CELLS holds sg13g2_fill_1, sg13g2_fill_2, sg13g2_decap_4 and
 
 #### Density
 
-The kit's global density rules, AFil.g (Activ), GFil.g (GatPoly) and M1.j to M5.j (Metal1 to Metal5), are judged over the whole layout, and a design meets them at chip level. The example's GDS fails all seven under run_drc.py --density_only, with the metal fill that USE_FILL=1 of gcd's config.mk adds from Metal2 to TopMetal2, and hr_block's, which has no fill, fails them and TM1.c and TM2.c too (both run on 2026-12-24 at commit EXAMPLE_COMMIT). The kit's filler (libs.tech/klayout/tech/scripts/filler.py) fills Activ, GatPoly and every metal, but only inside the seal ring (the holes of layer EdgeSeal), so on a block it adds nothing. In a trial outside make, not committed, a 2 um ring on EdgeSeal drawn around gcd's die of 185.48 um and filler.py met GFil.g and M5.j, and AFil.g and M1.j to M4.j still failed. A design therefore adds the seal ring and the kit's fill to the chip and checks density there; neither make example nor make block does, and signoff's drc of both leaves density out.
+The kit's global density rules, AFil.g (Activ), GFil.g (GatPoly) and M1.j to M5.j (Metal1 to Metal5), are judged over the whole layout, and a design meets them at chip level. The example's GDS fails all seven under run_drc.py --density_only, with the metal fill that USE_FILL=1 of gcd's config.mk adds from Metal2 to TopMetal2, and hr_block's, which has no fill, fails them and TM1.c and TM2.c too (both run on 2026-12-24 at commit ec1ab8b). The kit's filler (libs.tech/klayout/tech/scripts/filler.py) fills Activ, GatPoly and every metal, but only inside the seal ring (the holes of layer EdgeSeal), so on a block it adds nothing. In a trial outside make, not committed, a 2 um ring on EdgeSeal drawn around gcd's die of 185.48 um and filler.py met GFil.g and M5.j, and AFil.g and M1.j to M4.j still failed. A design therefore adds the seal ring and the kit's fill to the chip and checks density there; neither make example nor make block does, and signoff's drc of both leaves density out.
 
 ## Changing a cell
 

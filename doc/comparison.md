@@ -57,6 +57,24 @@ Runs at slow_1p08V_125C:
 - Kit composition of hr_thr2of3_x1: `hrcells compose --cell hr_thr2of3_x1 --from build/lib/hr_cells_ratioed_typ_1p20V_25C.lib --dir build/study/compose/hr_thr2of3_x1` chose the script "yosys default", 5 instances of sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_o21ai_1. It is measured by `hrcells measure --cell hr_thr2of3_x1 --corner slow_1p08V_125C --composition build/study/compose/hr_thr2of3_x1/composition.json` (13 transients and 16 operating points in 4 sessions) and `hrcells qcrit --cell hr_thr2of3_x1 --corner slow_1p08V_125C --composition build/study/compose/hr_thr2of3_x1/composition.json`. The worst arc is CLK rise to Y fall in A=0 B=1 C=1. The most static current is drawn in A=1 B=1 C=1 CLK=1.
 - Both drive four sg13g2_inv_1 inputs and one sg13g2_dfrbp_1 D input (12.3 fF) from inputs of 100.0 ps transition.
 
+### On a mapped path
+
+`make example` maps hr_maj3_x1 into the gcd design of ORFS, and the worst setup path of the routed design at typ_1p20V_25C passes the arc B fall to Y of hr_maj3_x1 at an input transition of 68.8 ps and a load of 22.6 fF. We measure hr_maj3_x1 and its kit composition again at that point, with a capacitor added to the bench's load. The delay of the arc is the worst over the states of the other inputs, and the state is named beside it.
+
+| figure | hr_maj3_x1 | kit composition | ours / kit |
+|---|---|---|---|
+| delay, B fall to Y | 186.1 ps, Y fall in A=0 C=1 | 229.8 ps, Y fall in A=1 C=0 | 0.81 |
+| delay, worst over every arc | 191.0 ps, A fall to Y fall in B=1 C=0 | 229.8 ps, B fall to Y fall in A=1 C=0 | 0.83 |
+| load | 22.6 fF | 22.6 fF | 1.00 |
+| input transition | 68.8 ps | 68.8 ps | 1.00 |
+
+Both drive four sg13g2_inv_1 inputs and a capacitor of 11.1 fF.
+
+Runs at typ_1p20V_25C:
+
+- hr_maj3_x1: `hrcells measure --cell hr_maj3_x1 --corner typ_1p20V_25C --transition 68.8 --load-ff 22.6`.
+- Kit composition of hr_maj3_x1: `hrcells measure --cell hr_maj3_x1 --corner typ_1p20V_25C --composition build/study/compose/hr_maj3_x1/composition.json --transition 68.8 --load-ff 22.6`.
+
 ## 1-out-of-4 checker
 
 hr_chk1of4_x1 is the single-output checker of the 1-out-of-4 code, and CLK is an input of its Liberty function and of its composition.
