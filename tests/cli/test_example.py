@@ -257,3 +257,35 @@ def test_the_slowest_stage_is_picked_in_either_order(order):
     stages = maj3_stages(text)
     assert len(stages) == 2
     assert max(stages, key=lambda stage: stage[4])[:2] == ("B", "fall")
+
+
+def run_example_sta(tmp_path, **environment):
+    env = {**os.environ, "EXAMPLE_PATH": str(tmp_path / "worst_path.txt"), **environment}
+    return subprocess.run(["openroad", "-no_init", "-exit", "block/example_sta.tcl"], cwd=REPO, env=env,
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("route, cause", [
+    (None, r"detailed route metrics .*5_2_route\.json"),
+    ({"detailedroute__antenna__violating__nets": 0}, r"has no detailedroute__route__drc_errors"),
+    ({"detailedroute__route__drc_errors": "many", "detailedroute__antenna__violating__nets": 0},
+     r"detailedroute__route__drc_errors in \S+ is 'many', not a count"),
+])
+def test_example_sta_refuses_missing_or_garbled_route_metrics(tmp_path, route, cause):
+    need(EXAMPLE / "6_final.odb")
+    if route is not None:
+        (tmp_path / "5_2_route.json").write_text(json.dumps(route))
+    result = run_example_sta(tmp_path, EXAMPLE_LOGS=str(tmp_path))
+    output = result.stdout + result.stderr
+    assert re.search(cause, output), output[-2000:]
+    assert "setup_slack_ns" not in output
+
+
+def test_example_sta_refuses_a_missing_database(tmp_path):
+    for name in ("6_final.sdc", "6_final.spef"):
+        shutil.copy(need(EXAMPLE / name), tmp_path)
+    result = run_example_sta(tmp_path, EXAMPLE_DIR=str(tmp_path),
+                             EXAMPLE_LOGS=str(EXAMPLE / "orfs/logs/ihp-sg13g2/gcd/base"))
+    output = result.stdout + result.stderr
+    assert re.search(r"routed database", output), output[-2000:]
+    assert "setup_slack_ns" not in output
