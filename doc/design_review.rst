@@ -268,3 +268,8 @@ These cases were found while building the cells, by simulation or by reading our
      - low
      - None. The density rules are met at chip level, where the kit's filler fills inside the seal ring; the README says what a design adds. The difference in slack is not explained, and the README's figures are from the fresh session, which reads the files as block/sta.tcl does.
      - None: both are listed in the README, and neither is gated.
+   * - E6
+     - The example took the block stage of .ci/run from 79 s to 414 s on two cores, over the plan's 6 minutes. gcd's detailed route took 232 s, because one Metal2 spacing violation outlived the router's guides-tiles iterations and only its stubborn-tiles iteration cleared it; gcd as installed routes without that iteration.
+     - low
+     - None in this step. The recipe and gcd's config.mk are run unchanged, so no router setting is tuned for the example. Where the violation lies is not yet known.
+     - signoff/pending row ci:block-budget, and the stage times of .ci/run in the README.

@@ -441,22 +441,22 @@ The gds and lef figures are whole processes that load the kit's layer map and ru
 
 ## CI stage times
 
-.ci/run on a fresh clone of commit c24debd, held to two cores with `taskset -c 6,7`, took 2464 s in all (2484 s at commit 05a5529, and 1880 s at commit 1b1d3f1, before the kit inverter's edge and the kitref stage):
+.ci/run on a fresh clone of commit 1a9e1ce, held to two cores with `taskset -c 6,7`, took 2552 s in all (2464 s at commit c24debd, and 1880 s at commit 1b1d3f1, before the kit inverter's edge and the kitref stage):
 
-| stage | time | at 05a5529 |
+| stage | time | at c24debd |
 |---|---|---|
 | packages | 1 s | 1 s |
-| build (`make tool`) | 97 s | 109 s |
-| liberty (`make edge lib verilog`: the edge; hr_maj3_x1 in 13 sessions and 257 transients at each corner, and the three ratioed cells in 82 sessions and 908 transients at typ_1p20V_25C and 86 sessions and 1104 transients at slow_1p08V_125C) | 314 s | 373 s |
-| kitref (`make kitref`: four kit cells at both corners with the kit inverter's edge and with a ramp, 16 sessions and 454 transients a run, and two signoff runs) | 166 s | 195 s |
-| block (`make block`: ORFS, then block/sta.tcl at both corners and scripts/block_rows.py) | 79 s | 93 s |
-| study (`make study`, below) | 1008 s | 914 s |
-| test (unit and pytest tests) | 367 s | 320 s |
-| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 432 s | 479 s |
+| build (`make tool`) | 87 s | 97 s |
+| liberty (`make edge lib verilog`: the edge; hr_maj3_x1 in 13 sessions and 257 transients at each corner, and the three ratioed cells in 82 sessions and 908 transients at typ_1p20V_25C and 86 sessions and 1104 transients at slow_1p08V_125C) | 296 s | 314 s |
+| kitref (`make kitref`: four kit cells at both corners with the kit inverter's edge and with a ramp, 16 sessions and 454 transients a run, and two signoff runs) | 154 s | 166 s |
+| block (`make block example`: ORFS on hr_block, block/sta.tcl at both corners and scripts/block_rows.py; then ORFS on gcd with the recipe, block/example_sta.tcl and signoff's drc and lvs of the example) | 414 s | 79 s, hr_block alone |
+| study (`make study`, below) | 855 s | 1008 s |
+| test (unit and pytest tests) | 338 s | 367 s |
+| flow (datasheets, then `signoff run` with its spec benches, the fault benches, the routed check and four planted faults) | 407 s | 432 s |
 
-The study stage grew by 94 s: the four bridging sweeps, which now bisect every edge of an outcome, took 408 s against about 300 s, and the measure and composition critical-charge runs 427 s against 452 s. The liberty stage is inside its budget of 8 minutes on two cores; at commit fcee410, with the edge and none of the stepping changes of "The input edge", it took 532 s.
+The example added 335 s to the block stage. Its detailed route took 232 s of that on two cores: one Metal2 spacing violation outlived the router's third and fourth iterations and was cleared only by its stubborn-tiles iteration, which gcd as installed never reaches. The block stage is over the plan's budget of 6 minutes on two cores, and signoff/pending holds the row ci:block-budget. The study stage took 153 s less than at commit c24debd with the two runs of the mapped path added, which is more than the 10% by which the same stages vary from run to run on this machine; its parts are timed below. The liberty stage is inside its budget of 8 minutes on two cores; at commit fcee410, with the edge and none of the stepping changes of "The input edge", it took 532 s.
 
-The study stage runs `hrcells faults` on both checkers at both corners (29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1) and `hrcells bridge` on both at both corners (13 sessions a run with 288 or 297 transients for hr_chk1of4_x1 and 284 or 305 for hr_chk2of4_x1). `hrcells qcrit` then runs on the four cells at both corners, two runs at a time, in 91 s for all eight. It then runs `hrcells compose` on the four cells (20 or 40 scripts, 5 s to 12 s a cell) and `signoff extract` on their kit cells. The 16 measure runs and the 8 critical-charge runs of the compositions follow, two at a time, in 427 s at commit c24debd:
+The study stage runs `hrcells faults` on both checkers at both corners (29 sessions a run for hr_chk1of4_x1 and 35 for hr_chk2of4_x1) and `hrcells bridge` on both at both corners (13 sessions a run with 288 or 297 transients for hr_chk1of4_x1 and 284 or 305 for hr_chk2of4_x1). `hrcells qcrit` then runs on the four cells at both corners, two runs at a time, in 91 s for all eight. It then runs `hrcells compose` on the four cells (20 or 40 scripts, 5 s to 12 s a cell) and `signoff extract` on their kit cells. The 16 measure runs, the 2 of the mapped path and the 8 critical-charge runs of the compositions follow, two at a time, in 349 s at commit 1a9e1ce (427 s at commit c24debd, without the path's runs). The times of single runs below are from commit c24debd:
 
 | runs | strikes, transients | time a run |
 |---|---|---|
