@@ -343,8 +343,8 @@ $(foreach cell,$(CELLS),$(foreach subject,$(SUBJECTS),$(foreach corner,$(CORNERS
 
 # The point of hr_maj3_x1's B fall to Y fall arc on the worst setup path of gcd in `make example`,
 # from OpenSTA on the routed design and its SPEF. The cell and its composition are measured there
-# too, for the arc's own section of the comparison. The figures are copied from that timing report
-# by hand, so they must be read again whenever the example or the cell changes.
+# too, for the arc's own section of the comparison. The figures are copied from build/example/
+# worst_path.txt, and tests/cli/test_example.py fails when the path no longer shows them.
 PATH_CELL := hr_maj3_x1
 PATH_CORNER := typ_1p20V_25C
 PATH_PIN := B
