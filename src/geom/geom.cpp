@@ -122,6 +122,13 @@ std::string lowercase(std::string text) {
   return text;
 }
 
+std::string joined(const std::vector<std::string> &items) {
+  std::string text;
+  for (std::size_t i = 0; i < items.size(); ++i)
+    text += (i == 0 ? "" : i + 1 == items.size() ? " and " : ", ") + items[i];
+  return text;
+}
+
 std::optional<double> strict_number(const std::string &text) {
   std::size_t used = 0;
   double value = 0;

@@ -84,6 +84,8 @@ std::string fmt_um(Coord nm);
 // a level in messages and tables, "0.535 V"
 std::string volts_text(double volts);
 std::string lowercase(std::string text);
+// a list in prose, "a, b and c"
+std::string joined(const std::vector<std::string> &items);
 
 // The finite number that all of text spells, or none
 std::optional<double> strict_number(const std::string &text);

@@ -85,18 +85,23 @@ std::vector<std::string> subckt_ports(const std::string &netlist, const std::str
   return ports;
 }
 
+namespace {
+
+std::string port_list(const std::vector<std::string> &list) {
+  std::string s;
+  for (const auto &p : list) s += (s.empty() ? "" : " ") + p;
+  return s;
+}
+
+}  // namespace
+
 void check_ports(const std::string &netlist, const std::string &name, const std::vector<std::string> &ports) {
   auto found = subckt_ports(netlist, name);
-  auto join = [](const std::vector<std::string> &list) {
-    std::string s;
-    for (const auto &p : list) s += (s.empty() ? "" : " ") + p;
-    return s;
-  };
   bool same = found.size() == ports.size();
   for (std::size_t i = 0; same && i < ports.size(); ++i) same = lowercase(found[i]) == lowercase(ports[i]);
   if (!same)
-    throw Error("netlist " + netlist + ": subcircuit " + name + " has ports (" + join(found) +
-                "), the schematic has (" + join(ports) + ")");
+    throw Error("netlist " + netlist + ": subcircuit " + name + " has ports (" + port_list(found) +
+                "), the schematic has (" + port_list(ports) + ")");
 }
 
 namespace {
@@ -186,11 +191,6 @@ void check_values(const std::string &netlist, const std::string &name, const Dev
 
 void check_bench_ports(const std::vector<std::string> &files, const std::string &name,
                        const std::vector<std::string> &ports) {
-  auto join = [](const std::vector<std::string> &list) {
-    std::string s;
-    for (const auto &p : list) s += (s.empty() ? "" : " ") + p;
-    return s;
-  };
   std::vector<std::string> read;
   for (const auto &file : files) {
     if (file.empty()) continue;
@@ -200,11 +200,11 @@ void check_bench_ports(const std::vector<std::string> &files, const std::string 
     bool same = found.size() == ports.size();
     for (std::size_t i = 0; same && i < ports.size(); ++i) same = lowercase(found[i]) == lowercase(ports[i]);
     if (!same)
-      throw Error("subcircuit " + name + " in " + file + " has ports (" + join(found) + "), where the bench connects (" +
-                  join(ports) + ") by position");
+      throw Error("subcircuit " + name + " in " + file + " has ports (" + port_list(found) + "), where the bench connects (" +
+                  port_list(ports) + ") by position");
     return;
   }
-  throw Error("the bench instantiates " + name + ", which none of its netlists defines (" + join(read) + ")");
+  throw Error("the bench instantiates " + name + ", which none of its netlists defines (" + port_list(read) + ")");
 }
 
 const std::vector<std::string> &inverter_ports() {

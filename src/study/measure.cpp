@@ -358,13 +358,6 @@ std::string format_general(double value, int digits) {
   return s.str();
 }
 
-std::string joined_parts(const std::vector<std::string> &parts) {
-  std::string text;
-  for (std::size_t i = 0; i < parts.size(); ++i)
-    text += (i == 0 ? "" : i + 1 == parts.size() ? " and " : ", ") + parts[i];
-  return text;
-}
-
 }  // namespace
 
 int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
@@ -426,7 +419,7 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
     const double pins_ff = load_ff, extra_ff = *o.load_ff - pins_ff;
     if (extra_ff < -1e-9 * pins_ff)
       throw Error("--load-ff " + deck_number(*o.load_ff) + " fF is below the " + fixed(pins_ff, 3) + " fF of the " +
-                  joined_parts(load_parts) + " that the bench already puts on the output");
+                  joined(load_parts) + " that the bench already puts on the output");
     if (extra_ff > 1e-9 * pins_ff) {
       b.capacitor_f = extra_ff * 1e-15;
       b.load_f = *o.load_ff * 1e-15;
@@ -600,7 +593,7 @@ int run_measure(const MeasureOptions &o, std::ostream &out, std::ostream &err) {
       {"transistors", s.transistors},
       {"instances", s.instances},
       {"input_transition_ps", o.transition_ps},
-      {"load", joined_parts(load_parts)},
+      {"load", joined(load_parts)},
       {"load_ff", load_ff},
       {"delay", delay},
       {"energy",

@@ -146,13 +146,6 @@ std::string capital(std::string text) {
   return text;
 }
 
-std::string joined(const std::vector<std::string> &items) {
-  std::string text;
-  for (std::size_t i = 0; i < items.size(); ++i)
-    text += (i == 0 ? "" : i + 1 == items.size() ? " and " : ", ") + items[i];
-  return text;
-}
-
 std::string corners_phrase(const std::vector<std::string> &corners) {
   if (corners.size() == 1) return "at " + corners[0];
   return corners.size() == 2 ? "at both corners" : "at every corner";

@@ -57,7 +57,7 @@ def test_the_config_holds_the_readme_recipe_unchanged():
     assert config.endswith(recipe)
 
 
-def cell_region(layout, cell, layer):
+def cell_region(cell, layer):
     import klayout.db as db
     return db.Region(cell.begin_shapes_rec(layer))
 
@@ -77,8 +77,8 @@ def test_the_final_gds_holds_the_drawn_layout_of_hr_maj3_x1():
     for number, datatype in sorted(layers):
         theirs = final.find_layer(number, datatype)
         ours = drawn.find_layer(number, datatype)
-        a = cell_region(final, placed, theirs) if theirs is not None else db.Region()
-        b = cell_region(drawn, original, ours) if ours is not None else db.Region()
+        a = cell_region(placed, theirs) if theirs is not None else db.Region()
+        b = cell_region(original, ours) if ours is not None else db.Region()
         if a.is_empty() and b.is_empty():
             continue
         compared += 1
