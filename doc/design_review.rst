@@ -153,9 +153,9 @@ These cases were found while building the cells, by simulation or by reading our
      - CTS runs with -no_insertion_delay, so the cells' CLK pins are balanced with the flops. The CLK to output arcs stay disabled while the tree is built, and the ratioed nets are dont_touch.
      - ``make block`` at both corners: hold_slack_ns 0.026 ns at typ_1p20V_25C and 0.067 ns at slow_1p08V_125C at commit 86cb315 and in the CI run at 0a3c9b8.
    * - W8
-     - block/sta.tcl judges hold at the output's 50% crossing. A ratioed output that falls from its 1 level crosses the flop's VIH before 50%, so the rising-edge sampler can see the new value earlier than OpenSTA says. The record holds only the time after 50%, so this part of the edge is not subtracted, and at typ_1p20V_25C the hold slack is only 0.026 ns.
+     - block/sta.tcl judges hold at the output's 50% crossing. A ratioed output that falls from its 1 level crosses the flop's VIH before 50%, so the rising-edge sampler can see the new value earlier than OpenSTA says. The record holds only the time after 50%, so this part of the edge is not subtracted. On transistors slow_1p08V_125C is the tighter corner. The falling-edge read of a code word races CLK's fall, and failed with the cells' CLK pins leading the samplers' clock by less than hold_slack_ns.
      - medium
-     - None in this step. The record would need the time from VIH (falling) or VIL (rising) to 50% as well, and block/sta.tcl would subtract it from the hold arrival.
+     - None in this step. The record would need the time from VIH (falling) or VIL (rising) to 50% as well, and block/sta.tcl would subtract it from the hold arrival. The README forbids the CLK pins to lead the samplers' clock.
      - Only the worst setup path is simulated (``hrcells pathsim`` at slow_1p08V_125C), and its rising-edge sampler read every value right there. No check covers the hold of the other paths at the band.
    * - W9
      - signoff takes a command bench's figures only when the command reads $SIGNOFF_NETLIST. The block bench times the routed block in OpenSTA and reads no cell netlist, so signoff reports block_hold and block_period_margin as giving no value.

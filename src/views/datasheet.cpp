@@ -123,10 +123,15 @@ std::string write_datasheet(const Description &d, const Subckt &schematic, const
   md << "\n## Cell\n\n| item | value |\n|---|---|\n"
      << "| area | " << figure(area_um2, 5) << " um2, " << d.sites << " sites of the kit's CoreSite |\n"
      << "| transistors | " << schematic.devices.size() << ", each finger counted, from the schematic |\n";
-  if (d.ratioed)
+  if (d.ratioed) {
+    std::vector<std::string> names;
+    for (const auto &c : corners) names.push_back(c.corner);
     md << "| stated swing | " << d.threshold.swing_low << " V highest 0, " << d.threshold.swing_high
-       << " V lowest 1, worst over both corners |\n"
+       << " V lowest 1, worst over " << joined(names) << ", the only corners at which the levels are sized and "
+       << "held. At the kit's skewed process corners (sf, fs), and with fast transistors at 125 C, a level can "
+       << "fall inside the flop's VIL to VIH band, and reads there can fail |\n"
        << "| sampling flop | sg13g2_dfrbp_1, whose D input must see a level outside its VIL to VIH band |\n";
+  }
 
   // per corner: libraries and their cells
   std::vector<const LibertyGroup *> cells;

@@ -13,6 +13,8 @@ So far the library contains four cells, all in the kit's CoreSite rows (3.78 um 
 
 Each cell has a datasheet in doc/datasheets/. hr_thr2of3_x1 is the ratioed rival of hr_maj3_x1. The checkers give Q = 1 while CLK is low and Q = 0 while CLK is high for a code word (W = m), (1, 1) for a word of lower weight and (0, 0) for one of higher weight. Every ratioed output is meant for the D input of a kit flop such as sg13g2_dfrbp_1, not for a static gate. The release cells are listed in signoff/pending until they are drawn. Areas are those of `signoff run` at commits ebe8d8b and 3203249.
 
+The ratioed levels in the table are sized and held at typ_1p20V_25C and slow_1p08V_125C only, the two corners of the specification, and "at worst" means the worse of those two. A ratioed stage compares a PMOS current with an NMOS current. The tt and ss corners move both currents together, but the kit's skewed process corners (sf and fs) move their ratio. At those corners, and with fast transistors at 125 C, a ratioed level can fall inside the flop's VIL to VIH band, and reads there can fail.
+
 Every W and L in a schematic must lie inside the kit's limits for its model (nmos_minW, nmos_maxL and so on in the sg13g2_tech.json of the kit's PCell library). `hrcells gds` and `hrcells lef` refuse any other size and name the device and its line. A length written without a unit is read in metres, as SPICE reads it, so w=0.60 is refused.
 
 ## Sizing threshold stages
@@ -142,14 +144,18 @@ At commit 86cb315 the block has a die of 12,411 um2 and a core of 5,447 um2. Its
 
 A sampled value must settle within half a period, so the period T must exceed 2(td + ts). td is the arrival at a sampler's D input from the launching edge, through the input flops and the X pins and through the CLK pin, and ts is the sampler's setup time. block/sta.tcl (`openroad -no_init -exit block/sta.tcl` with SIGNOFF_CORNER set) reads the routed database, the SPEF and the kit's and our Liberty of the corner, and times every path into a sampler through each input pin of the cell that drives it, on both output edges. A ratioed output is read at the flop's VIH or VIL rather than at 50%, so the time from 50% to that level, looked up in char's record at the path's input transition and load, is added before the worst path is chosen (design review S1). td is the arrival less the sampler's clock latency, so margin_ns = T - 2(td + ts) is twice the least setup slack. hold_slack_ns is the least hold slack into any sampler. Every path goes into build/block/paths_CORNER.csv.
 
-The period is 1.6 ns (block/hr_block.sdc). The least period is T - margin_ns at slow_1p08V_125C, 1.6 - 0.271 = 1.33 ns in `make block` at commit 86cb315, and a guard of 0.25 ns rounded up to the next 0.1 ns gives 1.6 ns. With the kit inverter's input edge, at commit a077812, the least period is 1.6 - 0.233 = 1.37 ns, for which the same guard would ask 1.7 ns; the period stays at 1.6 ns, with a margin of 0.233 ns at slow_1p08V_125C. The worst path at slow_1p08V_125C launches input A of hr_thr2of3_x1 from its flop and reaches the falling-edge sampler on a falling output.
+The period is 1.6 ns (block/hr_block.sdc). margin_ns is the setup margin that OpenSTA gives, and a shorter period that it allows is not one at which the block reads right. In ngspice runs of hr_block's path on transistors outside make, not committed, every read was right at 1.6 ns at slow_1p08V_125C, but below 1.6 ns the falling-edge samplers of hr_thr2of3_x1 and hr_chk2of4_x1 read code words wrong at periods that margin_ns allows. Those reads fail on the race described under hold below, not on a late output. The worst path at slow_1p08V_125C launches input A of hr_thr2of3_x1 from its flop and reaches the falling-edge sampler on a falling output.
 
 | corner | td | ts | margin_ns | hold_slack_ns |
 |---|---|---|---|---|
 | typ_1p20V_25C | 0.282 ns | 0.133 ns | 0.771 | 0.031 |
 | slow_1p08V_125C | 0.438 ns | 0.246 ns | 0.233 | 0.075 |
 
-The figures are from `make block` at commit a077812, with the Liberty of the kit inverter's input edge; with the straight ramp, at commit 86cb315, td was 0.273 and 0.422 ns, the margin 0.789 and 0.271 ns and the hold slack 0.026 and 0.067 ns. The SPEF is ORFS's extraction with the platform's single RC rule set, used at both corners. Hold is judged at 50% of VDD, as OpenSTA times it: the ratioed output leaves its old level before it crosses 50%, and that part of its edge is not subtracted (design review W8). tests/cli/test_block_sta.py checks hold_slack_ns at both corners against a second sum: for the worst hold check into each sampler on each D edge, every cell arc is looked up in its Liberty at the slew and load that OpenSTA reports, the sampler's hold time in the kit's hold table, and the wires and clock edges are taken as OpenSTA times them. The least sum must lie within 3 ps of hold_slack_ns.
+The figures are from `make block` at commit a077812, with the Liberty of the kit inverter's input edge; with the straight ramp, at commit 86cb315, td was 0.273 and 0.422 ns, the margin 0.789 and 0.271 ns and the hold slack 0.026 and 0.067 ns. The SPEF is ORFS's extraction with the platform's single RC rule set, used at both corners. Hold is judged at 50% of VDD, as OpenSTA times it: the ratioed output leaves its old level before it crosses 50%, and that part of its edge is not subtracted (design review W8).
+
+hold_slack_ns is OpenSTA's figure at 50% and no skew budget for a ratioed output. The falling-edge sampler's read of a code word is a race. CLK falling at the cell starts the output's rise from its 0 level, and the output crosses the flop's switching point only just after the sampler's clock reaches 50%, so the flop's own internal delay keeps the read right. The kit flop's hold table, made with full-swing D edges, does not describe a D input that rises on the very edge that samples it. In the same runs at slow_1p08V_125C, with the cells' CLK pins ahead of the samplers' clock by less than hold_slack_ns, the falling-edge samplers of hr_thr2of3_x1 and hr_chk2of4_x1 read the next phase's value, so the cells' CLK pins must not lead the samplers' clock. At typ_1p20V_25C, where hold_slack_ns is smaller, no read failed in those runs, and hr_chk1of4_x1 read right at both corners.
+
+tests/cli/test_block_sta.py checks hold_slack_ns at both corners against a second sum: for the worst hold check into each sampler on each D edge, every cell arc is looked up in its Liberty at the slew and load that OpenSTA reports, the sampler's hold time in the kit's hold table, and the wires and clock edges are taken as OpenSTA times them. The least sum must lie within 3 ps of hold_slack_ns.
 
 The locked rows block_period_margin and block_hold read these figures from the bench `block`. signoff refuses them because the command reads no cell netlist, so they stand in signoff/pending with a 'tool:' reason, and scripts/block_rows.py, run by `make block`, judges both rows on the STA outputs against the locked limits and fails the build when one is not met.
 
@@ -291,7 +297,7 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 Synthesis maps the full-swing cells (hr_maj3_x1) like any kit cell. The ratioed cells, every cell of the ratioed Liberty, are always dont_use: a design instantiates them and lists them in HR_RATIOED_CELLS. The file stops make before synthesis, with the cause, when HR_ROOT is unset, a view is missing, a cell has no layout in build/gds/ or HR_RATIOED_CELLS names a cell that is not ratioed. It installs the hooks of the ratioed cells (PRE_FLOORPLAN_TCL, PRE_CTS_TCL and POST_CTS_TCL), which act on every instance of a master in HR_RATIOED_CELLS, whatever its name, and stop the flow at floorplan when the design holds a ratioed cell that the list leaves out. A design that has hooks of its own sets them before the include and sources ours from them, and the include stops when one does not. With ratioed cells it sets CTS_ARGS to run with -no_insertion_delay, and stops when a design's own CTS_ARGS lack it. The cells have no Liberty at the fast corner yet (signoff/pending), so a design that times fast_1p32V_m40C leaves them out of that corner.
 
-Every ratioed output must go straight to the D input of a kit flop such as sg13g2_dfrbp_1, with nothing else on the net. A single-output checker is read by two flops, one on each clock edge, and the period must exceed 2(td + ts), as in hr_block. The time from a ratioed output's 50% crossing to the flop's VIH or VIL is in the record beside each ratioed Liberty (views/lib/hr_cells_ratioed_CORNER.json), and block/sta.tcl shows how we add it to the arrival.
+Every ratioed output must go straight to the D input of a kit flop such as sg13g2_dfrbp_1, with nothing else on the net. A single-output checker is read by two flops, one on each clock edge, and the period must exceed 2(td + ts), as in hr_block. The cells' CLK pins must not lead the clock of those flops, because OpenSTA's hold slack is taken at 50% and is no skew budget for a ratioed output, and hr_block's falling-edge reads were seen to fail below 1.6 ns at periods that OpenSTA's setup check allows (see "Period margin and hold"). The time from a ratioed output's 50% crossing to the flop's VIH or VIL is in the record beside each ratioed Liberty (views/lib/hr_cells_ratioed_CORNER.json), and block/sta.tcl shows how we add it to the arrival.
 
 ### The example: gcd
 

@@ -27,7 +27,7 @@ An input word of weight W has W of 4 inputs at 1. The output over one clock peri
 |---|---|
 | area | 14.515 um2, 8 sites of the kit's CoreSite |
 | transistors | 9, each finger counted, from the schematic |
-| stated swing | 0.39 V highest 0, 0.72 V lowest 1, worst over both corners |
+| stated swing | 0.39 V highest 0, 0.72 V lowest 1, worst over typ_1p20V_25C and slow_1p08V_125C, the only corners at which the levels are sized and held. At the kit's skewed process corners (sf, fs), and with fast transistors at 125 C, a level can fall inside the flop's VIL to VIH band, and reads there can fail |
 | sampling flop | sg13g2_dfrbp_1, whose D input must see a level outside its VIL to VIH band |
 
 ## Pins
